@@ -1,0 +1,134 @@
+"""Unit tiles: the thick-oxide MOS finger group"""
+
+from dataclasses import dataclass, field
+
+from garland.geometry import Drawing
+from garland.netlist import KIT_DEVICES
+from garland.tech import rule
+
+# Each kind: source-drain implant, thick-oxide implant, least finger width (model bins) in nm
+MOS_KINDS = {
+    "sky130_fd_pr__nfet_g5v0d10v5": {"implant": "nsdm", "threshold": "hvntm", "wmin": 420},
+}
+
+# Source-drain strip between two gates: one contact and its spacing to each gate
+STRIP = rule("licon.1") + 2 * max(rule("licon.11"), rule("licon.5c"))
+
+# Gate head above the diffusion, measured from the diffusion edge
+HEAD_GAP = 100          # diffusion to poly bar, above poly.4
+HEAD_CONTACT = 190      # diffusion to poly contact (licon.14)
+HEAD_TOP = HEAD_CONTACT + rule("licon.1") + rule("licon.8a")
+MET1_BAR = (HEAD_CONTACT - rule("m1.5"), HEAD_CONTACT + rule("licon.1") + rule("m1.5"))
+STRIP_MET1 = 340        # source-drain met1 width, wide enough for a via with via.5a on both sides
+
+
+@dataclass
+class FingerGroup:
+    """One row of gates on a shared diffusion, source and drain alternating."""
+
+    kind: str
+    w: int
+    l: int
+    nf: int
+    drawing: Drawing = field(default_factory=Drawing)
+    strips: list = field(default_factory=list)
+
+    @property
+    def pitch(self):
+        return self.l + STRIP
+
+    @property
+    def width(self):
+        return self.nf * self.pitch + STRIP
+
+    def gate_x(self, finger):
+        left = STRIP + finger * self.pitch
+        return left, left + self.l
+
+    def strip_x(self, index):
+        return index * self.pitch + STRIP // 2
+
+    def strip_role(self, index):
+        return "s" if index % 2 == 0 else "d"
+
+    def fingers(self):
+        """Each finger as (drain strip, source strip)."""
+        pairs = []
+        for finger in range(self.nf):
+            left, right = finger, finger + 1
+            if self.strip_role(left) == "s":
+                pairs.append((right, left))
+            else:
+                pairs.append((left, right))
+        return pairs
+
+    def head_bars(self):
+        """The y ranges of the met1 gate bars, below and above the diffusion."""
+        low, high = MET1_BAR
+        return (-high, -low), (self.w + low, self.w + high)
+
+
+def check_mos(kind, w, l, nf):
+    if kind not in MOS_KINDS:
+        known = ", ".join(sorted(MOS_KINDS))
+        raise ValueError(f"unknown device {kind!r}: the finger group draws {known}")
+    if kind not in KIT_DEVICES:
+        raise ValueError(f"{kind} has no netlist entry")
+    if l < rule("poly.13"):
+        raise ValueError(f"gate length {l / 1000} um is under the thick-oxide least of {rule('poly.13') / 1000} um")
+    wmin = MOS_KINDS[kind]["wmin"]
+    if w < wmin:
+        raise ValueError(f"finger width {w / 1000} um is under the model's least of {wmin / 1000} um")
+    if nf < 1:
+        raise ValueError(f"finger count {nf} is under 1")
+
+
+def mos_fingers(kind, w, l, nf):
+    """Draw a finger group with its lower-left diffusion corner at the origin."""
+    check_mos(kind, w, l, nf)
+    group = FingerGroup(kind, w, l, nf)
+    draw = group.drawing
+    size = rule("licon.1")
+
+    # diffusion and implants
+    draw.rect("diff", 0, 0, group.width, w)
+    implant = MOS_KINDS[kind]["implant"]
+    enclosure = rule("nsd.5a")
+    draw.rect(implant, -enclosure, -enclosure, group.width + enclosure, w + enclosure)
+    enclosure = rule("hvntm.4")
+    draw.rect(MOS_KINDS[kind]["threshold"], -enclosure, -enclosure, group.width + enclosure, w + enclosure)
+
+    # gates with a contacted poly bar at each end
+    first = group.gate_x(0)[0]
+    last = group.gate_x(nf - 1)[1]
+    for finger in range(nf):
+        left, right = group.gate_x(finger)
+        draw.rect("poly", left, -HEAD_TOP, right, w + HEAD_TOP)
+    for sign in (-1, 1):
+        base = w if sign > 0 else 0
+        bar = sorted((base + sign * HEAD_GAP, base + sign * HEAD_TOP))
+        contact = sorted((base + sign * HEAD_CONTACT, base + sign * (HEAD_CONTACT + size)))
+        draw.rect("poly", first, bar[0], last, bar[1])
+        centres = [sum(group.gate_x(finger)) // 2 for finger in range(nf)]
+        for centre in centres:
+            draw.rect("licon", centre - size // 2, contact[0], centre + size // 2, contact[1])
+            draw.rect("mcon", centre - size // 2, contact[0], centre + size // 2, contact[1])
+        npc = rule("licon.15")
+        draw.rect("npc", centres[0] - size // 2 - npc, contact[0] - npc, centres[-1] + size // 2 + npc, contact[1] + npc)
+        li_end = rule("li.5")
+        draw.rect("li", centres[0] - size // 2 - li_end, contact[0], centres[-1] + size // 2 + li_end, contact[1])
+        m1_end = rule("m1.5")
+        low, high = group.head_bars()[0 if sign < 0 else 1]
+        draw.rect("met1", centres[0] - size // 2 - m1_end, low, centres[-1] + size // 2 + m1_end, high)
+
+    # source and drain strips
+    for index in range(nf + 1):
+        centre = group.strip_x(index)
+        group.strips.append(centre)
+        draw.rect("li", centre - size // 2, -20, centre + size // 2, w + 20)
+        end = rule("licon.5c")
+        draw.cuts("licon", size, rule("licon.2"), centre - size // 2, end, centre + size // 2, w - end)
+        end = rule("m1.4") + 10
+        draw.cuts("mcon", size, rule("ct.2"), centre - size // 2, end, centre + size // 2, w - end)
+        draw.rect("met1", centre - STRIP_MET1 // 2, 10, centre + STRIP_MET1 // 2, w - 10)
+    return group
