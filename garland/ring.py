@@ -48,6 +48,22 @@ def tap_ring(kind, left, bottom, right, top, net):
     return draw, outer
 
 
+def tap_strip(kind, x1, y1, x2, y2):
+    """Draw a straight tap strip with contacts and a met1 strap, for joining to a ring."""
+    if kind not in RING_KINDS:
+        raise ValueError(f"unknown ring {kind!r}: the library draws {', '.join(sorted(RING_KINDS))}")
+    draw = Drawing()
+    enclosure = rule("psd.5a")
+    draw.rect("tap", x1, y1, x2, y2)
+    draw.rect(RING_KINDS[kind]["implant"], x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    draw.rect("li", x1, y1, x2, y2)
+    draw.rect("met1", x1, y1, x2, y2)
+    size = rule("licon.1")
+    margin = (y2 - y1 - size) // 2
+    along(draw, x1 + margin, y1 + margin, x2 - margin, y1 + margin + size, horizontal=True)
+    return draw
+
+
 def along(draw, x1, y1, x2, y2, horizontal):
     """Place licon and mcon at a fixed pitch along one side."""
     size = rule("licon.1")

@@ -1,0 +1,5 @@
+"""Tiles built by the array compiler"""
+
+from garland.cells import pair
+
+CELLS = {"gt_pair": pair.build}

@@ -1,0 +1,27 @@
+"""Input pair tile gt_pair"""
+
+from garland.array import MosGroup, common_centroid, mos_pair_array
+from garland.netlist import Circuit
+from garland.tech import um
+
+NAME = "gt_pair"
+KIND = "sky130_fd_pr__nfet_g5v0d10v5"
+PORTS = ["ga", "gb", "da", "db", "s", "vss"]
+
+# Four units a side, each ten fingers of 10 um by 1 um: 400 um2 of gate a side
+FINGER_W = um(10)
+FINGER_L = um(1)
+FINGERS = 10
+UNITS = 4
+
+
+def build():
+    """Return the drawing and the circuit of gt_pair from one description."""
+    groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
+    rows = common_centroid({"A": UNITS, "B": UNITS})
+    draw, fingers = mos_pair_array(KIND, FINGER_W, FINGER_L, FINGERS, groups, rows, source="s", rail="vss")
+
+    circuit = Circuit(NAME, PORTS)
+    for drain, gate, source, body in fingers:
+        circuit.device(KIND, {"d": drain, "g": gate, "s": source, "b": body}, w=FINGER_W, l=FINGER_L)
+    return draw, circuit

@@ -1,0 +1,50 @@
+# garland-tiles
+
+garland-tiles is a Python library of matched layout tiles for the SKY130 thick-oxide devices
+(nfet_g5v0d10v5, pfet_g5v0d10v5 and res_high_po). An array compiler places the units of two
+matched groups in common-centroid or interdigitated patterns with dummies and a guard ring,
+and one Python description of each cell gives both its GDS (through klayout.db) and its
+SPICE netlist. The tiles are the building blocks of a fully differential OTA and a
+resistor-ladder VGA.
+
+The first tile is the input pair `gt_pair`; its datasheet is `doc/tiles.rst`. The findings of
+the design review and how each is covered are in `doc/design_review.rst`.
+
+## Set-up
+
+On a fresh machine with the SKY130 kit under `PDK_ROOT` and the tools below on the path, run
+the main job with
+
+    make
+
+and the tests with
+
+    make test
+
+Both make a Python environment in `build/venv` first. `make` builds every cell into
+`build/gds/CELL.gds` and `build/netlist/CELL.spice`, then runs `signoff run` on every
+configuration in `signoff/`.
+
+## Tools
+
+| Tool | Use |
+|---|---|
+| `signoff` | The project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo |
+| Magic, Netgen, KLayout, ngspice | Run by `signoff` |
+| Python 3 with klayout and numpy | The library; pytest for the tests |
+
+Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
+check that failed is listed in `signoff/pending`, the one list of unmet rows, which CI prints.
+
+## Continuous integration
+
+`.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
+`signoff run signoff/tiles.toml` whole, fails when that fails, and prints `signoff/pending`.
+It must end within 60 minutes on two cores.
+
+| Run | Command | Time |
+|---|---|---|
+| RUN_TIME_PENDING | `taskset -c 0,1 .ci/run` | TIME_PENDING |
+
+The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
+them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
