@@ -56,7 +56,9 @@ Findings of the first review
      - ``gt_pair`` has 400 um2 of gate a side (1.74 mV at 3 sigma by hand), and every Monte
        Carlo row is sized for 40 % margin on its 3-sigma value.
      - ``tiles`` row ``pair_offset``, met in the run named in the tile datasheet. The
-       ``ota`` row ``offset`` comes with the OTA.
+       300-sample schematic run gives 1.86 mV, which leaves the limit 1.34 times the value,
+       short of the 40 % margin. The tile datasheet gives the figures. The ``ota`` row ``offset``
+       comes with the OTA.
    * - R6
      - A tail cut to half its width still slews at about 10 V/us, so the undersized-tail fault
        is caught only by a few percent.
