@@ -8,7 +8,7 @@ CONFIGS = signoff/tiles.toml
 
 all: signoff
 
-# Make the project's Python: the system's klayout and numpy where present, the rest from PyPI
+# Make the project's Python: the system's klayout where present, the rest from PyPI
 $(VENV)/installed: pyproject.toml
 	python3 -m venv --system-site-packages $(VENV)
 	$(VENV)/bin/pip install --quiet --no-cache-dir --disable-pip-version-check -e ".[test]"

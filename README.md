@@ -31,7 +31,7 @@ configuration in `signoff/`.
 |---|---|
 | `signoff` | The project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo |
 | Magic, Netgen, KLayout, ngspice | Run by `signoff` |
-| Python 3 with klayout and numpy | The library; pytest for the tests |
+| Python 3 with klayout | The library; pytest for the tests |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed is listed in `signoff/pending`, the one list of unmet rows, which CI prints.
