@@ -104,7 +104,8 @@ The runs that made the figures:
 The 300-sample sigma lies 6 % above the hand figure, which is about 1.5 times the 4 %
 standard error of a 300-sample estimate. Note that the simulated 3-sigma value leaves the
 limit 1.34 times the value, short of the 40 % margin that the design review asks of every
-Monte Carlo row, while the hand figure gives 1.44. The 30-sample figure of CI run 1 carries
+Monte Carlo row, while the hand figure gives 1.44. Read as a share of the limit instead, the
+margin is 26 % simulated and 30 % by hand, so neither meets 40 % in that reading. The 30-sample figure of CI run 1 carries
 about 13 % of sampling error, so a different seed set can move it by about 0.25 mV. Meeting
 the 40 % margin on the simulated sigma would take about 430 um2 a side, which the
 ABBA over BAAB pattern of four units cannot give without a change of unit size.
