@@ -99,13 +99,13 @@ def mos_pair_array(kind, w, l, nf, groups, rows, source, rail):
     """
     if sorted(groups) != ["A", "B"] or len(rows) != 2:
         raise ValueError("the pair array takes groups A and B in two rows")
+    for row in rows:
+        if set(row) - {"A", "B"}:
+            raise ValueError(f"row {row} holds a group other than A and B")
     unit = mos_fingers(kind, w, l, nf)
     pitch_x = unit.width + UNIT_GAP
     upper_y = w + CHANNEL
     check_centroids(rows, pitch_x, upper_y)
-    for row in rows:
-        if set(row) - {"A", "B"}:
-            raise ValueError(f"row {row} holds a group other than A and B")
 
     # place the units, dummy row and end dummies included
     columns = len(rows[0]) + 2

@@ -7,14 +7,29 @@ TAP_WIDTH = 410
 CONTACT_PITCH = 510
 
 RING_KINDS = {
-    "ptap": {"implant": "psdm", "well": None},
+    "ptap": {"implant": "psdm", "enclosure": "psd.5a", "well": None},
 }
+
+
+def ring_kind(kind):
+    if kind not in RING_KINDS:
+        raise ValueError(f"unknown ring {kind!r}: the library draws {', '.join(sorted(RING_KINDS))}")
+    return RING_KINDS[kind]
+
+
+def tap_bar(draw, kind, x1, y1, x2, y2):
+    """Draw one straight piece of tap with its implant, li and met1 strap, without contacts."""
+    implant = ring_kind(kind)["implant"]
+    enclosure = rule(ring_kind(kind)["enclosure"])
+    draw.rect("tap", x1, y1, x2, y2)
+    draw.rect(implant, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
+    draw.rect("li", x1, y1, x2, y2)
+    draw.rect("met1", x1, y1, x2, y2)
 
 
 def tap_ring(kind, left, bottom, right, top, net):
     """Draw a closed tap loop whose inner edge is the given box, with contacts and a met1 strap."""
-    if kind not in RING_KINDS:
-        raise ValueError(f"unknown ring {kind!r}: the library draws {', '.join(sorted(RING_KINDS))}")
+    ring_kind(kind)
     draw = Drawing()
     width = TAP_WIDTH
     outer = (left - width, bottom - width, right + width, top + width)
@@ -24,13 +39,8 @@ def tap_ring(kind, left, bottom, right, top, net):
         (outer[0], bottom, left, top),               # left
         (right, bottom, outer[2], top),              # right
     ]
-    implant = RING_KINDS[kind]["implant"]
-    enclosure = rule("psd.5a")
     for x1, y1, x2, y2 in sides:
-        draw.rect("tap", x1, y1, x2, y2)
-        draw.rect(implant, x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
-        draw.rect("li", x1, y1, x2, y2)
-        draw.rect("met1", x1, y1, x2, y2)
+        tap_bar(draw, kind, x1, y1, x2, y2)
 
     # contacts along each side, clear of the corners
     size = rule("licon.1")
@@ -50,14 +60,8 @@ def tap_ring(kind, left, bottom, right, top, net):
 
 def tap_strip(kind, x1, y1, x2, y2):
     """Draw a straight tap strip with contacts and a met1 strap, for joining to a ring."""
-    if kind not in RING_KINDS:
-        raise ValueError(f"unknown ring {kind!r}: the library draws {', '.join(sorted(RING_KINDS))}")
     draw = Drawing()
-    enclosure = rule("psd.5a")
-    draw.rect("tap", x1, y1, x2, y2)
-    draw.rect(RING_KINDS[kind]["implant"], x1 - enclosure, y1 - enclosure, x2 + enclosure, y2 + enclosure)
-    draw.rect("li", x1, y1, x2, y2)
-    draw.rect("met1", x1, y1, x2, y2)
+    tap_bar(draw, kind, x1, y1, x2, y2)
     size = rule("licon.1")
     margin = (y2 - y1 - size) // 2
     along(draw, x1 + margin, y1 + margin, x2 - margin, y1 + margin + size, horizontal=True)

@@ -2,7 +2,7 @@
 
 import pytest
 
-from garland.array import centroids, check_centroids, common_centroid
+from garland.array import MosGroup, centroids, check_centroids, common_centroid, mos_pair_array
 
 PITCH_X = 13790
 PITCH_Y = 13500
@@ -60,3 +60,9 @@ def test_garbled_patterns_are_refused():
         common_centroid({"A": 3, "B": 3})
     with pytest.raises(ValueError, match="two groups"):
         common_centroid({"A": 4})
+
+
+def test_pair_array_refuses_a_third_group():
+    groups = {"A": MosGroup("da", "ga"), "B": MosGroup("db", "gb")}
+    with pytest.raises(ValueError, match="group other than A and B"):
+        mos_pair_array("sky130_fd_pr__nfet_g5v0d10v5", 10000, 1000, 10, groups, ["ABCA", "BAAB"], "s", "vss")

@@ -4,6 +4,7 @@ import pytest
 
 from garland.devices import mos_fingers
 from garland.geometry import Drawing
+from garland.ring import tap_ring, tap_strip
 from garland.tech import um
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -38,3 +39,10 @@ def test_off_grid_values_are_refused():
         Drawing().rect("met1", 0, 0, 1002, 500)
     with pytest.raises(KeyError, match="unknown layer"):
         Drawing().rect("nolayer", 0, 0, 1000, 500)
+
+
+def test_unknown_ring_kind_is_refused():
+    with pytest.raises(ValueError, match="unknown ring 'nokit'"):
+        tap_ring("nokit", 0, 0, 10000, 10000, "vss")
+    with pytest.raises(ValueError, match="unknown ring 'nokit'"):
+        tap_strip("nokit", 0, 0, 10000, 410)
