@@ -54,7 +54,7 @@ Findings of the first review
        error of a 30-sample sigma.
      - medium
      - ``gt_pair`` has 400 um2 of gate a side (1.74 mV at 3 sigma by hand), and every Monte
-       Carlo row is sized for 40 % margin on its 3-sigma value.
+       Carlo row is to be sized for 40 % margin on its 3-sigma value.
      - ``tiles`` row ``pair_offset``, met in the run named in the tile datasheet. The
        300-sample schematic run gives 1.86 mV, which leaves the limit 1.34 times the value,
        short of the 40 % margin. The tile datasheet gives the figures. The ``ota`` row ``offset``

@@ -42,7 +42,8 @@ source run on met2 tracks over each row and join in met3 columns over the end du
      - met1
      - Ring, body of every device and the tie of every dummy
 
-The cell holds 240 fingers (80 matched, 160 dummy) in 85.3 by 51.5 um.
+The cell holds 240 fingers (80 matched, 160 dummy) in 85.3 by 51.5 um, counted from the
+netlist and measured on the GDS bounding box of the build in CI run 1.
 
 Results
 ~~~~~~~
@@ -102,13 +103,15 @@ The runs that made the figures:
      - Hand calculation
 
 The 300-sample sigma lies 6 % above the hand figure, which is about 1.5 times the 4 %
-standard error of a 300-sample estimate. Note that the simulated 3-sigma value leaves the
-limit 1.34 times the value, short of the 40 % margin that the design review asks of every
-Monte Carlo row, while the hand figure gives 1.44. Read as a share of the limit instead, the
-margin is 26 % simulated and 30 % by hand, so neither meets 40 % in that reading. The 30-sample figure of CI run 1 carries
-about 13 % of sampling error, so a different seed set can move it by about 0.25 mV. Meeting
-the 40 % margin on the simulated sigma would take about 430 um2 a side, which the
-ABBA over BAAB pattern of four units cannot give without a change of unit size.
+standard error of a 300-sample estimate. The simulated 3-sigma value leaves the limit 1.34
+times the value, short of the 40 % margin that the design review asks of every Monte Carlo
+row, while the hand figure gives 1.44. Read as a share of the limit instead, the margin is
+26 % simulated and 30 % by hand, so neither meets 40 % in that reading. The 30-sample figure
+of CI run 1 carries about 13 % of sampling error, so a different seed set can move it by
+about 0.25 mV. Scaling the simulated sigma as one over the square root of the gate area,
+the 40 % margin would take about 430 um2 a side read as a ratio, and about 610 um2 a side
+read as a share of the limit. The ABBA over BAAB pattern of four units cannot give either
+without a change of unit size.
 
 Using the tile
 ~~~~~~~~~~~~~~
