@@ -45,6 +45,7 @@ It must end within 60 minutes on two cores.
 | Run | Command | Time |
 |---|---|---|
 | CI run 1: clean clone of commit `f421697`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 2 min 35 s, of which 144 s in the `spec` check |
+| CI run 2: clean clone of commit `fae1ecd`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 3 min 11 s, of which 178 s in the `spec` check |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
