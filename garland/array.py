@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.devices import STRIP, STRIP_MET1, mos_fingers
+from garland.devices import STRIP, STRIP_INSET, STRIP_MET1, mos_fingers
 from garland.geometry import Drawing
 from garland.ring import TAP_WIDTH, tap_ring, tap_strip
 from garland.tech import GRID, rule
@@ -16,22 +16,45 @@ UNIT_GAP = 600
 DUMMY_ROW_GAP = 2400
 RING_MARGIN = 1000
 
-# Gate channel between the two matched rows: two met2 tracks above the lower row's gate bar
-CHANNEL = 3500
-GATE_TRACKS = ((1000, 1500), (2000, 2500))
+# Gate channel between the two matched rows: two met2 tracks clear of both rows' gate bars
+GATE_TRACK = 500
+GATE_TRACK_GAP = 580
+GATE_TRACK_SPACE = 500
 
-# Row tracks in met2 over each row's diffusion, as fractions of the finger width
+# Row tracks in met2 over each row: spread over a wide finger, packed at least pitch on a narrow one
 ROW_TRACKS = {"s": 0.2, "a": 0.5, "b": 0.8}
 TRACK_WIDTH = 500
+NARROW_TRACK = 280
 
 # Met3 columns over the end dummies, measured in from the array's outer edge
 COLUMN_WIDTH = 1500
-COLUMNS = {"d": 1000, "s": 4000}
+COLUMNS = {"d": 1000, "s": 3000}
 
 STUB_WIDTH = 340
 STRIP_OVERHANG = STRIP_MET1 // 2 - STRIP // 2
 VIA1 = 150
 VIA2 = 200
+
+# Sizes the two-row common-centroid array draws clean, in nm and units per group. The width
+# bound keeps the far edge of each matched row within 15 um of a tap contact (LU.2).
+PAIR_ENVELOPE = {
+    "w": ("finger width", 420, 12000),
+    "l": ("gate length", 500, 20000),
+    "nf": ("finger count", 1, 32),
+    "units": ("unit count per group", 4, 16),
+}
+
+
+def check_envelope(envelope, **sizes):
+    """Refuse a size outside the envelope, naming the parameter and the bound it passes."""
+    for key, value in sizes.items():
+        words, least, most = envelope[key]
+        length = key in ("w", "l")
+        shown = (lambda nm: f"{nm / 1000:g} um") if length else str
+        if value < least:
+            raise ValueError(f"{words} {key} = {shown(value)} is under the array's least of {shown(least)}")
+        if value > most:
+            raise ValueError(f"{words} {key} = {shown(value)} is over the array's most of {shown(most)}")
 
 
 def common_centroid(counts):
@@ -91,6 +114,91 @@ class MosGroup:
     gate: str
 
 
+@dataclass
+class RowTracks:
+    """The s, a and b met2 tracks over a row, as y ranges from the diffusion's lower edge."""
+
+    spans: dict
+    reach: int
+    packed: bool
+
+    @classmethod
+    def for_width(cls, w):
+        """Spread the tracks over a wide finger; pack them on a narrow one and let the strips reach."""
+        via_clear = VIA1 // 2 + rule("via.4a")
+        spread = {role: snap(w * fraction) for role, fraction in ROW_TRACKS.items()}
+        centres = sorted(spread.values())
+        fits = all(upper - lower - TRACK_WIDTH >= rule("m2.2") for lower, upper in zip(centres, centres[1:]))
+        fits = fits and centres[0] - via_clear >= STRIP_INSET and centres[-1] + via_clear <= w - STRIP_INSET
+        if fits:
+            return cls.around(spread, TRACK_WIDTH, -STRIP_INSET, False)
+        pitch = NARROW_TRACK + rule("m2.2")
+        middle = snap(w / 2)
+        packed = {"s": middle - pitch, "a": middle, "b": middle + pitch}
+        reach = max(-STRIP_INSET, packed["b"] + via_clear - w, via_clear - packed["s"])
+        return cls.around(packed, NARROW_TRACK, reach, True)
+
+    @classmethod
+    def around(cls, centres, width, reach, packed):
+        spans = {role: (centre - width // 2, centre + width // 2) for role, centre in centres.items()}
+        return cls(spans, reach, packed)
+
+    def centre(self, role):
+        return sum(self.spans[role]) // 2
+
+    def extent(self):
+        return min(y1 for y1, _ in self.spans.values()), max(y2 for _, y2 in self.spans.values())
+
+
+@dataclass
+class PairPlan:
+    """The sizes that follow from one unit: pitches, rows and the gate channel."""
+
+    unit: object
+    tracks: RowTracks
+    rows: list
+    columns: int
+
+    @property
+    def w(self):
+        return self.unit.w
+
+    @property
+    def pitch_x(self):
+        return self.unit.width + UNIT_GAP
+
+    @property
+    def gate_tracks(self):
+        """The A and B gate tracks, as y ranges above the lower row's diffusion."""
+        first = self.unit.bar_reach + GATE_TRACK_GAP
+        second = first + GATE_TRACK + GATE_TRACK_SPACE
+        return {"A": (first, first + GATE_TRACK), "B": (second, second + GATE_TRACK)}
+
+    @property
+    def channel(self):
+        return 2 * self.unit.bar_reach + 2 * GATE_TRACK_GAP + 2 * GATE_TRACK + GATE_TRACK_SPACE
+
+    @property
+    def lower(self):
+        return 0
+
+    @property
+    def upper(self):
+        return self.w + self.channel
+
+    @property
+    def bottom(self):
+        return self.lower - DUMMY_ROW_GAP - self.w
+
+    @property
+    def top(self):
+        return self.upper + self.w + DUMMY_ROW_GAP
+
+    @property
+    def width(self):
+        return self.columns * self.pitch_x - UNIT_GAP
+
+
 def mos_pair_array(kind, w, l, nf, groups, rows, source, rail):
     """Place, tie and route a two-row matched MOS array with dummies and a tap ring.
 
@@ -102,120 +210,161 @@ def mos_pair_array(kind, w, l, nf, groups, rows, source, rail):
     for row in rows:
         if set(row) - {"A", "B"}:
             raise ValueError(f"row {row} holds a group other than A and B")
-    unit = mos_fingers(kind, w, l, nf)
-    pitch_x = unit.width + UNIT_GAP
-    upper_y = w + CHANNEL
-    check_centroids(rows, pitch_x, upper_y)
-
-    # place the units, dummy row and end dummies included
-    columns = len(rows[0]) + 2
-    lower = 0
-    upper = lower + upper_y
-    bottom = lower - DUMMY_ROW_GAP - w
-    top = upper + w + DUMMY_ROW_GAP
-    placed = []
-    for y, letters in ((top, DUMMY * columns), (upper, DUMMY + rows[0] + DUMMY),
-                       (lower, DUMMY + rows[1] + DUMMY), (bottom, DUMMY * columns)):
-        for column, letter in enumerate(letters):
-            placed.append((letter, column * pitch_x, y))
-    width = columns * pitch_x - UNIT_GAP
+    units = sum(row.count("A") for row in rows)
+    if sum(row.count("B") for row in rows) != units:
+        raise ValueError(f"the pair array takes equal unit counts of A and B, got rows {rows}")
+    check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=units)
+    tracks = RowTracks.for_width(w)
+    unit = mos_fingers(kind, w, l, nf, tracks.reach)
+    plan = PairPlan(unit, tracks, rows, len(rows[0]) + 2)
+    check_centroids(rows, plan.pitch_x, plan.upper)
 
     draw = Drawing()
+    placed = place_units(draw, plan)
     fingers = []
-    for letter, x, y in placed:
-        draw.add(unit.drawing, db.Trans(x, y))
+    for letter, _, _ in placed:
         for _ in range(nf):
             if letter == DUMMY:
                 fingers.append((rail, rail, rail, rail))
             else:
                 fingers.append((groups[letter].drain, groups[letter].gate, source, rail))
+    cover_rows(draw, plan)
+    draw_ring(draw, plan, rail)
+    tie_dummies(draw, plan)
+    route_gates(draw, plan, placed)
+    row_tracks = route_rows(draw, plan, placed)
+    columns = join_rows(draw, plan, row_tracks)
+    label_pins(draw, plan, groups, source, columns)
+    return draw, fingers
 
-    # cover each row with one implant band and one threshold marker band
-    for y in (bottom, lower, upper, top):
+
+def place_units(draw, plan):
+    """Place every unit, dummy rows and end dummies included; return (letter, x, y) of each."""
+    placed = []
+    rows = ((plan.top, DUMMY * plan.columns), (plan.upper, DUMMY + plan.rows[0] + DUMMY),
+            (plan.lower, DUMMY + plan.rows[1] + DUMMY), (plan.bottom, DUMMY * plan.columns))
+    for y, letters in rows:
+        for column, letter in enumerate(letters):
+            x = column * plan.pitch_x
+            draw.add(plan.unit.drawing, db.Trans(x, y))
+            placed.append((letter, x, y))
+    return placed
+
+
+def cover_rows(draw, plan):
+    """Cover each row with one implant band and one threshold marker band."""
+    for y in (plan.bottom, plan.lower, plan.upper, plan.top):
         for layer, enclosure in (("nsdm", rule("nsd.5a")), ("hvntm", rule("hvntm.4"))):
-            draw.rect(layer, -enclosure, y - enclosure, width + enclosure, y + w + enclosure)
+            draw.rect(layer, -enclosure, y - enclosure, plan.width + enclosure, y + plan.w + enclosure)
 
-    # draw the ring
-    inner = (-RING_MARGIN, bottom - RING_MARGIN, width + RING_MARGIN, top + w + RING_MARGIN)
+
+def draw_ring(draw, plan, rail):
+    """Draw the ring, a tap strip across each dummy row gap and the thick-oxide marker over all."""
+    inner = (-RING_MARGIN, plan.bottom - RING_MARGIN, plan.width + RING_MARGIN, plan.top + plan.w + RING_MARGIN)
     ring, outer = tap_ring("ptap", *inner, rail)
     draw.add(ring)
 
-    # run a tap strip across each dummy row gap, so no diffusion is further than a row from a tap
-    for y in (bottom + w, upper + w):
+    # keep every diffusion within a row of a tap
+    for y in (plan.bottom + plan.w, plan.upper + plan.w):
         middle = y + DUMMY_ROW_GAP // 2
         draw.add(tap_strip("ptap", inner[0], middle - TAP_WIDTH // 2, inner[2], middle + TAP_WIDTH // 2))
     enclosure = rule("hvi.2a")
     draw.rect("hvi", outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, outer[3] + enclosure)
 
-    # tie the dummy rows to the ring on their outer side
-    left, right = -STRIP_OVERHANG, width + STRIP_OVERHANG
-    draw.rect("met1", left, bottom - RING_MARGIN, right, bottom + 200)
-    draw.rect("met1", left, top + w - 200, right, top + w + RING_MARGIN)
 
-    # tie the end dummies of the matched rows: upper row on its top side, lower row on its bottom side
-    for x_from, x_to in ((-RING_MARGIN, unit.width + STRIP_OVERHANG), (width - unit.width - STRIP_OVERHANG, width + RING_MARGIN)):
-        draw.rect("met1", x_from, upper + w - 200, x_to, upper + w + 420)
-        draw.rect("met1", x_from, lower - 420, x_to, lower + 200)
+def tie_dummies(draw, plan):
+    """Tie the dummy rows and the end dummies to the ring in met1, on the sides away from the channel."""
+    w, reach, inset = plan.w, plan.unit.bar_reach, 200
 
-    # route the gates: stubs from the bars facing the channel to two met2 tracks
-    gate_track = {"A": GATE_TRACKS[0], "B": GATE_TRACKS[1]}
-    bar_low = unit.head_bars()[1][0] - w
-    bar_left = sum(unit.gate_x(0)) // 2 - rule("licon.1") // 2 - rule("m1.5")
-    bar_right = sum(unit.gate_x(nf - 1)) // 2 + rule("licon.1") // 2 + rule("m1.5")
+    # dummy rows on their outer side
+    left, right = -STRIP_OVERHANG, plan.width + STRIP_OVERHANG
+    draw.rect("met1", left, plan.bottom - RING_MARGIN, right, plan.bottom + inset)
+    draw.rect("met1", left, plan.top + w - inset, right, plan.top + w + RING_MARGIN)
+
+    # end dummies of the matched rows: upper row on its top side, lower row on its bottom side
+    end = plan.unit.width + STRIP_OVERHANG
+    for x_from, x_to in ((-RING_MARGIN, end), (plan.width - end, plan.width + RING_MARGIN)):
+        draw.rect("met1", x_from, plan.upper + w - inset, x_to, plan.upper + w + reach)
+        draw.rect("met1", x_from, plan.lower - reach, x_to, plan.lower + inset)
+
+
+def route_gates(draw, plan, placed):
+    """Run a met1 stub from each unit's channel-side gate bar to its group's met2 gate track.
+
+    The lower row's stub sits at the bar's left end and the upper row's at its right end. A
+    single finger's bar is widened in the upper row so that the two stubs keep met1 spacing.
+    """
+    unit, w = plan.unit, plan.w
+    bar_left, bar_right = unit.bar_x
+    stub_right = max(bar_right, bar_left + 2 * STUB_WIDTH + rule("m1.2"))
+    lower_bar = unit.head_bars()[1]
+    upper_bar = [plan.upper + edge for edge in unit.head_bars()[0]]
     for letter, x, y in placed:
-        if letter == DUMMY or y not in (lower, upper):
+        if letter == DUMMY or y not in (plan.lower, plan.upper):
             continue
-        track = [lower + w + edge for edge in gate_track[letter]]
-        centre_y = sum(track) // 2
-        if y == lower:
+        track = [plan.lower + w + edge for edge in plan.gate_tracks[letter]]
+        if y == plan.lower:
             stub_x = x + bar_left
-            draw.rect("met1", stub_x, lower + w + bar_low, stub_x + STUB_WIDTH, track[1])
+            draw.rect("met1", stub_x, plan.lower + lower_bar[0], stub_x + STUB_WIDTH, track[1])
         else:
-            stub_x = x + bar_right - STUB_WIDTH
-            draw.rect("met1", stub_x, track[0], stub_x + STUB_WIDTH, upper - bar_low)
-        centre_x = stub_x + STUB_WIDTH // 2
-        draw.rect("via1", centre_x - VIA1 // 2, centre_y - VIA1 // 2, centre_x + VIA1 // 2, centre_y + VIA1 // 2)
+            stub_x = x + stub_right - STUB_WIDTH
+            if stub_right > bar_right:
+                draw.rect("met1", x + bar_left, upper_bar[0], x + stub_right, upper_bar[1])
+            draw.rect("met1", stub_x, track[0], stub_x + STUB_WIDTH, upper_bar[1])
+        via(draw, "via1", VIA1, stub_x + STUB_WIDTH // 2, sum(track) // 2)
     for letter in ("A", "B"):
-        y1, y2 = (lower + w + edge for edge in gate_track[letter])
-        draw.rect("met2", 0, y1, width, y2)
+        y1, y2 = (plan.lower + w + edge for edge in plan.gate_tracks[letter])
+        draw.rect("met2", 0, y1, plan.width, y2)
 
-    # route sources and drains: met2 tracks over each row, a via on every strip of its net
+
+def route_rows(draw, plan, placed):
+    """Run the s, a and b met2 tracks over each matched row, with a via on every strip of its net."""
     tracks = {}
-    for y in (lower, upper):
-        for role, fraction in ROW_TRACKS.items():
-            centre = y + snap(w * fraction)
-            tracks[(y, role)] = (centre - TRACK_WIDTH // 2, centre + TRACK_WIDTH // 2)
-            draw.rect("met2", 0, centre - TRACK_WIDTH // 2, width, centre + TRACK_WIDTH // 2)
+    for y in (plan.lower, plan.upper):
+        for role, (y1, y2) in plan.tracks.spans.items():
+            tracks[(y, role)] = (y + y1, y + y2)
+            draw.rect("met2", 0, y + y1, plan.width, y + y2)
     for letter, x, y in placed:
-        if letter == DUMMY or y not in (lower, upper):
+        if letter == DUMMY or y not in (plan.lower, plan.upper):
             continue
-        for index in range(nf + 1):
-            role = "s" if unit.strip_role(index) == "s" else letter.lower()
-            centre_y = sum(tracks[(y, role)]) // 2
-            centre_x = x + unit.strip_x(index)
-            draw.rect("via1", centre_x - VIA1 // 2, centre_y - VIA1 // 2, centre_x + VIA1 // 2, centre_y + VIA1 // 2)
+        for index in range(plan.unit.nf + 1):
+            role = "s" if plan.unit.strip_role(index) == "s" else letter.lower()
+            via(draw, "via1", VIA1, x + plan.unit.strip_x(index), y + plan.tracks.centre(role))
+    return tracks
 
-    # join the rows in met3 columns over the end dummies: A drain and source left, B drain and source right
-    column_boxes = {}
+
+def join_rows(draw, plan, tracks):
+    """Join the rows in met3 columns over the end dummies: A drain and source left, B drain and source right."""
+    low = min(plan.lower, plan.lower + plan.tracks.extent()[0] - rule("m3.4"))
+    high = max(plan.upper + plan.w, plan.upper + plan.tracks.extent()[1] + rule("m3.4"))
+    columns = {}
     for side, letter in (("left", "a"), ("right", "b")):
-        for role, inset in (("d", COLUMNS["d"]), ("s", COLUMNS["s"])):
-            x1 = inset if side == "left" else width - inset - COLUMN_WIDTH
+        for role, inset in COLUMNS.items():
+            x1 = inset if side == "left" else plan.width - inset - COLUMN_WIDTH
             x2 = x1 + COLUMN_WIDTH
-            draw.rect("met3", x1, lower, x2, upper + w)
+            draw.rect("met3", x1, low, x2, high)
             net_role = letter if role == "d" else "s"
-            column_boxes[(side, role)] = (x1, x2)
-            for y in (lower, upper):
+            columns[(side, role)] = (x1, x2)
+            for y in (plan.lower, plan.upper):
                 y1, y2 = tracks[(y, net_role)]
-                draw.cuts("via2", VIA2, rule("via2.2"), x1 + 100, y1 + 100, x2 - 100, y2 - 100)
+                draw.cuts("via2", VIA2, rule("via2.2"), x1 + rule("m3.4"), y1 + rule("via2.4"),
+                          x2 - rule("m3.4"), y2 - rule("via2.4"))
+    return columns
 
-    # label the pins
-    for net, letter in ((groups["A"].gate, "A"), (groups["B"].gate, "B")):
-        y1, y2 = (lower + w + edge for edge in gate_track[letter])
-        pin(draw, "met2", net, 0, y1, 2000, y2)
+
+def label_pins(draw, plan, groups, source, columns):
+    """Label the gates on their met2 tracks and the drains and source on their met3 columns."""
+    for letter in ("A", "B"):
+        y1, y2 = (plan.lower + plan.w + edge for edge in plan.gate_tracks[letter])
+        pin(draw, "met2", groups[letter].gate, 0, y1, 2000, y2)
     for net, key in ((groups["A"].drain, ("left", "d")), (groups["B"].drain, ("right", "d")), (source, ("left", "s"))):
-        x1, x2 = column_boxes[key]
-        pin(draw, "met3", net, x1, lower, x2, lower + 2000)
-    return draw, fingers
+        x1, x2 = columns[key]
+        pin(draw, "met3", net, x1, plan.lower, x2, plan.lower + 2000)
+
+
+def via(draw, layer, size, x, y):
+    """Draw one square cut centred on a point."""
+    draw.rect(layer, x - size // 2, y - size // 2, x + size // 2, y + size // 2)
 
 
 def pin(draw, metal, net, x1, y1, x2, y2):

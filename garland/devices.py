@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from garland.geometry import Drawing
+from garland.geometry import Drawing, snap_down
 from garland.netlist import KIT_DEVICES
 from garland.tech import rule
 
@@ -14,12 +14,16 @@ MOS_KINDS = {
 # Source-drain strip between two gates: one contact and its spacing to each gate
 STRIP = rule("licon.1") + 2 * max(rule("licon.11"), rule("licon.5c"))
 
-# Gate head above the diffusion, measured from the diffusion edge
+# Gate head beside the diffusion, measured from the diffusion edge
 HEAD_GAP = 100          # diffusion to poly bar, above poly.4
 HEAD_CONTACT = 190      # diffusion to poly contact (licon.14)
-HEAD_TOP = HEAD_CONTACT + rule("licon.1") + rule("licon.8a")
-MET1_BAR = (HEAD_CONTACT - rule("m1.5"), HEAD_CONTACT + rule("licon.1") + rule("m1.5"))
 STRIP_MET1 = 340        # source-drain met1 width, wide enough for a via with via.5a on both sides
+STRIP_INSET = 10        # source-drain met1 stops this far inside the diffusion unless a wider reach is asked
+
+
+def head_contact(reach):
+    """Diffusion edge to the gate contact, for strips whose met1 passes the edge by reach."""
+    return max(HEAD_CONTACT, reach + rule("m1.2") + rule("m1.5"))
 
 
 @dataclass
@@ -30,6 +34,7 @@ class FingerGroup:
     w: int
     l: int
     nf: int
+    reach: int = -STRIP_INSET
     drawing: Drawing = field(default_factory=Drawing)
     strips: list = field(default_factory=list)
 
@@ -44,6 +49,11 @@ class FingerGroup:
     def gate_x(self, finger):
         left = STRIP + finger * self.pitch
         return left, left + self.l
+
+    def gate_centre(self, finger):
+        """Centre of a finger's gate contact, on the grid below the gate's middle."""
+        left, right = self.gate_x(finger)
+        return snap_down((left + right) // 2)
 
     def strip_x(self, index):
         return index * self.pitch + STRIP // 2
@@ -62,9 +72,31 @@ class FingerGroup:
                 pairs.append((left, right))
         return pairs
 
+    @property
+    def contact(self):
+        return head_contact(self.reach)
+
+    @property
+    def head_top(self):
+        """Diffusion edge to the end of the poly head."""
+        return self.contact + rule("licon.1") + rule("licon.8a")
+
+    @property
+    def bar_reach(self):
+        """Diffusion edge to the outer edge of the met1 gate bar."""
+        return self.contact + rule("licon.1") + rule("m1.5")
+
+    @property
+    def bar_x(self):
+        """The x range of the met1 gate bars."""
+        size = rule("licon.1")
+        first = self.gate_centre(0) - size // 2 - rule("m1.5")
+        last = self.gate_centre(self.nf - 1) + size // 2 + rule("m1.5")
+        return first, last
+
     def head_bars(self):
         """The y ranges of the met1 gate bars, below and above the diffusion."""
-        low, high = MET1_BAR
+        low, high = self.contact - rule("m1.5"), self.bar_reach
         return (-high, -low), (self.w + low, self.w + high)
 
 
@@ -83,10 +115,15 @@ def check_mos(kind, w, l, nf):
         raise ValueError(f"finger count {nf} is under 1")
 
 
-def mos_fingers(kind, w, l, nf):
-    """Draw a finger group with its lower-left diffusion corner at the origin."""
+def mos_fingers(kind, w, l, nf, reach=-STRIP_INSET):
+    """Draw a finger group with its lower-left diffusion corner at the origin.
+
+    reach is how far the source-drain met1 passes each diffusion edge (negative: stops inside),
+    so that a narrow finger still holds the vias of every row track. The gate heads move out
+    to keep the met1 gate bars clear of the strips.
+    """
     check_mos(kind, w, l, nf)
-    group = FingerGroup(kind, w, l, nf)
+    group = FingerGroup(kind, w, l, nf, reach)
     draw = group.drawing
     size = rule("licon.1")
 
@@ -103,13 +140,13 @@ def mos_fingers(kind, w, l, nf):
     last = group.gate_x(nf - 1)[1]
     for finger in range(nf):
         left, right = group.gate_x(finger)
-        draw.rect("poly", left, -HEAD_TOP, right, w + HEAD_TOP)
+        draw.rect("poly", left, -group.head_top, right, w + group.head_top)
     for sign in (-1, 1):
         base = w if sign > 0 else 0
-        bar = sorted((base + sign * HEAD_GAP, base + sign * HEAD_TOP))
-        contact = sorted((base + sign * HEAD_CONTACT, base + sign * (HEAD_CONTACT + size)))
+        bar = sorted((base + sign * HEAD_GAP, base + sign * group.head_top))
+        contact = sorted((base + sign * group.contact, base + sign * (group.contact + size)))
         draw.rect("poly", first, bar[0], last, bar[1])
-        centres = [sum(group.gate_x(finger)) // 2 for finger in range(nf)]
+        centres = [group.gate_centre(finger) for finger in range(nf)]
         for centre in centres:
             draw.rect("licon", centre - size // 2, contact[0], centre + size // 2, contact[1])
             draw.rect("mcon", centre - size // 2, contact[0], centre + size // 2, contact[1])
@@ -130,5 +167,5 @@ def mos_fingers(kind, w, l, nf):
         draw.cuts("licon", size, rule("licon.2"), centre - size // 2, end, centre + size // 2, w - end)
         end = rule("m1.4") + 10
         draw.cuts("mcon", size, rule("ct.2"), centre - size // 2, end, centre + size // 2, w - end)
-        draw.rect("met1", centre - STRIP_MET1 // 2, 10, centre + STRIP_MET1 // 2, w - 10)
+        draw.rect("met1", centre - STRIP_MET1 // 2, -reach, centre + STRIP_MET1 // 2, w + reach)
     return group

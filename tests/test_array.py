@@ -1,8 +1,14 @@
 """Array compiler: patterns and centroids"""
 
+import klayout.db as db
 import pytest
 
-from garland.array import MosGroup, centroids, check_centroids, common_centroid, mos_pair_array
+from garland.array import (
+    GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, MosGroup, RowTracks, centroids, check_centroids,
+    common_centroid, mos_pair_array,
+)
+from garland.devices import head_contact, mos_fingers
+from garland.tech import rule
 
 PITCH_X = 13790
 PITCH_Y = 13500
@@ -66,3 +72,94 @@ def test_pair_array_refuses_a_third_group():
     groups = {"A": MosGroup("da", "ga"), "B": MosGroup("db", "gb")}
     with pytest.raises(ValueError, match="group other than A and B"):
         mos_pair_array("sky130_fd_pr__nfet_g5v0d10v5", 10000, 1000, 10, groups, ["ABCA", "BAAB"], "s", "vss")
+
+
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+GROUPS = {"A": MosGroup("da", "ga"), "B": MosGroup("db", "gb")}
+
+
+def build_pair(w=420, l=500, nf=1, rows=("ABBA", "BAAB")):
+    return mos_pair_array(NFET, w, l, nf, GROUPS, list(rows), "s", "vss")[0]
+
+
+@pytest.mark.parametrize("key, inside, past, words", [
+    ("w", 420, 415, "finger width w = 0.415 um is under the array's least of 0.42 um"),
+    ("w", 12000, 12005, "finger width w = 12.005 um is over the array's most of 12 um"),
+    ("l", 500, 495, "gate length l = 0.495 um is under the array's least of 0.5 um"),
+    ("l", 20000, 20005, "gate length l = 20.005 um is over the array's most of 20 um"),
+    ("nf", 1, 0, "finger count nf = 0 is under the array's least of 1"),
+    ("nf", 32, 33, "finger count nf = 33 is over the array's most of 32"),
+])
+def test_each_size_bound_builds_inside_and_is_refused_past_it(key, inside, past, words):
+    sizes = {"w": 420, "l": 500, "nf": 1}
+    build_pair(**{**sizes, key: inside})
+    with pytest.raises(ValueError, match=words):
+        build_pair(**{**sizes, key: past})
+
+
+@pytest.mark.parametrize("inside, past, words", [
+    (("ABBA", "BAAB"), ("ABB", "BAA"), "unit count per group units = 3 is under the array's least of 4"),
+    (("ABBA" * 4, "BAAB" * 4), ("ABBA" * 4 + "A", "BAAB" * 4 + "B"),
+     "unit count per group units = 17 is over the array's most of 16"),
+])
+def test_unit_count_bounds(inside, past, words):
+    build_pair(rows=inside)
+    with pytest.raises(ValueError, match=words):
+        build_pair(rows=past)
+
+
+@pytest.mark.parametrize("rows", [("ABBA", "BAAA"), ("ABBA", "BABB")])
+def test_unequal_groups_are_refused_in_both_orders(rows):
+    with pytest.raises(ValueError, match="equal unit counts"):
+        build_pair(rows=rows)
+
+
+def merged(draw, layer):
+    return draw.region(layer).merged()
+
+
+@pytest.mark.parametrize("w", [420, 1100, 2125, 2130, 12000])
+def test_row_tracks_never_overlap(w):
+    draw = build_pair(w=w, nf=2)
+    met2 = merged(draw, "met2")
+    assert met2.count() == 3 * 2 + 2, f"{met2.count()} met2 pieces at w = {w} nm, not six row and two gate tracks"
+    assert met2.space_check(rule("m2.2")).is_empty()
+
+
+@pytest.mark.parametrize("w", [420, 12000])
+def test_every_row_via_lands_on_one_strip_and_one_track(w):
+    draw = build_pair(w=w, nf=2)
+    met1, met2 = merged(draw, "met1"), merged(draw, "met2")
+    for cut in draw.region("via1").each():
+        box = db.Region(cut)
+        assert met1.interacting(box).count() == 1
+        assert met2.interacting(box).count() == 1
+        assert (box - met1).is_empty() and (box - met2).is_empty()
+
+
+def gate_pieces(draw, plan_y):
+    """The met1 pieces that reach the via1 cuts on one gate track."""
+    met1, met2 = merged(draw, "met1"), merged(draw, "met2")
+    track = met2.interacting(db.Region(db.Box(0, plan_y - 5, 10, plan_y + 5)))
+    cuts = draw.region("via1").interacting(track)
+    return met1.interacting(cuts)
+
+
+@pytest.mark.parametrize("l", [500, 2000])
+def test_single_finger_gate_stubs_stay_apart(l):
+    draw = build_pair(w=420, l=l, nf=1)
+    unit = mos_fingers(NFET, 420, l, 1, RowTracks.for_width(420).reach)
+    first = 420 + unit.bar_reach + GATE_TRACK_GAP + GATE_TRACK // 2
+    second = first + GATE_TRACK + GATE_TRACK_SPACE
+    a, b = gate_pieces(draw, first), gate_pieces(draw, second)
+    assert a.count() == 4 and b.count() == 4
+    assert (a & b).is_empty()
+    assert a.separation_check(b, rule("m1.2")).is_empty()
+
+
+def test_packed_tracks_widen_the_strips_and_move_the_heads_out():
+    packed = RowTracks.for_width(420)
+    assert packed.packed and packed.reach > 0
+    assert head_contact(packed.reach) == packed.reach + rule("m1.2") + rule("m1.5")
+    assert head_contact(-10) == 190
+    assert not RowTracks.for_width(10000).packed

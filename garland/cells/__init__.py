@@ -1,5 +1,5 @@
 """Tiles built by the array compiler"""
 
-from garland.cells import pair
+from garland.cells import pair, sweep
 
-CELLS = {"gt_pair": pair.build}
+CELLS = {"gt_pair": pair.build, **sweep.builders()}
