@@ -82,8 +82,8 @@ def test_gate_area_of_the_pair(built):
             w = float(fields[6].split("=")[1])
             l = float(fields[7].split("=")[1])
             areas[drain] = areas.get(drain, 0) + w * l
-    assert areas["da"] == pytest.approx(400)
-    assert areas["db"] == pytest.approx(400)
+    assert areas["da"] == pytest.approx(640)
+    assert areas["db"] == pytest.approx(640)
 
 
 def test_unknown_cell_fails_the_build(tmp_path):

@@ -8,10 +8,10 @@ NAME = "gt_pair"
 KIND = "sky130_fd_pr__nfet_g5v0d10v5"
 PORTS = ["ga", "gb", "da", "db", "s", "vss"]
 
-# Four units a side, each ten fingers of 10 um by 1 um: 400 um2 of gate a side
+# Four units a side, each 16 fingers of 10 um by 1 um: 640 um2 of gate a side
 FINGER_W = um(10)
 FINGER_L = um(1)
-FINGERS = 10
+FINGERS = 16
 UNITS = 4
 
 
