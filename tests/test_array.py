@@ -4,9 +4,10 @@ import klayout.db as db
 import pytest
 
 from garland.array import (
-    GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, MosGroup, RowTracks, centroids, check_centroids,
-    common_centroid, mos_pair_array,
+    GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, PAIR_ENVELOPE, MosGroup, RowTracks, centroids,
+    check_centroids, common_centroid, mos_pair_array,
 )
+from garland.cells import sweep
 from garland.devices import head_contact, mos_fingers
 from garland.tech import rule
 
@@ -163,3 +164,12 @@ def test_packed_tracks_widen_the_strips_and_move_the_heads_out():
     assert head_contact(packed.reach) == packed.reach + rule("m1.2") + rule("m1.5")
     assert head_contact(-10) == 190
     assert not RowTracks.for_width(10000).packed
+
+
+def test_the_sweep_reaches_both_bounds_of_every_parameter():
+    found = {key: set() for key in PAIR_ENVELOPE}
+    for w, l, nf, units in sweep.sizes().values():
+        for key, value in zip(("w", "l", "nf", "units"), (w, l, nf, units)):
+            found[key].add(value)
+    for key, (words, least, most) in PAIR_ENVELOPE.items():
+        assert {least, most} <= found[key], f"no sweep cell at a bound of the {words}"

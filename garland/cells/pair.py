@@ -15,13 +15,17 @@ FINGERS = 16
 UNITS = 4
 
 
-def build():
-    """Return the drawing and the circuit of gt_pair from one description."""
+def pair_tile(name, w, l, nf, units):
+    """Return the drawing and the circuit of a common-centroid pair from one description."""
     groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
-    rows = common_centroid({"A": UNITS, "B": UNITS})
-    draw, fingers = mos_pair_array(KIND, FINGER_W, FINGER_L, FINGERS, groups, rows, source="s", rail="vss")
+    rows = common_centroid({"A": units, "B": units})
+    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, rows, source="s", rail="vss")
 
-    circuit = Circuit(NAME, PORTS)
+    circuit = Circuit(name, PORTS)
     for drain, gate, source, body in fingers:
-        circuit.device(KIND, {"d": drain, "g": gate, "s": source, "b": body}, w=FINGER_W, l=FINGER_L)
+        circuit.device(KIND, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
     return draw, circuit
+
+
+def build():
+    return pair_tile(NAME, FINGER_W, FINGER_L, FINGERS, UNITS)

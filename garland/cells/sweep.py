@@ -1,10 +1,7 @@
 """Size sweep of the two-row common-centroid array"""
 
-from garland.array import PAIR_ENVELOPE, MosGroup, RowTracks, common_centroid, mos_pair_array
-from garland.netlist import Circuit
-
-KIND = "sky130_fd_pr__nfet_g5v0d10v5"
-PORTS = ["ga", "gb", "da", "db", "s", "vss"]
+from garland.array import PAIR_ENVELOPE, RowTracks
+from garland.cells.pair import pair_tile
 
 
 def bound(key, end):
@@ -37,16 +34,5 @@ def sizes():
     }
 
 
-def pair_cell(name, w, l, nf, units):
-    """One sweep cell: a pair array of the given size with the ports of gt_pair."""
-    groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
-    rows = common_centroid({"A": units, "B": units})
-    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, rows, source="s", rail="vss")
-    circuit = Circuit(name, PORTS)
-    for drain, gate, source, body in fingers:
-        circuit.device(KIND, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
-    return draw, circuit
-
-
 def builders():
-    return {name: (lambda name=name, size=size: pair_cell(name, *size)) for name, size in sizes().items()}
+    return {name: (lambda name=name, size=size: pair_tile(name, *size)) for name, size in sizes().items()}
