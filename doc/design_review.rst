@@ -23,8 +23,9 @@ Findings of the first review
      - The VGA's gain-of-8 amplifier, loaded by a 1/8 divider of low-value units, has a loop
        gain under 1 and a feedback pole below its crossover, so the 18 dB step reads 6 to 9 dB.
      - high
-     - Two small identical input pairs and a divider of narrow units of about 300 kOhm
-       (2.4 MOhm a side), for about 33 dB of loop gain.
+     - Two small identical input pairs and a divider of narrow units, for about 31 dB of
+       loop gain. The divider was first planned at 2.4 MOhm a side; cases S2 and F4 bring it
+       to about 1 MOhm a side.
      - ``vga`` rows ``gain_error`` and ``loop_phase_margin`` at every corner. Comes with the
        VGA; open as ``vga:spec:gain_error`` and ``vga:spec:loop_phase_margin``.
    * - R2
@@ -53,12 +54,12 @@ Findings of the first review
      - A pair of 250 um2 a side has only 12 % margin on the offset row, less than the 13 %
        error of a 30-sample sigma.
      - medium
-     - ``gt_pair`` has 400 um2 of gate a side (1.74 mV at 3 sigma by hand), and every Monte
-       Carlo row is to be sized for 40 % margin on its 3-sigma value.
-     - ``tiles`` row ``pair_offset``, met in the run named in the tile datasheet. The
-       300-sample schematic run gives 1.86 mV, which leaves the limit 1.34 times the value,
-       short of the 40 % margin. The tile datasheet gives the figures. The ``ota`` row ``offset``
-       comes with the OTA.
+     - Every Monte Carlo row is sized for 40 % margin on its 3-sigma value, measured against
+       the limit. ``gt_pair`` first had 400 um2 of gate a side, which F6 showed short of that
+       margin, and now has 640 um2 a side.
+     - ``tiles`` row ``pair_offset``, met in the CI run named in the tile datasheet, and the
+       300-sample schematic run named there (1.40 mV, a margin of 44 %). The ``ota`` row
+       ``offset`` comes with the OTA.
    * - R6
      - A tail cut to half its width still slews at about 10 V/us, so the undersized-tail fault
        is caught only by a few percent.
@@ -92,8 +93,8 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-These cases were found by reading the plan and the specification. None of the parts they
-concern is built yet, so none has been simulated here. Each is held open in
+These cases were checked against the plan, and case S2 with a kit-model run. None of the parts
+they concern is built yet, so nothing here has simulated them. Each is held open in
 ``signoff/pending`` until the part that it concerns is built and its run passes.
 
 .. list-table::
@@ -110,23 +111,95 @@ concern is built yet, so none has been simulated here. Each is held open in
        linearise around a balanced solution, so a VGA whose outputs oscillate together or
        never settle after the supply ramp passes every row.
      - high
-     - The OTA's ``cmloop`` and ``startup`` benches also run on ``gt_vga`` at all seven
-       corners, held to the OTA's limits, as a project check that gates CI.
-     - Comes with the VGA; held in the reason of ``vga:spec:loop_phase_margin``.
+     - The VGA has its own rows ``cm_phase_margin`` (45 degrees) and ``startup`` (50 mV) at
+       every corner, judged by decks of its own (see F3).
+     - ``vga`` rows ``cm_phase_margin`` and ``startup``. Come with the VGA; open as
+       ``vga:spec:cm_phase_margin`` and ``vga:spec:startup``.
    * - S2
-     - The 2.4 MOhm feedback divider carries its own capacitance to substrate (about
-       360 fF a side), whose distributed pole near 2 MHz leaves about 5 degrees of loop phase
-       margin.
-     - high
-     - The loop budget counts the string's distributed capacitance, and a small metal
-       capacitor from each output to its tap sets the 1/8 ratio at high frequency.
-     - ``vga`` row ``loop_phase_margin`` on the extracted netlist. Comes with the VGA; held in
-       the reason of ``vga:spec:loop_phase_margin``.
+     - The feedback divider carries its own capacitance to substrate, which takes loop phase.
+       Held only in part. The case estimated 85 degrees of lag at 2 MHz for 2.4 MOhm a side. A
+       kit-model run of eight 0.35 um units gave 27 degrees for 2.24 MOhm a side, and 4 degrees
+       for 0.75 MOhm.
+     - medium
+     - The divider is about 1 MOhm a side, where it adds 4 to 8 degrees of lag at 2 MHz over
+       the corners. The crossover follows from F4.
+     - ``vga`` row ``loop_phase_margin`` on the extracted netlist. Comes with the VGA; open as
+       ``vga:spec:loop_phase_margin``.
    * - S3
      - The OTA's port table allows 1.2 to 2.0 V of input common mode, but its benches set
        one common mode. At 1.2 V and ss, -40 C the tail may leave saturation unseen.
      - medium
-     - The ``ac``, ``dc`` and ``tran`` benches of the OTA run at 1.2 V, mid-range and 2.0 V of
-       input common mode, and each row takes the worst value.
-     - ``ota`` rows ``dc_gain``, ``gbw``, ``offset`` and ``slew_rate``. Comes with the OTA;
+     - The ``ac``, ``dc`` and ``tran`` benches of the OTA run at 1.2, 1.6 and 2.0 V of input
+       common mode, and each row takes the worst value.
+     - ``ota`` rows ``dc_gain``, ``gbw``, ``offset`` and ``slew_rate``. Come with the OTA;
        held in the reasons of those rows in ``signoff/pending``.
+
+Findings of the review of the changes
+-------------------------------------
+
+These findings come from the section Review of the changes of the Design review of the
+architecture, written after the cases above and the block layout section came into the plan.
+Only F6 concerns a part that is built, so it is the only one met here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - A ring drawn around a whole band of the OTA encloses every gate of ``gt_pair``, so
+       the guard ring check passes when the pair's own ring is removed.
+     - high
+     - The block draws no band ring, and every tile keeps its own. The ring check judges
+       each tile instance: the loop must lie in the same tile cell and enclose no device of
+       another tile.
+     - ``ota`` fault ``missing_guard_ring``, and a test of the check on a block whose tile
+       ring is removed under a neighbour's loop. Come with the ring check and the OTA
+       layout; open as ``tiles:faults`` and ``ota:faults``.
+   * - F2
+     - On a clean checkout the behavioural model is never compiled, so the ``behaviour``
+       bench finds no .osdi and the ``model_*`` rows cannot run.
+     - medium
+     - The default ``make`` target fits from the committed table, writes the Verilog-A and
+       compiles it before any ``signoff run``.
+     - ``.ci/run`` on a clean clone with the ``behaviour`` bench. Comes with the behavioural
+       view; open as ``ota:spec:model_*``.
+   * - F3
+     - The OTA's ``cmloop`` and ``startup`` decks cannot run on ``gt_vga``, which has ``sel``
+       pins and no amplifier inputs as ports. The select gates would float and turn every
+       switch off.
+     - medium
+     - The VGA has its own decks. They drive ``sel0`` or ``sel3`` high, feed the inputs at
+       ``vcm`` through the ladder, measure from the ports and report the worst of the two.
+     - ``vga`` rows ``cm_phase_margin`` and ``startup``. Come with the VGA.
+   * - F4
+     - A single-pole loop has T0 = 2 pi f_c R_L C_L, so a 2 MHz crossover with 1 MOhm and
+       2 pF allows about 28 dB of loop gain, short of the 31 dB that the stretch row
+       ``gain_error_tight`` needs.
+     - low
+     - The crossover is set by ``loop_phase_margin`` rather than a fixed frequency. The
+       pairs' gm is doubled, which gives about 4 MHz at ff_cold (77 degrees) and about 31 dB
+       at ss_hot.
+     - ``vga`` rows ``gain_error``, ``loop_phase_margin`` and ``gain_error_tight``. Come with
+       the VGA; open as ``vga:spec:gain_error`` and ``vga:spec:loop_phase_margin``.
+   * - F5
+     - Left-edge assignment of a mirrored channel gives twin nets different tracks, so their
+       lengths differ by a track pitch. It also ignores vertical constraints, so two met3
+       drops can overlap.
+     - low
+     - The left half is routed with its vertical constraints and mirrored, and nets that
+       cross the axis get a centred track of their own.
+     - Router tests and the twin-length test of the OTA block. Come with the channel router;
+       open as ``ota:drc`` and ``ota:lvs``.
+   * - F6
+     - A pair of 400 um2 a side gives 1.74 mV at 3 sigma by hand, a margin of 30 % against the
+       2.5 mV limit, short of 40 %.
+     - low
+     - Margin is measured against the limit. ``gt_pair`` has 640 um2 of gate a side, as four
+       units a side of 16 fingers of 10 um by 1 um (1.37 mV at 3 sigma by hand, 45 %).
+     - ``tiles`` row ``pair_offset``, and the 300-sample schematic run named in the tile
+       datasheet (1.40 mV, 44 %).

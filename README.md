@@ -7,8 +7,9 @@ and one Python description of each cell gives both its GDS (through klayout.db) 
 SPICE netlist. The tiles are the building blocks of a fully differential OTA and a
 resistor-ladder VGA.
 
-The first tile is the input pair `gt_pair`; its datasheet is `doc/tiles.rst`. The findings of
-the design review and how each is covered are in `doc/design_review.rst`.
+The first tile is the input pair `gt_pair`; its datasheet is `doc/tiles.rst`, which also gives
+the sizes that the pair array accepts and the sweep cells that CI checks at each bound. The
+findings of the design review and how each is covered are in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -40,12 +41,15 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
 `signoff run signoff/tiles.toml` whole, fails when that fails, and prints `signoff/pending`.
-It must end within 60 minutes on two cores.
+It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
+the larger `gt_pair` extracts with 39665 wiring resistors instead of 22449, and each of its
+37 ngspice runs slows with them.
 
 | Run | Command | Time |
 |---|---|---|
 | CI run 1: clean clone of commit `f421697`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 2 min 35 s, of which 144 s in the `spec` check |
 | CI run 2: clean clone of commit `fae1ecd`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 3 min 11 s, of which 178 s in the `spec` check |
+| CI run 3: clean clone of commit `2795f36`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 9 min 32 s, of which 556 s in the `spec` check |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
