@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.devices import STRIP, STRIP_INSET, STRIP_MET1, mos_fingers
+from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, mos_fingers
 from garland.geometry import Drawing
 from garland.ring import TAP_WIDTH, tap_ring, tap_strip
 from garland.tech import GRID, rule
@@ -35,11 +35,12 @@ STRIP_OVERHANG = STRIP_MET1 // 2 - STRIP // 2
 VIA1 = 150
 VIA2 = 200
 
-# Sizes the two-row common-centroid array draws clean, in nm and units per group. The width
-# bound keeps the far edge of each matched row within 15 um of a tap contact (LU.2).
+# Sizes the two-row common-centroid array draws clean, in nm and units per group. The least
+# sizes are the finger group's own; the most width keeps the far edge of each matched row
+# within 15 um of a tap contact (LU.2).
 PAIR_ENVELOPE = {
-    "w": ("finger width", 420, 12000),
-    "l": ("gate length", 500, 20000),
+    "w": ("finger width", min(kind["wmin"] for kind in MOS_KINDS.values()), 12000),
+    "l": ("gate length", rule("poly.13"), 20000),
     "nf": ("finger count", 1, 32),
     "units": ("unit count per group", 4, 16),
 }
