@@ -93,9 +93,10 @@ Findings of the first review
 Cases of the second review
 --------------------------
 
-These cases were checked against the plan, and case S2 with a kit-model run. None of the parts
-they concern is built yet, so nothing here has simulated them. Each is held open in
-``signoff/pending`` until the part that it concerns is built and its run passes.
+These cases and the kit-model run of case S2 are those of the section Second review cases of
+the Design review of the architecture. None of the parts they concern is built yet, so
+nothing here has simulated them. Each is held open in ``signoff/pending`` until the part that
+it concerns is built and its run passes.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +140,9 @@ Findings of the review of the changes
 
 These findings come from the section Review of the changes of the Design review of the
 architecture, written after the cases above and the block layout section came into the plan.
-Only F6 concerns a part that is built, so it is the only one met here.
+The figures of F1 to F5 and the hand figure of F6 are that document's, from its hand
+calculations and kit-model runs, and nothing here has simulated them. Only F6 concerns a part
+that is built, so it is the only one met here, with the runs named in its row.
 
 .. list-table::
    :header-rows: 1

@@ -164,7 +164,9 @@ error that names the parameter and the bound it passes. ``gt_pair`` is one such 
      - ABBA over BAAB takes four units a group for each repeat, so the count is a multiple
        of 4. Both groups have equal counts.
 
-Every size is on the 5 nm grid. The layout follows the size in these ways:
+Every size is on the 5 nm grid. The layout follows the size in the ways below. The widths and
+lengths in this list are the generator's own values, computed from the rule values in
+``garland/tech.py``, and not measured.
 
 * Each matched row has three met2 tracks (``s``, ``da`` and ``db``). On a finger of 2.13 um
   or more they are 500 nm wide at 0.2, 0.5 and 0.8 of the width. On a narrower finger they
@@ -247,9 +249,9 @@ ports are those of ``gt_pair``.
 In CI run 3 every sweep cell passed DRC (Magic and KLayout) and LVS, and was extracted.
 
 The sweep takes each bound with the other sizes small. It does not draw the far corner of the
-whole envelope (12 um, 20 um, 32 fingers and 16 units, an array about 11.7 mm wide), because
-its DRC would take much of the CI budget. The probe below draws sizes over the whole envelope
-at once, with several large parameters together.
+whole envelope (12 um, 20 um, 32 fingers and 16 units), which the generator's pitches make an
+array about 11.7 mm wide, because its DRC would take much of the CI budget. The probe below
+draws sizes over the whole envelope at once, with several large parameters together.
 
 The probe is a score, not a gate, and is not run in CI::
 

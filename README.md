@@ -42,8 +42,8 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
 `signoff run signoff/tiles.toml` whole, fails when that fails, and prints `signoff/pending`.
 It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
-the larger `gt_pair` extracts with 39665 wiring resistors instead of 22449, and each of its
-37 ngspice runs slows with them.
+the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
+run 1, and each of its 37 ngspice runs slows with them.
 
 | Run | Command | Time |
 |---|---|---|
