@@ -3,8 +3,9 @@
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
 CONFIGS = signoff/tiles.toml
+STUDY = gt_pair gt_pair_inter gt_pair_side gt_mirror gt_mirror_inter gt_mirror_side
 
-.PHONY: all cells signoff test clean
+.PHONY: all cells signoff gradient test clean
 
 all: signoff
 
@@ -22,6 +23,12 @@ signoff: cells
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status
+
+# Print the gradient study of the matched tiles and their pattern variants
+gradient: cells
+	@for cell in $(STUDY); do \
+		$(PYTHON) -m garland.checks.gradient build/gds/$$cell.gds $$cell || exit 1; \
+	done
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

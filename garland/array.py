@@ -4,9 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, mos_fingers
+from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers
 from garland.geometry import Drawing
-from garland.ring import TAP_WIDTH, tap_ring, tap_strip
+from garland.ring import TAP_WIDTH, tap_ring, tap_strip, well_margin
 from garland.tech import GRID, rule
 
 DUMMY = "D"
@@ -35,14 +35,14 @@ STRIP_OVERHANG = STRIP_MET1 // 2 - STRIP // 2
 VIA1 = 150
 VIA2 = 200
 
-# Sizes the two-row common-centroid array draws clean, in nm and units per group. The least
-# sizes are the finger group's own; the most width keeps the far edge of each matched row
-# within 15 um of a tap contact (LU.2).
+# Sizes the two-row array draws clean, in nm and matched units per row. The least sizes are
+# the finger group's own; the most width keeps the far edge of each matched row within 15 um
+# of a tap contact (LU.2).
 PAIR_ENVELOPE = {
     "w": ("finger width", min(kind["wmin"] for kind in MOS_KINDS.values()), 12000),
     "l": ("gate length", rule("poly.13"), 20000),
     "nf": ("finger count", 1, 32),
-    "units": ("unit count per group", 4, 16),
+    "units": ("units per row", 4, 16),
 }
 
 
@@ -58,18 +58,68 @@ def check_envelope(envelope, **sizes):
             raise ValueError(f"{words} {key} = {shown(value)} is over the array's most of {shown(most)}")
 
 
-def common_centroid(counts):
-    """Two-row common-centroid rows for two groups of equal unit count: ABBA over BAAB."""
+@dataclass
+class Pattern:
+    """Matched rows, top first, without their end dummies."""
+
+    name: str
+    rows: list
+    centred: bool
+
+
+def pair_counts(counts):
     names = sorted(counts)
     if len(names) != 2:
-        raise ValueError(f"a two-row common centroid takes two groups, got {names}")
-    first, second = names
+        raise ValueError(f"a matched pattern takes two groups, got {names}")
+    for name in names:
+        if counts[name] < 1:
+            raise ValueError(f"group {name} has {counts[name]} units, at least one is needed")
+    return names
+
+
+def common_centroid(counts):
+    """Two-row common-centroid rows for two groups of equal unit count: ABBA over BAAB."""
+    first, second = pair_counts(counts)
     if counts[first] != counts[second] or counts[first] % 4:
         raise ValueError(f"a two-row common centroid needs equal counts divisible by 4, got {counts}")
     quad = first + second + second + first
     flip = second + first + first + second
     repeat = counts[first] // 4
-    return [quad * repeat, flip * repeat]
+    return Pattern("common centroid", [quad * repeat, flip * repeat], True)
+
+
+def split_rows(counts, rows):
+    """Each group's units in one row, refusing a count that the rows do not share evenly."""
+    for name, count in counts.items():
+        if count % rows:
+            raise ValueError(f"group {name} has {count} units, which {rows} rows do not share evenly")
+    return {name: count // rows for name, count in counts.items()}
+
+
+def interdigitated(counts, rows=1):
+    """Spread the smaller group evenly through the larger one, the same in every row.
+
+    Each period holds one unit of the smaller group in the middle of its share of the larger
+    one (1:4 gives BBABB), so the larger count must be a whole multiple of the smaller.
+    """
+    first, second = pair_counts(counts)
+    per_row = split_rows(counts, rows)
+    fewer, more = sorted((first, second), key=lambda name: (per_row[name], name))
+    if per_row[more] % per_row[fewer]:
+        raise ValueError(
+            f"an interdigitated row can't spread {per_row[fewer]} units of {fewer} evenly among "
+            f"{per_row[more]} of {more}: the larger count must be a whole multiple of the smaller"
+        )
+    share = per_row[more] // per_row[fewer]
+    period = more * (share // 2) + fewer + more * (share - share // 2)
+    return Pattern("interdigitated", [period * per_row[fewer]] * rows, False)
+
+
+def side_by_side(counts, rows=1):
+    """Place each group's units together, the first group on the left in every row."""
+    first, second = pair_counts(counts)
+    per_row = split_rows(counts, rows)
+    return Pattern("side by side", [first * per_row[first] + second * per_row[second]] * rows, False)
 
 
 def centroids(rows, pitch_x, pitch_y):
@@ -200,25 +250,31 @@ class PairPlan:
         return self.columns * self.pitch_x - UNIT_GAP
 
 
-def mos_pair_array(kind, w, l, nf, groups, rows, source, rail):
+def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
     """Place, tie and route a two-row matched MOS array with dummies and a tap ring.
 
-    groups maps the letters A and B to MosGroup nets; rows holds the two matched rows, top
-    first. Returns the drawing and a list of (drain, gate, source, body) for every finger.
+    groups maps the letters A and B to MosGroup nets, and pattern holds the two matched rows.
+    A gate net that is also a drain net (a mirror's diode side) is joined to that drain's
+    column, and a source on the rail is joined to the ring. Returns the drawing and a list of
+    (drain, gate, source, body) for every finger.
     """
+    rows = pattern.rows
     if sorted(groups) != ["A", "B"] or len(rows) != 2:
         raise ValueError("the pair array takes groups A and B in two rows")
     for row in rows:
         if set(row) - {"A", "B"}:
             raise ValueError(f"row {row} holds a group other than A and B")
-    units = sum(row.count("A") for row in rows)
-    if sum(row.count("B") for row in rows) != units:
-        raise ValueError(f"the pair array takes equal unit counts of A and B, got rows {rows}")
-    check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=units)
+    if len(rows[0]) != len(rows[1]):
+        raise ValueError(f"rows of a pattern must be of equal length, got {rows}")
+    for letter in ("A", "B"):
+        if not any(letter in row for row in rows):
+            raise ValueError(f"group {letter} has no unit in rows {rows}")
+    check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=len(rows[0]))
     tracks = RowTracks.for_width(w)
     unit = mos_fingers(kind, w, l, nf, tracks.reach)
     plan = PairPlan(unit, tracks, rows, len(rows[0]) + 2)
-    check_centroids(rows, plan.pitch_x, plan.upper)
+    if pattern.centred:
+        check_centroids(rows, plan.pitch_x, plan.upper)
 
     draw = Drawing()
     placed = place_units(draw, plan)
@@ -235,6 +291,9 @@ def mos_pair_array(kind, w, l, nf, groups, rows, source, rail):
     route_gates(draw, plan, placed)
     row_tracks = route_rows(draw, plan, placed)
     columns = join_rows(draw, plan, row_tracks)
+    join_gates(draw, plan, groups, columns)
+    if source == rail:
+        join_source_to_ring(draw, plan, row_tracks)
     label_pins(draw, plan, groups, source, columns)
     return draw, fingers
 
@@ -253,23 +312,26 @@ def place_units(draw, plan):
 
 
 def cover_rows(draw, plan):
-    """Cover each row with one implant band and one threshold marker band."""
+    """Cover each row with one band of every implant and well of its finger group."""
     for y in (plan.bottom, plan.lower, plan.upper, plan.top):
-        for layer, enclosure in (("nsdm", rule("nsd.5a")), ("hvntm", rule("hvntm.4"))):
+        for layer, enclosure in implants(plan.unit.kind):
             draw.rect(layer, -enclosure, y - enclosure, plan.width + enclosure, y + plan.w + enclosure)
 
 
 def draw_ring(draw, plan, rail):
     """Draw the ring, a tap strip across each dummy row gap and the thick-oxide marker over all."""
+    kind = MOS_KINDS[plan.unit.kind]["ring"]
     inner = (-RING_MARGIN, plan.bottom - RING_MARGIN, plan.width + RING_MARGIN, plan.top + plan.w + RING_MARGIN)
-    ring, outer = tap_ring("ptap", *inner, rail)
+    ring, outer = tap_ring(kind, *inner, rail)
     draw.add(ring)
 
     # keep every diffusion within a row of a tap
     for y in (plan.bottom + plan.w, plan.upper + plan.w):
         middle = y + DUMMY_ROW_GAP // 2
-        draw.add(tap_strip("ptap", inner[0], middle - TAP_WIDTH // 2, inner[2], middle + TAP_WIDTH // 2))
-    enclosure = rule("hvi.2a")
+        draw.add(tap_strip(kind, inner[0], middle - TAP_WIDTH // 2, inner[2], middle + TAP_WIDTH // 2))
+
+    # cover the ring and its well with the thick-oxide marker
+    enclosure = max(rule("hvi.2a"), well_margin(kind))
     draw.rect("hvi", outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, outer[3] + enclosure)
 
 
@@ -351,6 +413,29 @@ def join_rows(draw, plan, tracks):
                 draw.cuts("via2", VIA2, rule("via2.2"), x1 + rule("m3.4"), y1 + rule("via2.4"),
                           x2 - rule("m3.4"), y2 - rule("via2.4"))
     return columns
+
+
+def join_gates(draw, plan, groups, columns):
+    """Join each gate track to the drain column of the same net, where there is one."""
+    drains = {groups["A"].drain: ("left", "d"), groups["B"].drain: ("right", "d")}
+    for letter in ("A", "B"):
+        key = drains.get(groups[letter].gate)
+        if key is None:
+            continue
+        x1, x2 = columns[key]
+        y1, y2 = (plan.lower + plan.w + edge for edge in plan.gate_tracks[letter])
+        draw.cuts("via2", VIA2, rule("via2.2"), x1 + rule("m3.4"), y1 + rule("via2.4"),
+                  x2 - rule("m3.4"), y2 - rule("via2.4"))
+
+
+def join_source_to_ring(draw, plan, tracks):
+    """Run each row's source track out to both sides of the ring and drop a via onto its strap."""
+    left, right = -RING_MARGIN - TAP_WIDTH, plan.width + RING_MARGIN + TAP_WIDTH
+    for y in (plan.lower, plan.upper):
+        y1, y2 = tracks[(y, "s")]
+        draw.rect("met2", left, y1, right, y2)
+        for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
+            via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
 
 
 def label_pins(draw, plan, groups, source, columns):

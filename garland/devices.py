@@ -6,9 +6,18 @@ from garland.geometry import Drawing, snap_down
 from garland.netlist import KIT_DEVICES
 from garland.tech import rule
 
-# Each kind: source-drain implant, thick-oxide implant, least finger width (model bins) in nm
+# Each kind: source-drain implant and its enclosure rule, thick-oxide implant, well, guard
+# ring, least finger width (model bins) and least diffusion to gate contact, in nm. A gate
+# contact must stay clear of psdm (licon.9), which passes the P+ diffusion by psd.5a.
 MOS_KINDS = {
-    "sky130_fd_pr__nfet_g5v0d10v5": {"implant": "nsdm", "threshold": "hvntm", "wmin": 420},
+    "sky130_fd_pr__nfet_g5v0d10v5": {
+        "implant": "nsdm", "enclosure": "nsd.5a", "threshold": "hvntm", "well": None, "ring": "ptap",
+        "wmin": 420, "contact": rule("licon.14"),
+    },
+    "sky130_fd_pr__pfet_g5v0d10v5": {
+        "implant": "psdm", "enclosure": "psd.5a", "threshold": None, "well": "nwell", "ring": "ntap",
+        "wmin": 420, "contact": rule("psd.5a") + rule("licon.9"),
+    },
 }
 
 # Source-drain strip between two gates: one contact and its spacing to each gate
@@ -16,14 +25,13 @@ STRIP = rule("licon.1") + 2 * max(rule("licon.11"), rule("licon.5c"))
 
 # Gate head beside the diffusion, measured from the diffusion edge
 HEAD_GAP = 100          # diffusion to poly bar, above poly.4
-HEAD_CONTACT = 190      # diffusion to poly contact (licon.14)
 STRIP_MET1 = 340        # source-drain met1 width, wide enough for a via with via.5a on both sides
 STRIP_INSET = 10        # source-drain met1 stops this far inside the diffusion unless a wider reach is asked
 
 
-def head_contact(reach):
+def head_contact(kind, reach):
     """Diffusion edge to the gate contact, for strips whose met1 passes the edge by reach."""
-    return max(HEAD_CONTACT, reach + rule("m1.2") + rule("m1.5"))
+    return max(MOS_KINDS[kind]["contact"], reach + rule("m1.2") + rule("m1.5"))
 
 
 @dataclass
@@ -74,7 +82,7 @@ class FingerGroup:
 
     @property
     def contact(self):
-        return head_contact(self.reach)
+        return head_contact(self.kind, self.reach)
 
     @property
     def head_top(self):
@@ -115,6 +123,17 @@ def check_mos(kind, w, l, nf):
         raise ValueError(f"finger count {nf} is under 1")
 
 
+def implants(kind):
+    """The layers that cover a finger group's diffusion, each with its enclosure in nm."""
+    spec = MOS_KINDS[kind]
+    layers = [(spec["implant"], rule(spec["enclosure"]))]
+    if spec["threshold"]:
+        layers.append((spec["threshold"], rule("hvntm.4")))
+    if spec["well"]:
+        layers.append((spec["well"], rule("diff/tap.17")))
+    return layers
+
+
 def mos_fingers(kind, w, l, nf, reach=-STRIP_INSET):
     """Draw a finger group with its lower-left diffusion corner at the origin.
 
@@ -127,13 +146,10 @@ def mos_fingers(kind, w, l, nf, reach=-STRIP_INSET):
     draw = group.drawing
     size = rule("licon.1")
 
-    # diffusion and implants
+    # diffusion, implants and well
     draw.rect("diff", 0, 0, group.width, w)
-    implant = MOS_KINDS[kind]["implant"]
-    enclosure = rule("nsd.5a")
-    draw.rect(implant, -enclosure, -enclosure, group.width + enclosure, w + enclosure)
-    enclosure = rule("hvntm.4")
-    draw.rect(MOS_KINDS[kind]["threshold"], -enclosure, -enclosure, group.width + enclosure, w + enclosure)
+    for layer, enclosure in implants(kind):
+        draw.rect(layer, -enclosure, -enclosure, group.width + enclosure, w + enclosure)
 
     # gates with a contacted poly bar at each end
     first = group.gate_x(0)[0]

@@ -7,7 +7,8 @@ TAP_WIDTH = 410
 CONTACT_PITCH = 510
 
 RING_KINDS = {
-    "ptap": {"implant": "psdm", "enclosure": "psd.5a", "well": None},
+    "ptap": {"implant": "psdm", "enclosure": "psd.5b", "well": None},
+    "ntap": {"implant": "nsdm", "enclosure": "nsd.5b", "well": "nwell"},
 }
 
 
@@ -42,6 +43,12 @@ def tap_ring(kind, left, bottom, right, top, net):
     for x1, y1, x2, y2 in sides:
         tap_bar(draw, kind, x1, y1, x2, y2)
 
+    # fill the ring with its well, so every device inside shares it
+    well = ring_kind(kind)["well"]
+    if well:
+        enclosure = rule("diff/tap.19")
+        draw.rect(well, outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, outer[3] + enclosure)
+
     # contacts along each side, clear of the corners
     size = rule("licon.1")
     margin = (width - size) // 2
@@ -56,6 +63,11 @@ def tap_ring(kind, left, bottom, right, top, net):
     draw.label("met1_label", net, outer[0] + width // 2, (bottom + top) // 2)
     draw.rect("met1_pin", outer[0], bottom, left, top)
     return draw, outer
+
+
+def well_margin(kind):
+    """How far the ring's well passes its outer edge, or 0 for a ring without a well."""
+    return rule("diff/tap.19") if ring_kind(kind)["well"] else 0
 
 
 def tap_strip(kind, x1, y1, x2, y2):

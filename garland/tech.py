@@ -51,6 +51,7 @@ RULES = {
     "licon.5c": 60,             # diffusion around a contact, one pair of sides
     "licon.8": 50,              # poly around a contact
     "licon.8a": 80,             # poly around a contact, one pair of sides
+    "licon.9": 110,             # poly contact to psdm
     "licon.11": 55,             # diffusion contact to gate
     "licon.14": 190,            # poly contact to diffusion
     "licon.15": 100,            # npc around a poly contact
@@ -80,7 +81,11 @@ RULES = {
     "via2.5": 85,               # met3 around via2, one pair of sides
     "npc.1": 270,               # npc width
     "nsd.5a": 125,              # nsdm around N+ diffusion
-    "psd.5a": 125,              # psdm around P+ tap
+    "nsd.5b": 125,              # nsdm around N+ tap
+    "psd.5a": 125,              # psdm around P+ diffusion
+    "psd.5b": 125,              # psdm around P+ tap
+    "diff/tap.17": 330,         # nwell around thick-oxide P+ diffusion
+    "diff/tap.19": 330,         # nwell around thick-oxide N+ tap
     "hvntm.4": 185,             # hvntm around thick-oxide N+ diffusion
     "hvi.2a": 185,              # hvi around thick-oxide diffusion and tap
 }

@@ -4,8 +4,8 @@ import klayout.db as db
 import pytest
 
 from garland.array import (
-    GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, PAIR_ENVELOPE, MosGroup, RowTracks, centroids,
-    check_centroids, common_centroid, mos_pair_array,
+    GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, PAIR_ENVELOPE, MosGroup, Pattern, RowTracks, centroids,
+    check_centroids, common_centroid, interdigitated, mos_pair_array, side_by_side,
 )
 from garland.cells import sweep
 from garland.devices import head_contact, mos_fingers
@@ -16,8 +16,9 @@ PITCH_Y = 13500
 
 
 def test_common_centroid_rows():
-    assert common_centroid({"A": 4, "B": 4}) == ["ABBA", "BAAB"]
-    assert common_centroid({"A": 8, "B": 8}) == ["ABBAABBA", "BAABBAAB"]
+    assert common_centroid({"A": 4, "B": 4}).rows == ["ABBA", "BAAB"]
+    assert common_centroid({"A": 8, "B": 8}).rows == ["ABBAABBA", "BAABBAAB"]
+    assert common_centroid({"A": 4, "B": 4}).centred
 
 
 def test_abba_over_baab_centroids_agree():
@@ -72,15 +73,19 @@ def test_garbled_patterns_are_refused():
 def test_pair_array_refuses_a_third_group():
     groups = {"A": MosGroup("da", "ga"), "B": MosGroup("db", "gb")}
     with pytest.raises(ValueError, match="group other than A and B"):
-        mos_pair_array("sky130_fd_pr__nfet_g5v0d10v5", 10000, 1000, 10, groups, ["ABCA", "BAAB"], "s", "vss")
+        mos_pair_array("sky130_fd_pr__nfet_g5v0d10v5", 10000, 1000, 10, groups, centred("ABCA", "BAAB"), "s", "vss")
 
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 GROUPS = {"A": MosGroup("da", "ga"), "B": MosGroup("db", "gb")}
 
 
+def centred(*rows):
+    return Pattern("common centroid", list(rows), True)
+
+
 def build_pair(w=420, l=500, nf=1, rows=("ABBA", "BAAB")):
-    return mos_pair_array(NFET, w, l, nf, GROUPS, list(rows), "s", "vss")[0]
+    return mos_pair_array(NFET, w, l, nf, GROUPS, centred(*rows), "s", "vss")[0]
 
 
 @pytest.mark.parametrize("key, inside, past, words", [
@@ -99,9 +104,9 @@ def test_each_size_bound_builds_inside_and_is_refused_past_it(key, inside, past,
 
 
 @pytest.mark.parametrize("inside, past, words", [
-    (("ABBA", "BAAB"), ("ABB", "BAA"), "unit count per group units = 3 is under the array's least of 4"),
+    (("ABBA", "BAAB"), ("ABB", "BAA"), "units per row units = 3 is under the array's least of 4"),
     (("ABBA" * 4, "BAAB" * 4), ("ABBA" * 4 + "A", "BAAB" * 4 + "B"),
-     "unit count per group units = 17 is over the array's most of 16"),
+     "units per row units = 17 is over the array's most of 16"),
 ])
 def test_unit_count_bounds(inside, past, words):
     build_pair(rows=inside)
@@ -111,8 +116,13 @@ def test_unit_count_bounds(inside, past, words):
 
 @pytest.mark.parametrize("rows", [("ABBA", "BAAA"), ("ABBA", "BABB")])
 def test_unequal_groups_are_refused_in_both_orders(rows):
-    with pytest.raises(ValueError, match="equal unit counts"):
+    with pytest.raises(ValueError, match="centroid"):
         build_pair(rows=rows)
+
+
+def test_rows_of_unequal_length_are_refused():
+    with pytest.raises(ValueError, match="equal length"):
+        build_pair(rows=("ABBA", "BAABBA"))
 
 
 def merged(draw, layer):
@@ -161,8 +171,8 @@ def test_single_finger_gate_stubs_stay_apart(l):
 def test_packed_tracks_widen_the_strips_and_move_the_heads_out():
     packed = RowTracks.for_width(420)
     assert packed.packed and packed.reach > 0
-    assert head_contact(packed.reach) == packed.reach + rule("m1.2") + rule("m1.5")
-    assert head_contact(-10) == 190
+    assert head_contact(NFET, packed.reach) == packed.reach + rule("m1.2") + rule("m1.5")
+    assert head_contact(NFET, -10) == 190
     assert not RowTracks.for_width(10000).packed
 
 

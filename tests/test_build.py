@@ -73,17 +73,36 @@ def test_netlist_names_the_cell_and_its_ports(built):
     assert " m=" not in text
 
 
-def test_gate_area_of_the_pair(built):
+def gate_areas(path):
+    """Gate area in um2 of each drain net, dummies on the rail included."""
     areas = {}
-    for line in (built / "netlist" / "gt_pair.spice").read_text().splitlines():
+    for line in path.read_text().splitlines():
         if line.startswith("XM"):
             fields = line.split()
             drain = fields[1]
             w = float(fields[6].split("=")[1])
             l = float(fields[7].split("=")[1])
             areas[drain] = areas.get(drain, 0) + w * l
+    return areas
+
+
+def test_gate_area_of_the_pair(built):
+    areas = gate_areas(built / "netlist" / "gt_pair.spice")
     assert areas["da"] == pytest.approx(640)
     assert areas["db"] == pytest.approx(640)
+
+
+def test_gate_area_and_diode_of_the_mirror(built):
+    text = (built / "netlist" / "gt_mirror.spice").read_text()
+    assert ".subckt gt_mirror din dout vdd" in text
+    areas = gate_areas(built / "netlist" / "gt_mirror.spice")
+    assert areas["din"] == pytest.approx(256)
+    assert areas["dout"] == pytest.approx(256)
+    for line in text.splitlines():
+        if line.startswith("XM"):
+            drain, gate, source, body, model = line.split()[1:6]
+            assert model == "sky130_fd_pr__pfet_g5v0d10v5"
+            assert gate in ("din", "vdd") and source == body == "vdd"
 
 
 def test_unknown_cell_fails_the_build(tmp_path):

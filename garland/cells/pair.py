@@ -15,17 +15,20 @@ FINGERS = 16
 UNITS = 4
 
 
-def pair_tile(name, w, l, nf, units):
-    """Return the drawing and the circuit of a common-centroid pair from one description."""
+def pair_tile(name, w, l, nf, pattern):
+    """Return the drawing and the circuit of a matched pair from one description."""
     groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
-    rows = common_centroid({"A": units, "B": units})
-    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, rows, source="s", rail="vss")
+    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, pattern, source="s", rail="vss")
+    return draw, array_circuit(name, PORTS, KIND, w, l, fingers)
 
-    circuit = Circuit(name, PORTS)
+
+def array_circuit(name, ports, kind, w, l, fingers):
+    """The circuit of an array: one device for every finger, dummies included."""
+    circuit = Circuit(name, ports)
     for drain, gate, source, body in fingers:
-        circuit.device(KIND, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
-    return draw, circuit
+        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
+    return circuit
 
 
 def build():
-    return pair_tile(NAME, FINGER_W, FINGER_L, FINGERS, UNITS)
+    return pair_tile(NAME, FINGER_W, FINGER_L, FINGERS, common_centroid({"A": UNITS, "B": UNITS}))

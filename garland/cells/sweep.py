@@ -1,6 +1,7 @@
-"""Size sweep of the two-row common-centroid array"""
+"""Size sweep of the two-row array"""
 
-from garland.array import PAIR_ENVELOPE, RowTracks
+from garland.array import PAIR_ENVELOPE, RowTracks, common_centroid, interdigitated
+from garland.cells.mirror import mirror_tile
 from garland.cells.pair import pair_tile
 
 
@@ -17,22 +18,33 @@ def first_spread_width():
 
 
 def sizes():
-    """The sweep cells: each bound of the envelope, with the other sizes small, and a few between."""
+    """The sweep sizes: each bound of the envelope, with the other sizes small, and a few between."""
     w0, w1 = bound("w", "least"), bound("w", "most")
     l0, l1 = bound("l", "least"), bound("l", "most")
     nf0, nf1 = bound("nf", "least"), bound("nf", "most")
     u0, u1 = bound("units", "least"), bound("units", "most")
     return {
-        "gt_sweep_narrow": (w0, l0, 2, u0),
-        "gt_sweep_wide": (w1, l0, nf0, u0),
-        "gt_sweep_long": (w0, l1, nf0, u0),
-        "gt_sweep_fingers": (w0, l0, nf1, u0),
-        "gt_sweep_units": (w0, l0, nf0, u1),
-        "gt_sweep_odd": (w0 + 5, l0 + 5, 3, 8),
-        "gt_sweep_packed": (first_spread_width() - 5, 800, 2, u0),
-        "gt_sweep_spread": (first_spread_width(), 800, 2, u0),
+        "narrow": (w0, l0, 2, u0),
+        "wide": (w1, l0, nf0, u0),
+        "long": (w0, l1, nf0, u0),
+        "fingers": (w0, l0, nf1, u0),
+        "units": (w0, l0, nf0, u1),
+        "odd": (w0 + 5, l0 + 5, 3, 8),
+        "packed": (first_spread_width() - 5, 800, 2, u0),
+        "spread": (first_spread_width(), 800, 2, u0),
     }
 
 
+def cells():
+    """Every sweep cell: the NMOS pair and the PMOS mirror at each size, and a 1:4 mirror."""
+    found = {}
+    for key, (w, l, nf, units) in sizes().items():
+        pattern = common_centroid({"A": units, "B": units})
+        found[f"gt_sweep_{key}"] = (pair_tile, (w, l, nf, pattern))
+        found[f"gt_sweep_pmos_{key}"] = (mirror_tile, (w, l, nf, pattern))
+    found["gt_sweep_ratio"] = (mirror_tile, (bound("w", "least"), 1000, 2, interdigitated({"A": 2, "B": 8}, rows=2)))
+    return found
+
+
 def builders():
-    return {name: (lambda name=name, size=size: pair_tile(name, *size)) for name, size in sizes().items()}
+    return {name: (lambda name=name, tile=tile, size=size: tile(name, *size)) for name, (tile, size) in cells().items()}

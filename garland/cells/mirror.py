@@ -1,0 +1,27 @@
+"""Current mirror tile gt_mirror"""
+
+from garland.array import MosGroup, common_centroid, mos_pair_array
+from garland.cells.pair import array_circuit
+from garland.tech import um
+
+NAME = "gt_mirror"
+KIND = "sky130_fd_pr__pfet_g5v0d10v5"
+PORTS = ["din", "dout", "vdd"]
+
+# Four units a side, each two fingers of 4 um by 8 um: 256 um2 of gate a side, long and at a
+# large overdrive so that threshold mismatch moves the current little
+FINGER_W = um(4)
+FINGER_L = um(8)
+FINGERS = 2
+UNITS = 4
+
+
+def mirror_tile(name, w, l, nf, pattern):
+    """Return the drawing and the circuit of a PMOS mirror: A is the diode side, B the output."""
+    groups = {"A": MosGroup(drain="din", gate="din"), "B": MosGroup(drain="dout", gate="din")}
+    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, pattern, source="vdd", rail="vdd")
+    return draw, array_circuit(name, PORTS, KIND, w, l, fingers)
+
+
+def build():
+    return mirror_tile(NAME, FINGER_W, FINGER_L, FINGERS, common_centroid({"A": UNITS, "B": UNITS}))

@@ -1,0 +1,1 @@
+"""Own checks that signoff does not make"""
