@@ -6,6 +6,7 @@ import klayout.db as db
 
 from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers
 from garland.geometry import Drawing
+from garland.netlist import Circuit
 from garland.ring import TAP_WIDTH, tap_ring, tap_strip, well_margin
 from garland.tech import GRID, rule
 
@@ -296,6 +297,14 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
         join_source_to_ring(draw, plan, row_tracks)
     label_pins(draw, plan, groups, source, columns)
     return draw, fingers
+
+
+def array_circuit(name, ports, kind, w, l, fingers):
+    """The circuit of an array: one device for every finger, dummies included."""
+    circuit = Circuit(name, ports)
+    for drain, gate, source, body in fingers:
+        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
+    return circuit
 
 
 def place_units(draw, plan):

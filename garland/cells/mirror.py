@@ -1,7 +1,6 @@
 """Current mirror tile gt_mirror"""
 
-from garland.array import MosGroup, common_centroid, mos_pair_array
-from garland.cells.pair import array_circuit
+from garland.array import MosGroup, array_circuit, common_centroid, mos_pair_array
 from garland.tech import um
 
 NAME = "gt_mirror"

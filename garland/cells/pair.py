@@ -1,7 +1,6 @@
 """Input pair tile gt_pair"""
 
-from garland.array import MosGroup, common_centroid, mos_pair_array
-from garland.netlist import Circuit
+from garland.array import MosGroup, array_circuit, common_centroid, mos_pair_array
 from garland.tech import um
 
 NAME = "gt_pair"
@@ -20,14 +19,6 @@ def pair_tile(name, w, l, nf, pattern):
     groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
     draw, fingers = mos_pair_array(KIND, w, l, nf, groups, pattern, source="s", rail="vss")
     return draw, array_circuit(name, PORTS, KIND, w, l, fingers)
-
-
-def array_circuit(name, ports, kind, w, l, fingers):
-    """The circuit of an array: one device for every finger, dummies included."""
-    circuit = Circuit(name, ports)
-    for drain, gate, source, body in fingers:
-        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
-    return circuit
 
 
 def build():
