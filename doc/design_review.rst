@@ -58,8 +58,10 @@ Findings of the first review
        the limit. ``gt_pair`` first had 400 um2 of gate a side, which F6 showed short of that
        margin, and now has 640 um2 a side.
      - ``tiles`` row ``pair_offset``, met in the CI run named in the tile datasheet, and the
-       300-sample schematic run named there (1.40 mV, a margin of 44 %). The ``ota`` row
-       ``offset`` comes with the OTA.
+       300-sample schematic run named there (1.40 mV, a margin of 44 %). ``tiles`` row
+       ``mirror_mismatch``, met for ``gt_mirror`` with a margin of 58 % in CI and 59 % in a
+       300-sample schematic run, both named in its datasheet. The ``ota`` row ``offset``
+       comes with the OTA.
    * - R6
      - A tail cut to half its width still slews at about 10 V/us, so the undersized-tail fault
        is caught only by a few percent.

@@ -128,12 +128,241 @@ Instantiate the cell by name, in the port order of the pin table::
 Feed ``s`` from a current source and tie ``vss`` to the lowest supply. The dummies and the
 bodies are tied inside the cell, so no other connection is needed.
 
-Pair array, size envelope
--------------------------
+gt_mirror, PMOS current mirror
+------------------------------
 
-``garland.array.mos_pair_array`` draws any two-row common-centroid pair (ABBA over BAAB,
-dummies, ptap ring) whose sizes lie in the envelope below, and refuses any other size with an
-error that names the parameter and the bound it passes. ``gt_pair`` is one such array.
+``gt_mirror`` is a 1:1 current mirror of thick-oxide PMOS (``sky130_fd_pr__pfet_g5v0d10v5``)
+with its sources on ``vdd``. Side A is the diode side and side B the output. Each side has
+256 um2 of gate, as four units of two fingers, each finger 4 um wide and 8 um long. The units
+are placed in common centroid in two rows, ABBA over BAAB, with a dummy unit at both ends of
+each matched row and a full row of dummies above and below. Every dummy has gate, source and
+drain on ``vdd``. An ntap ring with a met1 strap encloses the array, ntap strips cross the
+gaps next to the dummy rows, and one nwell fills the ring, so the ring is the body contact of
+every device.
+
+The array is routed like ``gt_pair``. The two gate tracks in the channel carry ``din`` and
+are joined by via2 to the met3 column of the diode side's drain, which makes the diode
+connection. The source tracks of both rows run out to the ring on either side and drop onto
+its strap.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Pin
+     - Layer
+     - Function
+   * - ``din``
+     - met3
+     - Input current, out of the cell, and the common gate
+   * - ``dout``
+     - met3
+     - Output current, out of the cell
+   * - ``vdd``
+     - met3 and met1
+     - Sources, ring, body of every device and the tie of every dummy
+
+The cell holds 48 fingers (16 matched, 32 dummy) in 107.7 by 27.9 um. The finger count was
+taken from the netlist and the size from the GDS bounding box of the build in CI run 6.
+
+The size is set by the row ``mirror_mismatch`` at the bench's 40 uA, the current of the OTA's
+PMOS sources. The long channel and the large overdrive (0.82 V at tt) keep gm/Id at 2.25 /V,
+so the current moves little with a threshold shift. The diode side needs 1.82 V at tt and
+1.87 V at ss_cold, which leaves 1.1 V at 2.97 V for the sink on ``din``. The saturation voltage
+is 0.80 V at worst (ss_hot). These operating points come from sizing runs on the schematic
+(``signoff sim`` at each corner), which are design estimates and are not kept in the
+repository.
+
+Results
+~~~~~~~
+
+The bench ``benches/mirror.sp`` takes 40 uA out of ``din`` and holds ``dout`` with a voltage
+source. It reports ``error_pct``, the output current over the input current less one, in
+percent, with ``dout`` held at the voltage of ``din``, so that channel-length modulation drops
+out and the error is that of the mismatch and the layout. It also prints
+``error_fixed_pct``, the same error with ``dout`` held at ``vdd`` minus 1.5 V, which no row
+judges.
+
+The runs that made the figures:
+
+* CI run 6: ``taskset -c 4,5 .ci/run`` with an empty ``HOME``, on a clean clone of commit
+  ``fc89040``, on 2026-12-25. It ran ``signoff run signoff/tiles.toml`` whole.
+* Schematic run 3: ``signoff sim signoff/tiles.toml mirror --schematic --samples 300`` on the
+  ``gt_mirror`` netlist that commit ``fc89040`` builds, on 2026-12-25. This is a design
+  estimate, not a sign-off.
+* Hand calculation: the kit models threshold mismatch only, with 12 mV um for this device.
+  For 256 um2 a side that is 0.75 mV a side and 1.06 mV between the sides, and the gm/Id of
+  2.25 /V of the sizing runs turns it into 0.239 % of current sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 30
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - DRC (Magic and KLayout)
+     - no violation
+     -
+     - CI run 6
+   * - LVS
+     - 48 devices and 3 ports match
+     -
+     - CI run 6
+   * - Cell area
+     - 3001.6 um2
+     -
+     - CI run 6
+   * - Extracted wiring
+     - 444.9 fF (324.5 fF of it from ``vdd`` to the substrate, mostly the well), 5956
+       resistors, counted in the extracted netlist
+     -
+     - CI run 6
+   * - ``mirror_mismatch``, 3 sigma, extracted, tt, 30 samples
+     - -0.78 / +0.84 % about a mean of +0.03 % (sigma 0.27 %)
+     - 2 %
+     - CI run 6
+   * - ``mirror_systematic_error``, extracted, worst of 7 corners
+     - -0.012 % (ff_cold)
+     - 0.5 %
+     - CI run 6
+   * - Error with ``dout`` at ``vdd`` - 1.5 V, extracted, 7 corners
+     - -0.18 to -0.33 %
+     -
+     - CI run 6
+   * - Current error, 3 sigma, schematic, tt, 300 samples
+     - -0.78 / +0.82 % about a mean of +0.02 % (sigma 0.267 %)
+     - 2 %
+     - Schematic run 3
+   * - Current error, 3 sigma, by hand
+     - 0.72 % (sigma 0.239 %)
+     - 2 %
+     - Hand calculation
+
+The hand sigma lies 10 % under the 300-sample one. In the kit's model the threshold also
+enters the mobility term, so at this overdrive the current moves by about 2.5 % for each
+10 mV of threshold, more than the 2.25 % that gm/Id gives. That figure comes from a sizing
+run on the schematic that shifted one finger's threshold by 1 mV, a design estimate that is
+not kept in the repository. The 300-sample figure leaves 59 % of margin against the limit,
+and the 30-sample figure 58 %, both above the 40 % that the design review asks of every Monte
+Carlo row.
+
+The layout's own error of about -0.01 % is some 40 times under its limit. The error with the
+output at ``vdd`` minus 1.5 V shows what channel-length modulation adds when the two drains
+sit 0.2 to 0.4 V apart (as in the sizing runs): up to two thirds of the systematic limit. Where the mirror must be
+accurate, keep its output near the voltage of the diode side.
+
+Using the tile
+~~~~~~~~~~~~~~
+
+Build the views with ``python -m garland.build build gt_mirror``. Instantiate the cell by
+name, in the port order of the pin table::
+
+    xmirror bias out vdd gt_mirror
+
+Draw the reference current out of ``din`` into a sink, and take the mirrored current out of
+``dout``. The ring, the well and the dummies are tied to ``vdd`` inside the cell.
+
+Array patterns and the gradient study
+-------------------------------------
+
+The array compiler places two groups of units in one of three patterns, each in two matched
+rows with a dummy unit at both ends of every row. Only a common-centroid pattern has its
+group centroids checked, and the compiler refuses one whose centroids differ by more than one
+grid step.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - Pattern
+     - Function, and an example for two rows
+     - Rule
+   * - Common centroid
+     - ``common_centroid``, 4:4 gives ABBA over BAAB
+     - Equal counts, a multiple of 4
+   * - Interdigitated
+     - ``interdigitated``, 4:4 gives ABAB over ABAB, 2:8 gives BBABB over BBABB
+     - Each row holds one unit of the smaller group in the middle of each equal share of the
+       larger one, so the larger count must be a whole multiple of the smaller, and both
+       counts must divide among the rows. A ratio such as 2:3 is refused.
+   * - Side by side
+     - ``side_by_side``, 4:4 gives AABB over AABB
+     - Counts must divide among the rows.
+
+An interdigitated row of an even share (1:4) has both centroids in its middle. One of an odd
+share, such as 1:1, leaves the centroids a unit pitch apart, so use common centroid for a 1:1
+match.
+
+The kit's mismatch model is random, so Monte Carlo cannot show what a pattern buys against a
+process gradient. The gradient check reads the gates and their nets from the GDS alone,
+applies a linear threshold gradient of 1 mV/mm, and prints the threshold offset between the
+two groups, first along x and then along y::
+
+    python -m garland.checks.gradient build/gds/gt_pair.gds gt_pair
+
+``make gradient`` runs it on both tiles and on their pattern variants (``gt_pair_side``,
+``gt_pair_inter``, ``gt_mirror_side`` and ``gt_mirror_inter``), which hold the same units as
+the tile in the same two rows. The variants are built and checked in DRC and LVS with the
+tiles. The table below is the output of ``make gradient`` in CI run 6, and CI prints it on
+every run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 18 19 19
+
+   * - Cell
+     - Pattern
+     - Centroid distance in x
+     - Offset, x gradient
+     - Offset, y gradient
+   * - ``gt_pair``
+     - ABBA over BAAB
+     - 0 um
+     - 0 uV
+     - 0 uV
+   * - ``gt_pair_inter``
+     - ABAB over ABAB
+     - 21.53 um
+     - -21.53 uV
+     - 0 uV
+   * - ``gt_pair_side``
+     - AABB over AABB
+     - 43.06 um
+     - -43.06 uV
+     - 0 uV
+   * - ``gt_mirror``
+     - ABBA over BAAB
+     - 0 um
+     - 0 uV
+     - 0 uV
+   * - ``gt_mirror_inter``
+     - ABAB over ABAB
+     - 17.47 um
+     - -17.47 uV
+     - 0 uV
+   * - ``gt_mirror_side``
+     - AABB over AABB
+     - 34.94 um
+     - -34.94 uV
+     - 0 uV
+
+The offset is that of side A less side B. By hand, the side-by-side pair has its centroids
+two unit pitches apart, and one pitch is the unit width of 20.93 um and the 0.6 um gap, so
+43.06 um, which at 1 mV/mm is the 43.06 uV of the table. The common-centroid pattern removes
+the offset of a linear gradient in both directions, where interdigitation halves it and
+side-by-side placement keeps all of it. Every variant keeps the two groups equally in both
+rows, so none has an offset under a y gradient.
+
+Array size envelope
+-------------------
+
+``garland.array.mos_pair_array`` draws any two-row array of either device, in any of the
+patterns above, with dummies and the device's ring (ptap for the NMOS, ntap in an nwell for
+the PMOS), whose sizes lie in the envelope below. It refuses any other size with an error
+that names the parameter and the bound it passes. ``gt_pair`` and ``gt_mirror`` are two such
+arrays.
 
 .. list-table::
    :header-rows: 1
@@ -158,17 +387,17 @@ error that names the parameter and the bound it passes. ``gt_pair`` is one such 
      - 1
      - 32
      - The most is the largest count that the sweep signs off.
-   * - Units a group
+   * - Matched units a row
      - 4
      - 16
-     - ABBA over BAAB takes four units a group for each repeat, so the count is a multiple
-       of 4. Both groups have equal counts.
+     - Both rows hold the same number. In common centroid this is the count of each group,
+       a multiple of 4.
 
 Every size is on the 5 nm grid. The layout follows the size in the ways below. The widths and
 lengths in this list are the generator's own values, computed from the rule values in
 ``garland/tech.py``, and not measured.
 
-* Each matched row has three met2 tracks (``s``, ``da`` and ``db``). On a finger of 2.13 um
+* Each matched row has three met2 tracks (the source and the two drains). On a finger of 2.13 um
   or more they are 500 nm wide at 0.2, 0.5 and 0.8 of the width. On a narrower finger they
   are packed, 280 nm wide at a 420 nm pitch about the middle.
 * Under 1.12 um the outer vias of the packed tracks come nearer the diffusion edge than the
@@ -182,10 +411,18 @@ lengths in this list are the generator's own values, computed from the rule valu
   and right sets stay apart down to the smallest array (9.48 um wide).
 * A gate length that is an odd multiple of 5 nm puts the gate contact on the grid below the
   middle of the gate.
+* A PMOS gate contact lies at least 235 nm from the diffusion, against 190 nm for the NMOS,
+  because it must stay 110 nm clear of the psdm that passes the diffusion by 125 nm
+  (licon.9).
+* A gate net that is also a drain net is joined to that drain's met3 column, and a source on
+  the ring's net is joined to the ring on both sides.
 
 The sweep cells in ``signoff/tiles.toml`` take their sizes from the bounds of the envelope
-(``garland/cells/sweep.py``), so CI draws and checks each bound on every landing. Their
-ports are those of ``gt_pair``.
+(``garland/cells/sweep.py``), so CI draws and checks each bound on every landing. Each size
+is drawn twice, as an NMOS pair with the ports of ``gt_pair`` (``gt_sweep_narrow`` and so on)
+and as a PMOS mirror with the ports of ``gt_mirror`` (``gt_sweep_pmos_narrow`` and so on).
+One more cell, ``gt_sweep_ratio``, is a 1:4 interdigitated PMOS mirror (BBABB over BBABB of
+two 0.42 um by 1 um fingers).
 
 .. list-table::
    :header-rows: 1
@@ -246,16 +483,18 @@ ports are those of ``gt_pair``.
      - 4
      - Narrowest finger with spread tracks
 
-In CI run 3 every sweep cell passed DRC (Magic and KLayout) and LVS, and was extracted.
+In CI run 3 every NMOS sweep cell passed DRC (Magic and KLayout) and LVS, and was extracted.
+In CI run 6 every sweep cell of both devices did.
 
 The sweep takes each bound with the other sizes small. It does not draw the far corner of the
 whole envelope (12 um, 20 um, 32 fingers and 16 units), which the generator's pitches make an
 array about 11.7 mm wide, because its DRC would take much of the CI budget. The probe below
 draws sizes over the whole envelope at once, with several large parameters together.
 
-The probe is a score, not a gate, and is not run in CI::
+The probe is a score, not a gate, and is not run in CI. Its last argument chooses the
+NMOS pair (``pair``, the default) or the PMOS mirror (``mirror``)::
 
-    python -m garland.probe build/probe 1 40
+    python -m garland.probe build/probe 1 40 mirror
     signoff run build/probe/probe.toml --only drc,lvs -v
 
 Probe run 1 drew 40 sizes with seed 1, on 2026-12-25. Its cells are byte-identical to those
@@ -264,3 +503,8 @@ netlist, which named the module's earlier place. All 40 cells passed DRC (Magic 
 and LVS. They ranged from 24 to 2304 fingers and from 532 to 244,840 um2, the largest with
 10.225 um fingers of 15.25 um length, 30 fingers a unit and 8 units a group. The run took
 22 min on four cores, most of it in Magic.
+
+Probe run 2 drew the same 40 sizes as PMOS mirrors (seed 1, ``mirror``), on 2026-12-25, with
+cells byte-identical to those that commit ``fc89040`` builds. All 40 passed DRC (Magic and
+KLayout) and LVS. They ranged from 24 to 2304 fingers and from 549 to 246,635 um2. DRC took
+24 min and LVS under 2 min on four cores.
