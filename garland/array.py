@@ -226,6 +226,10 @@ class PairPlan:
         second = first + GATE_TRACK + GATE_TRACK_SPACE
         return {"A": (first, first + GATE_TRACK), "B": (second, second + GATE_TRACK)}
 
+    def gate_track(self, letter):
+        """One group's gate track as a y range in the array."""
+        return tuple(self.lower + self.w + edge for edge in self.gate_tracks[letter])
+
     @property
     def channel(self):
         return 2 * self.unit.bar_reach + 2 * GATE_TRACK_GAP + 2 * GATE_TRACK + GATE_TRACK_SPACE
@@ -270,6 +274,7 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
     for letter in ("A", "B"):
         if not any(letter in row for row in rows):
             raise ValueError(f"group {letter} has no unit in rows {rows}")
+    check_nets(groups, source, rail)
     check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=len(rows[0]))
     tracks = RowTracks.for_width(w)
     unit = mos_fingers(kind, w, l, nf, tracks.reach)
@@ -299,12 +304,23 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
     return draw, fingers
 
 
-def array_circuit(name, ports, kind, w, l, fingers):
-    """The circuit of an array: one device for every finger, dummies included."""
+def check_nets(groups, source, rail):
+    """Refuse nets that the routing can't join: each drain on its own column, gates on a drain or their own track."""
+    drains = [groups[letter].drain for letter in ("A", "B")]
+    if drains[0] == drains[1] or {source, rail} & set(drains):
+        raise ValueError(f"drains {drains} must be two nets apart from the source {source!r} and the rail {rail!r}")
+    for letter in ("A", "B"):
+        if groups[letter].gate in (source, rail):
+            raise ValueError(f"gate {groups[letter].gate!r} of group {letter} is on the source or the rail")
+
+
+def array_tile(name, ports, kind, w, l, nf, groups, pattern, source, rail):
+    """Return the drawing of a matched array and its circuit, one device for every finger."""
+    draw, fingers = mos_pair_array(kind, w, l, nf, groups, pattern, source, rail)
     circuit = Circuit(name, ports)
-    for drain, gate, source, body in fingers:
-        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
-    return circuit
+    for drain, gate, finger_source, body in fingers:
+        circuit.device(kind, {"d": drain, "g": gate, "s": finger_source, "b": body}, w=w, l=l)
+    return draw, circuit
 
 
 def place_units(draw, plan):
@@ -366,7 +382,7 @@ def route_gates(draw, plan, placed):
     The lower row's stub sits at the bar's left end and the upper row's at its right end. A
     single finger's bar is widened in the upper row so that the two stubs keep met1 spacing.
     """
-    unit, w = plan.unit, plan.w
+    unit = plan.unit
     bar_left, bar_right = unit.bar_x
     stub_right = max(bar_right, bar_left + 2 * STUB_WIDTH + rule("m1.2"))
     lower_bar = unit.head_bars()[1]
@@ -374,7 +390,7 @@ def route_gates(draw, plan, placed):
     for letter, x, y in placed:
         if letter == DUMMY or y not in (plan.lower, plan.upper):
             continue
-        track = [plan.lower + w + edge for edge in plan.gate_tracks[letter]]
+        track = plan.gate_track(letter)
         if y == plan.lower:
             stub_x = x + bar_left
             draw.rect("met1", stub_x, plan.lower + lower_bar[0], stub_x + STUB_WIDTH, track[1])
@@ -385,7 +401,7 @@ def route_gates(draw, plan, placed):
             draw.rect("met1", stub_x, track[0], stub_x + STUB_WIDTH, upper_bar[1])
         via(draw, "via1", VIA1, stub_x + STUB_WIDTH // 2, sum(track) // 2)
     for letter in ("A", "B"):
-        y1, y2 = (plan.lower + w + edge for edge in plan.gate_tracks[letter])
+        y1, y2 = plan.gate_track(letter)
         draw.rect("met2", 0, y1, plan.width, y2)
 
 
@@ -418,9 +434,7 @@ def join_rows(draw, plan, tracks):
             net_role = letter if role == "d" else "s"
             columns[(side, role)] = (x1, x2)
             for y in (plan.lower, plan.upper):
-                y1, y2 = tracks[(y, net_role)]
-                draw.cuts("via2", VIA2, rule("via2.2"), x1 + rule("m3.4"), y1 + rule("via2.4"),
-                          x2 - rule("m3.4"), y2 - rule("via2.4"))
+                via2_array(draw, (x1, x2), tracks[(y, net_role)])
     return columns
 
 
@@ -431,10 +445,7 @@ def join_gates(draw, plan, groups, columns):
         key = drains.get(groups[letter].gate)
         if key is None:
             continue
-        x1, x2 = columns[key]
-        y1, y2 = (plan.lower + plan.w + edge for edge in plan.gate_tracks[letter])
-        draw.cuts("via2", VIA2, rule("via2.2"), x1 + rule("m3.4"), y1 + rule("via2.4"),
-                  x2 - rule("m3.4"), y2 - rule("via2.4"))
+        via2_array(draw, columns[key], plan.gate_track(letter))
 
 
 def join_source_to_ring(draw, plan, tracks):
@@ -450,11 +461,18 @@ def join_source_to_ring(draw, plan, tracks):
 def label_pins(draw, plan, groups, source, columns):
     """Label the gates on their met2 tracks and the drains and source on their met3 columns."""
     for letter in ("A", "B"):
-        y1, y2 = (plan.lower + plan.w + edge for edge in plan.gate_tracks[letter])
+        y1, y2 = plan.gate_track(letter)
         pin(draw, "met2", groups[letter].gate, 0, y1, 2000, y2)
     for net, key in ((groups["A"].drain, ("left", "d")), (groups["B"].drain, ("right", "d")), (source, ("left", "s"))):
         x1, x2 = columns[key]
         pin(draw, "met3", net, x1, plan.lower, x2, plan.lower + 2000)
+
+
+def via2_array(draw, column, track):
+    """Fill the crossing of a met3 column and a met2 track with via2 cuts."""
+    (x1, x2), (y1, y2) = column, track
+    draw.cuts("via2", VIA2, rule("via2.2"), x1 + rule("m3.4"), y1 + rule("via2.4"),
+              x2 - rule("m3.4"), y2 - rule("via2.4"))
 
 
 def via(draw, layer, size, x, y):

@@ -162,3 +162,15 @@ def test_only_the_ntap_ring_carries_a_well():
     assert ntap.region("nwell").bbox() == db.Box(*outer).enlarged(rule("diff/tap.19"), rule("diff/tap.19"))
     ptap, _ = tap_ring("ptap", 0, 0, 10000, 10000, "vss")
     assert ptap.region("nwell").is_empty()
+
+
+@pytest.mark.parametrize("groups, source, rail, words", [
+    ({"A": MosGroup("d", "ga"), "B": MosGroup("d", "gb")}, "s", "vss", "must be two nets"),
+    ({"A": MosGroup("vss", "ga"), "B": MosGroup("db", "gb")}, "s", "vss", "must be two nets"),
+    ({"A": MosGroup("da", "ga"), "B": MosGroup("s", "gb")}, "s", "vss", "must be two nets"),
+    ({"A": MosGroup("da", "s"), "B": MosGroup("db", "gb")}, "s", "vss", "gate 's' of group A"),
+    ({"A": MosGroup("da", "ga"), "B": MosGroup("db", "vss")}, "s", "vss", "gate 'vss' of group B"),
+])
+def test_nets_that_the_routing_cannot_join_are_refused(groups, source, rail, words):
+    with pytest.raises(ValueError, match=words):
+        mos_pair_array(NFET, 420, 500, 1, groups, common_centroid({"A": 4, "B": 4}), source, rail)

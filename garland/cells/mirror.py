@@ -1,6 +1,6 @@
 """Current mirror tile gt_mirror"""
 
-from garland.array import MosGroup, array_circuit, common_centroid, mos_pair_array
+from garland.array import MosGroup, array_tile, common_centroid
 from garland.tech import um
 
 NAME = "gt_mirror"
@@ -18,8 +18,7 @@ UNITS = 4
 def mirror_tile(name, w, l, nf, pattern):
     """Return the drawing and the circuit of a PMOS mirror: A is the diode side, B the output."""
     groups = {"A": MosGroup(drain="din", gate="din"), "B": MosGroup(drain="dout", gate="din")}
-    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, pattern, source="vdd", rail="vdd")
-    return draw, array_circuit(name, PORTS, KIND, w, l, fingers)
+    return array_tile(name, PORTS, KIND, w, l, nf, groups, pattern, source="vdd", rail="vdd")
 
 
 def build():

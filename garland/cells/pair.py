@@ -1,6 +1,6 @@
 """Input pair tile gt_pair"""
 
-from garland.array import MosGroup, array_circuit, common_centroid, mos_pair_array
+from garland.array import MosGroup, array_tile, common_centroid
 from garland.tech import um
 
 NAME = "gt_pair"
@@ -17,8 +17,7 @@ UNITS = 4
 def pair_tile(name, w, l, nf, pattern):
     """Return the drawing and the circuit of a matched pair from one description."""
     groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
-    draw, fingers = mos_pair_array(KIND, w, l, nf, groups, pattern, source="s", rail="vss")
-    return draw, array_circuit(name, PORTS, KIND, w, l, fingers)
+    return array_tile(name, PORTS, KIND, w, l, nf, groups, pattern, source="s", rail="vss")
 
 
 def build():
