@@ -44,10 +44,10 @@ def tap_ring(kind, left, bottom, right, top, net):
         tap_bar(draw, kind, x1, y1, x2, y2)
 
     # fill the ring with its well, so every device inside shares it
-    well = ring_kind(kind)["well"]
-    if well:
-        enclosure = rule("diff/tap.19")
-        draw.rect(well, outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, outer[3] + enclosure)
+    margin = well_margin(kind)
+    if margin:
+        well = ring_kind(kind)["well"]
+        draw.rect(well, outer[0] - margin, outer[1] - margin, outer[2] + margin, outer[3] + margin)
 
     # contacts along each side, clear of the corners
     size = rule("licon.1")
