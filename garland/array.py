@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers
+from garland.devices import MOS_KINDS, RES_NPC, RES_PSDM, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers, res_unit
 from garland.geometry import Drawing
 from garland.netlist import Circuit
 from garland.ring import TAP_WIDTH, tap_ring, tap_strip, well_margin
@@ -78,15 +78,19 @@ def pair_counts(counts):
     return names
 
 
-def common_centroid(counts):
-    """Two-row common-centroid rows for two groups of equal unit count: ABBA over BAAB."""
+def common_centroid(counts, rows=2):
+    """Common-centroid rows for two groups of equal unit count: ABBA over BAAB, or ABBA in one row."""
+    if rows not in (1, 2):
+        raise ValueError(f"a common centroid is drawn in one or two rows, not {rows}")
     first, second = pair_counts(counts)
-    if counts[first] != counts[second] or counts[first] % 4:
-        raise ValueError(f"a two-row common centroid needs equal counts divisible by 4, got {counts}")
+    share = 2 * rows
+    if counts[first] != counts[second] or counts[first] % share:
+        words = "two-row" if rows == 2 else "one-row"
+        raise ValueError(f"a {words} common centroid needs equal counts divisible by {share}, got {counts}")
     quad = first + second + second + first
     flip = second + first + first + second
-    repeat = counts[first] // 4
-    return Pattern("common centroid", [quad * repeat, flip * repeat], True)
+    repeat = counts[first] // share
+    return Pattern("common centroid", [quad * repeat, flip * repeat][:rows], True)
 
 
 def split_rows(counts, rows):
@@ -466,6 +470,184 @@ def label_pins(draw, plan, groups, source, columns):
     for net, key in ((groups["A"].drain, ("left", "d")), (groups["B"].drain, ("right", "d")), (source, ("left", "s"))):
         x1, x2 = columns[key]
         pin(draw, "met3", net, x1, plan.lower, x2, plan.lower + 2000)
+
+
+# Resistor array: one row of units, each group a series string between its two pins
+RES_GAP = 1000
+RES_WIRE = 1000
+RES_TRACK_GAP = 800
+RES_TRACK_SPACE = 600
+
+# Each group rises to the far track on one side and to the near one on the other, so the two
+# groups have the same risers. A string of an even count starts and ends on the lower side.
+RES_TRACKS = {("A", "upper"): "far", ("B", "upper"): "near", ("A", "lower"): "near", ("B", "lower"): "far"}
+
+RES_ENVELOPE = {
+    "l": ("body length", 1000, 100000),
+    "units": ("units per group", 2, 16),
+}
+
+
+@dataclass
+class ResGroup:
+    """One matched string of resistor units: the nets of its two ends."""
+
+    start: str
+    end: str
+
+
+@dataclass
+class ResPlan:
+    """The sizes that follow from one resistor unit and the row."""
+
+    unit: object
+    row: str
+
+    @property
+    def pitch(self):
+        return self.unit.w + RES_GAP
+
+    @property
+    def width(self):
+        return len(self.row) * self.pitch - RES_GAP
+
+    def centre(self, column):
+        return snap(column * self.pitch + self.unit.w / 2)
+
+    def track(self, side, order):
+        """A met2 track as a y range, near or far from the heads on the upper or lower side."""
+        offset = RES_TRACK_GAP + (0 if order == "near" else RES_WIRE + RES_TRACK_SPACE)
+        if side == "upper":
+            return self.unit.top + offset, self.unit.top + offset + RES_WIRE
+        return self.unit.bottom - offset - RES_WIRE, self.unit.bottom - offset
+
+    def end_track(self, letter, end):
+        """The track on which a string's start or end leaves for its pin."""
+        odd = self.row.count(letter) % 2
+        side = "upper" if end == "end" and odd else "lower"
+        return self.track(side, RES_TRACKS[(letter, side)])
+
+    def strings(self):
+        """Each group's columns from left to right."""
+        return {letter: [c for c, name in enumerate(self.row) if name == letter] for letter in ("A", "B")}
+
+
+def res_pair_array(w, l, groups, pattern, rail):
+    """Place, tie and route two matched strings of resistor units in one row with a ptap ring.
+
+    groups maps A and B to ResGroup nets. A dummy unit at each end of the row has both heads
+    on the rail. Returns the drawing and (r0, r1, body) of every unit.
+    """
+    if sorted(groups) != ["A", "B"] or len(pattern.rows) != 1:
+        raise ValueError("the resistor array takes groups A and B in one row")
+    row = pattern.rows[0]
+    if set(row) - {"A", "B"}:
+        raise ValueError(f"row {row} holds a group other than A and B")
+    counts = {letter: row.count(letter) for letter in ("A", "B")}
+    check_envelope(RES_ENVELOPE, l=l, units=min(counts.values()))
+    check_envelope(RES_ENVELOPE, units=max(counts.values()))
+    unit = res_unit(w, l)
+    plan = ResPlan(unit, DUMMY + row + DUMMY)
+    if pattern.centred:
+        check_centroids([row], plan.pitch, 0)
+
+    draw = Drawing()
+    place_resistors(draw, plan)
+    draw_resistor_ring(draw, plan, rail)
+    tie_resistor_dummies(draw, plan)
+    units = route_strings(draw, plan, groups, rail)
+    label_string_pins(draw, plan, groups)
+    return draw, units
+
+
+def res_array_tile(name, ports, w, l, groups, pattern, rail):
+    """Return the drawing of a resistor array and its circuit, one kit resistor for every unit."""
+    draw, units = res_pair_array(w, l, groups, pattern, rail)
+    circuit = Circuit(name, ports)
+    for r0, r1, body in units:
+        circuit.device(res_unit(w, l).kind, {"r0": r0, "r1": r1, "b": body}, l=l)
+    return draw, circuit
+
+
+def place_resistors(draw, plan):
+    """Place every unit and cover the row with one band of psdm, npc and rpm."""
+    for column in range(len(plan.row)):
+        draw.add(plan.unit.drawing, db.Trans(column * plan.pitch, 0))
+    unit = plan.unit
+    for layer, grow in (("psdm", RES_PSDM), ("npc", RES_NPC), ("rpm", rule("rpm.3"))):
+        draw.rect(layer, -grow, unit.bottom - grow, plan.width + grow, unit.top + grow)
+
+
+def draw_resistor_ring(draw, plan, rail):
+    """Draw the ptap ring around the units and their tracks."""
+    low, high = plan.track("lower", "far")[0], plan.track("upper", "far")[1]
+    ring, _ = tap_ring("ptap", -RING_MARGIN, low - RING_MARGIN, plan.width + RING_MARGIN, high + RING_MARGIN, rail)
+    draw.add(ring)
+
+
+def tie_resistor_dummies(draw, plan):
+    """Run both heads of each end dummy out to the ring's strap in met1."""
+    left, right = res_pad_x(plan, 0)[1], res_pad_x(plan, len(plan.row) - 1)[0]
+    strap = RING_MARGIN + TAP_WIDTH
+    for y1, y2 in plan.unit.pads():
+        draw.rect("met1", -strap, y1, left, y2)
+        draw.rect("met1", right, y1, plan.width + strap, y2)
+
+
+def res_pad_x(plan, column):
+    """The x range of a unit's head pads."""
+    slots = plan.unit.slots()
+    x = column * plan.pitch
+    return x + slots[0][0] - rule("li.5"), x + slots[-1][1] + rule("li.5")
+
+
+def route_strings(draw, plan, groups, rail):
+    """Join each group's units in series, alternating between the upper and lower tracks.
+
+    The string enters its first unit from the lower side, so the links run upper, lower, upper
+    and the last unit leaves on the lower side when the count is even. Returns (r0, r1, body)
+    of every unit.
+    """
+    units = [(rail, rail, rail), (rail, rail, rail)]
+    for letter, columns in plan.strings().items():
+        nets = [groups[letter].start] + [f"{letter.lower()}_{index}" for index in range(1, len(columns))] + [groups[letter].end]
+        for index, column in enumerate(columns):
+            units.append((nets[index], nets[index + 1], rail))
+            for side in ("upper", "lower"):
+                riser(draw, plan, column, plan.track(side, RES_TRACKS[(letter, side)]), side)
+        for index in range(len(columns) - 1):
+            side = "upper" if index % 2 == 0 else "lower"
+            y1, y2 = plan.track(side, RES_TRACKS[(letter, side)])
+            draw.rect("met2", plan.centre(columns[index]) - RES_WIRE // 2, y1, plan.centre(columns[index + 1]) + RES_WIRE // 2, y2)
+
+        # leads from the string's ends out to the array's edges
+        y1, y2 = plan.end_track(letter, "start")
+        draw.rect("met2", 0, y1, plan.centre(columns[0]) + RES_WIRE // 2, y2)
+        y1, y2 = plan.end_track(letter, "end")
+        draw.rect("met2", plan.centre(columns[-1]) - RES_WIRE // 2, y1, plan.width, y2)
+    return units
+
+
+def riser(draw, plan, column, track, side):
+    """Run a met1 riser from a unit's head pad to a met2 track and fill the crossing with via1."""
+    x1, x2 = plan.centre(column) - RES_WIRE // 2, plan.centre(column) + RES_WIRE // 2
+    lower, upper = plan.unit.pads()
+    if side == "upper":
+        y1, y2 = upper[0], track[1]
+    else:
+        y1, y2 = track[0], lower[1]
+    draw.rect("met1", x1, y1, x2, y2)
+    edge = rule("via.5a")
+    draw.cuts("via1", VIA1, rule("via.2"), x1 + edge, track[0] + edge, x2 - edge, track[1] - edge)
+
+
+def label_string_pins(draw, plan, groups):
+    """Label each string's start on the left edge and its end on the right edge, on met2."""
+    for letter in ("A", "B"):
+        y1, y2 = plan.end_track(letter, "start")
+        pin(draw, "met2", groups[letter].start, 0, y1, RES_WIRE, y2)
+        y1, y2 = plan.end_track(letter, "end")
+        pin(draw, "met2", groups[letter].end, plan.width - RES_WIRE, y1, plan.width, y2)
 
 
 def via2_array(draw, column, track):

@@ -185,3 +185,117 @@ def mos_fingers(kind, w, l, nf, reach=-STRIP_INSET):
         draw.cuts("mcon", size, rule("ct.2"), centre - size // 2, end, centre + size // 2, w - end)
         draw.rect("met1", centre - STRIP_MET1 // 2, -reach, centre + STRIP_MET1 // 2, w + reach)
     return group
+
+
+# Poly resistor widths that the kit models, in nm
+RES_WIDTHS = (350, 690, 1410, 2850, 5730)
+RES_KIND = "sky130_fd_pr__res_high_po_{}"
+
+# Resistor head: contact slots beside each other across the width, the poly passing them by
+# 80 nm. Magic reads a head as the poly outside the marker and 80 nm into it, and wants that
+# 2.16 um long (licon.1c + li.5), so the poly runs 2.08 um past the marker.
+SLOT_SPACE = 520        # Magic's own slot spacing, which also meets the contact count rule
+SLOT_END = 80
+HEAD = rule("licon.1c") + 2 * SLOT_END - 80
+
+# Implants around the resistor poly, as Magic writes them for its own resistors
+RES_PSDM = 110
+RES_NPC = 95
+
+# The kit's res_high_po at tt and its nominal temperature: body sheet, the two heads lumped
+# in one element, the width lost under 0.69 um and the Pelgrom terms of each (combined model
+# set that signoff loads)
+RES_SHEET = 325.0
+RES_HEAD = 345.8312
+RES_DW = -0.001
+RES_NARROW = (0.0672, 0.69)
+RES_DL = 0.247
+RES_HEAD_DW = 0.1558
+RES_BODY_MATCH = 0.0206
+RES_HEAD_MATCH = 0.063
+
+
+def res_kind(w):
+    if w not in RES_WIDTHS:
+        shown = ", ".join(f"{width / 1000:g}" for width in RES_WIDTHS)
+        raise ValueError(f"resistor width w = {w / 1000:g} um is not a kit width ({shown} um)")
+    return RES_KIND.format(f"{w / 1000:.2f}".replace(".", "p"))
+
+
+def res_figures(w, l):
+    """Resistance in Ohm and relative sigma of one unit of w by l nm, with its body and head terms."""
+    res_kind(w)
+    w_um, l_um = w / 1000, l / 1000
+    slope, knee = RES_NARROW
+    weff = w_um + RES_DW - slope * max(knee - w_um, 0)
+    body = RES_SHEET * (l_um + RES_DL) / weff
+    head = RES_HEAD / (weff + RES_HEAD_DW)
+    body_sigma = body * RES_BODY_MATCH / (w_um * l_um) ** 0.5
+    head_sigma = head * RES_HEAD_MATCH / w_um ** 0.5
+    total = body + head
+    return {
+        "ohm": total,
+        "body_ohm": body,
+        "head_ohm": head,
+        "sigma": (body_sigma ** 2 + head_sigma ** 2) ** 0.5 / total,
+        "body_sigma": body_sigma / total,
+        "head_sigma": head_sigma / total,
+    }
+
+
+@dataclass
+class ResUnit:
+    """One poly resistor: its body runs up from y = 0 to y = l, its heads lie beyond."""
+
+    w: int
+    l: int
+    drawing: Drawing = field(default_factory=Drawing)
+
+    @property
+    def kind(self):
+        return res_kind(self.w)
+
+    @property
+    def bottom(self):
+        return -HEAD
+
+    @property
+    def top(self):
+        return self.l + HEAD
+
+    def pads(self):
+        """The y ranges of the met1 pads over the lower and upper heads."""
+        length = rule("licon.1c")
+        return (-length, 0), (self.l, self.l + length)
+
+    def slots(self):
+        """The x ranges of the contact slots across the head."""
+        size = rule("licon.1b")
+        count = (self.w - 2 * SLOT_END + SLOT_SPACE) // (size + SLOT_SPACE)
+        span = count * size + (count - 1) * SLOT_SPACE
+        left = snap_down((self.w - span) // 2)
+        return [(left + index * (size + SLOT_SPACE), left + index * (size + SLOT_SPACE) + size) for index in range(count)]
+
+
+def res_unit(w, l):
+    """Draw a res_high_po unit with the lower-left corner of its body at the origin."""
+    unit = ResUnit(w, l)
+    draw = unit.drawing
+
+    # body, marker and heads
+    draw.rect("poly", 0, unit.bottom, w, unit.top)
+    draw.rect("polyres", 0, 0, w, l)
+    for layer, grow in (("psdm", RES_PSDM), ("npc", RES_NPC), ("rpm", rule("rpm.3"))):
+        draw.rect(layer, -grow, unit.bottom - grow, w + grow, unit.top + grow)
+
+    # contact slots, li and met1 over each head
+    slots = unit.slots()
+    size = rule("licon.1")
+    for y1, y2 in unit.pads():
+        for x1, x2 in slots:
+            draw.rect("licon", x1, y1, x2, y2)
+        li = (slots[0][0] - rule("li.5"), slots[-1][1] + rule("li.5"))
+        draw.rect("li", li[0], y1, li[1], y2)
+        draw.cuts("mcon", size, rule("ct.2"), li[0] + rule("m1.5"), y1 + rule("m1.5"), li[1] - rule("m1.5"), y2 - rule("m1.5"))
+        draw.rect("met1", li[0], y1, li[1], y2)
+    return unit

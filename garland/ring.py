@@ -1,6 +1,6 @@
 """Guard rings"""
 
-from garland.geometry import Drawing
+from garland.geometry import Drawing, snap_down
 from garland.tech import rule
 
 TAP_WIDTH = 410
@@ -60,7 +60,7 @@ def tap_ring(kind, left, bottom, right, top, net):
         for layer in ("licon", "mcon"):
             draw.rect(layer, x1 + margin, y1 + margin, x1 + margin + size, y1 + margin + size)
 
-    draw.label("met1_label", net, outer[0] + width // 2, (bottom + top) // 2)
+    draw.label("met1_label", net, snap_down(outer[0] + width // 2), snap_down((bottom + top) // 2))
     draw.rect("met1_pin", outer[0], bottom, left, top)
     return draw, outer
 

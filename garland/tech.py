@@ -8,6 +8,7 @@ LAYERS = {
     "diff": (65, 20),
     "tap": (65, 44),
     "poly": (66, 20),
+    "polyres": (66, 13),
     "licon": (66, 44),
     "npc": (95, 20),
     "li": (67, 20),
@@ -29,6 +30,7 @@ LAYERS = {
     "nwell": (64, 20),
     "hvi": (75, 20),
     "hvntm": (125, 20),
+    "rpm": (86, 20),
     "boundary": (235, 4),
 }
 
@@ -44,8 +46,11 @@ RULES = {
     "poly.4": 75,               # poly on field to diffusion
     "poly.7": 250,              # diffusion past the gate
     "poly.8": 130,              # gate past the diffusion
+    "poly.9": 480,              # poly resistor to diffusion or tap
     "poly.13": 500,             # thick-oxide gate length
     "licon.1": 170,             # contact size
+    "licon.1b": 190,            # poly resistor contact width
+    "licon.1c": 2000,           # poly resistor contact length
     "licon.2": 170,             # contact spacing
     "licon.5a": 40,             # diffusion around a contact
     "licon.5c": 60,             # diffusion around a contact, one pair of sides
@@ -88,6 +93,8 @@ RULES = {
     "diff/tap.19": 330,         # nwell around thick-oxide N+ tap
     "hvntm.4": 185,             # hvntm around thick-oxide N+ diffusion
     "hvi.2a": 185,              # hvi around thick-oxide diffusion and tap
+    "rpm.1a": 1270,             # rpm width
+    "rpm.3": 200,               # rpm around a poly resistor
 }
 
 

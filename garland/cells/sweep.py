@@ -1,8 +1,10 @@
 """Size sweep of the two-row array"""
 
-from garland.array import PAIR_ENVELOPE, RowTracks, common_centroid, interdigitated
+from garland.array import PAIR_ENVELOPE, RES_ENVELOPE, RowTracks, common_centroid, interdigitated
 from garland.cells.mirror import mirror_tile
 from garland.cells.pair import pair_tile
+from garland.cells.resarray import resarray_tile
+from garland.devices import RES_WIDTHS
 
 
 def bound(key, end):
@@ -35,14 +37,30 @@ def sizes():
     }
 
 
+def res_sizes():
+    """Resistor array sweep: the narrowest and widest kit width, each length bound and unit bound."""
+    narrow, wide = RES_WIDTHS[0], RES_WIDTHS[-1]
+    l0, l1 = RES_ENVELOPE["l"][1:]
+    u0, u1 = RES_ENVELOPE["units"][1:]
+    return {
+        "narrow": (narrow, l0, common_centroid({"A": u0, "B": u0}, rows=1)),
+        "wide": (wide, l0, common_centroid({"A": u0, "B": u0}, rows=1)),
+        "long": (narrow, l1, common_centroid({"A": u0, "B": u0}, rows=1)),
+        "units": (narrow, l0, common_centroid({"A": u1, "B": u1}, rows=1)),
+        "odd": (RES_WIDTHS[1], l0 + 4005, interdigitated({"A": 3, "B": 3})),
+    }
+
+
 def cells():
-    """Every sweep cell: the NMOS pair and the PMOS mirror at each size, and a 1:4 mirror."""
+    """Every sweep cell: the NMOS pair and the PMOS mirror at each size, a 1:4 mirror and the resistor arrays."""
     found = {}
     for key, (w, l, nf, units) in sizes().items():
         pattern = common_centroid({"A": units, "B": units})
         found[f"gt_sweep_{key}"] = (pair_tile, (w, l, nf, pattern))
         found[f"gt_sweep_pmos_{key}"] = (mirror_tile, (w, l, nf, pattern))
     found["gt_sweep_ratio"] = (mirror_tile, (bound("w", "least"), 1000, 2, interdigitated({"A": 2, "B": 8}, rows=2)))
+    for key, size in res_sizes().items():
+        found[f"gt_sweep_res_{key}"] = (resarray_tile, size)
     return found
 
 
