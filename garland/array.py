@@ -4,7 +4,9 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.devices import MOS_KINDS, RES_NPC, RES_PSDM, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers, res_unit
+from garland.devices import (
+    MOS_KINDS, RES_NPC, RES_PSDM, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers, res_kind, res_unit,
+)
 from garland.geometry import Drawing
 from garland.netlist import Circuit
 from garland.ring import TAP_WIDTH, tap_ring, tap_strip, well_margin
@@ -565,7 +567,7 @@ def res_array_tile(name, ports, w, l, groups, pattern, rail):
     draw, units = res_pair_array(w, l, groups, pattern, rail)
     circuit = Circuit(name, ports)
     for r0, r1, body in units:
-        circuit.device(res_unit(w, l).kind, {"r0": r0, "r1": r1, "b": body}, l=l)
+        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
     return draw, circuit
 
 
@@ -587,18 +589,12 @@ def draw_resistor_ring(draw, plan, rail):
 
 def tie_resistor_dummies(draw, plan):
     """Run both heads of each end dummy out to the ring's strap in met1."""
-    left, right = res_pad_x(plan, 0)[1], res_pad_x(plan, len(plan.row) - 1)[0]
+    pad = plan.unit.pad_x()
+    left, right = pad[1], (len(plan.row) - 1) * plan.pitch + pad[0]
     strap = RING_MARGIN + TAP_WIDTH
     for y1, y2 in plan.unit.pads():
         draw.rect("met1", -strap, y1, left, y2)
         draw.rect("met1", right, y1, plan.width + strap, y2)
-
-
-def res_pad_x(plan, column):
-    """The x range of a unit's head pads."""
-    slots = plan.unit.slots()
-    x = column * plan.pitch
-    return x + slots[0][0] - rule("li.5"), x + slots[-1][1] + rule("li.5")
 
 
 def route_strings(draw, plan, groups, rail):

@@ -252,10 +252,6 @@ class ResUnit:
     drawing: Drawing = field(default_factory=Drawing)
 
     @property
-    def kind(self):
-        return res_kind(self.w)
-
-    @property
     def bottom(self):
         return -HEAD
 
@@ -268,6 +264,11 @@ class ResUnit:
         length = rule("licon.1c")
         return (-length, 0), (self.l, self.l + length)
 
+    def pad_x(self):
+        """The x range of the li and met1 pads over the heads."""
+        slots = self.slots()
+        return slots[0][0] - rule("li.5"), slots[-1][1] + rule("li.5")
+
     def slots(self):
         """The x ranges of the contact slots across the head."""
         size = rule("licon.1b")
@@ -279,6 +280,7 @@ class ResUnit:
 
 def res_unit(w, l):
     """Draw a res_high_po unit with the lower-left corner of its body at the origin."""
+    res_kind(w)
     unit = ResUnit(w, l)
     draw = unit.drawing
 
@@ -289,12 +291,11 @@ def res_unit(w, l):
         draw.rect(layer, -grow, unit.bottom - grow, w + grow, unit.top + grow)
 
     # contact slots, li and met1 over each head
-    slots = unit.slots()
     size = rule("licon.1")
+    li = unit.pad_x()
     for y1, y2 in unit.pads():
-        for x1, x2 in slots:
+        for x1, x2 in unit.slots():
             draw.rect("licon", x1, y1, x2, y2)
-        li = (slots[0][0] - rule("li.5"), slots[-1][1] + rule("li.5"))
         draw.rect("li", li[0], y1, li[1], y2)
         draw.cuts("mcon", size, rule("ct.2"), li[0] + rule("m1.5"), y1 + rule("m1.5"), li[1] - rule("m1.5"), y2 - rule("m1.5"))
         draw.rect("met1", li[0], y1, li[1], y2)
