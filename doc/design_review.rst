@@ -47,9 +47,10 @@ Findings of the first review
        8-unit groups miss the 0.6 % ratio row.
      - high
      - The matched unit is 2.85 by 40 um (0.21 % sigma).
-     - ``tiles`` row ``resistor_ratio_mismatch``, and a test of the unit sigma formula
-       against a 200-sample ngspice run. Comes with ``gt_resarray``; open as
-       ``tiles:spec:resistor_ratio_mismatch``.
+     - ``tiles`` row ``resistor_ratio_mismatch``, met for ``gt_resarray`` in the CI run
+       named in its datasheet. The unit sigma formula of the datasheet against a 200-unit
+       ngspice study at tt, named there (0.215 % measured, 0.209 % by the formula), and a
+       test of the formula against a hand calculation in CI.
    * - R5
      - A pair of 250 um2 a side has only 12 % margin on the offset row, less than the 13 %
        error of a 30-sample sigma.
@@ -82,8 +83,10 @@ Findings of the first review
      - The array is extracted with ``"rc"``. If Magic's resistance extraction fails on a cell
        without MOS, the row stays open with a ``tool:`` reason and an own check of each
        group's wiring resistance stands in.
-     - ``tiles`` row ``resistor_systematic_ratio``. Comes with ``gt_resarray``. The pair
-       tile is already extracted with ``"rc"`` for ``pair_systematic_offset``.
+     - ``tiles`` row ``resistor_systematic_ratio``, met for ``gt_resarray`` extracted with
+       ``"rc"``, which Magic extracts without fault. A probe with unequal risers, named in
+       the datasheet, shows the row seeing 3.2 Ohm of routing (-0.0085 %, as a count of
+       squares gives). The fault ``missing_resistor_unit`` is caught by this row.
    * - R9
      - The OTA's current table counted the tail beside the sources it flows through, and its
        sum disagreed with its text.
@@ -143,8 +146,9 @@ Findings of the review of the changes
 These findings come from the section Review of the changes of the Design review of the
 architecture, written after the cases above and the block layout section came into the plan.
 The figures of F1 to F5 and the hand figure of F6 are that document's, from its hand
-calculations and kit-model runs, and nothing here has simulated them. Only F6 concerns a part
-that is built, so it is the only one met here, with the runs named in its row.
+calculations and kit-model runs, and nothing here has simulated them. F6 concerns a part that
+is built, and F1 one that is built in part (the ring check, not yet the OTA). Their rows name
+the tests and runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -162,9 +166,10 @@ that is built, so it is the only one met here, with the runs named in its row.
      - The block draws no band ring, and every tile keeps its own. The ring check judges
        each tile instance: the loop must lie in the same tile cell and enclose no device of
        another tile.
-     - ``ota`` fault ``missing_guard_ring``, and a test of the check on a block whose tile
-       ring is removed under a neighbour's loop. Come with the ring check and the OTA
-       layout; open as ``tiles:faults`` and ``ota:faults``.
+     - A test of the ring check on a block whose tile has no ring, placed inside its
+       neighbour's loop, in ``tests/test_rings.py``. The ``tiles`` fault
+       ``missing_guard_ring`` is caught by the check. The ``ota`` fault comes with the OTA
+       layout; open as ``ota:faults``.
    * - F2
      - On a clean checkout the behavioural model is never compiled, so the ``behaviour``
        bench finds no .osdi and the ``model_*`` rows cannot run.

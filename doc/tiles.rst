@@ -264,11 +264,237 @@ name, in the port order of the pin table::
 Draw the reference current out of ``din`` into a sink, and take the mirrored current out of
 ``dout``. The ring, the well and the dummies are tied to ``vdd`` inside the cell.
 
+gt_resarray, unit-resistor array
+--------------------------------
+
+``gt_resarray`` holds two matched strings of high-resistance poly units
+(``sky130_fd_pr__res_high_po_2p85``), the units of the VGA's ladder. Each string is eight
+units in series, and each unit is 2.85 um wide and 40 um long, about 4.7 kOhm. The sixteen
+units stand in one row in common centroid, ABBA four times over, with a dummy unit at both
+ends whose heads are tied to ``vss``. A ptap ring with a met1 strap encloses the row and its
+wiring, and the substrate under the units is the body of every resistor.
+
+Each unit has a contacted head at both ends, and the strings join their units through met1
+risers and met2 tracks above and below the row. Each group has a track on each side, near
+the heads on one side and farther out on the other: string A runs on the far upper and the
+near lower track, string B the other way round. Every unit therefore has one near and one
+far riser, and each string's met2 adds up to the width of the row, whatever the pattern. Both
+strings start at pins on the left edge and end at pins on the right edge, on the lower
+tracks.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 15 75
+
+   * - Pin
+     - Layer
+     - Function
+   * - ``a0``
+     - met2
+     - Start of string A, left edge
+   * - ``a1``
+     - met2
+     - End of string A, right edge
+   * - ``b0``
+     - met2
+     - Start of string B, left edge
+   * - ``b1``
+     - met2
+     - End of string B, right edge
+   * - ``vss``
+     - met1
+     - Ring, body of every unit and the tie of both dummies
+
+The cell holds 18 units (16 matched, 2 dummy) in 71.4 by 54.0 um. The unit count was taken
+from the netlist and the size from the GDS bounding box of the build in CI run 9.
+
+Each head runs 2.08 um past the poly resistor marker (66/13), the least that Magic accepts
+for a contact head, and holds 0.19 by 2 um contact slots 0.52 um apart (four across a
+2.85 um unit). The marker spans the body alone, so Magic extracts each unit with the drawn
+length of 40 um. One band of psdm, npc and rpm covers the whole row, because separate bands
+around units 1 um apart would break the rpm spacing of 0.84 um.
+
+Results
+~~~~~~~
+
+The bench ``benches/resarray.sp`` holds both strings from half the supply down to ground and
+reports ``error_pct``, the resistance of string A over that of string B less one, in percent,
+from the ratio of their currents. It also prints each string's resistance, which no row
+judges.
+
+The runs that made the figures:
+
+* CI run 9: ``taskset -c 0,1 .ci/run`` with an empty ``HOME``, on a clean clone of commit
+  ``2e26fa0``, on 2026-12-25. It ran ``signoff run signoff/tiles.toml`` whole.
+* Extracted run 1: ``signoff sim signoff/tiles.toml resarray --samples 300`` on the
+  ``gt_resarray`` that commit ``2e26fa0`` builds, on 2026-12-25. It simulates the extracted netlist,
+  but it is a design estimate, not a sign-off.
+* Wiring probe 1: the same array built with the track table changed so that string A runs on
+  the near track on both sides and string B on the far track on both sides, extracted and
+  simulated at tt with ``signoff sim``, on 2026-12-25. The change was made in a copy of the
+  project and is not kept.
+* Hand calculation: the unit sigma formula below, which gives 0.209 % for one unit. The ratio
+  of two strings of eight units has the unit sigma times the root of 2/8, so 0.105 %.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 14 30
+
+   * - Figure
+     - Value
+     - Limit
+     - Run
+   * - DRC (Magic and KLayout)
+     - no violation
+     -
+     - CI run 9
+   * - LVS
+     - 18 devices and 5 ports match
+     -
+     - CI run 9
+   * - Cell area
+     - 3856.1 um2
+     -
+     - CI run 9
+   * - Extracted wiring
+     - 51.5 fF and 368 resistors, counted in the extracted netlist
+     -
+     - CI run 9
+   * - ``resistor_ratio_mismatch``, 3 sigma, extracted, tt, 30 samples
+     - -0.28 / +0.30 % about a mean of +0.01 % (sigma 0.097 %)
+     - 0.6 %
+     - CI run 9
+   * - ``resistor_systematic_ratio``, extracted, worst of 7 corners
+     - -5.0e-11 % (ss_cold), from -5.0e-11 to +2.5e-11 % over the corners
+     - 0.05 %
+     - CI run 9
+   * - String resistance, extracted, tt
+     - 37668 Ohm each, against 37594 Ohm in the schematic
+     -
+     - Extracted run 1
+   * - Ratio error, 3 sigma, extracted, tt, 300 samples
+     - -0.30 / +0.32 % about a mean of +0.01 % (sigma 0.104 %)
+     - 0.6 %
+     - Extracted run 1
+   * - Ratio error, 3 sigma, by hand
+     - 0.314 % (sigma 0.105 %)
+     - 0.6 %
+     - Hand calculation
+   * - Ratio error with unequal risers, extracted, tt
+     - -0.0085 %
+     -
+     - Wiring probe 1
+
+The 30-sample figure of CI run 9 (0.303 %) leaves 49 % of margin against the limit and the
+300-sample one (0.322 %) 46 %, both above the 40 % that the design review asks of every Monte
+Carlo row. The 300-sample sigma lies within 1 % of the hand figure.
+
+The two strings have the same wiring, so their extracted resistances agree to within
+1e-10 %, and the systematic row sees only the routing. Wiring probe 1 shows that the row can
+see a routing difference. In the probe each of B's sixteen risers is 1.6 um longer than A's,
+which by a count of squares is 16 times 1.6 squares of 1 um met1 at 0.125 Ohm a square,
+3.2 Ohm, or -0.0085 % of 37668 Ohm. The probe's extracted run gave -0.008495 %.
+
+Unit sigma
+~~~~~~~~~~
+
+The kit models two mismatch terms for this device, each a Pelgrom term on its own part of
+the unit: 2.06 % um over the root of the drawn area on the body, and 6.3 % over the root of
+the width on the two heads, which the model lumps in one element of 345.8 Ohm um over the
+effective width plus 0.156 um. ``garland.devices.res_figures`` gives the resistance and the
+sigma of a unit from these terms, at tt and the model's nominal 30 C:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Unit
+     - Resistance
+     - Body sigma
+     - Head sigma
+     - Unit sigma
+   * - 2.85 by 40 um
+     - 4706 Ohm
+     - 0.188 %
+     - 0.091 %
+     - 0.209 %
+   * - 2.85 by 10 um
+     - 1284 Ohm
+     - 0.351 %
+     - 0.335 %
+     - 0.485 %
+   * - 0.35 by 10 um
+     - 10928 Ohm
+     - 1.029 %
+     - 0.699 %
+     - 1.244 %
+
+The short unit of 2.85 by 10 um has more than twice the sigma of the matched unit, about
+half of it from the heads, which is why the array uses the long unit.
+
+The study compares the formula with a Monte Carlo run of independent units at tt. It is run
+by hand and not in CI::
+
+    python -m garland.studies.unit_sigma --units 200 --seed 1 --width 2.85 --length 40
+
+It writes one ngspice deck of 200 units, each fed by its own 1 mA source, with the model files
+that ``signoff`` loads (the kit's combined set). Study runs 1 to 3 were made with this
+command on 2026-12-25, each with seed 1, with ``--width`` and ``--length`` set to the three
+sizes of the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 20 18
+
+   * - Unit
+     - Measured mean at 27 C
+     - Measured sigma
+     - Formula sigma
+     - Measured over formula
+   * - 2.85 by 40 um
+     - 4699.9 Ohm
+     - 0.2154 %
+     - 0.2092 %
+     - 1.030
+   * - 2.85 by 10 um
+     - 1282.6 Ohm
+     - 0.4966 %
+     - 0.4851 %
+     - 1.024
+   * - 0.35 by 10 um
+     - 10921.6 Ohm
+     - 1.2786 %
+     - 1.2439 %
+     - 1.028
+
+A sigma from 200 samples has a sampling error of about 5 %, and the three runs share one seed,
+so their errors move together. Ten more runs of 200 units of 2.85 by 40 um, with seeds 1 to 10,
+gave ratios from 0.868 (seed 2) to 1.091, 0.994 on average. Six runs of 1000 units, with
+seeds 1 to 6, gave 0.966 to 1.031. The measured means lie 0.06 to 0.14 % under the formula,
+which is the body's temperature coefficient over the 3 degrees between the run and the
+model's nominal temperature.
+
+A short test in ``tests/test_unit_sigma.py`` checks ``res_figures`` against the same
+arithmetic written out by hand at 2.85 by 40 um and at 0.35 by 10 um, where the narrow width
+loses 0.0228 um more in the model.
+
+Using the tile
+~~~~~~~~~~~~~~
+
+Build the views with ``python -m garland.build build gt_resarray``. Instantiate the cell by
+name, in the port order of the pin table::
+
+    xladder a_top a_bottom b_top b_bottom vss gt_resarray
+
+Each string is a plain resistor between its two pins, so either end can be driven. The ring
+and both dummies are tied to ``vss`` inside the cell.
+
 Array patterns and the gradient study
 -------------------------------------
 
-The array compiler places two groups of units in one of three patterns, each in two matched
-rows with a dummy unit at both ends of every row. Only a common-centroid pattern has its
+The array compiler places two groups of units in one of the patterns below, in two matched
+rows for a MOS array and in one row for a resistor array, with a dummy unit at both ends of
+every row. Only a common-centroid pattern has its
 group centroids checked, and the compiler refuses one whose centroids differ by more than one
 grid step.
 
@@ -282,6 +508,9 @@ grid step.
    * - Common centroid
      - ``common_centroid``, 4:4 gives ABBA over BAAB
      - Equal counts, a multiple of 4
+   * - Common centroid, one row
+     - ``common_centroid(counts, rows=1)``, 8:8 gives ABBA four times over
+     - Equal counts, a multiple of 2. The resistor array takes this pattern.
    * - Interdigitated
      - ``interdigitated``, 4:4 gives ABAB over ABAB, 2:8 gives BBABB over BBABB
      - Each row holds one unit of the smaller group in the middle of each equal share of the
@@ -354,6 +583,45 @@ two unit pitches apart, and one pitch is the unit width of 20.93 um and the 0.6 
 the offset of a linear gradient in both directions, where interdigitation halves it and
 side-by-side placement keeps all of it. Every variant keeps the two groups equally in both
 rows, so none has an offset under a y gradient.
+
+Guard ring check
+----------------
+
+Every tile carries its own guard ring: a ptap ring around NMOS devices and resistors, and an
+ntap ring in the nwell around PMOS devices. The guard ring check reads the GDS alone and
+fails every MOS gate (poly over diffusion) and every resistor body (poly under the poly
+resistor marker) that no closed tap loop of the right kind encloses::
+
+    python -m garland.checks.rings build/gds/gt_pair.gds gt_pair
+
+A gate in nsdm is an NMOS and needs a ptap loop, one in psdm is a PMOS and needs an ntap loop
+that lies inside nwell, and a resistor body needs a ptap loop. A loop is a merged tap shape
+with a hole, so a ring with a gap of one grid step, or with sides that touch only at a corner,
+is no loop. The check judges every cell of the hierarchy on the shapes that the cell draws
+itself, so a loop drawn by a neighbour or by the block around a tile never stands in for the
+tile's own ring.
+
+The check prints one line for each device that it found no loop around, with the cell, the
+kind of device, the ring that it needs and its box in um, and exits with 1. A gate that lies
+in neither implant or in both is reported in the same way. The check exits with 0 when every
+device is enclosed, and with 2 when it could not judge: a missing or garbled file, an unknown
+cell or a cell without devices.
+
+``make test`` builds every tile and runs the check on it. The fault ``missing_guard_ring``
+of ``signoff/tiles.toml`` removes the ring call of the array compiler in a copy of the
+project and builds ``gt_pair``. In CI run 9 the check printed a line for each of its 384
+gates and exited with 1, so the fault was caught.
+
+The check does not see two weaknesses, which stay in ``tests/test_rings.py`` as expected
+failures:
+
+* A ring without a single contact counts as a guard ring, because the check looks at tap
+  alone.
+* A PMOS gate is classified by psdm alone, so one with no nwell under it passes when it lies
+  in the hole of an ntap loop inside a ring-shaped nwell.
+
+It is also strict across cells: a tile whose implant or well is drawn by its parent fails,
+even where the flattened layout is correct.
 
 Array size envelope
 -------------------
@@ -508,3 +776,77 @@ Probe run 2 drew the same 40 sizes as PMOS mirrors (seed 1, ``mirror``), on 2026
 cells byte-identical to those that commit ``fc89040`` builds. All 40 passed DRC (Magic and
 KLayout) and LVS. They ranged from 24 to 2304 fingers and from 549 to 246,635 um2. DRC took
 24 min and LVS under 2 min on four cores.
+
+Resistor array envelope
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``garland.array.res_pair_array`` draws two strings of res_high_po units in one row, in any
+one-row pattern, with a dummy at both ends and a ptap ring, for the sizes below. It refuses
+any other size with an error that names the parameter and the bound it passes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 12 54
+
+   * - Parameter
+     - Least
+     - Most
+     - What sets the bound
+   * - Unit width ``w``
+     - 0.35 um
+     - 5.73 um
+     - Only the kit's five widths (0.35, 0.69, 1.41, 2.85 and 5.73 um), each with its own
+       model.
+   * - Body length ``l``
+     - 1 um
+     - 100 um
+     - The bounds that the sweep signs off.
+   * - Units a group
+     - 2
+     - 16
+     - Both bounds are the sweep's. A string of an odd count ends on its upper track, at the
+       right edge.
+
+Each unit is placed 1 um from the next. The risers and tracks are 1 um wide, and the near
+track lies 0.8 um past the heads with the far one 0.6 um beyond it. These are the generator's
+own values, not measured.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 10 10 16 40
+
+   * - Cell
+     - ``w``
+     - ``l``
+     - Pattern
+     - What it covers
+   * - ``gt_sweep_res_narrow``
+     - 0.35 um
+     - 1 um
+     - ABBA
+     - Narrowest unit, shortest body, fewest units
+   * - ``gt_sweep_res_wide``
+     - 5.73 um
+     - 1 um
+     - ABBA
+     - Widest unit
+   * - ``gt_sweep_res_long``
+     - 0.35 um
+     - 100 um
+     - ABBA
+     - Longest body
+   * - ``gt_sweep_res_units``
+     - 0.35 um
+     - 1 um
+     - ABBA eight times
+     - Most units
+   * - ``gt_sweep_res_odd``
+     - 0.69 um
+     - 5.005 um
+     - ABABAB
+     - Odd counts, interdigitated, and a length that is an odd multiple of 5 nm
+
+In CI run 9 every resistor sweep cell passed DRC (Magic and KLayout) and LVS, and was
+extracted. On every landing the fault check also builds ``gt_resarray`` with one unit of
+string A left out and simulates its systematic row.
+

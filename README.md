@@ -7,10 +7,11 @@ and one Python description of each cell gives both its GDS (through klayout.db) 
 SPICE netlist. The tiles are the building blocks of a fully differential OTA and a
 resistor-ladder VGA.
 
-The tiles so far are the NMOS input pair `gt_pair` and the PMOS current mirror `gt_mirror`.
-Their datasheets are in `doc/tiles.rst`, which also gives the array patterns with their
-gradient study, the sizes that the array compiler accepts and the sweep cells that CI checks
-at each bound. The findings of the design review and how each is covered are in
+The tiles are the NMOS input pair `gt_pair`, the PMOS current mirror `gt_mirror` and the
+unit-resistor array `gt_resarray`. Their datasheets are in `doc/tiles.rst`, which also gives
+the array patterns with their gradient study, the guard ring check, the unit sigma study of
+the resistor, the sizes that the array compiler accepts and the sweep cells that CI checks at
+each bound. The findings of the design review and how each is covered are in
 `doc/design_review.rst`.
 
 ## Set-up
@@ -26,7 +27,9 @@ and the tests with
 
 Both make a Python environment in `build/venv` first. `make` builds every cell into
 `build/gds/CELL.gds` and `build/netlist/CELL.spice`, then runs `signoff run` on every
-configuration in `signoff/`. `make gradient` prints the gradient study of the matched tiles.
+configuration in `signoff/`. `make test` also builds every tile and runs the guard ring check
+(`python -m garland.checks.rings GDS CELL`) on it. `make gradient` prints the gradient study
+of the matched tiles.
 
 ## Tools
 
@@ -42,8 +45,8 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
-`signoff run signoff/tiles.toml` whole, prints the gradient study, fails when either fails,
-and prints `signoff/pending`.
+`signoff run signoff/tiles.toml` whole (with its two planted faults), prints the gradient
+study, fails when either fails, and prints `signoff/pending`.
 It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
 the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
 run 1, and each of its 37 ngspice runs slows with them.
@@ -54,6 +57,7 @@ run 1, and each of its 37 ngspice runs slows with them.
 | CI run 2: clean clone of commit `fae1ecd`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 3 min 11 s, of which 178 s in the `spec` check |
 | CI run 3: clean clone of commit `2795f36`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 9 min 32 s, of which 556 s in the `spec` check |
 | CI run 6: clean clone of commit `fc89040`, empty `HOME`, 2026-12-25 | `taskset -c 4,5 .ci/run` | 8 min 45 s, of which 503 s in the `spec` check |
+| CI run 9: clean clone of commit `2e26fa0`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 11 min 11 s, of which 624 s in the `spec` check |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
