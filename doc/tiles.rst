@@ -268,7 +268,7 @@ gt_resarray, unit-resistor array
 --------------------------------
 
 ``gt_resarray`` holds two matched strings of high-resistance poly units
-(``sky130_fd_pr__res_high_po_2p85``), the units of the VGA's ladder. Each string is eight
+(``sky130_fd_pr__res_high_po_2p85``), of the unit that the VGA's ladder is to use. Each string is eight
 units in series, and each unit is 2.85 um wide and 40 um long, about 4.7 kOhm. The sixteen
 units stand in one row in common centroid, ABBA four times over, with a dummy unit at both
 ends whose heads are tied to ``vss``. A ptap ring with a met1 strap encloses the row and its
