@@ -5,7 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from garland.devices import (
-    MOS_KINDS, RES_NPC, RES_PSDM, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers, res_kind, res_unit,
+    MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, implants, mos_fingers, res_implants, res_kind, res_unit,
 )
 from garland.geometry import Drawing
 from garland.netlist import Circuit
@@ -575,9 +575,7 @@ def place_resistors(draw, plan):
     """Place every unit and cover the row with one band of psdm, npc and rpm."""
     for column in range(len(plan.row)):
         draw.add(plan.unit.drawing, db.Trans(column * plan.pitch, 0))
-    unit = plan.unit
-    for layer, grow in (("psdm", RES_PSDM), ("npc", RES_NPC), ("rpm", rule("rpm.3"))):
-        draw.rect(layer, -grow, unit.bottom - grow, plan.width + grow, unit.top + grow)
+    res_implants(draw, 0, plan.unit.bottom, plan.width, plan.unit.top)
 
 
 def draw_resistor_ring(draw, plan, rail):

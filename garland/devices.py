@@ -192,11 +192,12 @@ RES_WIDTHS = (350, 690, 1410, 2850, 5730)
 RES_KIND = "sky130_fd_pr__res_high_po_{}"
 
 # Resistor head: contact slots beside each other across the width, the poly passing them by
-# 80 nm. Magic reads a head as the poly outside the marker and 80 nm into it, and wants that
-# 2.16 um long (licon.1c + li.5), so the poly runs 2.08 um past the marker.
+# 80 nm. The slots run from the marker's edge outwards, so the poly runs one slot length and
+# 80 nm past the marker. Magic reads a head as the poly outside the marker and 80 nm into it,
+# which makes it 2.16 um long, the slot with 80 nm of poly at each end.
 SLOT_SPACE = 520        # Magic's own slot spacing, which also meets the contact count rule
 SLOT_END = 80
-HEAD = rule("licon.1c") + 2 * SLOT_END - 80
+HEAD = rule("licon.1c") + SLOT_END
 
 # Implants around the resistor poly, as Magic writes them for its own resistors
 RES_PSDM = 110
@@ -278,17 +279,22 @@ class ResUnit:
         return [(left + index * (size + SLOT_SPACE), left + index * (size + SLOT_SPACE) + size) for index in range(count)]
 
 
+def res_implants(draw, left, bottom, right, top):
+    """Cover resistor poly in the box with psdm, npc and rpm, each grown by its own margin."""
+    for layer, grow in (("psdm", RES_PSDM), ("npc", RES_NPC), ("rpm", rule("rpm.3"))):
+        draw.rect(layer, left - grow, bottom - grow, right + grow, top + grow)
+
+
 def res_unit(w, l):
     """Draw a res_high_po unit with the lower-left corner of its body at the origin."""
     res_kind(w)
     unit = ResUnit(w, l)
     draw = unit.drawing
 
-    # body, marker and heads
+    # body, marker, heads and their implants
     draw.rect("poly", 0, unit.bottom, w, unit.top)
     draw.rect("polyres", 0, 0, w, l)
-    for layer, grow in (("psdm", RES_PSDM), ("npc", RES_NPC), ("rpm", rule("rpm.3"))):
-        draw.rect(layer, -grow, unit.bottom - grow, w + grow, unit.top + grow)
+    res_implants(draw, 0, unit.bottom, w, unit.top)
 
     # contact slots, li and met1 over each head
     size = rule("licon.1")
