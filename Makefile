@@ -2,7 +2,7 @@
 
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-CONFIGS = signoff/tiles.toml
+CONFIGS = signoff/tiles.toml signoff/ota.toml
 STUDY = gt_pair gt_pair_inter gt_pair_side gt_mirror gt_mirror_inter gt_mirror_side
 
 .PHONY: all cells signoff gradient test clean

@@ -61,15 +61,17 @@ Findings of the first review
      - ``tiles`` row ``pair_offset``, met in the CI run named in the tile datasheet, and the
        300-sample schematic run named there (1.40 mV, a margin of 44 %). ``tiles`` row
        ``mirror_mismatch``, met for ``gt_mirror`` with a margin of 58 % in CI and 59 % in a
-       300-sample schematic run, both named in its datasheet. The ``ota`` row ``offset``
-       comes with the OTA.
+       300-sample schematic run, both named in its datasheet. The ``ota`` row ``offset`` is
+       met on the schematic at 2.16 mV (a margin of 46 %) in schematic run 1 of the OTA
+       datasheet, and stays open as ``ota:spec:offset`` until the layout is extracted.
    * - R6
      - A tail cut to half its width still slews at about 10 V/us, so the undersized-tail fault
        is caught only by a few percent.
      - medium
      - The fault patch cuts the tail to a quarter of its width (about 5 V/us); a half-width
        patch stays as a listed miss if it passes.
-     - ``ota`` fault ``undersized_tail``. Comes with the OTA; open as ``ota:faults``.
+     - ``ota`` fault ``undersized_tail``, planted and caught on the schematic item of
+       ``slew_rate`` until the OTA layout exists. The half-width patch is not written yet.
    * - R7
      - The CI budget counted the tile Monte Carlo rows at one corner while planning three.
      - medium
@@ -92,8 +94,9 @@ Findings of the first review
        sum disagreed with its text.
      - low
      - The table counts the sources only (about 130 uA against the 250 uA limit).
-     - ``ota`` row ``supply_current``. Comes with the OTA; open as
-       ``ota:spec:supply_current``.
+     - ``ota`` row ``supply_current``, met on the schematic at 147 uA at most (ff_cold) in
+       schematic run 1 of the OTA datasheet; open as ``ota:spec:supply_current`` until the
+       layout is extracted.
 
 Cases of the second review
 --------------------------
@@ -137,8 +140,10 @@ it concerns is built and its run passes.
      - medium
      - The ``ac``, ``dc`` and ``tran`` benches of the OTA run at 1.2, 1.6 and 2.0 V of input
        common mode, and each row takes the worst value.
-     - ``ota`` rows ``dc_gain``, ``gbw``, ``offset`` and ``slew_rate``. Come with the OTA;
-       held in the reasons of those rows in ``signoff/pending``.
+     - ``ota`` rows ``dc_gain``, ``gbw``, ``offset`` and ``slew_rate``. The OTA's ``ac``,
+       ``dc`` and ``tran`` benches loop over the three common modes; the offset bench prints
+       the offset of largest magnitude once, since a Monte Carlo statistic takes one value a
+       sample.
 
 Findings of the review of the changes
 -------------------------------------

@@ -1,0 +1,5 @@
+"""Blocks built from the tiles"""
+
+from garland.blocks import ota
+
+BLOCKS = {ota.NAME: ota.ota_circuit}

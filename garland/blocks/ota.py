@@ -1,0 +1,202 @@
+"""Folded-cascode OTA gt_ota"""
+
+from dataclasses import dataclass, fields
+
+from garland.array import PAIR_ENVELOPE, common_centroid
+from garland.cells.pair import pair_tile
+from garland.netlist import Circuit
+
+NAME = "gt_ota"
+PORTS = ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
+NFET = "sky130_fd_pr__nfet_g5v0d10v5"
+PFET = "sky130_fd_pr__pfet_g5v0d10v5"
+
+# Every current source, cascode and bias diode is a row of fingers at 5 uA each, half the
+# 10 uA reference, so every mirror ratio is a finger count.
+REFERENCE_UA = 10
+FINGER_UA = 5
+
+# Counts the design accepts: the input pair's fingers and units, the tail current as a
+# multiple of the reference, and the fingers of each CMFB device
+COUNTS = {
+    "pair_nf": (1, 32),
+    "pair_units": (4, 16),
+    "tail_ratio": (2, 8),
+    "cmfb_nf": (1, 8),
+}
+
+
+@dataclass(frozen=True)
+class OtaSizes:
+    """Finger widths and lengths in nm, and counts; the defaults are the OTA's design."""
+
+    pair_w: int = 10000
+    pair_l: int = 4000
+    pair_nf: int = 4
+    pair_units: int = 4
+    tail_ratio: int = 4
+    source_w: int = 8000
+    source_l: int = 8000
+    pcascode_w: int = 10000
+    pcascode_l: int = 1000
+    sink_w: int = 8000
+    sink_l: int = 6000
+    ncascode_w: int = 10000
+    ncascode_l: int = 1000
+    nbias_w: int = 12000
+    nbias_l: int = 5000
+    cmfb_w: int = 8000
+    cmfb_l: int = 2000
+    cmfb_nf: int = 1
+    degen_w: int = 500
+    degen_l: int = 3500
+    load_w: int = 4000
+    load_l: int = 4000
+    pgen_w: int = 2000
+    pgen_l: int = 4500
+    ngen_w: int = 2000
+    ngen_l: int = 5000
+
+    def __post_init__(self):
+        for item in fields(self):
+            value = getattr(self, item.name)
+            if not isinstance(value, int) or isinstance(value, bool):
+                raise ValueError(f"{item.name} = {value!r} must be a whole number")
+            least, most = bounds(item.name)
+            if not least <= value <= most:
+                raise ValueError(f"{item.name} = {value} is outside its range of {least} to {most}")
+            if item.name[-2:] in ("_w", "_l") and value % 5:
+                raise ValueError(f"{item.name} = {value} nm is off the 5 nm grid")
+        if self.pair_units % 4:
+            raise ValueError(f"pair_units = {self.pair_units} must be a multiple of 4 for a two-row common centroid")
+
+    @property
+    def tail_ua(self):
+        return self.tail_ratio * REFERENCE_UA
+
+    @property
+    def source_fingers(self):
+        """Fingers of one PMOS source, which carries the whole tail current."""
+        return self.tail_ua // FINGER_UA
+
+    @property
+    def sink_fingers(self):
+        """Fingers of one NMOS sink and of one cascode, which carry half the tail current."""
+        return self.tail_ua // 2 // FINGER_UA
+
+
+def bounds(name):
+    """Least and most value of one size: the array compiler's envelope for widths and lengths."""
+    if name.endswith("_w"):
+        return PAIR_ENVELOPE["w"][1:]
+    if name.endswith("_l"):
+        return PAIR_ENVELOPE["l"][1:]
+    return COUNTS[name]
+
+
+def fingers(circuit, kind, count, d, g, s, b, w, l):
+    """Add count equal fingers of one device."""
+    for _ in range(count):
+        circuit.device(kind, {"d": d, "g": g, "s": s, "b": b}, w=w, l=l)
+
+
+def input_pair(name, sizes):
+    """The input pair: the gt_pair tile generator at the OTA's sizes."""
+    pattern = common_centroid({"A": sizes.pair_units, "B": sizes.pair_units})
+    _, circuit = pair_tile(f"{name}_pair", sizes.pair_w, sizes.pair_l, sizes.pair_nf, pattern)
+    return circuit
+
+
+def source_stack(name, sizes):
+    """PMOS sources and PMOS cascodes of both sides."""
+    circuit = Circuit(f"{name}_sources", ["vbp", "vcp", "fa", "fb", "oa", "ob", "vdd"])
+    for fold, out in (("fa", "oa"), ("fb", "ob")):
+        fingers(circuit, PFET, sizes.source_fingers, fold, "vbp", "vdd", "vdd", sizes.source_w, sizes.source_l)
+        fingers(circuit, PFET, sizes.sink_fingers, out, "vcp", fold, "vdd", sizes.pcascode_w, sizes.pcascode_l)
+    return circuit
+
+
+def sink_stack(name, sizes):
+    """NMOS cascodes and sinks of both sides, and the diode that sets the sinks' gate.
+
+    The diode is as many sink fingers under as many cascode fingers as one side has, with the
+    sinks' gate on the cascode's drain, so that it sees the same drain voltage as the sinks.
+    """
+    circuit = Circuit(f"{name}_sinks", ["cmfb", "vcn", "oa", "ob", "vss"])
+    for lower, out in (("sa", "oa"), ("sb", "ob"), ("sd", "cmfb")):
+        fingers(circuit, NFET, sizes.sink_fingers, lower, "cmfb", "vss", "vss", sizes.sink_w, sizes.sink_l)
+        fingers(circuit, NFET, sizes.sink_fingers, out, "vcn", lower, "vss", sizes.ncascode_w, sizes.ncascode_l)
+    return circuit
+
+
+def sense_pairs(name, sizes):
+    """The two CMFB pairs: each compares one output with vcm.
+
+    Each device has its own tail, and a triode device between the two sources degenerates the
+    pair so that it stays linear over most of the output swing. An undegenerated pair steers
+    its whole tail within a few hundred mV and leaves the common mode free at full swing.
+    """
+    circuit = Circuit(f"{name}_sense", ["outp", "outn", "vcm", "cx", "cy", "ta", "tb", "tc", "td", "vdd", "vss"])
+    for out, left, right in (("outp", "ta", "tb"), ("outn", "tc", "td")):
+        fingers(circuit, NFET, sizes.cmfb_nf, "cx", out, left, "vss", sizes.cmfb_w, sizes.cmfb_l)
+        fingers(circuit, NFET, sizes.cmfb_nf, "cy", "vcm", right, "vss", sizes.cmfb_w, sizes.cmfb_l)
+        fingers(circuit, NFET, 1, left, "vdd", right, "vss", sizes.degen_w, sizes.degen_l)
+    return circuit
+
+
+def pmos_bias(name, sizes):
+    """PMOS loads of the CMFB pairs and the PMOS bias devices.
+
+    The output side's load cx is mirrored into the sinks' diode, and the reference side's load
+    cy only balances it. The vbp diode is a source finger under a cascode finger, so that it
+    sees the same drain voltage as the sources it biases.
+    """
+    circuit = Circuit(f"{name}_pbias", ["cx", "cy", "cmfb", "vbp", "vcp", "vcn", "vdd"])
+    loads = REFERENCE_UA // FINGER_UA
+    fingers(circuit, PFET, loads, "cx", "cx", "vdd", "vdd", sizes.load_w, sizes.load_l)
+    fingers(circuit, PFET, loads, "cy", "cy", "vdd", "vdd", sizes.load_w, sizes.load_l)
+    fingers(circuit, PFET, sizes.sink_fingers, "cmfb", "cx", "vdd", "vdd", sizes.load_w, sizes.load_l)
+
+    # bias diodes: vbp cascoded like the sources, vcp a long diode, and the feed of vcn
+    fingers(circuit, PFET, 1, "pb", "vbp", "vdd", "vdd", sizes.source_w, sizes.source_l)
+    fingers(circuit, PFET, 1, "vbp", "vcp", "pb", "vdd", sizes.pcascode_w, sizes.pcascode_l)
+    fingers(circuit, PFET, 1, "vcp", "vcp", "vdd", "vdd", sizes.pgen_w, sizes.pgen_l)
+    fingers(circuit, PFET, 1, "pg", "vbp", "vdd", "vdd", sizes.source_w, sizes.source_l)
+    fingers(circuit, PFET, 1, "vcn", "vcp", "pg", "vdd", sizes.pcascode_w, sizes.pcascode_l)
+    return circuit
+
+
+def nmos_bias(name, sizes):
+    """NMOS bias: the reference diode, the tail, the CMFB tails, the pull-downs and the vcn diode."""
+    circuit = Circuit(f"{name}_nbias", ["ibias", "tail", "ta", "tb", "tc", "td", "vbp", "vcp", "vcn", "vss"])
+    fingers(circuit, NFET, REFERENCE_UA // FINGER_UA, "ibias", "ibias", "vss", "vss", sizes.nbias_w, sizes.nbias_l)
+    fingers(circuit, NFET, sizes.source_fingers, "tail", "ibias", "vss", "vss", sizes.nbias_w, sizes.nbias_l)
+    for branch in ("ta", "tb", "tc", "td", "vbp", "vcp"):
+        fingers(circuit, NFET, 1, branch, "ibias", "vss", "vss", sizes.nbias_w, sizes.nbias_l)
+    fingers(circuit, NFET, 1, "vcn", "vcn", "vss", "vss", sizes.ngen_w, sizes.ngen_l)
+    return circuit
+
+
+def ota_circuit(name=NAME, sizes=None):
+    """Return the OTA's circuit, one subcircuit for each tile."""
+    sizes = sizes or OtaSizes()
+    circuit = Circuit(name, PORTS)
+
+    # the input pair folds into the sources; side A drives outn, side B outp
+    circuit.instance(input_pair(name, sizes), {
+        "ga": "inp", "gb": "inn", "da": "fa", "db": "fb", "s": "tail", "vss": "vss"})
+    circuit.instance(source_stack(name, sizes), {
+        "vbp": "vbp", "vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
+    circuit.instance(sink_stack(name, sizes), {
+        "cmfb": "cmfb", "vcn": "vcn", "oa": "outn", "ob": "outp", "vss": "vss"})
+
+    # common-mode feedback onto the sinks' gate
+    circuit.instance(sense_pairs(name, sizes), {
+        "outp": "outp", "outn": "outn", "vcm": "vcm", "cx": "cx", "cy": "cy",
+        "ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
+    circuit.instance(pmos_bias(name, sizes), {
+        "cx": "cx", "cy": "cy", "cmfb": "cmfb", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vdd": "vdd"})
+    circuit.instance(nmos_bias(name, sizes), {
+        "ibias": "ibias", "tail": "tail", "ta": "ta", "tb": "tb", "tc": "tc", "td": "td",
+        "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vss": "vss"})
+    return circuit

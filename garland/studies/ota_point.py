@@ -1,0 +1,234 @@
+"""Operating point of gt_ota: device headroom and the GBW hand figure"""
+
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+from garland.blocks.ota import NFET, ota_circuit
+
+RUN = Path("build/study/ota_point")
+LIMITS = Path("signoff/ota.limits.toml")
+AC_BENCH = Path("benches/ota/ac.sp")
+CLOAD = 2e-12
+SWINGS = (-1.0, 0.0, 1.0)
+
+# Load the kit's combined model set exactly as signoff does for each corner
+SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
+PASSIVES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
+
+RESULT = re.compile(r"([a-z][a-z0-9_]*) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
+FAILURE = re.compile(r"\berror\b|\baborted\b", re.IGNORECASE)
+
+
+def corners(path=LIMITS):
+    """The corners of the OTA's locked limits, by name."""
+    found = {corner["name"]: corner for corner in tomllib.loads(Path(path).read_text()).get("corner", [])}
+    if not found:
+        raise ValueError(f"no [[corner]] in {path}")
+    return found
+
+
+def header(kit, corner):
+    """Model includes, temperature and supply of one corner."""
+    process = corner["process"]
+    parameters, rescap = PASSIVES[corner.get("res", "typical")]
+    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
+             f"continuous/parameters_cap_{parameters}.spice"]
+    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
+    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
+              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
+    lines = [f"* gt_ota at {corner['name']}: written by garland.studies.ota_point"]
+    lines += [f".param {switch}" for switch in SWITCHES]
+    lines += [f".include {kit}/libs.tech/combined/{name}" for name in files]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
+    return "\n".join(lines) + "\n"
+
+
+def roles(circuit):
+    """One device of each role, as (role, ngspice vector prefix).
+
+    A role is a tile and the drain, gate and source nets. Dummies (drain on source) and the
+    CMFB's degeneration devices (gate on vdd, in triode by design) are left out.
+    """
+    found = []
+    for top_index, (_, tile, nets, _) in enumerate(circuit.elements, 1):
+        seen = set()
+        mos_index = 0
+        for kind, target, terminals, _ in tile.elements:
+            if kind != "device" or "fet" not in target:
+                continue
+            mos_index += 1
+            drain, gate, source = terminals[:3]
+            if drain == source or gate == "vdd" or (drain, gate, source) in seen:
+                continue
+            seen.add((drain, gate, source))
+            model = "msky130_fd_pr__" + ("nfet" if target == NFET else "pfet") + "_g5v0d10v5"
+            role = f"{tile.name.removeprefix(circuit.name + '_')}:{drain}/{gate}/{source}"
+            found.append((role, f"@m.xdut.x{top_index}.xm{mos_index}.{model}"))
+    return found
+
+
+def pair_gm_vectors(circuit):
+    """The gm vector of every finger on side A of the input pair."""
+    pair = circuit.elements[0][1]
+    vectors = []
+    mos_index = 0
+    for kind, target, terminals, _ in pair.elements:
+        mos_index += 1
+        if terminals[:2] == ["da", "ga"]:
+            vectors.append(f"@m.xdut.x1.xm{mos_index}.msky130_fd_pr__nfet_g5v0d10v5[gm]")
+    return vectors
+
+
+def fixture(vicm):
+    """The cell, its supplies and inputs, with the differential output set by parameter vset."""
+    return "\n".join([
+        f".param vset = 0 vicm = {vicm}",
+        "xdut vdd 0 inp inn outp outn vcm ibias gt_ota",
+        "vsupply vdd 0 {vdd}",
+        "vref vcm 0 {vdd / 2}",
+        "iref vdd ibias 10u",
+        "vic cm 0 {vicm}",
+        "vset set 0 {vset}",
+        "eout od 0 outp outn 1",
+        "ep1 inp p1 set 0 0.5",
+        "ep2 p1 cm od 0 -0.5",
+        "en1 inn n1 set 0 -0.5",
+        "en2 n1 cm od 0 0.5",
+    ]) + "\n"
+
+
+def headroom_deck(kit, corner, netlist, found, vicm=1.6):
+    """Saturation margin |vds| - |vdsat| of every role at each differential output of SWINGS."""
+    lines = [header(kit, corner), f".include {netlist}", fixture(vicm), ".control", "set num_threads=1"]
+    for step, swing in enumerate(SWINGS):
+        lines += [f"alterparam vset = {swing}", "reset", "op"]
+        lines.append(f"let output_{step} = v(outp) - v(outn)")
+        lines.append(f'echo "output_{step} = $&output_{step}"')
+        for index, (_, vector) in enumerate(found):
+            name = f"margin_{index}_{step}"
+            lines.append(f"let {name} = abs({vector}[vds]) - abs({vector}[vdsat])")
+            lines.append(f'echo "{name} = $&{name}"')
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def gm_deck(kit, corner, netlist, vectors, vicm=1.6):
+    """The gm of side A of the input pair at the balanced operating point."""
+    total = " + ".join(vectors)
+    lines = [header(kit, corner), f".include {netlist}", fixture(vicm), ".control", "set num_threads=1", "op",
+             f"let gm_pair = {total}", 'echo "gm_pair = $&gm_pair"', ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bench_deck(kit, corner, netlist, deck):
+    """A bench deck of the project as signoff runs it: the corner, the cell, then the deck less its title."""
+    body = Path(deck).read_text().split("\n", 1)[1]
+    return header(kit, corner) + f".include {netlist}\n" + body
+
+
+def parse(text, names):
+    """The value of every name in the ngspice output, refusing an error, a garbled line or a gap."""
+    values = {}
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise ValueError(f"ngspice reports {line.strip()!r}")
+        words = line.split("=")[0].strip()
+        if words not in names:
+            continue
+        match = RESULT.fullmatch(line.strip())
+        if not match:
+            raise ValueError(f"cannot read ngspice line {line.strip()!r}")
+        values.setdefault(match[1], []).append(float(match[2]))
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"ngspice gave no value for {len(missing)} of {len(names)} names, first {missing[0]}")
+    return values
+
+
+def least_margins(found, values):
+    """Each role's least margin over the swing, least first."""
+    margins = []
+    for index, (role, _) in enumerate(found):
+        steps = [values[f"margin_{index}_{step}"][0] for step in range(len(SWINGS))]
+        margins.append((min(steps), role))
+    return sorted(margins)
+
+
+def run(deck, tag):
+    """Run one deck in a fresh folder with the kit's spinit, and return what it printed."""
+    if "PDK_ROOT" not in os.environ or "PDK" not in os.environ:
+        raise SystemExit("ota_point: PDK_ROOT and PDK must name the SKY130 kit")
+    kit = Path(os.environ["PDK_ROOT"]) / os.environ["PDK"]
+    folder = RUN / tag
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+    shutil.copy(kit / "libs.tech/ngspice/spinit", folder / ".spiceinit")
+    (folder / "run.sp").write_text(deck)
+    print(f"running ngspice on {folder / 'run.sp'}")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise SystemExit(f"ota_point: ngspice exited with {done.returncode}, see {folder / 'run.log'}")
+    return done.stdout + "\n" + done.stderr
+
+
+def kit_path():
+    return Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "")
+
+
+def write_netlist():
+    netlist = RUN / "gt_ota.spice"
+    netlist.parent.mkdir(parents=True, exist_ok=True)
+    netlist.write_text(ota_circuit().spice("* gt_ota: written by garland.studies.ota_point"))
+    return netlist.resolve()
+
+
+def headroom(corner_name):
+    """Print the least saturation margin of every role over a differential output of -1 to 1 V."""
+    corner = corners()[corner_name]
+    circuit = ota_circuit()
+    found = roles(circuit)
+    names = [f"margin_{i}_{s}" for i in range(len(found)) for s in range(len(SWINGS))]
+    names += [f"output_{s}" for s in range(len(SWINGS))]
+    text = run(headroom_deck(kit_path(), corner, write_netlist(), found), f"headroom_{corner_name}")
+    values = parse(text, names)
+    outputs = ", ".join(f"{values[f'output_{s}'][0]:+.3f}" for s in range(len(SWINGS)))
+    print(f"corner {corner_name}, {corner['vdd']} V, {corner['temp']} C; differential outputs {outputs} V")
+    for margin, role in least_margins(found, values):
+        print(f"{margin:+.3f} V  {role}")
+    return least_margins(found, values)
+
+
+def gbw(corner_name):
+    """Compare the ac bench's GBW at 1.6 V input common mode with gm over 2 pi C of the input pair."""
+    corner = corners()[corner_name]
+    circuit = ota_circuit()
+    netlist = write_netlist()
+    gm = parse(run(gm_deck(kit_path(), corner, netlist, pair_gm_vectors(circuit)), f"gm_{corner_name}"), ["gm_pair"])["gm_pair"][0]
+    bench = parse(run(bench_deck(kit_path(), corner, netlist, AC_BENCH), f"ac_{corner_name}"), ["gbw_mhz"])["gbw_mhz"]
+    if len(bench) != 3:
+        raise ValueError(f"the ac bench printed {len(bench)} gbw_mhz values, not one at each of 3 common modes")
+    hand = gm / (2 * math.pi * CLOAD) / 1e6
+    print(f"corner {corner_name}: gm of one side {gm * 1e6:.1f} uS, gm / (2 pi 2 pF) = {hand:.2f} MHz, "
+          f"ac bench at 1.6 V = {bench[1]:.2f} MHz, ratio {bench[1] / hand:.3f}")
+    return hand, bench[1]
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Operating point studies of gt_ota.")
+    parser.add_argument("study", choices=["headroom", "gbw"])
+    parser.add_argument("--corner", default="tt")
+    args = parser.parse_args()
+    if args.corner not in corners():
+        raise SystemExit(f"ota_point: no corner {args.corner!r} in {LIMITS}")
+    (headroom if args.study == "headroom" else gbw)(args.corner)
+
+
+if __name__ == "__main__":
+    main()

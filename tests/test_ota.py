@@ -1,0 +1,121 @@
+"""OTA circuit: sizes, tiles and netlist"""
+
+from collections import Counter
+
+import pytest
+
+from garland.blocks.ota import NFET, PFET, PORTS, OtaSizes, ota_circuit
+from garland.build import build
+
+def flat_devices(circuit, nets=None):
+    """Every kit device of a circuit, its nets mapped up to the top: (kind, d, g, s, b, w, l).
+
+    A net inside a subcircuit is named after the subcircuit, and the top's own nets keep their names.
+    """
+    prefix = "" if nets is None else f"{circuit.name}."
+    nets = nets or {}
+    found = []
+    for kind, target, terminals, params in circuit.elements:
+        mapped = [nets.get(net, prefix + net) for net in terminals]
+        if kind == "device":
+            found.append((target, *mapped, params["w"], params["l"]))
+        else:
+            found += flat_devices(target, dict(zip(target.ports, mapped)))
+    return found
+
+
+def matched(devices, left, right):
+    """The devices touching net left, with left renamed right; equal to those touching right for a matched pair."""
+    pairs = [("fa", "fb"), ("outn", "outp"), ("inp", "inn"), ("ta", "tc"), ("tb", "td"), ("gt_ota_sinks.sa", "gt_ota_sinks.sb")]
+    swap = {left: right, right: left}
+    for one, other in pairs:
+        swap.update({one: other, other: one})
+    mirror = Counter(tuple(swap.get(net, net) for net in device) for device in devices if left in device[1:5])
+    return mirror == Counter(device for device in devices if right in device[1:5])
+
+
+def test_ports_are_those_of_the_pin_table():
+    print("reading the OTA's ports")
+    assert ota_circuit().ports == PORTS == ["vdd", "vss", "inp", "inn", "outp", "outn", "vcm", "ibias"]
+
+
+def test_every_device_is_a_thick_oxide_mos_on_a_tile():
+    print("walking the OTA's hierarchy")
+    circuit = ota_circuit()
+    assert all(kind == "instance" for kind, *_ in circuit.elements)
+    names = [target.name for _, target, _, _ in circuit.elements]
+    assert names == ["gt_ota_pair", "gt_ota_sources", "gt_ota_sinks", "gt_ota_sense", "gt_ota_pbias", "gt_ota_nbias"]
+    assert {device[0] for device in flat_devices(circuit)} == {NFET, PFET}
+
+
+def test_the_two_sides_are_mirror_images():
+    print("comparing the devices on each side of the OTA")
+    devices = flat_devices(ota_circuit())
+    assert matched(devices, "fa", "fb")
+    assert matched(devices, "outn", "outp")
+
+
+def test_a_resized_finger_on_one_side_breaks_the_match():
+    print("resizing one source finger of side A")
+    devices = flat_devices(ota_circuit())
+    index = next(i for i, device in enumerate(devices) if device[0] == PFET and device[1] == "fa")
+    devices[index] = devices[index][:5] + (devices[index][5] + 5, devices[index][6])
+    assert not matched(devices, "fa", "fb")
+
+
+def test_default_sizes():
+    print("counting the default OTA's matched devices")
+    devices = flat_devices(ota_circuit())
+    sizes = OtaSizes()
+    gate = sum(w * l for kind, d, g, s, b, w, l in devices if g == "inp") / 1e6
+    assert gate == pytest.approx(640)
+    assert sum(1 for device in devices if device[1] == "fa" and device[0] == PFET) == 8
+    assert sum(1 for device in devices if device[1] == "gt_ota_sinks.sa" and device[2] == "cmfb") == 4
+    assert sizes.tail_ua == 40
+
+
+def test_mirror_ratios_are_finger_counts():
+    print("checking the currents that the finger counts set")
+    devices = flat_devices(ota_circuit(sizes=OtaSizes(tail_ratio=6)))
+    reference = sum(1 for device in devices if device[1:3] == ("ibias", "ibias"))
+    tail = sum(1 for device in devices if device[1:3] == ("tail", "ibias"))
+    source = sum(1 for device in devices if device[1:3] == ("fa", "vbp"))
+    sink = sum(1 for device in devices if device[2] == "cmfb" and device[3] == "vss" and device[1] == "gt_ota_sinks.sa")
+    assert (reference, tail, source, sink) == (2, 12, 12, 6)
+
+
+@pytest.mark.parametrize("name, value, words", [
+    ("pair_w", 415, "pair_w = 415 is outside its range of 420 to 12000"),
+    ("source_l", 20005, "source_l = 20005 is outside its range of 500 to 20000"),
+    ("sink_l", 495, "sink_l = 495 is outside its range of 500 to 20000"),
+    ("tail_ratio", 1, "tail_ratio = 1 is outside its range of 2 to 8"),
+    ("tail_ratio", 9, "tail_ratio = 9 is outside its range of 2 to 8"),
+    ("pair_units", 2, "pair_units = 2 is outside its range of 4 to 16"),
+    ("pair_units", 6, "pair_units = 6 must be a multiple of 4"),
+    ("cmfb_nf", 0, "cmfb_nf = 0 is outside its range of 1 to 8"),
+    ("degen_w", 1002, "degen_w = 1002 nm is off the 5 nm grid"),
+    ("load_l", 4000.0, "load_l = 4000.0 must be a whole number"),
+])
+def test_a_size_outside_the_design_is_refused(name, value, words):
+    print(f"asking for {name} = {value}")
+    with pytest.raises(ValueError, match=words):
+        OtaSizes(**{name: value})
+
+
+@pytest.mark.parametrize("name, value", [
+    ("pair_w", 420), ("pair_w", 12000), ("source_l", 20000), ("sink_l", 500),
+    ("tail_ratio", 2), ("tail_ratio", 8), ("pair_units", 16), ("cmfb_nf", 8),
+])
+def test_a_size_at_a_bound_is_built(name, value):
+    print(f"building the OTA with {name} = {value}")
+    assert ota_circuit(sizes=OtaSizes(**{name: value})).spice().count(".subckt") == 7
+
+
+def test_netlist_is_built_and_carries_no_multiplier(tmp_path):
+    print("building gt_ota's netlist")
+    build(tmp_path, ["gt_ota"])
+    text = (tmp_path / "netlist" / "gt_ota.spice").read_text()
+    assert text.startswith("* gt_ota: generated by garland.build from garland/blocks")
+    assert " m=" not in text
+    assert ".subckt gt_ota vdd vss inp inn outp outn vcm ibias" in text
+    assert not (tmp_path / "gds" / "gt_ota.gds").exists()

@@ -8,7 +8,9 @@ SPICE netlist. The tiles are the building blocks of a fully differential OTA and
 resistor-ladder VGA.
 
 The tiles are the NMOS input pair `gt_pair`, the PMOS current mirror `gt_mirror` and the
-unit-resistor array `gt_resarray`. Their datasheets are in `doc/tiles.rst`, which also gives
+unit-resistor array `gt_resarray`. The first block is the folded-cascode OTA `gt_ota`, whose
+circuit is built from tile circuits and signed off on its schematic until its layout is drawn;
+its datasheet is `doc/ota.rst`. Their datasheets are in `doc/tiles.rst`, which also gives
 the array patterns with their gradient study, the guard ring check, the unit sigma study of
 the resistor, the sizes that the array compiler accepts and the sweep cells that CI checks at
 each bound. The findings of the design review and how each is covered are in
@@ -27,9 +29,12 @@ and the tests with
 
 Both make a Python environment in `build/venv` first. `make` builds every cell into
 `build/gds/CELL.gds` and `build/netlist/CELL.spice`, then runs `signoff run` on every
-configuration in `signoff/`. `make test` also builds every tile and runs the guard ring check
-(`python -m garland.checks.rings GDS CELL`) on it. `make gradient` prints the gradient study
-of the matched tiles.
+configuration in `signoff/`. `gt_ota` has no layout yet, so only its netlist is built. `make test`
+also builds every tile and runs the guard ring check (`python -m garland.checks.rings GDS CELL`)
+on it, and runs the OTA's operating point study, which needs `PDK_ROOT` and `PDK`. `make
+gradient` prints the gradient study of the matched tiles. `python -m garland.studies.ota_point
+headroom --corner ss_cold` prints the saturation margin of every device of the OTA over a 1 V
+differential output, and `python -m garland.studies.bode` redraws the OTA's Bode plot.
 
 ## Tools
 
@@ -45,8 +50,9 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 ## Continuous integration
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
-`signoff run signoff/tiles.toml` whole (with its two planted faults), prints the gradient
-study, fails when either fails, and prints `signoff/pending`.
+`signoff run` whole on `signoff/tiles.toml` (with its two planted faults) and on
+`signoff/ota.toml` (with its planted tail fault), prints the gradient study, fails when any of
+them fails, and prints `signoff/pending`.
 It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
 the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
 run 1, and each of its 37 ngspice runs slows with them.
