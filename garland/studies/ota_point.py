@@ -14,6 +14,7 @@ from garland.blocks.ota import NFET, ota_circuit
 RUN = Path("build/study/ota_point")
 LIMITS = Path("signoff/ota.limits.toml")
 AC_BENCH = Path("benches/ota/ac.sp")
+CMLOOP_BENCH = Path("benches/ota/cmloop.sp")
 CLOAD = 2e-12
 SWINGS = (-1.0, 0.0, 1.0)
 
@@ -162,9 +163,9 @@ def least_margins(found, values):
 
 def run(deck, tag):
     """Run one deck in a fresh folder with the kit's spinit, and return what it printed."""
-    if "PDK_ROOT" not in os.environ or "PDK" not in os.environ:
-        raise SystemExit("ota_point: PDK_ROOT and PDK must name the SKY130 kit")
-    kit = Path(os.environ["PDK_ROOT"]) / os.environ["PDK"]
+    kit = kit_path()
+    if not (kit / "libs.tech/combined").is_dir():
+        raise SystemExit(f"ota_point: no SKY130 model set under {kit}; set PDK_ROOT and PDK")
     folder = RUN / tag
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir(parents=True)
@@ -179,7 +180,8 @@ def run(deck, tag):
 
 
 def kit_path():
-    return Path(os.environ.get("PDK_ROOT", "")) / os.environ.get("PDK", "")
+    """The kit under PDK_ROOT, named by PDK or else sky130A."""
+    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / os.environ.get("PDK", "sky130A")
 
 
 def write_netlist():
@@ -220,14 +222,66 @@ def gbw(corner_name):
     return hand, bench[1]
 
 
+def broken_netlist(circuit):
+    """The OTA's netlist with the common-mode loop cut at the mirror that feeds the sinks' diode.
+
+    The mirror's drain moves to a net of its own, tied to cmfb by a 1e9 H inductor for DC and
+    held at AC ground by a 1 F capacitor, whose current is the current that returns around the loop.
+    """
+    lines, inside, cut = [], False, 0
+    for line in circuit.spice("* gt_ota, common-mode loop cut: written by garland.studies.ota_point").splitlines():
+        words = line.split()
+        if line.startswith(f".subckt {circuit.name}_pbias"):
+            inside = True
+        elif inside and words[1:4] == ["cmfb", "cx", "vdd"]:
+            line = line.replace(" cmfb cx ", " cut cx ", 1)
+            cut += 1
+        elif inside and line.startswith(".ends"):
+            lines += ["lcut cut cmfb 1e9", "ccut cut held 1", "vreturn held 0 0"]
+            inside = False
+        lines.append(line)
+    if not cut:
+        raise ValueError("no mirror device drives cmfb from cx in the PMOS bias tile")
+    return "\n".join(lines) + "\n"
+
+
+def cut_loop_deck(kit, corner, netlist):
+    """Common-mode loop gain as the current returned to a test current injected into cmfb."""
+    lines = [header(kit, corner), f".include {netlist}", fixture(1.6),
+             "cloadp outp 0 2p", "cloadn outn 0 2p", "rlow od odl 1e6", "clow odl 0 1",
+             "itest 0 xdut.cmfb dc 0 ac 1",
+             ".control", "set num_threads=1", "ac dec 20 10 1g",
+             "let loop = -i(v.xdut.x5.vreturn)", "let mag = db(loop)", "let phase = 180 / pi * cph(loop)",
+             "meas ac unity when mag=0", "meas ac phase_unity find phase at=unity",
+             "let pm = 180 + phase_unity", 'echo "pm_deg = $&pm"', ".endc", ".end"]
+    text = "\n".join(lines) + "\n"
+    # inputs at vcm, with the differential loop closed in DC only
+    for old, new in (("ep2 p1 cm od 0 -0.5", "ep2 p1 vcm odl 0 -0.5"), ("en2 n1 cm od 0 0.5", "en2 n1 vcm odl 0 0.5")):
+        text = text.replace(old, new)
+    return text
+
+
+def cmloop(corner_name):
+    """Compare the cmloop bench's phase margin with that of the loop cut at the mirror."""
+    corner = corners()[corner_name]
+    circuit = ota_circuit()
+    netlist = write_netlist()
+    cut = RUN / "gt_ota_cut.spice"
+    cut.write_text(broken_netlist(circuit))
+    bench = parse(run(bench_deck(kit_path(), corner, netlist, CMLOOP_BENCH), f"cmloop_{corner_name}"), ["pm_deg"])["pm_deg"][0]
+    direct = parse(run(cut_loop_deck(kit_path(), corner, cut.resolve()), f"cut_{corner_name}"), ["pm_deg"])["pm_deg"][0]
+    print(f"corner {corner_name}: cmloop bench {bench:.2f} deg, loop cut at the mirror {direct:.2f} deg")
+    return bench, direct
+
+
 def main():
     parser = argparse.ArgumentParser(description="Operating point studies of gt_ota.")
-    parser.add_argument("study", choices=["headroom", "gbw"])
+    parser.add_argument("study", choices=["headroom", "gbw", "cmloop"])
     parser.add_argument("--corner", default="tt")
     args = parser.parse_args()
     if args.corner not in corners():
         raise SystemExit(f"ota_point: no corner {args.corner!r} in {LIMITS}")
-    (headroom if args.study == "headroom" else gbw)(args.corner)
+    {"headroom": headroom, "gbw": gbw, "cmloop": cmloop}[args.study](args.corner)
 
 
 if __name__ == "__main__":

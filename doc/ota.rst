@@ -1,0 +1,278 @@
+gt_ota, fully differential OTA
+==============================
+
+``gt_ota`` is a fully differential folded-cascode OTA built only from the library's
+thick-oxide devices (``sky130_fd_pr__nfet_g5v0d10v5`` and ``sky130_fd_pr__pfet_g5v0d10v5``).
+An NMOS input pair folds into PMOS current sources with PMOS cascodes above and NMOS cascodes
+with NMOS sinks below. The 2 pF load on each output compensates the single stage. Two
+degenerated differential pairs compare each output with ``vcm``, and their output side sets the
+gate of the NMOS sinks, which holds the output common mode at ``vcm``. A 10 uA reference into
+``ibias`` biases everything.
+
+The circuit is written by ``garland/blocks/ota.py`` as six tile subcircuits, one for each group
+that the layout will draw as a tile. The input pair is the ``gt_pair`` tile generator at the
+OTA's sizes. The layout is not drawn yet, so every figure below is of the schematic netlist
+``build/netlist/gt_ota.spice``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Function
+   * - ``vdd``
+     - supply
+     - 3.3 V (2.97 to 3.63 V over the corners)
+   * - ``vss``
+     - supply
+     - Ground
+   * - ``inp``, ``inn``
+     - input
+     - Differential input, common mode 1.2 to 2.0 V. ``inp`` rising drives ``outp`` up.
+   * - ``outp``, ``outn``
+     - output
+     - Differential output for 2 pF on each side, common mode at ``vcm``
+   * - ``vcm``
+     - input
+     - Output common-mode reference, a gate only
+   * - ``ibias``
+     - input
+     - 10 uA reference current into the pin, which sits at one NMOS diode above ``vss``
+
+Circuit
+-------
+
+Every current source, cascode and bias diode is a row of fingers that each carry 5 uA, half
+the reference, so each mirror ratio is a finger count. The tail carries four times the
+reference, 40 uA, and each PMOS source carries the whole tail current, so the cascode branch
+keeps 20 uA at rest and never starves while the tail is steered to one side.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 14 34
+
+   * - Group (subcircuit)
+     - Finger W by L (um)
+     - Fingers
+     - Current
+     - Role
+   * - Input pair (``gt_ota_pair``)
+     - 10 by 4
+     - 16 a side
+     - 20 uA a side
+     - ``gt_pair`` generator: 640 um2 a side in common centroid, with its dummies
+   * - PMOS sources (``gt_ota_sources``)
+     - 8 by 8
+     - 8 a side
+     - 40 uA
+     - Gate ``vbp``
+   * - PMOS cascodes (``gt_ota_sources``)
+     - 10 by 1
+     - 4 a side
+     - 20 uA
+     - Gate ``vcp``
+   * - NMOS sinks (``gt_ota_sinks``)
+     - 8 by 6
+     - 4 a side
+     - 20 uA
+     - Gate ``cmfb``, set by the CMFB
+   * - NMOS cascodes (``gt_ota_sinks``)
+     - 10 by 1
+     - 4 a side
+     - 20 uA
+     - Gate ``vcn``
+   * - Sink diode (``gt_ota_sinks``)
+     - 8 by 6 under 10 by 1
+     - 4 and 4
+     - 20 uA
+     - Cascoded diode on ``cmfb``, so it sees the sinks' drain voltage
+   * - CMFB pairs (``gt_ota_sense``)
+     - 8 by 2
+     - 1 a device
+     - 5 uA
+     - Each device on its own tail, the two sources joined by a 0.5 by 3.5 um device in
+       triode (gate on ``vdd``)
+   * - CMFB loads (``gt_ota_pbias``)
+     - 4 by 4
+     - 2, 2 and 4
+     - 10, 10 and 20 uA
+     - ``cx`` and ``cy`` diodes; ``cx`` is mirrored 1:2 into the sink diode
+   * - PMOS bias (``gt_ota_pbias``)
+     - 8 by 8, 10 by 1, 2 by 4.5
+     - 1 each
+     - 5 uA each
+     - ``vbp`` as a cascoded source finger, ``vcp`` as a long diode, and the feed of ``vcn``
+   * - NMOS bias (``gt_ota_nbias``)
+     - 12 by 5, 2 by 5
+     - 2, 8, 4 and 2; 1
+     - 10, 40, 4 x 5, 2 x 5 uA
+     - Reference diode, tail, CMFB tails, pull-downs of ``vbp`` and ``vcp``; the ``vcn`` diode
+
+The input pair keeps the 640 um2 a side of ``gt_pair`` but in fingers of 10 by 4 um, where the
+tile ``gt_pair`` has fingers of 10 by 1 um. The shorter fingers put four times the drain
+capacitance on the fold nodes. The ``ac`` bench run at every corner on the netlist of
+``OtaSizes(pair_l=1000, pair_nf=16)`` (a design run, not kept) gave 61.7 to 66.4 degrees of
+phase margin, against the 70 degrees that the design aims for on the schematic; the longer
+fingers give 70.8 to 72.9 degrees. The longer finger costs about 0.1 V of the tail's headroom at 1.2 V of input
+common mode, which still leaves the tail in saturation at ss_cold. The tile ``gt_pair`` is not
+redrawn in this change, so the OTA's pair is drawn by the same generator at its own finger.
+
+A plain pair in the CMFB steers its whole tail within about 0.2 V of input, so at a 1 V
+differential output both pairs saturate, the sensed common mode stops moving, and the output
+common mode drifts up by about 0.3 V. The triode device between the two sources of each pair
+keeps it linear over most of the swing. The generator takes every width, length and count as a
+parameter of ``OtaSizes``, with the values above as defaults, and refuses a width or length
+outside the array compiler's envelope, a count outside its range and a size off the 5 nm grid,
+naming the parameter and its bound.
+
+Results on the schematic
+------------------------
+
+The figures come from CI run 14: ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean
+clone of commit ``aa7204d``, on 2026-12-25, which ran ``signoff run signoff/ota.toml`` whole.
+Each row is the worst over the seven corners of the specification, and the ``ac``, ``dc`` and
+``tran`` rows are the worst over input common modes of 1.2, 1.6 and 2.0 V. The offset is the
+3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three
+common modes taken in each sample. Signoff holds each row to the schematic in its item
+``ROW/schematic``, and the row itself stays in ``signoff/pending`` until the layout is extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 14 14 30
+
+   * - Row
+     - Worst value
+     - Corner
+     - Limit
+     - Design target
+   * - ``dc_gain``
+     - 75.6 dB
+     - ff_hot
+     - at least 60 dB
+     - 70 dB
+   * - ``gbw``
+     - 18.3 MHz
+     - ss_hot
+     - at least 5 MHz
+     - 10 MHz
+   * - ``phase_margin``
+     - 70.8 deg
+     - ss_cold
+     - at least 60 deg
+     - 70 deg
+   * - ``offset``
+     - 2.16 mV (3 sigma)
+     - ss_hot
+     - within 4 mV
+     - 2.4 mV
+   * - ``supply_current``
+     - 147.0 uA
+     - ff_cold
+     - at most 250 uA
+     - 150 uA
+   * - ``slew_rate``
+     - 22.15 V/us
+     - ss_cold
+     - at least 10 V/us
+     - 15 V/us
+   * - ``cm_phase_margin``
+     - 61.9 deg
+     - ff_cold
+     - at least 45 deg
+     - 60 deg
+   * - ``startup``
+     - 17.8 mV
+     - ss_hot
+     - within 50 mV
+     - 20 mV
+   * - ``input_noise`` (stretch)
+     - 21.9 nV/rtHz, missed
+     - ss_hot
+     - at most 20 nV/rtHz
+     -
+
+Four more figures back the table:
+
+* Schematic run 2: ``signoff sim signoff/ota.toml dc --schematic --samples 300 --corner tt``
+  on the netlist of commit ``aa7204d``, a design estimate. It gave an offset sigma of
+  0.664 mV, so 3 sigma about the mean is 2.00 mV. The same run gave the output common-mode
+  error a sigma of 14.6 mV.
+* The GBW against a hand figure: ``python -m garland.studies.ota_point gbw --corner tt`` sums
+  the gm of the 16 fingers of one input side at the operating point (312.9 uS) and gives
+  gm / (2 pi 2 pF) = 24.90 MHz, against 24.70 MHz from the ``ac`` bench at 1.6 V. The test
+  ``tests/test_ota_point.py`` holds the two within 15 %.
+* The common-mode loop against a second method:
+  ``python -m garland.studies.ota_point cmloop --corner ff_cold`` cuts the loop at the mirror
+  that feeds the sink diode and reads the returned current. It gave 61.70 degrees against the
+  bench's 61.87. A test holds the two within 2 degrees.
+* The fault ``undersized_tail`` (every tail finger at a quarter of its width) fails the item
+  ``slew_rate/schematic`` in the same CI run, at 3.95 V/us (ss_hot).
+
+The ``dc`` bench also prints the output common-mode error at each input common mode
+(``out_cm_error_mv``), which no row judges. Without mismatch it is 2 to 18 mV at 1.6 and
+2.0 V and up to 38 mV at 1.2 V and ss_cold, where the tail leaves part of its current in the
+pair's lower headroom. With mismatch it spreads with a sigma of 11 to 18 mV, because the
+degenerated CMFB turns a load mismatch into a large common-mode offset. The ``startup`` row is
+judged without mismatch, as the specification writes it.
+
+Headroom
+~~~~~~~~
+
+``python -m garland.studies.ota_point headroom --corner CORNER`` forces a differential
+output of -1, 0 and 1 V through the feedback of the bench, and prints for every device the
+least of ``|vds| - |vdsat|`` over the three points. The degeneration devices, in triode by
+design, and the dummies are left out. On the netlist of commit ``aa7204d``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 70
+
+   * - Corner
+     - Least margin
+     - Devices nearest the edge
+   * - ss_cold, 2.97 V
+     - 0.025 V
+     - CMFB tails of the pair whose output is low (0.025 V), PMOS sources (0.048 V),
+       NMOS sinks (0.085 V)
+   * - ff_hot, 2.97 V
+     - 0.035 V
+     - CMFB tails of the pair whose output is low (0.035 V), PMOS sources (0.080 V), PMOS
+       cascodes (0.090 V)
+
+At the full 1 V swing the output common mode still rises, by about 110 mV at ss_cold, because
+the NMOS device of the CMFB pair whose output is at ``vcm`` less 0.5 V has too little gate
+voltage to keep its tail in saturation at 2.97 V.
+
+Bode plot
+~~~~~~~~~
+
+``python -m garland.studies.bode --corner ss_cold --vicm 2.0`` draws the open-loop
+differential response at the corner and common mode of least phase margin into
+``doc/ota_bode.svg``. It gave 78.5 dB at 1 Hz, unity gain at 31.43 MHz and 70.8 degrees of phase
+margin, the ``ac`` bench's figures at that point.
+
+.. image:: ota_bode.svg
+
+Using the block
+---------------
+
+Build the netlist with ``make`` (or ``python -m garland.build build gt_ota``) and instantiate
+the subcircuit by its ports:
+
+.. code-block:: spice
+
+   .include build/netlist/gt_ota.spice
+   xota vdd 0 inp inn outp outn vcm ibias gt_ota
+   iref vdd ibias 10u
+   vref vcm 0 {vdd / 2}
+
+Feed ``ibias`` from a 10 uA source, hold ``vcm`` at the wanted output common mode, and load
+each output with about 2 pF, which sets both the GBW and the phase margin. The benches in
+``benches/ota/`` show the feedback used to measure each figure. To size another OTA, pass an
+``OtaSizes`` to ``ota_circuit``:
+
+.. code-block:: python
+
+   from garland.blocks.ota import OtaSizes, ota_circuit
+   circuit = ota_circuit("my_ota", OtaSizes(tail_ratio=6))
