@@ -13,6 +13,10 @@ Every dummy has gate, source and drain tied to ``vss``. A ptap ring with a met1 
 encloses the array, and ptap strips cross the gaps next to the dummy rows to keep every
 diffusion within the latch-up spacing of a tap.
 
+The OTA's input pair comes from the same generator with the same 640 um2 a side, but in
+fingers of 10 by 4 um (four units of four fingers), because the shorter fingers of this tile
+leave the OTA short of its phase-margin target. The datasheet of ``gt_ota`` gives the runs.
+
 The gates run on two met2 tracks in the channel between the matched rows. Drains and the
 source run on met2 tracks over each row and join in met3 columns over the end dummies.
 

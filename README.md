@@ -31,7 +31,7 @@ Both make a Python environment in `build/venv` first. `make` builds every cell i
 `build/gds/CELL.gds` and `build/netlist/CELL.spice`, then runs `signoff run` on every
 configuration in `signoff/`. `gt_ota` has no layout yet, so only its netlist is built. `make test`
 also builds every tile and runs the guard ring check (`python -m garland.checks.rings GDS CELL`)
-on it, and runs the OTA's operating point study, which needs `PDK_ROOT` and `PDK`. `make
+on it, and runs the OTA's operating point study, which needs ngspice and the kit under `PDK_ROOT`. `make
 gradient` prints the gradient study of the matched tiles. `python -m garland.studies.ota_point
 headroom --corner ss_cold` prints the saturation margin of every device of the OTA over a 1 V
 differential output, and `python -m garland.studies.bode` redraws the OTA's Bode plot.
