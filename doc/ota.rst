@@ -97,23 +97,28 @@ keeps 20 uA at rest and never starves while the tail is steered to one side.
      - 4 by 4
      - 2, 2 and 4
      - 10, 10 and 20 uA
-     - ``cx`` and ``cy`` diodes; ``cx`` is mirrored 1:2 into the sink diode
+     - ``cx`` and ``cy`` diodes, and the mirror of ``cx`` (1:2) into the sink diode
    * - PMOS bias (``gt_ota_pbias``)
      - 8 by 8, 10 by 1, 2 by 4.5
      - 1 each
      - 5 uA each
      - ``vbp`` as a cascoded source finger, ``vcp`` as a long diode, and the feed of ``vcn``
    * - NMOS bias (``gt_ota_nbias``)
-     - 12 by 5, 2 by 5
-     - 2, 8, 4 and 2; 1
+     - 12 by 5
+     - 2, 8, 4 and 2
      - 10, 40, 4 x 5, 2 x 5 uA
-     - Reference diode, tail, CMFB tails, pull-downs of ``vbp`` and ``vcp``; the ``vcn`` diode
+     - Reference diode, tail, CMFB tails, pull-downs of ``vbp`` and ``vcp``
+   * - ``vcn`` diode (``gt_ota_nbias``)
+     - 2 by 5
+     - 1
+     - 5 uA
+     - Gate of the NMOS cascodes
 
 The input pair keeps the 640 um2 a side of ``gt_pair`` but in fingers of 10 by 4 um, where the
 tile ``gt_pair`` has fingers of 10 by 1 um. The shorter fingers put four times the drain
 capacitance on the fold nodes. The ``ac`` bench run at every corner on the netlist of
 ``OtaSizes(pair_l=1000, pair_nf=16)`` (a design run, not kept) gave 61.7 to 66.4 degrees of
-phase margin, against the 70 degrees that the design aims for on the schematic; the longer
+phase margin, against the 70 degrees that the design aims for on the schematic. The longer
 fingers give 70.8 to 72.9 degrees. The longer finger costs about 0.1 V of the tail's headroom at 1.2 V of input
 common mode, which still leaves the tail in saturation at ss_cold. The tile ``gt_pair`` is not
 redrawn in this change, so the OTA's pair is drawn by the same generator at its own finger.
