@@ -9,10 +9,11 @@ degenerated differential pairs compare each output with ``vcm``, and their outpu
 gate of the NMOS sinks, which holds the output common mode at ``vcm``. A 10 uA reference into
 ``ibias`` biases everything.
 
-The circuit is written by ``garland/blocks/ota.py`` as six tile subcircuits, one for each group
-that the layout will draw as a tile. The input pair is the ``gt_pair`` tile generator at the
-OTA's sizes. The layout is not drawn yet, so every figure below is of the schematic netlist
-``build/netlist/gt_ota.spice``.
+The circuit is written by ``garland/blocks/ota.py`` as nine subcircuits, one for each group
+that the layout draws as a tile. The input pair is the ``gt_pair`` tile generator at the
+OTA's sizes, and the PMOS sources, PMOS cascodes, NMOS sinks and NMOS cascodes are the drawn
+tiles of ``garland/cells/ota_tiles.py``, dummies included. The block's layout is not drawn
+yet, so every figure below is of the schematic netlist ``build/netlist/gt_ota.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +68,7 @@ keeps 20 uA at rest and never starves while the tail is steered to one side.
      - 8 a side
      - 40 uA
      - Gate ``vbp``
-   * - PMOS cascodes (``gt_ota_sources``)
+   * - PMOS cascodes (``gt_ota_pcascodes``)
      - 10 by 1
      - 4 a side
      - 20 uA
@@ -77,12 +78,12 @@ keeps 20 uA at rest and never starves while the tail is steered to one side.
      - 4 a side
      - 20 uA
      - Gate ``cmfb``, set by the CMFB
-   * - NMOS cascodes (``gt_ota_sinks``)
+   * - NMOS cascodes (``gt_ota_ncascodes``)
      - 10 by 1
      - 4 a side
      - 20 uA
      - Gate ``vcn``
-   * - Sink diode (``gt_ota_sinks``)
+   * - Sink diode (``gt_ota_diode``)
      - 8 by 6 under 10 by 1
      - 4 and 4
      - 20 uA
@@ -129,7 +130,8 @@ common mode drifts up by about 0.3 V. The triode device between the two sources 
 keeps it linear over most of the swing. The generator takes every width, length and count as a
 parameter of ``OtaSizes``, with the values above as defaults, and refuses a width or length
 outside the array compiler's envelope, a count outside its range and a size off the 5 nm grid,
-naming the parameter and its bound.
+naming the parameter and its bound. The tail ratio is 4 or 8, since each side of the source,
+sink and cascode tiles is four units of equal fingers.
 
 Results on the schematic
 ------------------------

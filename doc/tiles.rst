@@ -493,6 +493,57 @@ name, in the port order of the pin table::
 Each string is a plain resistor between its two pins, so either end can be driven. The ring
 and both dummies are tied to ``vss`` inside the cell.
 
+OTA source, sink and cascode tiles
+----------------------------------
+
+Four tiles hold the OTA's PMOS sources, PMOS cascodes, NMOS sinks and NMOS cascodes, each as
+two matched groups of four units in common centroid (ABBA over BAAB), with dummy units at the
+row ends, dummy rows above and below and the ring of its device. ``garland/cells/ota_tiles.py``
+draws them with the array compiler at the OTA's sizes, and ``gt_ota`` builds its circuit from
+their circuits, so the OTA holds exactly their devices, dummies included. Side A of each tile
+belongs to the input device on ``inp``, whose output is ``outn``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 18 12 20 30
+
+   * - Tile
+     - Finger W by L, fingers a unit
+     - Ring
+     - Ports
+     - Groups A and B
+   * - ``gt_ota_sources``
+     - 8 by 8 um, 2
+     - ntap, ``vdd``
+     - ``vbp fa fb vdd``
+     - Drains ``fa`` and ``fb``, both gates on ``vbp``, sources on ``vdd``
+   * - ``gt_ota_pcascodes``
+     - 10 by 1 um, 1
+     - ntap, ``vdd``
+     - ``vcp fa fb oa ob vdd``
+     - Drains ``oa`` and ``ob``, both gates on ``vcp``, sources ``fa`` and ``fb``
+   * - ``gt_ota_sinks``
+     - 8 by 6 um, 1
+     - ptap, ``vss``
+     - ``cmfb sa sb vss``
+     - Drains ``sa`` and ``sb``, both gates on ``cmfb``, sources on ``vss``
+   * - ``gt_ota_ncascodes``
+     - 10 by 1 um, 1
+     - ptap, ``vss``
+     - ``vcn sa sb oa ob vss``
+     - Drains ``oa`` and ``ob``, both gates on ``vcn``, sources ``sa`` and ``sb``
+
+The gates are labelled on their met2 tracks in the channel between the rows, and the drains
+and the sources of their own on met3 columns over the end dummies (A on the left, B on the
+right). A source on the ring's net is joined to the ring on both sides. In CI run 16 all four
+passed DRC (Magic and KLayout), LVS and extraction with ``parasitics = "rc"``. Their areas in
+that run were 4724.8 um2 (``gt_ota_sources``), 827.85 um2 (``gt_ota_pcascodes``), 1986.2 um2
+(``gt_ota_sinks``) and 806.85 um2 (``gt_ota_ncascodes``).
+
+The rest of the OTA is not drawn yet: its input pair (``gt_pair``'s generator at 10 by 4 um
+fingers), the cascoded diode that sets the sinks' gate, the two CMFB pairs with their loads and
+the bias devices with the tail.
+
 Array patterns and the gradient study
 -------------------------------------
 
@@ -687,7 +738,15 @@ lengths in this list are the generator's own values, computed from the rule valu
   because it must stay 110 nm clear of the psdm that passes the diffusion by 125 nm
   (licon.9).
 * A gate net that is also a drain net is joined to that drain's met3 column, and a source on
-  the ring's net is joined to the ring on both sides.
+  the ring's net is joined to the ring on both sides. When both groups have the same gate net
+  and it is no drain, the two gate tracks are bridged in met2 at both ends of the channel.
+* When the two groups have sources of their own (a cascode), each row carries a fourth track.
+  From 2.56 um the four are 500 nm wide at 0.125, 0.375, 0.625 and 0.875 of the width, and on
+  a narrower finger they are packed at the 420 nm pitch. The left source column joins A's
+  source and the right one B's. Neither source may then be the ring's net.
+* The packed four tracks reach 550 nm past a 0.42 um finger, which moves the gate heads out.
+  The gap between a matched row and its dummy row, and between a dummy row and the ring, then
+  grows from 2.4 um and 1 um to keep 200 nm between the heads and the tap.
 
 The sweep cells in ``signoff/tiles.toml`` take their sizes from the bounds of the envelope
 (``garland/cells/sweep.py``), so CI draws and checks each bound on every landing. Each size
@@ -755,8 +814,73 @@ two 0.42 um by 1 um fingers).
      - 4
      - Narrowest finger with spread tracks
 
+Eight more cells sweep the shared gate and the sources of their own with the OTA tiles'
+generators (``shared_and_split_cells`` in ``garland/cells/sweep.py``), NMOS with the ports of
+``gt_ota_ncascodes`` or ``gt_ota_sinks`` and PMOS with those of ``gt_ota_pcascodes`` or
+``gt_ota_sources``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 9 9 8 8 40
+
+   * - Cell
+     - ``w``
+     - ``l``
+     - ``nf``
+     - Units
+     - What it covers
+   * - ``gt_sweep_split_narrow``
+     - 0.42 um
+     - 0.5 um
+     - 2
+     - 4
+     - Own sources, narrowest finger
+   * - ``gt_sweep_split_packed``
+     - 2.555 um
+     - 0.8 um
+     - 2
+     - 4
+     - Own sources, widest finger with packed tracks
+   * - ``gt_sweep_split_spread``
+     - 2.56 um
+     - 0.8 um
+     - 2
+     - 4
+     - Own sources, narrowest finger with spread tracks
+   * - ``gt_sweep_split_wide``
+     - 12 um
+     - 20 um
+     - 1
+     - 8
+     - Own sources, widest finger and longest gate
+   * - ``gt_sweep_pmos_split_narrow``
+     - 0.42 um
+     - 0.5 um
+     - 2
+     - 4
+     - PMOS, own sources, narrowest finger
+   * - ``gt_sweep_pmos_split_spread``
+     - 2.56 um
+     - 0.8 um
+     - 3
+     - 4
+     - PMOS, own sources, spread tracks
+   * - ``gt_sweep_shared_narrow``
+     - 0.42 um
+     - 0.5 um
+     - 1
+     - 4
+     - One gate net, narrowest finger
+   * - ``gt_sweep_pmos_shared_wide``
+     - 12 um
+     - 20 um
+     - 2
+     - 4
+     - PMOS, one gate net, widest finger and longest gate
+
 In CI run 3 every NMOS sweep cell passed DRC (Magic and KLayout) and LVS, and was extracted.
-In CI run 6 every sweep cell of both devices did.
+In CI run 6 every sweep cell of both devices did, and in CI run 16 the eight cells above did
+too.
 
 The sweep takes each bound with the other sizes small. It does not draw the far corner of the
 whole envelope (12 um, 20 um, 32 fingers and 16 units), which the generator's pitches make an

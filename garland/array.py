@@ -17,6 +17,9 @@ DUMMY = "D"
 # Spacing between units, rows and the ring, in nm
 UNIT_GAP = 600
 DUMMY_ROW_GAP = 2400
+
+# Least clearance from a row's gate heads and bars to the tap strip in the dummy row gap
+ROW_TAP_CLEAR = 200
 RING_MARGIN = 1000
 
 # Gate channel between the two matched rows: two met2 tracks clear of both rows' gate bars
@@ -24,8 +27,10 @@ GATE_TRACK = 500
 GATE_TRACK_GAP = 580
 GATE_TRACK_SPACE = 500
 
-# Row tracks in met2 over each row: spread over a wide finger, packed at least pitch on a narrow one
+# Row tracks in met2 over each row: spread over a wide finger, packed at least pitch on a narrow one.
+# A row whose groups have sources of their own carries a fourth track, t, for the source of B.
 ROW_TRACKS = {"s": 0.2, "a": 0.5, "b": 0.8}
+SPLIT_TRACKS = {"s": 0.125, "a": 0.375, "b": 0.625, "t": 0.875}
 TRACK_WIDTH = 500
 NARROW_TRACK = 280
 
@@ -166,10 +171,11 @@ def check_centroids(rows, pitch_x, pitch_y):
 
 @dataclass
 class MosGroup:
-    """One matched group: its drain and gate nets."""
+    """One matched group: its drain and gate nets, and its source net where it has one of its own."""
 
     drain: str
     gate: str
+    source: str = None
 
 
 @dataclass
@@ -181,10 +187,11 @@ class RowTracks:
     packed: bool
 
     @classmethod
-    def for_width(cls, w):
+    def for_width(cls, w, split=False):
         """Spread the tracks over a wide finger; pack them on a narrow one and let the strips reach."""
         via_clear = VIA1 // 2 + rule("via.4a")
-        spread = {role: snap(w * fraction) for role, fraction in ROW_TRACKS.items()}
+        fractions = SPLIT_TRACKS if split else ROW_TRACKS
+        spread = {role: snap(w * fraction) for role, fraction in fractions.items()}
         centres = sorted(spread.values())
         fits = all(upper - lower - TRACK_WIDTH >= rule("m2.2") for lower, upper in zip(centres, centres[1:]))
         fits = fits and centres[0] - via_clear >= STRIP_INSET and centres[-1] + via_clear <= w - STRIP_INSET
@@ -192,8 +199,9 @@ class RowTracks:
             return cls.around(spread, TRACK_WIDTH, -STRIP_INSET, False)
         pitch = NARROW_TRACK + rule("m2.2")
         middle = snap(w / 2)
-        packed = {"s": middle - pitch, "a": middle, "b": middle + pitch}
-        reach = max(-STRIP_INSET, packed["b"] + via_clear - w, via_clear - packed["s"])
+        first = middle - pitch * (len(fractions) - 1) // 2
+        packed = {role: first + index * pitch for index, role in enumerate(fractions)}
+        reach = max(-STRIP_INSET, max(packed.values()) + via_clear - w, via_clear - min(packed.values()))
         return cls.around(packed, NARROW_TRACK, reach, True)
 
     @classmethod
@@ -216,6 +224,7 @@ class PairPlan:
     tracks: RowTracks
     rows: list
     columns: int
+    source_roles: dict
 
     @property
     def w(self):
@@ -249,12 +258,27 @@ class PairPlan:
         return self.w + self.channel
 
     @property
+    def heads(self):
+        """How far a row's gate heads and bars reach past its diffusion, with their clearance to a tap."""
+        return max(self.unit.head_top, self.unit.bar_reach) + ROW_TAP_CLEAR
+
+    @property
+    def dummy_gap(self):
+        """Gap between a matched row and its dummy row, wide enough for the heads on both sides of the tap strip."""
+        return max(DUMMY_ROW_GAP, snap(2 * self.heads + TAP_WIDTH))
+
+    @property
+    def ring_gap(self):
+        """Gap between a dummy row and the ring above or below it."""
+        return max(RING_MARGIN, snap(self.heads))
+
+    @property
     def bottom(self):
-        return self.lower - DUMMY_ROW_GAP - self.w
+        return self.lower - self.dummy_gap - self.w
 
     @property
     def top(self):
-        return self.upper + self.w + DUMMY_ROW_GAP
+        return self.upper + self.w + self.dummy_gap
 
     @property
     def width(self):
@@ -266,8 +290,9 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
 
     groups maps the letters A and B to MosGroup nets, and pattern holds the two matched rows.
     A gate net that is also a drain net (a mirror's diode side) is joined to that drain's
-    column, and a source on the rail is joined to the ring. Returns the drawing and a list of
-    (drain, gate, source, body) for every finger.
+    column, two groups on one gate net get their gate tracks joined, and a source on the rail
+    is joined to the ring. A group with a source of its own (a cascode) takes it from its side's
+    source column. Returns the drawing and a list of (drain, gate, source, body) for every finger.
     """
     rows = pattern.rows
     if sorted(groups) != ["A", "B"] or len(rows) != 2:
@@ -280,11 +305,13 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
     for letter in ("A", "B"):
         if not any(letter in row for row in rows):
             raise ValueError(f"group {letter} has no unit in rows {rows}")
-    check_nets(groups, source, rail)
+    sources = {letter: groups[letter].source or source for letter in ("A", "B")}
+    check_nets(groups, sources, rail)
     check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=len(rows[0]))
-    tracks = RowTracks.for_width(w)
+    split = sources["A"] != sources["B"]
+    tracks = RowTracks.for_width(w, split)
     unit = mos_fingers(kind, w, l, nf, tracks.reach)
-    plan = PairPlan(unit, tracks, rows, len(rows[0]) + 2)
+    plan = PairPlan(unit, tracks, rows, len(rows[0]) + 2, {"A": "s", "B": "t" if split else "s"})
     if pattern.centred:
         check_centroids(rows, plan.pitch_x, plan.upper)
 
@@ -296,7 +323,7 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
             if letter == DUMMY:
                 fingers.append((rail, rail, rail, rail))
             else:
-                fingers.append((groups[letter].drain, groups[letter].gate, source, rail))
+                fingers.append((groups[letter].drain, groups[letter].gate, sources[letter], rail))
     cover_rows(draw, plan)
     draw_ring(draw, plan, rail)
     tie_dummies(draw, plan)
@@ -304,20 +331,25 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
     row_tracks = route_rows(draw, plan, placed)
     columns = join_rows(draw, plan, row_tracks)
     join_gates(draw, plan, groups, columns)
-    if source == rail:
-        join_source_to_ring(draw, plan, row_tracks)
-    label_pins(draw, plan, groups, source, columns)
+    for role in sorted(set(plan.source_roles.values())):
+        letter = "A" if role == "s" else "B"
+        if sources[letter] == rail:
+            join_source_to_ring(draw, plan, row_tracks, role)
+    label_pins(draw, plan, groups, sources, columns)
     return draw, fingers
 
 
-def check_nets(groups, source, rail):
+def check_nets(groups, sources, rail):
     """Refuse nets that the routing can't join: each drain on its own column, gates on a drain or their own track."""
     drains = [groups[letter].drain for letter in ("A", "B")]
-    if drains[0] == drains[1] or {source, rail} & set(drains):
-        raise ValueError(f"drains {drains} must be two nets apart from the source {source!r} and the rail {rail!r}")
+    if drains[0] == drains[1] or ({rail} | set(sources.values())) & set(drains):
+        raise ValueError(f"drains {drains} must be two nets apart from the sources {sorted(set(sources.values()))} "
+                         f"and the rail {rail!r}")
+    if sources["A"] != sources["B"] and rail in sources.values():
+        raise ValueError(f"sources {sources['A']!r} and {sources['B']!r} differ, so neither can be the rail {rail!r}")
     for letter in ("A", "B"):
-        if groups[letter].gate in (source, rail):
-            raise ValueError(f"gate {groups[letter].gate!r} of group {letter} is on the source or the rail")
+        if groups[letter].gate in set(sources.values()) | {rail}:
+            raise ValueError(f"gate {groups[letter].gate!r} of group {letter} is on a source or the rail")
 
 
 def array_tile(name, ports, kind, w, l, nf, groups, pattern, source, rail):
@@ -352,13 +384,13 @@ def cover_rows(draw, plan):
 def draw_ring(draw, plan, rail):
     """Draw the ring, a tap strip across each dummy row gap and the thick-oxide marker over all."""
     kind = MOS_KINDS[plan.unit.kind]["ring"]
-    inner = (-RING_MARGIN, plan.bottom - RING_MARGIN, plan.width + RING_MARGIN, plan.top + plan.w + RING_MARGIN)
+    inner = (-RING_MARGIN, plan.bottom - plan.ring_gap, plan.width + RING_MARGIN, plan.top + plan.w + plan.ring_gap)
     ring, outer = tap_ring(kind, *inner, rail)
     draw.add(ring)
 
     # keep every diffusion within a row of a tap
     for y in (plan.bottom + plan.w, plan.upper + plan.w):
-        middle = y + DUMMY_ROW_GAP // 2
+        middle = y + plan.dummy_gap // 2
         draw.add(tap_strip(kind, inner[0], middle - TAP_WIDTH // 2, inner[2], middle + TAP_WIDTH // 2))
 
     # cover the ring and its well with the thick-oxide marker
@@ -372,8 +404,8 @@ def tie_dummies(draw, plan):
 
     # dummy rows on their outer side
     left, right = -STRIP_OVERHANG, plan.width + STRIP_OVERHANG
-    draw.rect("met1", left, plan.bottom - RING_MARGIN, right, plan.bottom + inset)
-    draw.rect("met1", left, plan.top + w - inset, right, plan.top + w + RING_MARGIN)
+    draw.rect("met1", left, plan.bottom - plan.ring_gap, right, plan.bottom + inset)
+    draw.rect("met1", left, plan.top + w - inset, right, plan.top + w + plan.ring_gap)
 
     # end dummies of the matched rows: upper row on its top side, lower row on its bottom side
     end = plan.unit.width + STRIP_OVERHANG
@@ -412,7 +444,7 @@ def route_gates(draw, plan, placed):
 
 
 def route_rows(draw, plan, placed):
-    """Run the s, a and b met2 tracks over each matched row, with a via on every strip of its net."""
+    """Run the source and drain met2 tracks over each matched row, with a via on every strip of its net."""
     tracks = {}
     for y in (plan.lower, plan.upper):
         for role, (y1, y2) in plan.tracks.spans.items():
@@ -422,7 +454,7 @@ def route_rows(draw, plan, placed):
         if letter == DUMMY or y not in (plan.lower, plan.upper):
             continue
         for index in range(plan.unit.nf + 1):
-            role = "s" if plan.unit.strip_role(index) == "s" else letter.lower()
+            role = plan.source_roles[letter] if plan.unit.strip_role(index) == "s" else letter.lower()
             via(draw, "via1", VIA1, x + plan.unit.strip_x(index), y + plan.tracks.centre(role))
     return tracks
 
@@ -432,12 +464,12 @@ def join_rows(draw, plan, tracks):
     low = min(plan.lower, plan.lower + plan.tracks.extent()[0] - rule("m3.4"))
     high = max(plan.upper + plan.w, plan.upper + plan.tracks.extent()[1] + rule("m3.4"))
     columns = {}
-    for side, letter in (("left", "a"), ("right", "b")):
+    for side, letter in (("left", "A"), ("right", "B")):
         for role, inset in COLUMNS.items():
             x1 = inset if side == "left" else plan.width - inset - COLUMN_WIDTH
             x2 = x1 + COLUMN_WIDTH
             draw.rect("met3", x1, low, x2, high)
-            net_role = letter if role == "d" else "s"
+            net_role = letter.lower() if role == "d" else plan.source_roles[letter]
             columns[(side, role)] = (x1, x2)
             for y in (plan.lower, plan.upper):
                 via2_array(draw, (x1, x2), tracks[(y, net_role)])
@@ -445,7 +477,7 @@ def join_rows(draw, plan, tracks):
 
 
 def join_gates(draw, plan, groups, columns):
-    """Join each gate track to the drain column of the same net, where there is one."""
+    """Join each gate track to the drain column of the same net, or else to the other track of its net."""
     drains = {groups["A"].drain: ("left", "d"), groups["B"].drain: ("right", "d")}
     for letter in ("A", "B"):
         key = drains.get(groups[letter].gate)
@@ -453,23 +485,32 @@ def join_gates(draw, plan, groups, columns):
             continue
         via2_array(draw, columns[key], plan.gate_track(letter))
 
+    # bridge the two gate tracks in met2 at both ends of the channel
+    if groups["A"].gate == groups["B"].gate and groups["A"].gate not in drains:
+        low, high = plan.gate_track("A")[0], plan.gate_track("B")[1]
+        for x in (0, plan.width - GATE_TRACK):
+            draw.rect("met2", x, low, x + GATE_TRACK, high)
 
-def join_source_to_ring(draw, plan, tracks):
+
+def join_source_to_ring(draw, plan, tracks, role="s"):
     """Run each row's source track out to both sides of the ring and drop a via onto its strap."""
     left, right = -RING_MARGIN - TAP_WIDTH, plan.width + RING_MARGIN + TAP_WIDTH
     for y in (plan.lower, plan.upper):
-        y1, y2 = tracks[(y, "s")]
+        y1, y2 = tracks[(y, role)]
         draw.rect("met2", left, y1, right, y2)
         for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
             via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
 
 
-def label_pins(draw, plan, groups, source, columns):
-    """Label the gates on their met2 tracks and the drains and source on their met3 columns."""
+def label_pins(draw, plan, groups, sources, columns):
+    """Label the gates on their met2 tracks and the drains and sources on their met3 columns."""
     for letter in ("A", "B"):
         y1, y2 = plan.gate_track(letter)
         pin(draw, "met2", groups[letter].gate, 0, y1, 2000, y2)
-    for net, key in ((groups["A"].drain, ("left", "d")), (groups["B"].drain, ("right", "d")), (source, ("left", "s"))):
+    nets = [(groups["A"].drain, ("left", "d")), (groups["B"].drain, ("right", "d")), (sources["A"], ("left", "s"))]
+    if sources["B"] != sources["A"]:
+        nets.append((sources["B"], ("right", "s")))
+    for net, key in nets:
         x1, x2 = columns[key]
         pin(draw, "met3", net, x1, plan.lower, x2, plan.lower + 2000)
 

@@ -6,6 +6,7 @@ import pytest
 
 from garland.blocks.ota import NFET, PFET, PORTS, OtaSizes, ota_circuit
 from garland.build import build
+from garland.cells import ota_tiles
 
 def flat_devices(circuit, nets=None):
     """Every kit device of a circuit, its nets mapped up to the top: (kind, d, g, s, b, w, l).
@@ -26,7 +27,7 @@ def flat_devices(circuit, nets=None):
 
 def matched(devices, left, right):
     """The devices touching net left, with left renamed right; equal to those touching right for a matched pair."""
-    pairs = [("fa", "fb"), ("outn", "outp"), ("inp", "inn"), ("ta", "tc"), ("tb", "td"), ("gt_ota_sinks.sa", "gt_ota_sinks.sb")]
+    pairs = [("fa", "fb"), ("outn", "outp"), ("inp", "inn"), ("ta", "tc"), ("tb", "td"), ("sa", "sb")]
     swap = {left: right, right: left}
     for one, other in pairs:
         swap.update({one: other, other: one})
@@ -44,7 +45,8 @@ def test_every_device_is_a_thick_oxide_mos_on_a_tile():
     circuit = ota_circuit()
     assert all(kind == "instance" for kind, *_ in circuit.elements)
     names = [target.name for _, target, _, _ in circuit.elements]
-    assert names == ["gt_ota_pair", "gt_ota_sources", "gt_ota_sinks", "gt_ota_sense", "gt_ota_pbias", "gt_ota_nbias"]
+    assert names == ["gt_ota_pair", "gt_ota_sources", "gt_ota_pcascodes", "gt_ota_sinks", "gt_ota_ncascodes",
+                     "gt_ota_diode", "gt_ota_sense", "gt_ota_pbias", "gt_ota_nbias"]
     assert {device[0] for device in flat_devices(circuit)} == {NFET, PFET}
 
 
@@ -70,26 +72,27 @@ def test_default_sizes():
     gate = sum(w * l for kind, d, g, s, b, w, l in devices if g == "inp") / 1e6
     assert gate == pytest.approx(640)
     assert sum(1 for device in devices if device[1] == "fa" and device[0] == PFET) == 8
-    assert sum(1 for device in devices if device[1] == "gt_ota_sinks.sa" and device[2] == "cmfb") == 4
+    assert sum(1 for device in devices if device[1] == "sa" and device[2] == "cmfb") == 4
     assert sizes.tail_ua == 40
 
 
 def test_mirror_ratios_are_finger_counts():
     print("checking the currents that the finger counts set")
-    devices = flat_devices(ota_circuit(sizes=OtaSizes(tail_ratio=6)))
+    devices = flat_devices(ota_circuit(sizes=OtaSizes(tail_ratio=8)))
     reference = sum(1 for device in devices if device[1:3] == ("ibias", "ibias"))
     tail = sum(1 for device in devices if device[1:3] == ("tail", "ibias"))
     source = sum(1 for device in devices if device[1:3] == ("fa", "vbp"))
-    sink = sum(1 for device in devices if device[2] == "cmfb" and device[3] == "vss" and device[1] == "gt_ota_sinks.sa")
-    assert (reference, tail, source, sink) == (2, 12, 12, 6)
+    sink = sum(1 for device in devices if device[2] == "cmfb" and device[3] == "vss" and device[1] == "sa")
+    assert (reference, tail, source, sink) == (2, 16, 16, 8)
 
 
 @pytest.mark.parametrize("name, value, words", [
     ("pair_w", 415, "pair_w = 415 is outside its range of 420 to 12000"),
     ("source_l", 20005, "source_l = 20005 is outside its range of 500 to 20000"),
     ("sink_l", 495, "sink_l = 495 is outside its range of 500 to 20000"),
-    ("tail_ratio", 1, "tail_ratio = 1 is outside its range of 2 to 8"),
-    ("tail_ratio", 9, "tail_ratio = 9 is outside its range of 2 to 8"),
+    ("tail_ratio", 3, "tail_ratio = 3 is outside its range of 4 to 8"),
+    ("tail_ratio", 9, "tail_ratio = 9 is outside its range of 4 to 8"),
+    ("tail_ratio", 6, "tail_ratio = 6 must be a multiple of 4"),
     ("pair_units", 2, "pair_units = 2 is outside its range of 4 to 16"),
     ("pair_units", 6, "pair_units = 6 must be a multiple of 4"),
     ("cmfb_nf", 0, "cmfb_nf = 0 is outside its range of 1 to 8"),
@@ -104,11 +107,11 @@ def test_a_size_outside_the_design_is_refused(name, value, words):
 
 @pytest.mark.parametrize("name, value", [
     ("pair_w", 420), ("pair_w", 12000), ("source_l", 20000), ("sink_l", 500),
-    ("tail_ratio", 2), ("tail_ratio", 8), ("pair_units", 16), ("cmfb_nf", 8),
+    ("tail_ratio", 4), ("tail_ratio", 8), ("pair_units", 16), ("cmfb_nf", 8),
 ])
 def test_a_size_at_a_bound_is_built(name, value):
     print(f"building the OTA with {name} = {value}")
-    assert ota_circuit(sizes=OtaSizes(**{name: value})).spice().count(".subckt") == 7
+    assert ota_circuit(sizes=OtaSizes(**{name: value})).spice().count(".subckt") == 10
 
 
 def test_netlist_is_built_and_carries_no_multiplier(tmp_path):
@@ -119,3 +122,40 @@ def test_netlist_is_built_and_carries_no_multiplier(tmp_path):
     assert " m=" not in text
     assert ".subckt gt_ota vdd vss inp inn outp outn vcm ibias" in text
     assert not (tmp_path / "gds" / "gt_ota.gds").exists()
+
+
+def tile_devices(draws):
+    """Every device of the drawn tiles, with each tile's port nets mapped as gt_ota maps them."""
+    found = Counter()
+    circuit = ota_circuit()
+    for _, target, nets, _ in circuit.elements:
+        if target.name in draws:
+            _, tile = draws[target.name]()
+            mapping = dict(zip(tile.ports, nets))
+            for kind, d, g, s_, b, w, l in flat_devices(tile, {port: port for port in tile.ports}):
+                found[(kind, mapping.get(d, d), mapping.get(g, g), mapping.get(s_, s_), mapping.get(b, b), w, l)] += 1
+    return found
+
+
+def ota_group_devices(names):
+    circuit = ota_circuit()
+    found = Counter()
+    for _, target, nets, _ in circuit.elements:
+        if target.name in names:
+            found += Counter(flat_devices(target, dict(zip(target.ports, nets))))
+    return found
+
+
+def test_drawn_tiles_hold_exactly_the_otas_devices():
+    print("comparing the four drawn tiles with the groups of gt_ota")
+    assert tile_devices(ota_tiles.TILES) == ota_group_devices(set(ota_tiles.TILES))
+    assert sum(ota_group_devices(set(ota_tiles.TILES)).values()) == 48 + 24 + 24 + 24
+
+
+def test_a_tile_left_out_or_resized_is_caught():
+    print("leaving the sinks tile out, then drawing the sources 10 nm narrower")
+    tiles = dict(ota_tiles.TILES)
+    del tiles["gt_ota_sinks"]
+    assert tile_devices(tiles) != ota_group_devices(set(ota_tiles.TILES))
+    resized = dict(ota_tiles.TILES, gt_ota_sources=lambda: ota_tiles.sources_tile(w=7990))
+    assert tile_devices(resized) != ota_group_devices(set(ota_tiles.TILES))

@@ -59,7 +59,8 @@ def test_roles_leave_out_dummies_and_the_degeneration():
     assert "sources:fa/vbp/vdd" in found and "sinks:sa/cmfb/vss" in found
     assert not any(role.startswith("pair:vss") for role in found)
     assert not any(role.startswith("sense:ta/vdd") for role in found)
-    assert found["sources:fa/vbp/vdd"] == "@m.xdut.x2.xm1.msky130_fd_pr__pfet_g5v0d10v5"
+    assert found["sources:fa/vbp/vdd"].startswith("@m.xdut.x2.xm")
+    assert found["sources:fa/vbp/vdd"].endswith(".msky130_fd_pr__pfet_g5v0d10v5")
 
 
 def test_the_pair_gm_sums_every_finger_of_one_side():
@@ -149,7 +150,7 @@ def test_the_cut_netlist_moves_every_mirror_drain():
 def test_a_netlist_without_the_mirror_is_refused():
     print("cutting a circuit whose PMOS bias tile has no mirror onto cmfb")
     circuit = ota_circuit()
-    tile = circuit.elements[4][1]
+    tile = circuit.elements[ota_point.tile_index(circuit, "pbias") - 1][1]
     tile.elements = [element for element in tile.elements if element[2][:2] != ["cmfb", "cx"]]
     with pytest.raises(ValueError, match="no mirror device drives cmfb"):
         ota_point.broken_netlist(circuit)

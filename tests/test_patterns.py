@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from garland.array import (
-    DUMMY, MosGroup, Pattern, centroids, common_centroid, interdigitated, mos_pair_array, side_by_side,
+    DUMMY, MosGroup, Pattern, RowTracks, centroids, common_centroid, interdigitated, mos_pair_array, side_by_side,
 )
 from garland.devices import head_contact, mos_fingers
 from garland.ring import tap_ring
@@ -174,3 +174,59 @@ def test_only_the_ntap_ring_carries_a_well():
 def test_nets_that_the_routing_cannot_join_are_refused(groups, source, rail, words):
     with pytest.raises(ValueError, match=words):
         mos_pair_array(NFET, 420, 500, 1, groups, common_centroid({"A": 4, "B": 4}), source, rail)
+
+
+SHARED = {"A": MosGroup(drain="fa", gate="vbp"), "B": MosGroup(drain="fb", gate="vbp")}
+SPLIT = {"A": MosGroup(drain="oa", gate="vcn", source="sa"), "B": MosGroup(drain="ob", gate="vcn", source="sb")}
+
+
+def test_two_groups_on_one_gate_get_their_tracks_bridged():
+    print("drawing a shared-gate array and reading its gate channel")
+    w = 2000
+    draw, _ = mos_pair_array(NFET, w, 1000, 2, SHARED, common_centroid({"A": 4, "B": 4}), "vss", "vss")
+    low, high = channel(w, draw)
+    met2 = draw.region("met2").merged() & db.Region(db.Box(-10**6, low, 10**6, high))
+    assert met2.count() == 1, f"the gate channel holds {met2.count()} met2 pieces, not one bridged net"
+    assert not cuts_between(draw, low, high)
+
+
+@pytest.mark.parametrize("w", [420, 2555, 2560, 12000])
+def test_split_sources_take_four_tracks_that_never_overlap(w):
+    print(f"drawing a split-source array at w = {w} nm")
+    draw, fingers = mos_pair_array(NFET, w, 500, 2, SPLIT, common_centroid({"A": 4, "B": 4}), None, "vss")
+    met2 = draw.region("met2").merged()
+    assert met2.count() == 4 * 2 + 1
+    assert met2.space_check(rule("m2.2")).is_empty()
+    assert {source for drain, gate, source, body in fingers if drain != "vss"} == {"sa", "sb"}
+    met1 = draw.region("met1").merged()
+    for cut in draw.region("via1").each():
+        box = db.Region(cut)
+        assert met1.interacting(box).count() == 1 and met2.interacting(box).count() == 1
+
+
+def test_split_sources_are_labelled_on_both_source_columns():
+    print("reading the labels of a split-source array")
+    draw, _ = mos_pair_array(NFET, 2000, 500, 1, SPLIT, common_centroid({"A": 4, "B": 4}), None, "vss")
+    labels = {text for layer, text, x, y in draw.labels if layer == "met3_label"}
+    assert labels == {"oa", "ob", "sa", "sb"}
+
+
+@pytest.mark.parametrize("groups, words", [
+    ({"A": MosGroup("oa", "g", "sa"), "B": MosGroup("ob", "g", "vss")}, "neither can be the rail"),
+    ({"A": MosGroup("vss", "g", "sa"), "B": MosGroup("ob", "g", "sb")}, "must be two nets"),
+    ({"A": MosGroup("sb", "g", "sa"), "B": MosGroup("ob", "g", "sb")}, "must be two nets"),
+    ({"A": MosGroup("oa", "sb", "sa"), "B": MosGroup("ob", "g", "sb")}, "gate 'sb' of group A is on a source"),
+])
+def test_split_nets_that_the_routing_cannot_join_are_refused(groups, words):
+    print(f"asking for groups {groups}")
+    with pytest.raises(ValueError, match=words):
+        mos_pair_array(NFET, 2000, 500, 1, groups, common_centroid({"A": 4, "B": 4}), None, "vss")
+
+
+def test_the_split_and_shared_sweep_reaches_the_width_bounds_and_the_packing_edge():
+    print("listing the widths of the split and shared sweep cells")
+    from garland.cells.sweep import bound, first_spread_width, shared_and_split_cells
+    widths = {size[0] for _, size in shared_and_split_cells().values()}
+    edge = first_spread_width(split=True)
+    assert {bound("w", "least"), bound("w", "most"), edge - 5, edge} <= widths
+    assert RowTracks.for_width(edge - 5, split=True).packed and not RowTracks.for_width(edge, split=True).packed

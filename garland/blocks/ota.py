@@ -3,6 +3,7 @@
 from dataclasses import dataclass, fields
 
 from garland.array import PAIR_ENVELOPE, common_centroid
+from garland.cells import ota_tiles
 from garland.cells.pair import pair_tile
 from garland.netlist import Circuit
 
@@ -17,13 +18,15 @@ REFERENCE_UA = 10
 FINGER_UA = 5
 
 # Counts the design accepts: the input pair's fingers and units, the tail current as a
-# multiple of the reference, and the fingers of each CMFB device
+# multiple of the reference, and the fingers of each CMFB device. The tail ratio is a multiple
+# of 4, because each side of the source, sink and cascode tiles is four units of equal fingers.
 COUNTS = {
     "pair_nf": (1, 32),
     "pair_units": (4, 16),
-    "tail_ratio": (2, 8),
+    "tail_ratio": (4, 8),
     "cmfb_nf": (1, 8),
 }
+TILE_UNITS = ota_tiles.UNITS
 
 
 @dataclass(frozen=True)
@@ -35,14 +38,14 @@ class OtaSizes:
     pair_nf: int = 4
     pair_units: int = 4
     tail_ratio: int = 4
-    source_w: int = 8000
-    source_l: int = 8000
-    pcascode_w: int = 10000
-    pcascode_l: int = 1000
-    sink_w: int = 8000
-    sink_l: int = 6000
-    ncascode_w: int = 10000
-    ncascode_l: int = 1000
+    source_w: int = ota_tiles.SOURCE["w"]
+    source_l: int = ota_tiles.SOURCE["l"]
+    pcascode_w: int = ota_tiles.PCASCODE["w"]
+    pcascode_l: int = ota_tiles.PCASCODE["l"]
+    sink_w: int = ota_tiles.SINK["w"]
+    sink_l: int = ota_tiles.SINK["l"]
+    ncascode_w: int = ota_tiles.NCASCODE["w"]
+    ncascode_l: int = ota_tiles.NCASCODE["l"]
     nbias_w: int = 12000
     nbias_l: int = 5000
     cmfb_w: int = 8000
@@ -69,6 +72,8 @@ class OtaSizes:
                 raise ValueError(f"{item.name} = {value} nm is off the 5 nm grid")
         if self.pair_units % 4:
             raise ValueError(f"pair_units = {self.pair_units} must be a multiple of 4 for a two-row common centroid")
+        if self.tail_ratio % TILE_UNITS:
+            raise ValueError(f"tail_ratio = {self.tail_ratio} must be a multiple of {TILE_UNITS}, the units a side of each tile")
 
     @property
     def tail_ua(self):
@@ -107,25 +112,32 @@ def input_pair(name, sizes):
     return circuit
 
 
-def source_stack(name, sizes):
-    """PMOS sources and PMOS cascodes of both sides."""
-    circuit = Circuit(f"{name}_sources", ["vbp", "vcp", "fa", "fb", "oa", "ob", "vdd"])
-    for fold, out in (("fa", "oa"), ("fb", "ob")):
-        fingers(circuit, PFET, sizes.source_fingers, fold, "vbp", "vdd", "vdd", sizes.source_w, sizes.source_l)
-        fingers(circuit, PFET, sizes.sink_fingers, out, "vcp", fold, "vdd", sizes.pcascode_w, sizes.pcascode_l)
-    return circuit
+def source_tiles(name, sizes):
+    """The tiles of the PMOS sources and of the PMOS cascodes, each side four units in common centroid."""
+    _, sources = ota_tiles.sources_tile(f"{name}_sources", TILE_UNITS, w=sizes.source_w, l=sizes.source_l,
+                                        nf=sizes.source_fingers // TILE_UNITS)
+    _, cascodes = ota_tiles.pcascodes_tile(f"{name}_pcascodes", TILE_UNITS, w=sizes.pcascode_w, l=sizes.pcascode_l,
+                                           nf=sizes.sink_fingers // TILE_UNITS)
+    return sources, cascodes
 
 
-def sink_stack(name, sizes):
-    """NMOS cascodes and sinks of both sides, and the diode that sets the sinks' gate.
+def sink_tiles(name, sizes):
+    """The tiles of the NMOS sinks and of the NMOS cascodes, each side four units in common centroid."""
+    _, sinks = ota_tiles.sinks_tile(f"{name}_sinks", TILE_UNITS, w=sizes.sink_w, l=sizes.sink_l,
+                                    nf=sizes.sink_fingers // TILE_UNITS)
+    _, cascodes = ota_tiles.ncascodes_tile(f"{name}_ncascodes", TILE_UNITS, w=sizes.ncascode_w, l=sizes.ncascode_l,
+                                           nf=sizes.sink_fingers // TILE_UNITS)
+    return sinks, cascodes
 
-    The diode is as many sink fingers under as many cascode fingers as one side has, with the
-    sinks' gate on the cascode's drain, so that it sees the same drain voltage as the sinks.
+
+def sink_diode(name, sizes):
+    """The diode that sets the sinks' gate: as many sink fingers under as many cascode fingers as one side has.
+
+    The sinks' gate is on the cascode's drain, so the diode sees the same drain voltage as the sinks.
     """
-    circuit = Circuit(f"{name}_sinks", ["cmfb", "vcn", "oa", "ob", "vss"])
-    for lower, out in (("sa", "oa"), ("sb", "ob"), ("sd", "cmfb")):
-        fingers(circuit, NFET, sizes.sink_fingers, lower, "cmfb", "vss", "vss", sizes.sink_w, sizes.sink_l)
-        fingers(circuit, NFET, sizes.sink_fingers, out, "vcn", lower, "vss", sizes.ncascode_w, sizes.ncascode_l)
+    circuit = Circuit(f"{name}_diode", ["cmfb", "vcn", "vss"])
+    fingers(circuit, NFET, sizes.sink_fingers, "sd", "cmfb", "vss", "vss", sizes.sink_w, sizes.sink_l)
+    fingers(circuit, NFET, sizes.sink_fingers, "cmfb", "vcn", "sd", "vss", sizes.ncascode_w, sizes.ncascode_l)
     return circuit
 
 
@@ -185,10 +197,13 @@ def ota_circuit(name=NAME, sizes=None):
     # the input pair folds into the sources; side A drives outn, side B outp
     circuit.instance(input_pair(name, sizes), {
         "ga": "inp", "gb": "inn", "da": "fa", "db": "fb", "s": "tail", "vss": "vss"})
-    circuit.instance(source_stack(name, sizes), {
-        "vbp": "vbp", "vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
-    circuit.instance(sink_stack(name, sizes), {
-        "cmfb": "cmfb", "vcn": "vcn", "oa": "outn", "ob": "outp", "vss": "vss"})
+    sources, pcascodes = source_tiles(name, sizes)
+    circuit.instance(sources, {"vbp": "vbp", "fa": "fa", "fb": "fb", "vdd": "vdd"})
+    circuit.instance(pcascodes, {"vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
+    sinks, ncascodes = sink_tiles(name, sizes)
+    circuit.instance(sinks, {"cmfb": "cmfb", "sa": "sa", "sb": "sb", "vss": "vss"})
+    circuit.instance(ncascodes, {"vcn": "vcn", "sa": "sa", "sb": "sb", "oa": "outn", "ob": "outp", "vss": "vss"})
+    circuit.instance(sink_diode(name, sizes), {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
 
     # common-mode feedback onto the sinks' gate
     circuit.instance(sense_pairs(name, sizes), {

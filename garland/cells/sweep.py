@@ -2,6 +2,7 @@
 
 from garland.array import PAIR_ENVELOPE, RES_ENVELOPE, RowTracks, common_centroid, interdigitated
 from garland.cells.mirror import mirror_tile
+from garland.cells.ota_tiles import ncascodes_tile, pcascodes_tile, sinks_tile, sources_tile
 from garland.cells.pair import pair_tile
 from garland.cells.resarray import resarray_tile
 from garland.devices import RES_WIDTHS
@@ -11,10 +12,10 @@ def bound(key, end):
     return PAIR_ENVELOPE[key][1 if end == "least" else 2]
 
 
-def first_spread_width():
+def first_spread_width(split=False):
     """The narrowest finger whose row tracks are spread rather than packed."""
     w = bound("w", "least")
-    while RowTracks.for_width(w).packed:
+    while RowTracks.for_width(w, split).packed:
         w += 5
     return w
 
@@ -59,9 +60,29 @@ def cells():
         found[f"gt_sweep_{key}"] = (pair_tile, (w, l, nf, pattern))
         found[f"gt_sweep_pmos_{key}"] = (mirror_tile, (w, l, nf, pattern))
     found["gt_sweep_ratio"] = (mirror_tile, (bound("w", "least"), 1000, 2, interdigitated({"A": 2, "B": 8}, rows=2)))
+    found.update(shared_and_split_cells())
     for key, size in res_sizes().items():
         found[f"gt_sweep_res_{key}"] = (resarray_tile, size)
     return found
+
+
+def shared_and_split_cells():
+    """Arrays whose two groups share one gate, or each have a source of their own, at the width bounds."""
+    w0, w1 = bound("w", "least"), bound("w", "most")
+    l0, l1 = bound("l", "least"), bound("l", "most")
+    spread = first_spread_width(split=True)
+    sizes = {
+        "split_narrow": (ncascodes_tile, w0, l0, 2, 4),
+        "split_packed": (ncascodes_tile, spread - 5, 800, 2, 4),
+        "split_spread": (ncascodes_tile, spread, 800, 2, 4),
+        "split_wide": (ncascodes_tile, w1, l1, 1, 8),
+        "pmos_split_narrow": (pcascodes_tile, w0, l0, 2, 4),
+        "pmos_split_spread": (pcascodes_tile, spread, 800, 3, 4),
+        "shared_narrow": (sinks_tile, w0, l0, 1, 4),
+        "pmos_shared_wide": (sources_tile, w1, l1, 2, 4),
+    }
+    return {f"gt_sweep_{key}": (lambda name, w, l, nf, units, tile=tile: tile(name, units, w=w, l=l, nf=nf), (w, l, nf, units))
+            for key, (tile, w, l, nf, units) in sizes.items()}
 
 
 def builders():

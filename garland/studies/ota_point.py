@@ -245,13 +245,21 @@ def broken_netlist(circuit):
     return "\n".join(lines) + "\n"
 
 
-def cut_loop_deck(kit, corner, netlist):
+def tile_index(circuit, tile):
+    """The instance number of a tile in the OTA, as ngspice names it (x1, x2, ...)."""
+    for index, (_, target, _, _) in enumerate(circuit.elements, 1):
+        if target.name == f"{circuit.name}_{tile}":
+            return index
+    raise ValueError(f"{circuit.name} has no {tile} tile")
+
+
+def cut_loop_deck(kit, corner, netlist, pbias):
     """Common-mode loop gain as the current returned to a test current injected into cmfb."""
     lines = [header(kit, corner), f".include {netlist}", fixture(1.6),
              "cloadp outp 0 2p", "cloadn outn 0 2p", "rlow od odl 1e6", "clow odl 0 1",
              "itest 0 xdut.cmfb dc 0 ac 1",
              ".control", "set num_threads=1", "ac dec 20 10 1g",
-             "let loop = -i(v.xdut.x5.vreturn)", "let mag = db(loop)", "let phase = 180 / pi * cph(loop)",
+             f"let loop = -i(v.xdut.x{pbias}.vreturn)", "let mag = db(loop)", "let phase = 180 / pi * cph(loop)",
              "meas ac unity when mag=0", "meas ac phase_unity find phase at=unity",
              "let pm = 180 + phase_unity", 'echo "pm_deg = $&pm"', ".endc", ".end"]
     text = "\n".join(lines) + "\n"
@@ -269,7 +277,8 @@ def cmloop(corner_name):
     cut = RUN / "gt_ota_cut.spice"
     cut.write_text(broken_netlist(circuit))
     bench = parse(run(bench_deck(kit_path(), corner, netlist, CMLOOP_BENCH), f"cmloop_{corner_name}"), ["pm_deg"])["pm_deg"][0]
-    direct = parse(run(cut_loop_deck(kit_path(), corner, cut.resolve()), f"cut_{corner_name}"), ["pm_deg"])["pm_deg"][0]
+    deck = cut_loop_deck(kit_path(), corner, cut.resolve(), tile_index(circuit, "pbias"))
+    direct = parse(run(deck, f"cut_{corner_name}"), ["pm_deg"])["pm_deg"][0]
     print(f"corner {corner_name}: cmloop bench {bench:.2f} deg, loop cut at the mirror {direct:.2f} deg")
     return bench, direct
 
