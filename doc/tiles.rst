@@ -493,12 +493,12 @@ name, in the port order of the pin table::
 Each string is a plain resistor between its two pins, so either end can be driven. The ring
 and both dummies are tied to ``vss`` inside the cell.
 
-OTA source, sink and cascode tiles
-----------------------------------
+OTA input pair, source, sink and cascode tiles
+----------------------------------------------
 
-Four tiles hold the OTA's PMOS sources, PMOS cascodes, NMOS sinks and NMOS cascodes, each as
-two matched groups of four units in common centroid (ABBA over BAAB), with dummy units at the
-row ends, dummy rows above and below and the ring of its device. ``garland/cells/ota_tiles.py``
+Five tiles hold the OTA's input pair, PMOS sources, PMOS cascodes, NMOS sinks and NMOS
+cascodes, each as two matched groups of four units in common centroid (ABBA over BAAB), with
+dummy units at the row ends, dummy rows above and below and the ring of its device. ``garland/cells/ota_tiles.py``
 draws them with the array compiler at the OTA's sizes, and ``gt_ota`` builds its circuit from
 their circuits, so the OTA holds exactly their devices, dummies included. Side A of each tile
 belongs to the input device on ``inp``, whose output is ``outn``.
@@ -512,6 +512,11 @@ belongs to the input device on ``inp``, whose output is ``outn``.
      - Ring
      - Ports
      - Groups A and B
+   * - ``gt_ota_pair``
+     - 10 by 4 um, 4
+     - ptap, ``vss``
+     - ``ga gb da db s vss``
+     - ``gt_pair``'s groups and ports, 640 um2 a side in longer fingers
    * - ``gt_ota_sources``
      - 8 by 8 um, 2
      - ntap, ``vdd``
@@ -535,14 +540,13 @@ belongs to the input device on ``inp``, whose output is ``outn``.
 
 The gates are labelled on their met2 tracks in the channel between the rows, and the drains
 and the sources of their own on met3 columns over the end dummies (A on the left, B on the
-right). A source on the ring's net is joined to the ring on both sides. In CI run 16 all four
+right). A source on the ring's net is joined to the ring on both sides. In CI run 16 all five
 passed DRC (Magic and KLayout), LVS and extraction with ``parasitics = "rc"``. Their areas in
-that run were 4724.8 um2 (``gt_ota_sources``), 827.85 um2 (``gt_ota_pcascodes``), 1986.2 um2
-(``gt_ota_sinks``) and 806.85 um2 (``gt_ota_ncascodes``).
+that run were 5709.7 um2 (``gt_ota_pair``), 4724.8 um2 (``gt_ota_sources``), 827.85 um2
+(``gt_ota_pcascodes``), 1986.2 um2 (``gt_ota_sinks``) and 806.85 um2 (``gt_ota_ncascodes``).
 
-The rest of the OTA is not drawn yet: its input pair (``gt_pair``'s generator at 10 by 4 um
-fingers), the cascoded diode that sets the sinks' gate, the two CMFB pairs with their loads and
-the bias devices with the tail.
+The rest of the OTA is not drawn yet: the cascoded diode that sets the sinks' gate, the two
+CMFB pairs with their loads, and the bias devices with the tail.
 
 Array patterns and the gradient study
 -------------------------------------

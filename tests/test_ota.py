@@ -147,9 +147,9 @@ def ota_group_devices(names):
 
 
 def test_drawn_tiles_hold_exactly_the_otas_devices():
-    print("comparing the four drawn tiles with the groups of gt_ota")
+    print("comparing the five drawn tiles with the groups of gt_ota")
     assert tile_devices(ota_tiles.TILES) == ota_group_devices(set(ota_tiles.TILES))
-    assert sum(ota_group_devices(set(ota_tiles.TILES)).values()) == 48 + 24 + 24 + 24
+    assert sum(ota_group_devices(set(ota_tiles.TILES)).values()) == 96 + 48 + 24 + 24 + 24
 
 
 def test_a_tile_left_out_or_resized_is_caught():

@@ -2,9 +2,8 @@
 
 from dataclasses import dataclass, fields
 
-from garland.array import PAIR_ENVELOPE, common_centroid
+from garland.array import PAIR_ENVELOPE
 from garland.cells import ota_tiles
-from garland.cells.pair import pair_tile
 from garland.netlist import Circuit
 
 NAME = "gt_ota"
@@ -33,10 +32,10 @@ TILE_UNITS = ota_tiles.UNITS
 class OtaSizes:
     """Finger widths and lengths in nm, and counts; the defaults are the OTA's design."""
 
-    pair_w: int = 10000
-    pair_l: int = 4000
-    pair_nf: int = 4
-    pair_units: int = 4
+    pair_w: int = ota_tiles.PAIR["w"]
+    pair_l: int = ota_tiles.PAIR["l"]
+    pair_nf: int = ota_tiles.PAIR["nf"]
+    pair_units: int = ota_tiles.UNITS
     tail_ratio: int = 4
     source_w: int = ota_tiles.SOURCE["w"]
     source_l: int = ota_tiles.SOURCE["l"]
@@ -107,8 +106,8 @@ def fingers(circuit, kind, count, d, g, s, b, w, l):
 
 def input_pair(name, sizes):
     """The input pair: the gt_pair tile generator at the OTA's sizes."""
-    pattern = common_centroid({"A": sizes.pair_units, "B": sizes.pair_units})
-    _, circuit = pair_tile(f"{name}_pair", sizes.pair_w, sizes.pair_l, sizes.pair_nf, pattern)
+    _, circuit = ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
+                                           nf=sizes.pair_nf)
     return circuit
 
 
