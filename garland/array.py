@@ -17,10 +17,10 @@ DUMMY = "D"
 # Spacing between units, rows and the ring, in nm
 UNIT_GAP = 600
 DUMMY_ROW_GAP = 2400
-
-# Least clearance from a row's gate heads and bars to the tap strip in the dummy row gap
-ROW_TAP_CLEAR = 200
 RING_MARGIN = 1000
+
+# Least clearance from a row's gate heads and bars to a tap, where the heads reach far out
+ROW_TAP_CLEAR = 200
 
 # Gate channel between the two matched rows: two met2 tracks clear of both rows' gate bars
 GATE_TRACK = 500
@@ -331,10 +331,8 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
     row_tracks = route_rows(draw, plan, placed)
     columns = join_rows(draw, plan, row_tracks)
     join_gates(draw, plan, groups, columns)
-    for role in sorted(set(plan.source_roles.values())):
-        letter = "A" if role == "s" else "B"
-        if sources[letter] == rail:
-            join_source_to_ring(draw, plan, row_tracks, role)
+    if sources["A"] == rail:
+        join_source_to_ring(draw, plan, row_tracks)
     label_pins(draw, plan, groups, sources, columns)
     return draw, fingers
 
@@ -492,11 +490,11 @@ def join_gates(draw, plan, groups, columns):
             draw.rect("met2", x, low, x + GATE_TRACK, high)
 
 
-def join_source_to_ring(draw, plan, tracks, role="s"):
+def join_source_to_ring(draw, plan, tracks):
     """Run each row's source track out to both sides of the ring and drop a via onto its strap."""
     left, right = -RING_MARGIN - TAP_WIDTH, plan.width + RING_MARGIN + TAP_WIDTH
     for y in (plan.lower, plan.upper):
-        y1, y2 = tracks[(y, role)]
+        y1, y2 = tracks[(y, "s")]
         draw.rect("met2", left, y1, right, y2)
         for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
             via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
