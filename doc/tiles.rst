@@ -540,10 +540,13 @@ belongs to the input device on ``inp``, whose output is ``outn``.
 
 The gates are labelled on their met2 tracks in the channel between the rows, and the drains
 and the sources of their own on met3 columns over the end dummies (A on the left, B on the
-right). A source on the ring's net is joined to the ring on both sides. In CI run 16 all five
+right). A source on the ring's net is joined to the ring on both sides. In CI run 17 all five
 passed DRC (Magic and KLayout), LVS and extraction with ``parasitics = "rc"``. Their areas in
 that run were 5709.7 um2 (``gt_ota_pair``), 4724.8 um2 (``gt_ota_sources``), 827.85 um2
 (``gt_ota_pcascodes``), 1986.2 um2 (``gt_ota_sinks``) and 806.85 um2 (``gt_ota_ncascodes``).
+
+``make gradient`` runs the gradient study on the five tiles too, and in CI run 17 it gave 0 uV
+in x and in y for each of them.
 
 The rest of the OTA is not drawn yet: the cascoded diode that sets the sinks' gate, the two
 CMFB pairs with their loads, and the bias devices with the tail.
@@ -883,7 +886,7 @@ generators (``shared_and_split_cells`` in ``garland/cells/sweep.py``), NMOS with
      - PMOS, one gate net, widest finger and longest gate
 
 In CI run 3 every NMOS sweep cell passed DRC (Magic and KLayout) and LVS, and was extracted.
-In CI run 6 every sweep cell of both devices did, and in CI run 16 the eight cells above did
+In CI run 6 every sweep cell of both devices did, and in CI run 17 the eight cells above did
 too.
 
 The sweep takes each bound with the other sizes small. It does not draw the far corner of the
