@@ -136,8 +136,8 @@ sink and cascode tiles is four units of equal fingers.
 Results on the schematic
 ------------------------
 
-The figures come from CI run 14: ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean
-clone of commit ``aa7204d``, on 2026-12-25, which ran ``signoff run signoff/ota.toml`` whole.
+The figures come from CI run 17: ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean
+clone of commit ``166fd4b``, on 2026-12-25, which ran ``signoff run signoff/ota.toml`` whole.
 Each row is the worst over the seven corners of the specification, and the ``ac``, ``dc`` and
 ``tran`` rows are the worst over input common modes of 1.2, 1.6 and 2.0 V. The offset is the
 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three
@@ -169,7 +169,7 @@ common modes taken in each sample. Signoff holds each row to the schematic in it
      - at least 60 deg
      - 70 deg
    * - ``offset``
-     - 2.16 mV (3 sigma)
+     - 2.35 mV (3 sigma)
      - ss_hot
      - within 4 mV
      - 2.4 mV
@@ -202,17 +202,21 @@ common modes taken in each sample. Signoff holds each row to the schematic in it
 Four more figures back the table:
 
 * Schematic run 2: ``signoff sim signoff/ota.toml dc --schematic --samples 300 --corner tt``
-  on the netlist of commit ``aa7204d``, a design estimate. It gave an offset sigma of
-  0.664 mV, so 3 sigma about the mean is 2.00 mV. The same run gave the output common-mode
-  error a sigma of 14.6 mV.
+  on the netlist of commit ``166fd4b``, a design estimate. It gave an offset sigma of
+  0.723 mV, so 3 sigma about the mean is 2.19 mV. The same run gave the output common-mode
+  error a sigma of 14.4 mV. The 30-sample figure of the table moved from 2.16 mV in CI run 14
+  (commit ``aa7204d``) to 2.35 mV in CI run 17 with no change of the design's sizes, because
+  the tiles' dummies joined the netlist and every device now draws other random numbers. That
+  is the spread that a 30-sample estimate carries.
 * The GBW against a hand figure: ``python -m garland.studies.ota_point gbw --corner tt`` sums
   the gm of the 16 fingers of one input side at the operating point (312.9 uS) and gives
-  gm / (2 pi 2 pF) = 24.90 MHz, against 24.70 MHz from the ``ac`` bench at 1.6 V. The test
+  gm / (2 pi 2 pF) = 24.90 MHz, against 24.70 MHz from the ``ac`` bench at 1.6 V, on commit
+  ``166fd4b``. The test
   ``tests/test_ota_point.py`` holds the two within 15 %.
 * The common-mode loop against a second method:
   ``python -m garland.studies.ota_point cmloop --corner ff_cold`` cuts the loop at the mirror
-  that feeds the sink diode and reads the returned current. It gave 61.70 degrees against the
-  bench's 61.87. A test holds the two within 2 degrees.
+  that feeds the sink diode and reads the returned current. On commit ``166fd4b`` it gave 61.70
+  degrees against the bench's 61.87. A test holds the two within 2 degrees.
 * The fault ``undersized_tail`` (every tail finger at a quarter of its width) fails the item
   ``slew_rate/schematic`` in the same CI run, at 3.95 V/us (ss_hot).
 
@@ -229,7 +233,7 @@ Headroom
 ``python -m garland.studies.ota_point headroom --corner CORNER`` forces a differential
 output of -1, 0 and 1 V through the feedback of the bench, and prints for every device the
 least of ``|vds| - |vdsat|`` over the three points. The degeneration devices, in triode by
-design, and the dummies are left out. On the netlist of commit ``aa7204d``:
+design, and the dummies are left out. On the netlist of commit ``166fd4b``:
 
 .. list-table::
    :header-rows: 1
@@ -256,8 +260,8 @@ Bode plot
 
 ``python -m garland.studies.bode --corner ss_cold --vicm 2.0`` draws the open-loop
 differential response at the corner and common mode of least phase margin into
-``doc/ota_bode.svg``. It gave 78.5 dB at 1 Hz, unity gain at 31.43 MHz and 70.8 degrees of phase
-margin, the ``ac`` bench's figures at that point.
+``doc/ota_bode.svg``. On commit ``166fd4b`` it gave 78.5 dB at 1 Hz, unity gain at 31.43 MHz
+and 70.8 degrees of phase margin, the ``ac`` bench's figures at that point.
 
 .. image:: ota_bode.svg
 
