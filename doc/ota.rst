@@ -251,9 +251,11 @@ design, and the dummies are left out. On the netlist of commit ``166fd4b``:
      - CMFB tails of the pair whose output is low (0.035 V), PMOS sources (0.080 V), PMOS
        cascodes (0.090 V)
 
-At the full 1 V swing the output common mode still rises, by about 110 mV at ss_cold, because
-the NMOS device of the CMFB pair whose output is at ``vcm`` less 0.5 V has too little gate
-voltage to keep its tail in saturation at 2.97 V.
+The study also prints the output common mode against ``vcm`` at each point. At a 1 V
+differential output it rises from 11.6 to 105.8 mV at ss_cold, from 10.6 to 60.0 mV at ff_hot
+and from 7.9 to 47.4 mV at tt, because the NMOS device of the CMFB pair whose output is at
+``vcm`` less 0.5 V has too little gate voltage to keep its tail in saturation. The margins of
+the table are taken with that rise.
 
 Bode plot
 ~~~~~~~~~

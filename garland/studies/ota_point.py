@@ -111,6 +111,8 @@ def headroom_deck(kit, corner, netlist, found, vicm=1.6):
         lines += [f"alterparam vset = {swing}", "reset", "op"]
         lines.append(f"let output_{step} = v(outp) - v(outn)")
         lines.append(f'echo "output_{step} = $&output_{step}"')
+        lines.append(f"let common_{step} = ((v(outp) + v(outn)) / 2 - v(vcm)) * 1000")
+        lines.append(f'echo "common_{step} = $&common_{step}"')
         for index, (_, vector) in enumerate(found):
             name = f"margin_{index}_{step}"
             lines.append(f"let {name} = abs({vector}[vds]) - abs({vector}[vdsat])")
@@ -197,11 +199,13 @@ def headroom(corner_name):
     circuit = ota_circuit()
     found = roles(circuit)
     names = [f"margin_{i}_{s}" for i in range(len(found)) for s in range(len(SWINGS))]
-    names += [f"output_{s}" for s in range(len(SWINGS))]
+    names += [f"output_{s}" for s in range(len(SWINGS))] + [f"common_{s}" for s in range(len(SWINGS))]
     text = run(headroom_deck(kit_path(), corner, write_netlist(), found), f"headroom_{corner_name}")
     values = parse(text, names)
     outputs = ", ".join(f"{values[f'output_{s}'][0]:+.3f}" for s in range(len(SWINGS)))
+    common = ", ".join(f"{values[f'common_{s}'][0]:+.1f}" for s in range(len(SWINGS)))
     print(f"corner {corner_name}, {corner['vdd']} V, {corner['temp']} C; differential outputs {outputs} V")
+    print(f"output common mode against vcm at those outputs: {common} mV")
     for margin, role in least_margins(found, values):
         print(f"{margin:+.3f} V  {role}")
     return least_margins(found, values)
