@@ -125,9 +125,10 @@ common mode, which still leaves the tail in saturation at ss_cold. The tile ``gt
 redrawn in this change, so the OTA's pair is drawn by the same generator at its own finger.
 
 A plain pair in the CMFB steers its whole tail within about 0.2 V of input, so at a 1 V
-differential output both pairs saturate, the sensed common mode stops moving, and the output
-common mode drifts up by about 0.3 V. The triode device between the two sources of each pair
-keeps it linear over most of the swing. The generator takes every width, length and count as a
+differential output both pairs saturate and the sensed common mode stops moving. In a design
+run with plain pairs of 8 by 2 um (not kept) the output common mode rose by about 0.3 V at
+ss_cold. The triode device between the two sources of each pair keeps the pair linear over most
+of the swing. The generator takes every width, length and count as a
 parameter of ``OtaSizes``, with the values above as defaults, and refuses a width or length
 outside the array compiler's envelope, a count outside its range and a size off the 5 nm grid,
 naming the parameter and its bound. The tail ratio is 4 or 8, since each side of the source,
