@@ -157,5 +157,5 @@ def test_a_tile_left_out_or_resized_is_caught():
     tiles = dict(ota_tiles.TILES)
     del tiles["gt_ota_sinks"]
     assert tile_devices(tiles) != ota_group_devices(set(ota_tiles.TILES))
-    resized = dict(ota_tiles.TILES, gt_ota_sources=lambda: ota_tiles.sources_tile(w=7990))
+    resized = dict(ota_tiles.TILES, gt_ota_sources=lambda: ota_tiles.ota_tile("sources", w=7990))
     assert tile_devices(resized) != ota_group_devices(set(ota_tiles.TILES))

@@ -111,22 +111,16 @@ def input_pair(name, sizes):
     return circuit
 
 
-def source_tiles(name, sizes):
-    """The tiles of the PMOS sources and of the PMOS cascodes, each side four units in common centroid."""
-    _, sources = ota_tiles.sources_tile(f"{name}_sources", TILE_UNITS, w=sizes.source_w, l=sizes.source_l,
-                                        nf=sizes.source_fingers // TILE_UNITS)
-    _, cascodes = ota_tiles.pcascodes_tile(f"{name}_pcascodes", TILE_UNITS, w=sizes.pcascode_w, l=sizes.pcascode_l,
-                                           nf=sizes.sink_fingers // TILE_UNITS)
-    return sources, cascodes
-
-
-def sink_tiles(name, sizes):
-    """The tiles of the NMOS sinks and of the NMOS cascodes, each side four units in common centroid."""
-    _, sinks = ota_tiles.sinks_tile(f"{name}_sinks", TILE_UNITS, w=sizes.sink_w, l=sizes.sink_l,
-                                    nf=sizes.sink_fingers // TILE_UNITS)
-    _, cascodes = ota_tiles.ncascodes_tile(f"{name}_ncascodes", TILE_UNITS, w=sizes.ncascode_w, l=sizes.ncascode_l,
-                                           nf=sizes.sink_fingers // TILE_UNITS)
-    return sinks, cascodes
+def drawn_tiles(name, sizes):
+    """The circuits of the source, sink and cascode tiles at the OTA's sizes, by tile."""
+    fingers_a_side = {"sources": sizes.source_fingers, "pcascodes": sizes.sink_fingers,
+                      "sinks": sizes.sink_fingers, "ncascodes": sizes.sink_fingers}
+    tiles = {}
+    for key, count in fingers_a_side.items():
+        prefix = key.removesuffix("s")
+        w, l = getattr(sizes, f"{prefix}_w"), getattr(sizes, f"{prefix}_l")
+        _, tiles[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=count // TILE_UNITS)
+    return tiles
 
 
 def sink_diode(name, sizes):
@@ -196,12 +190,11 @@ def ota_circuit(name=NAME, sizes=None):
     # the input pair folds into the sources; side A drives outn, side B outp
     circuit.instance(input_pair(name, sizes), {
         "ga": "inp", "gb": "inn", "da": "fa", "db": "fb", "s": "tail", "vss": "vss"})
-    sources, pcascodes = source_tiles(name, sizes)
-    circuit.instance(sources, {"vbp": "vbp", "fa": "fa", "fb": "fb", "vdd": "vdd"})
-    circuit.instance(pcascodes, {"vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
-    sinks, ncascodes = sink_tiles(name, sizes)
-    circuit.instance(sinks, {"cmfb": "cmfb", "sa": "sa", "sb": "sb", "vss": "vss"})
-    circuit.instance(ncascodes, {"vcn": "vcn", "sa": "sa", "sb": "sb", "oa": "outn", "ob": "outp", "vss": "vss"})
+    tiles = drawn_tiles(name, sizes)
+    circuit.instance(tiles["sources"], {"vbp": "vbp", "fa": "fa", "fb": "fb", "vdd": "vdd"})
+    circuit.instance(tiles["pcascodes"], {"vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
+    circuit.instance(tiles["sinks"], {"cmfb": "cmfb", "sa": "sa", "sb": "sb", "vss": "vss"})
+    circuit.instance(tiles["ncascodes"], {"vcn": "vcn", "sa": "sa", "sb": "sb", "oa": "outn", "ob": "outp", "vss": "vss"})
     circuit.instance(sink_diode(name, sizes), {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
 
     # common-mode feedback onto the sinks' gate

@@ -1,5 +1,7 @@
 """Matched tiles of the OTA's input pair, current sources and cascodes"""
 
+from functools import partial
+
 from garland.array import MosGroup, array_tile, common_centroid
 from garland.cells.pair import pair_tile
 
@@ -33,36 +35,27 @@ def input_pair_tile(name="gt_ota_pair", units=UNITS, **size):
     return pair_tile(name, w, l, nf, pattern(units))
 
 
-def sources_tile(name="gt_ota_sources", units=UNITS, **size):
-    """PMOS sources of both sides on one gate, vbp, with their sources on the ntap ring's vdd."""
-    w, l, nf = (size.get(key, SOURCE[key]) for key in ("w", "l", "nf"))
-    groups = {"A": MosGroup(drain="fa", gate="vbp"), "B": MosGroup(drain="fb", gate="vbp")}
-    return array_tile(name, PORTS["sources"], PFET, w, l, nf, groups, pattern(units), source="vdd", rail="vdd")
+# Each tile: device, default finger, groups A and B, common source and ring net
+SPECS = {
+    "sources": (PFET, SOURCE, {"A": MosGroup("fa", "vbp"), "B": MosGroup("fb", "vbp")}, "vdd", "vdd"),
+    "pcascodes": (PFET, PCASCODE, {"A": MosGroup("oa", "vcp", "fa"), "B": MosGroup("ob", "vcp", "fb")}, None, "vdd"),
+    "sinks": (NFET, SINK, {"A": MosGroup("sa", "cmfb"), "B": MosGroup("sb", "cmfb")}, "vss", "vss"),
+    "ncascodes": (NFET, NCASCODE, {"A": MosGroup("oa", "vcn", "sa"), "B": MosGroup("ob", "vcn", "sb")}, None, "vss"),
+}
 
 
-def pcascodes_tile(name="gt_ota_pcascodes", units=UNITS, **size):
-    """PMOS cascodes of both sides on one gate, vcp, each on its own side's source."""
-    w, l, nf = (size.get(key, PCASCODE[key]) for key in ("w", "l", "nf"))
-    groups = {"A": MosGroup(drain="oa", gate="vcp", source="fa"), "B": MosGroup(drain="ob", gate="vcp", source="fb")}
-    return array_tile(name, PORTS["pcascodes"], PFET, w, l, nf, groups, pattern(units), source=None, rail="vdd")
+def ota_tile(key, name=None, units=UNITS, **size):
+    """One source, sink or cascode tile of the OTA, at the OTA's finger unless w, l or nf is given.
+
+    Both groups share one gate net. The sources and sinks have theirs on the ring's net, and
+    each cascode group takes its own side's source from the tile below it.
+    """
+    kind, finger, groups, source, rail = SPECS[key]
+    w, l, nf = (size.get(item, finger[item]) for item in ("w", "l", "nf"))
+    return array_tile(name or f"gt_ota_{key}", PORTS[key], kind, w, l, nf, groups, pattern(units), source, rail)
 
 
-def sinks_tile(name="gt_ota_sinks", units=UNITS, **size):
-    """NMOS sinks of both sides on the CMFB's gate, cmfb, with their sources on the ptap ring's vss."""
-    w, l, nf = (size.get(key, SINK[key]) for key in ("w", "l", "nf"))
-    groups = {"A": MosGroup(drain="sa", gate="cmfb"), "B": MosGroup(drain="sb", gate="cmfb")}
-    return array_tile(name, PORTS["sinks"], NFET, w, l, nf, groups, pattern(units), source="vss", rail="vss")
-
-
-def ncascodes_tile(name="gt_ota_ncascodes", units=UNITS, **size):
-    """NMOS cascodes of both sides on one gate, vcn, each on its own side's sink."""
-    w, l, nf = (size.get(key, NCASCODE[key]) for key in ("w", "l", "nf"))
-    groups = {"A": MosGroup(drain="oa", gate="vcn", source="sa"), "B": MosGroup(drain="ob", gate="vcn", source="sb")}
-    return array_tile(name, PORTS["ncascodes"], NFET, w, l, nf, groups, pattern(units), source=None, rail="vss")
-
-
-TILES = {"gt_ota_pair": input_pair_tile, "gt_ota_sources": sources_tile, "gt_ota_pcascodes": pcascodes_tile,
-         "gt_ota_sinks": sinks_tile, "gt_ota_ncascodes": ncascodes_tile}
+TILES = {"gt_ota_pair": input_pair_tile, **{f"gt_ota_{key}": partial(ota_tile, key) for key in SPECS}}
 
 
 def builders():

@@ -2,7 +2,7 @@
 
 from garland.array import PAIR_ENVELOPE, RES_ENVELOPE, RowTracks, common_centroid, interdigitated
 from garland.cells.mirror import mirror_tile
-from garland.cells.ota_tiles import ncascodes_tile, pcascodes_tile, sinks_tile, sources_tile
+from garland.cells.ota_tiles import ota_tile
 from garland.cells.pair import pair_tile
 from garland.cells.resarray import resarray_tile
 from garland.devices import RES_WIDTHS
@@ -72,16 +72,16 @@ def shared_and_split_cells():
     l0, l1 = bound("l", "least"), bound("l", "most")
     spread = first_spread_width(split=True)
     sizes = {
-        "split_narrow": (ncascodes_tile, w0, l0, 2, 4),
-        "split_packed": (ncascodes_tile, spread - 5, 800, 2, 4),
-        "split_spread": (ncascodes_tile, spread, 800, 2, 4),
-        "split_wide": (ncascodes_tile, w1, l1, 1, 8),
-        "pmos_split_narrow": (pcascodes_tile, w0, l0, 2, 4),
-        "pmos_split_spread": (pcascodes_tile, spread, 800, 3, 4),
-        "shared_narrow": (sinks_tile, w0, l0, 1, 4),
-        "pmos_shared_wide": (sources_tile, w1, l1, 2, 4),
+        "split_narrow": ("ncascodes", w0, l0, 2, 4),
+        "split_packed": ("ncascodes", spread - 5, 800, 2, 4),
+        "split_spread": ("ncascodes", spread, 800, 2, 4),
+        "split_wide": ("ncascodes", w1, l1, 1, 8),
+        "pmos_split_narrow": ("pcascodes", w0, l0, 2, 4),
+        "pmos_split_spread": ("pcascodes", spread, 800, 3, 4),
+        "shared_narrow": ("sinks", w0, l0, 1, 4),
+        "pmos_shared_wide": ("sources", w1, l1, 2, 4),
     }
-    return {f"gt_sweep_{key}": (lambda name, w, l, nf, units, tile=tile: tile(name, units, w=w, l=l, nf=nf), (w, l, nf, units))
+    return {f"gt_sweep_{key}": (lambda name, w, l, nf, units, tile=tile: ota_tile(tile, name, units, w=w, l=l, nf=nf), (w, l, nf, units))
             for key, (tile, w, l, nf, units) in sizes.items()}
 
 
