@@ -46,7 +46,7 @@ def test_every_device_is_a_thick_oxide_mos_on_a_tile():
     assert all(kind == "instance" for kind, *_ in circuit.elements)
     names = [target.name for _, target, _, _ in circuit.elements]
     assert names == ["gt_ota_pair", "gt_ota_sources", "gt_ota_pcascodes", "gt_ota_sinks", "gt_ota_ncascodes",
-                     "gt_ota_diode", "gt_ota_sense", "gt_ota_pbias", "gt_ota_nbias"]
+                     "gt_ota_diode", "gt_ota_sense", "gt_ota_sense", "gt_ota_degen", "gt_ota_pbias", "gt_ota_nbias"]
     assert {device[0] for device in flat_devices(circuit)} == {NFET, PFET}
 
 
@@ -111,7 +111,7 @@ def test_a_size_outside_the_design_is_refused(name, value, words):
 ])
 def test_a_size_at_a_bound_is_built(name, value):
     print(f"building the OTA with {name} = {value}")
-    assert ota_circuit(sizes=OtaSizes(**{name: value})).spice().count(".subckt") == 10
+    assert ota_circuit(sizes=OtaSizes(**{name: value})).spice().count(".subckt") == 11
 
 
 def test_netlist_is_built_and_carries_no_multiplier(tmp_path):
@@ -138,6 +138,7 @@ def tile_devices(draws):
 
 
 def ota_group_devices(names):
+    """Every device of the OTA's groups that the named tiles draw, its nets mapped as the OTA maps them."""
     circuit = ota_circuit()
     found = Counter()
     for _, target, nets, _ in circuit.elements:
@@ -147,9 +148,9 @@ def ota_group_devices(names):
 
 
 def test_drawn_tiles_hold_exactly_the_otas_devices():
-    print("comparing the five drawn tiles with the groups of gt_ota")
+    print("comparing the six drawn tiles with the groups of gt_ota")
     assert tile_devices(ota_tiles.TILES) == ota_group_devices(set(ota_tiles.TILES))
-    assert sum(ota_group_devices(set(ota_tiles.TILES)).values()) == 96 + 48 + 24 + 24 + 24
+    assert sum(ota_group_devices(set(ota_tiles.TILES)).values()) == 96 + 48 + 24 + 24 + 24 + 2 * 24
 
 
 def test_a_tile_left_out_or_resized_is_caught():

@@ -58,7 +58,8 @@ def test_roles_leave_out_dummies_and_the_degeneration():
     assert "pair:da/ga/s" in found and "pair:db/gb/s" in found
     assert "sources:fa/vbp/vdd" in found and "sinks:sa/cmfb/vss" in found
     assert not any(role.startswith("pair:vss") for role in found)
-    assert not any(role.startswith("sense:ta/vdd") for role in found)
+    assert not any(role.startswith("degen:") for role in found)
+    assert "sense:dx/g/sa" in found
     assert found["sources:fa/vbp/vdd"].startswith("@m.xdut.x2.xm")
     assert found["sources:fa/vbp/vdd"].endswith(".msky130_fd_pr__pfet_g5v0d10v5")
 

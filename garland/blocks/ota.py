@@ -47,9 +47,9 @@ class OtaSizes:
     ncascode_l: int = ota_tiles.NCASCODE["l"]
     nbias_w: int = 12000
     nbias_l: int = 5000
-    cmfb_w: int = 8000
-    cmfb_l: int = 2000
-    cmfb_nf: int = 1
+    cmfb_w: int = ota_tiles.SENSE["w"]
+    cmfb_l: int = ota_tiles.SENSE["l"]
+    cmfb_nf: int = ota_tiles.SENSE["nf"]
     degen_w: int = 500
     degen_l: int = 3500
     load_w: int = 4000
@@ -112,14 +112,17 @@ def input_pair(name, sizes):
 
 
 def drawn_tiles(name, sizes):
-    """The circuits of the source, sink and cascode tiles at the OTA's sizes, by tile."""
-    fingers_a_side = {"sources": sizes.source_fingers, "pcascodes": sizes.sink_fingers,
-                      "sinks": sizes.sink_fingers, "ncascodes": sizes.sink_fingers}
+    """The circuits of the source, sink, cascode and CMFB tiles at the OTA's sizes, by tile."""
+    fingers = {
+        "sources": (sizes.source_w, sizes.source_l, sizes.source_fingers // TILE_UNITS),
+        "pcascodes": (sizes.pcascode_w, sizes.pcascode_l, sizes.sink_fingers // TILE_UNITS),
+        "sinks": (sizes.sink_w, sizes.sink_l, sizes.sink_fingers // TILE_UNITS),
+        "ncascodes": (sizes.ncascode_w, sizes.ncascode_l, sizes.sink_fingers // TILE_UNITS),
+        "sense": (sizes.cmfb_w, sizes.cmfb_l, sizes.cmfb_nf),
+    }
     tiles = {}
-    for key, count in fingers_a_side.items():
-        prefix = key.removesuffix("s")
-        w, l = getattr(sizes, f"{prefix}_w"), getattr(sizes, f"{prefix}_l")
-        _, tiles[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=count // TILE_UNITS)
+    for key, (w, l, nf) in fingers.items():
+        _, tiles[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=nf)
     return tiles
 
 
@@ -134,17 +137,14 @@ def sink_diode(name, sizes):
     return circuit
 
 
-def sense_pairs(name, sizes):
-    """The two CMFB pairs: each compares one output with vcm.
+def degeneration(name, sizes):
+    """The triode devices between the two sources of each CMFB pair, gates on vdd.
 
-    Each device has its own tail, and a triode device between the two sources degenerates the
-    pair so that it stays linear over most of the output swing. An undegenerated pair steers
-    its whole tail within a few hundred mV and leaves the common mode free at full swing.
+    They keep each pair linear over most of the output swing. An undegenerated pair steers its
+    whole tail within a few hundred mV and leaves the common mode free at full swing.
     """
-    circuit = Circuit(f"{name}_sense", ["outp", "outn", "vcm", "cx", "cy", "ta", "tb", "tc", "td", "vdd", "vss"])
-    for out, left, right in (("outp", "ta", "tb"), ("outn", "tc", "td")):
-        fingers(circuit, NFET, sizes.cmfb_nf, "cx", out, left, "vss", sizes.cmfb_w, sizes.cmfb_l)
-        fingers(circuit, NFET, sizes.cmfb_nf, "cy", "vcm", right, "vss", sizes.cmfb_w, sizes.cmfb_l)
+    circuit = Circuit(f"{name}_degen", ["ta", "tb", "tc", "td", "vdd", "vss"])
+    for left, right in (("ta", "tb"), ("tc", "td")):
         fingers(circuit, NFET, 1, left, "vdd", right, "vss", sizes.degen_w, sizes.degen_l)
     return circuit
 
@@ -197,10 +197,10 @@ def ota_circuit(name=NAME, sizes=None):
     circuit.instance(tiles["ncascodes"], {"vcn": "vcn", "sa": "sa", "sb": "sb", "oa": "outn", "ob": "outp", "vss": "vss"})
     circuit.instance(sink_diode(name, sizes), {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
 
-    # common-mode feedback onto the sinks' gate
-    circuit.instance(sense_pairs(name, sizes), {
-        "outp": "outp", "outn": "outn", "vcm": "vcm", "cx": "cx", "cy": "cy",
-        "ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
+    # common-mode feedback onto the sinks' gate: each output against vcm in a pair of its own
+    for out, left, right in (("outp", "ta", "tb"), ("outn", "tc", "td")):
+        circuit.instance(tiles["sense"], {"g": out, "ref": "vcm", "dx": "cx", "dy": "cy", "sa": left, "sb": right, "vss": "vss"})
+    circuit.instance(degeneration(name, sizes), {"ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
     circuit.instance(pmos_bias(name, sizes), {
         "cx": "cx", "cy": "cy", "cmfb": "cmfb", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vdd": "vdd"})
     circuit.instance(nmos_bias(name, sizes), {

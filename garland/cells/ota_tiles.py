@@ -15,6 +15,7 @@ SOURCE = {"w": 8000, "l": 8000, "nf": 2}
 PCASCODE = {"w": 10000, "l": 1000, "nf": 1}
 SINK = {"w": 8000, "l": 6000, "nf": 1}
 NCASCODE = {"w": 10000, "l": 1000, "nf": 1}
+SENSE = {"w": 2000, "l": 2000, "nf": 1}
 
 PORTS = {
     "pair": ["ga", "gb", "da", "db", "s", "vss"],
@@ -22,6 +23,7 @@ PORTS = {
     "pcascodes": ["vcp", "fa", "fb", "oa", "ob", "vdd"],
     "sinks": ["cmfb", "sa", "sb", "vss"],
     "ncascodes": ["vcn", "sa", "sb", "oa", "ob", "vss"],
+    "sense": ["g", "ref", "dx", "dy", "sa", "sb", "vss"],
 }
 
 
@@ -41,14 +43,16 @@ SPECS = {
     "pcascodes": (PFET, PCASCODE, {"A": MosGroup("oa", "vcp", "fa"), "B": MosGroup("ob", "vcp", "fb")}, None, "vdd"),
     "sinks": (NFET, SINK, {"A": MosGroup("sa", "cmfb"), "B": MosGroup("sb", "cmfb")}, "vss", "vss"),
     "ncascodes": (NFET, NCASCODE, {"A": MosGroup("oa", "vcn", "sa"), "B": MosGroup("ob", "vcn", "sb")}, None, "vss"),
+    "sense": (NFET, SENSE, {"A": MosGroup("dx", "g", "sa"), "B": MosGroup("dy", "ref", "sb")}, None, "vss"),
 }
 
 
 def ota_tile(key, name=None, units=UNITS, **size):
-    """One source, sink or cascode tile of the OTA, at the OTA's finger unless w, l or nf is given.
+    """One source, sink, cascode or CMFB tile of the OTA, at the OTA's finger unless w, l or nf is given.
 
-    Both groups share one gate net. The sources and sinks have theirs on the ring's net, and
-    each cascode group takes its own side's source from the tile below it.
+    In the source, sink and cascode tiles both groups share one gate net. The sources and sinks
+    have theirs on the ring's net, and each cascode group takes its own side's source from the
+    tile below it. A CMFB tile is one pair: an output against vcm, each device on its own tail.
     """
     kind, finger, groups, source, rail = SPECS[key]
     w, l, nf = (size.get(item, finger[item]) for item in ("w", "l", "nf"))
