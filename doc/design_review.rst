@@ -62,8 +62,8 @@ Findings of the first review
        300-sample schematic run named there (1.40 mV, a margin of 44 %). ``tiles`` row
        ``mirror_mismatch``, met for ``gt_mirror`` with a margin of 58 % in CI and 59 % in a
        300-sample schematic run, both named in its datasheet. The ``ota`` row ``offset`` is
-       met on the schematic at 2.35 mV (a margin of 41 %) in CI run 17, named in the OTA
-       datasheet, and stays open as ``ota:spec:offset`` until the layout is extracted.
+       met on the schematic at 2.36 mV (a margin of 41 %) in schematic run 3, named in the
+       OTA datasheet, and stays open as ``ota:spec:offset`` until the layout is extracted.
    * - R6
      - A tail cut to half its width still slews at about 10 V/us, so the undersized-tail fault
        is caught only by a few percent.
@@ -95,7 +95,7 @@ Findings of the first review
      - low
      - The table counts the sources only (about 130 uA against the 250 uA limit).
      - ``ota`` row ``supply_current``, met on the schematic at 147 uA at most (ff_cold) in
-       CI run 17, named in the OTA datasheet; open as ``ota:spec:supply_current`` until the
+       schematic run 3, named in the OTA datasheet; open as ``ota:spec:supply_current`` until the
        layout is extracted.
 
 Cases of the second review

@@ -9,10 +9,11 @@ degenerated differential pairs compare each output with ``vcm``, and their outpu
 gate of the NMOS sinks, which holds the output common mode at ``vcm``. A 10 uA reference into
 ``ibias`` biases everything.
 
-The circuit is written by ``garland/blocks/ota.py`` as nine subcircuits, one for each group
-that the layout draws as a tile. The input pair is the ``gt_pair`` tile generator at the
-OTA's sizes, and the PMOS sources, PMOS cascodes, NMOS sinks and NMOS cascodes are the drawn
-tiles of ``garland/cells/ota_tiles.py``, dummies included. The block's layout is not drawn
+The circuit is written by ``garland/blocks/ota.py`` as ten subcircuits, one for each group
+that the layout draws as a tile, with the CMFB tile placed twice. The input pair is the
+``gt_pair`` tile generator at the OTA's sizes, and the PMOS sources, PMOS cascodes, NMOS sinks,
+NMOS cascodes and CMFB pairs are the drawn tiles of ``garland/cells/ota_tiles.py``, dummies
+included. The block's layout is not drawn
 yet, so every figure below is of the schematic netlist ``build/netlist/gt_ota.spice``.
 
 .. list-table::
@@ -88,12 +89,16 @@ keeps 20 uA at rest and never starves while the tail is steered to one side.
      - 4 and 4
      - 20 uA
      - Cascoded diode on ``cmfb``, so it sees the sinks' drain voltage
-   * - CMFB pairs (``gt_ota_sense``)
-     - 8 by 2
-     - 1 a device
+   * - CMFB pairs (``gt_ota_sense``, twice)
+     - 2 by 2
+     - 4 a device
      - 5 uA
-     - Each device on its own tail, the two sources joined by a 0.5 by 3.5 um device in
-       triode (gate on ``vdd``)
+     - One output against ``vcm``, each device on its own tail
+   * - Degeneration (``gt_ota_degen``)
+     - 0.5 by 3.5
+     - 1 a pair
+     -
+     - In triode (gate on ``vdd``) between the two sources of each CMFB pair
    * - CMFB loads (``gt_ota_pbias``)
      - 4 by 4
      - 2, 2 and 4
@@ -126,8 +131,8 @@ redrawn in this change, so the OTA's pair is drawn by the same generator at its 
 
 A plain pair in the CMFB steers its whole tail within about 0.2 V of input, so at a 1 V
 differential output both pairs saturate and the sensed common mode stops moving. In a design
-run with plain pairs of 8 by 2 um (not kept) the output common mode rose by about 0.3 V at
-ss_cold. The triode device between the two sources of each pair keeps the pair linear over most
+run with plain pairs of one 8 by 2 um finger a device (not kept) the output common mode rose
+by about 0.3 V at ss_cold. The triode device between the two sources of each pair keeps the pair linear over most
 of the swing. The generator takes every width, length and count as a
 parameter of ``OtaSizes``, with the values above as defaults, and refuses a width or length
 outside the array compiler's envelope, a count outside its range and a size off the 5 nm grid,
@@ -137,8 +142,9 @@ sink and cascode tiles is four units of equal fingers.
 Results on the schematic
 ------------------------
 
-The figures come from CI run 17: ``taskset -c 0,1 .ci/run`` with an empty ``HOME`` on a clean
-clone of commit ``166fd4b``, on 2026-12-25, which ran ``signoff run signoff/ota.toml`` whole.
+The figures come from schematic run 3: ``signoff run signoff/ota.toml`` whole on commit
+``101e683``, on 2026-12-25, on six cores. CI runs ``signoff run signoff/ota.toml`` whole too
+and gives the same figures, since every simulation has a fixed seed.
 Each row is the worst over the seven corners of the specification, and the ``ac``, ``dc`` and
 ``tran`` rows are the worst over input common modes of 1.2, 1.6 and 2.0 V. The offset is the
 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three
@@ -170,7 +176,7 @@ common modes taken in each sample. Signoff holds each row to the schematic in it
      - at least 60 deg
      - 70 deg
    * - ``offset``
-     - 2.35 mV (3 sigma)
+     - 2.36 mV (3 sigma)
      - ss_hot
      - within 4 mV
      - 2.4 mV
@@ -185,12 +191,12 @@ common modes taken in each sample. Signoff holds each row to the schematic in it
      - at least 10 V/us
      - 15 V/us
    * - ``cm_phase_margin``
-     - 61.9 deg
+     - 61.8 deg
      - ff_cold
      - at least 45 deg
      - 60 deg
    * - ``startup``
-     - 17.8 mV
+     - 18.2 mV
      - ss_hot
      - within 50 mV
      - 20 mV
@@ -203,23 +209,23 @@ common modes taken in each sample. Signoff holds each row to the schematic in it
 Four more figures back the table:
 
 * Schematic run 2: ``signoff sim signoff/ota.toml dc --schematic --samples 300 --corner tt``
-  on the netlist of commit ``166fd4b``, a design estimate. It gave an offset sigma of
+  on the netlist of commit ``101e683``, a design estimate. It gave an offset sigma of
   0.723 mV, so 3 sigma about the mean is 2.19 mV. The same run gave the output common-mode
-  error a sigma of 14.4 mV. The 30-sample figure of the table moved from 2.16 mV in CI run 14
-  (commit ``aa7204d``) to 2.35 mV in CI run 17 with no change of the design's sizes, because
-  the tiles' dummies joined the netlist and every device now draws other random numbers. That
-  is the spread that a 30-sample estimate carries.
+  error a sigma of 14.0 mV. The 30-sample figure of the table moved from 2.16 mV in CI run 14
+  (commit ``aa7204d``) to 2.35 mV in CI run 17 (commit ``166fd4b``) with no change of the
+  design's sizes, because the tiles' dummies joined the netlist and every device now draws
+  other random numbers. That is the spread that a 30-sample estimate carries.
 * The GBW against a hand figure: ``python -m garland.studies.ota_point gbw --corner tt`` sums
   the gm of the 16 fingers of one input side at the operating point (312.9 uS) and gives
   gm / (2 pi 2 pF) = 24.90 MHz, against 24.70 MHz from the ``ac`` bench at 1.6 V, on commit
-  ``166fd4b``. The test
+  ``101e683``. The test
   ``tests/test_ota_point.py`` holds the two within 15 %.
 * The common-mode loop against a second method:
   ``python -m garland.studies.ota_point cmloop --corner ff_cold`` cuts the loop at the mirror
-  that feeds the sink diode and reads the returned current. On commit ``166fd4b`` it gave 61.70
-  degrees against the bench's 61.87. A test holds the two within 2 degrees.
+  that feeds the sink diode and reads the returned current. On commit ``101e683`` it gave 61.59
+  degrees against the bench's 61.76. A test holds the two within 2 degrees.
 * The fault ``undersized_tail`` (every tail finger at a quarter of its width) fails the item
-  ``slew_rate/schematic`` in the same CI run, at 3.95 V/us (ss_hot).
+  ``slew_rate/schematic`` in the same run, at 3.94 V/us (ss_hot).
 
 The ``dc`` bench also prints the output common-mode error at each input common mode
 (``out_cm_error_mv``), which no row judges. Without mismatch it is 2 to 18 mV at 1.6 and
@@ -234,7 +240,7 @@ Headroom
 ``python -m garland.studies.ota_point headroom --corner CORNER`` forces a differential
 output of -1, 0 and 1 V through the feedback of the bench, and prints for every device the
 least of ``|vds| - |vdsat|`` over the three points. The degeneration devices, in triode by
-design, and the dummies are left out. On the netlist of commit ``166fd4b``:
+design, and the dummies are left out. On the netlist of commit ``101e683``:
 
 .. list-table::
    :header-rows: 1
@@ -244,17 +250,17 @@ design, and the dummies are left out. On the netlist of commit ``166fd4b``:
      - Least margin
      - Devices nearest the edge
    * - ss_cold, 2.97 V
-     - 0.025 V
-     - CMFB tails of the pair whose output is low (0.025 V), PMOS sources (0.048 V),
+     - 0.021 V
+     - CMFB tails of the pair whose output is low (0.021 V), PMOS sources (0.048 V),
        NMOS sinks (0.085 V)
    * - ff_hot, 2.97 V
-     - 0.035 V
-     - CMFB tails of the pair whose output is low (0.035 V), PMOS sources (0.080 V), PMOS
+     - 0.036 V
+     - CMFB tails of the pair whose output is low (0.036 V), PMOS sources (0.080 V), PMOS
        cascodes (0.090 V)
 
 The study also prints the output common mode against ``vcm`` at each point. At a 1 V
-differential output it rises from 11.6 to 105.8 mV at ss_cold, from 10.6 to 60.0 mV at ff_hot
-and from 7.9 to 47.4 mV at tt, because the NMOS device of the CMFB pair whose output is at
+differential output it rises from 11.9 to 106.2 mV at ss_cold, from 10.5 to 60.0 mV at ff_hot
+and from 7.9 to 47.5 mV at tt, because the NMOS device of the CMFB pair whose output is at
 ``vcm`` less 0.5 V has too little gate voltage to keep its tail in saturation. The margins of
 the table are taken with that rise.
 
@@ -263,7 +269,7 @@ Bode plot
 
 ``python -m garland.studies.bode --corner ss_cold --vicm 2.0`` draws the open-loop
 differential response at the corner and common mode of least phase margin into
-``doc/ota_bode.svg``. On commit ``166fd4b`` it gave 78.5 dB at 1 Hz, unity gain at 31.43 MHz
+``doc/ota_bode.svg``. On commit ``101e683`` it gave 78.5 dB at 1 Hz, unity gain at 31.43 MHz
 and 70.8 degrees of phase margin, the ``ac`` bench's figures at that point.
 
 .. image:: ota_bode.svg

@@ -493,12 +493,13 @@ name, in the port order of the pin table::
 Each string is a plain resistor between its two pins, so either end can be driven. The ring
 and both dummies are tied to ``vss`` inside the cell.
 
-OTA input pair, source, sink and cascode tiles
-----------------------------------------------
+OTA input pair, source, sink, cascode and CMFB tiles
+----------------------------------------------------
 
-Five tiles hold the OTA's input pair, PMOS sources, PMOS cascodes, NMOS sinks and NMOS
-cascodes, each as two matched groups of four units in common centroid (ABBA over BAAB), with
-dummy units at the row ends, dummy rows above and below and the ring of its device. ``garland/cells/ota_tiles.py``
+Six tiles hold the OTA's input pair, PMOS sources, PMOS cascodes, NMOS sinks, NMOS cascodes
+and one CMFB pair, each as two matched groups of four units in common centroid (ABBA over
+BAAB), with dummy units at the row ends, dummy rows above and below and the ring of its
+device. ``garland/cells/ota_tiles.py``
 draws them with the array compiler at the OTA's sizes, and ``gt_ota`` builds its circuit from
 their circuits, so the OTA holds exactly their devices, dummies included. Side A of each tile
 belongs to the input device on ``inp``, whose output is ``outn``.
@@ -537,19 +538,26 @@ belongs to the input device on ``inp``, whose output is ``outn``.
      - ptap, ``vss``
      - ``vcn sa sb oa ob vss``
      - Drains ``oa`` and ``ob``, both gates on ``vcn``, sources ``sa`` and ``sb``
+   * - ``gt_ota_sense``
+     - 2 by 2 um, 1
+     - ptap, ``vss``
+     - ``g ref dx dy sa sb vss``
+     - Drains ``dx`` and ``dy``, gates ``g`` (an output) and ``ref`` (``vcm``), sources ``sa``
+       and ``sb``. The OTA places it twice, once for each output.
 
 The gates are labelled on their met2 tracks in the channel between the rows, and the drains
 and the sources of their own on met3 columns over the end dummies (A on the left, B on the
-right). A source on the ring's net is joined to the ring on both sides. In CI run 17 all five
+right). A source on the ring's net is joined to the ring on both sides. In CI run 20 all six
 passed DRC (Magic and KLayout), LVS and extraction with ``parasitics = "rc"``. Their areas in
 that run were 5709.7 um2 (``gt_ota_pair``), 4724.8 um2 (``gt_ota_sources``), 827.85 um2
-(``gt_ota_pcascodes``), 1986.2 um2 (``gt_ota_sinks``) and 806.85 um2 (``gt_ota_ncascodes``).
+(``gt_ota_pcascodes``), 1986.2 um2 (``gt_ota_sinks``), 806.85 um2 (``gt_ota_ncascodes``) and
+422.35 um2 (``gt_ota_sense``).
 
-``make gradient`` runs the gradient study on the five tiles too, and in CI run 17 it gave 0 uV
+``make gradient`` runs the gradient study on these tiles too, and in CI run 20 it gave 0 uV
 in x and in y for each of them.
 
-The rest of the OTA is not drawn yet: the cascoded diode that sets the sinks' gate, the two
-CMFB pairs with their loads, and the bias devices with the tail.
+The rest of the OTA is not drawn yet: the cascoded diode that sets the sinks' gate, the
+CMFB's degeneration devices and PMOS loads, and the bias devices with the tail.
 
 Array patterns and the gradient study
 -------------------------------------
@@ -886,7 +894,7 @@ generators (``shared_and_split_cells`` in ``garland/cells/sweep.py``), NMOS with
      - PMOS, one gate net, widest finger and longest gate
 
 In CI run 3 every NMOS sweep cell passed DRC (Magic and KLayout) and LVS, and was extracted.
-In CI run 6 every sweep cell of both devices did, and in CI run 17 the eight cells above did
+In CI run 6 every sweep cell of both devices did, and in CI run 20 the eight cells above did
 too.
 
 The sweep takes each bound with the other sizes small. It does not draw the far corner of the
