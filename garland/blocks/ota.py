@@ -30,7 +30,7 @@ TILE_UNITS = ota_tiles.UNITS
 
 @dataclass(frozen=True)
 class OtaSizes:
-    """Finger widths and lengths in nm, and counts; the defaults are the OTA's design."""
+    """Finger widths and lengths in nm and finger counts, with the OTA's design as defaults."""
 
     pair_w: int = ota_tiles.PAIR["w"]
     pair_l: int = ota_tiles.PAIR["l"]
@@ -113,7 +113,7 @@ def input_pair(name, sizes):
 
 def drawn_tiles(name, sizes):
     """The circuits of the source, sink, cascode and CMFB tiles at the OTA's sizes, by tile."""
-    fingers = {
+    finger_sizes = {
         "sources": (sizes.source_w, sizes.source_l, sizes.source_fingers // TILE_UNITS),
         "pcascodes": (sizes.pcascode_w, sizes.pcascode_l, sizes.sink_fingers // TILE_UNITS),
         "sinks": (sizes.sink_w, sizes.sink_l, sizes.sink_fingers // TILE_UNITS),
@@ -121,7 +121,7 @@ def drawn_tiles(name, sizes):
         "sense": (sizes.cmfb_w, sizes.cmfb_l, sizes.cmfb_nf),
     }
     tiles = {}
-    for key, (w, l, nf) in fingers.items():
+    for key, (w, l, nf) in finger_sizes.items():
         _, tiles[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=nf)
     return tiles
 

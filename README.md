@@ -68,6 +68,7 @@ run 1, and each of its 37 ngspice runs slows with them.
 | CI run 9: clean clone of commit `2e26fa0`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 11 min 11 s, of which 624 s in the `spec` check |
 | CI run 14: clean clone of commit `aa7204d`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 12 min 3 s, of which 557 s in the tiles' `spec` check and 121 s in the OTA's `spec` and `faults` checks |
 | CI run 17: clean clone of commit `166fd4b`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 13 min 36 s, of which 578 s in the tiles' `spec` check and 163 s in the OTA's `spec` and `faults` checks |
+| CI run 20: clean clone of commit `3a41848`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 15 min 39 s, of which 660 s in the tiles' `spec` check and 215 s in the OTA's `spec` and `faults` checks |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
