@@ -13,8 +13,8 @@ The circuit is written by ``garland/blocks/ota.py`` as ten subcircuits, one for 
 that the layout draws as a tile, with the CMFB tile placed twice. The input pair is the
 ``gt_pair`` tile generator at the OTA's sizes, and the PMOS sources, PMOS cascodes, NMOS sinks,
 NMOS cascodes and CMFB pairs are the drawn tiles of ``garland/cells/ota_tiles.py``, dummies
-included. The block's layout is not drawn
-yet, so every figure below is of the schematic netlist ``build/netlist/gt_ota.spice``.
+included. The block's layout is not drawn yet, so every figure below is of the schematic
+netlist ``build/netlist/gt_ota.spice``.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +125,16 @@ tile ``gt_pair`` has fingers of 10 by 1 um. The shorter fingers put four times t
 capacitance on the fold nodes. The ``ac`` bench run at every corner on the netlist of
 ``OtaSizes(pair_l=1000, pair_nf=16)`` (a design run, not kept) gave 61.7 to 66.4 degrees of
 phase margin, against the 70 degrees that the design aims for on the schematic. The longer
-fingers give 70.8 to 72.9 degrees. The longer finger costs about 0.1 V of the tail's headroom at 1.2 V of input
-common mode, which still leaves the tail in saturation at ss_cold. The tile ``gt_pair`` is not
-redrawn in this change, so the OTA's pair is drawn by the same generator at its own finger.
+fingers give 70.8 to 72.9 degrees. They also raise the pair's gate-source voltage, which takes
+headroom from the tail at 1.2 V of input common mode, where the output common mode moves most
+(see the ``dc`` bench below). The tile ``gt_pair`` is not redrawn, so the OTA's pair is drawn
+by the same generator at its own finger, as the tile ``gt_ota_pair``.
 
 A plain pair in the CMFB steers its whole tail within about 0.2 V of input, so at a 1 V
 differential output both pairs saturate and the sensed common mode stops moving. In a design
 run with plain pairs of one 8 by 2 um finger a device (not kept) the output common mode rose
-by about 0.3 V at ss_cold. The triode device between the two sources of each pair keeps the pair linear over most
-of the swing. The generator takes every width, length and count as a
+by about 0.3 V at ss_cold. The triode device between the two sources of each pair keeps the
+pair linear over most of the swing. The generator takes every width, length and count as a
 parameter of ``OtaSizes``, with the values above as defaults, and refuses a width or length
 outside the array compiler's envelope, a count outside its range and a size off the 5 nm grid,
 naming the parameter and its bound. The tail ratio is 4 or 8, since each side of the source,
@@ -144,8 +145,7 @@ Results on the schematic
 
 The figures come from schematic run 3: ``signoff run signoff/ota.toml`` whole on commit
 ``101e683``, on 2026-12-25, on six cores. CI runs ``signoff run signoff/ota.toml`` whole too
-and gives the same figures, since every simulation has a fixed seed.
-Each row is the worst over the seven corners of the specification, and the ``ac``, ``dc`` and
+and gives the same figures, since every simulation has a fixed seed. Each row is the worst over the seven corners of the specification, and the ``ac``, ``dc`` and
 ``tran`` rows are the worst over input common modes of 1.2, 1.6 and 2.0 V. The offset is the
 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three
 common modes taken in each sample. Signoff holds each row to the schematic in its item
@@ -218,8 +218,7 @@ Four more figures back the table:
 * The GBW against a hand figure: ``python -m garland.studies.ota_point gbw --corner tt`` sums
   the gm of the 16 fingers of one input side at the operating point (312.9 uS) and gives
   gm / (2 pi 2 pF) = 24.90 MHz, against 24.70 MHz from the ``ac`` bench at 1.6 V, on commit
-  ``101e683``. The test
-  ``tests/test_ota_point.py`` holds the two within 15 %.
+  ``101e683``. The test ``tests/test_ota_point.py`` holds the two within 15 %.
 * The common-mode loop against a second method:
   ``python -m garland.studies.ota_point cmloop --corner ff_cold`` cuts the loop at the mirror
   that feeds the sink diode and reads the returned current. On commit ``101e683`` it gave 61.59
@@ -228,9 +227,11 @@ Four more figures back the table:
   ``slew_rate/schematic`` in the same run, at 3.94 V/us (ss_hot).
 
 The ``dc`` bench also prints the output common-mode error at each input common mode
-(``out_cm_error_mv``), which no row judges. Without mismatch it is 2 to 18 mV at 1.6 and
-2.0 V and up to 38 mV at 1.2 V and ss_cold, where the tail leaves part of its current in the
-pair's lower headroom. With mismatch it spreads with a sigma of 11 to 18 mV, because the
+(``out_cm_error_mv``), which no row judges. In schematic run 3, without mismatch, it was 2.5
+to 15.9 mV at 1.6 and 2.0 V over the corners, and 17.7 to 38.4 mV at 1.2 V (the most at
+ss_cold), where the tail loses part of its current to the pair's higher gate-source voltage.
+Over the 30 Monte Carlo samples and three common modes it spread with a sigma of 14.4 mV at
+tt, 18.4 mV at ss_hot and 11.5 mV at ff_cold, up to 71.8 mV in one sample, because the
 degenerated CMFB turns a load mismatch into a large common-mode offset. The ``startup`` row is
 judged without mismatch, as the specification writes it.
 
