@@ -144,9 +144,10 @@ Results on the schematic
 ------------------------
 
 The figures come from schematic run 3: ``signoff run signoff/ota.toml`` whole on commit
-``101e683``, on 2026-12-25, on six cores. CI runs ``signoff run signoff/ota.toml`` whole too
-and gives the same figures, since every simulation has a fixed seed. Each row is the worst over the seven corners of the specification, and the ``ac``, ``dc`` and
-``tran`` rows are the worst over input common modes of 1.2, 1.6 and 2.0 V. The offset is the
+``101e683``, on 2026-12-25, on six cores. CI run 20 (commit ``3a41848``, the same circuit)
+gave the same figures, since every simulation has a fixed seed. Each row is the worst over the
+seven corners of the specification, and the ``ac``, ``dc`` and ``tran`` rows are the worst over
+input common modes of 1.2, 1.6 and 2.0 V. The offset is the
 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three
 common modes taken in each sample. Signoff holds each row to the schematic in its item
 ``ROW/schematic``, and the row itself stays in ``signoff/pending`` until the layout is extracted.
