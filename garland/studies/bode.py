@@ -4,7 +4,9 @@ import argparse
 import math
 from pathlib import Path
 
-from garland.studies.ota_point import corners, fixture, header, kit_path, run, write_netlist
+from garland.studies import ota_point
+from garland.studies.kit import kit_path
+from garland.studies.ota_point import corners, fixture, header, run, write_netlist
 
 WIDTH, HEIGHT, MARGIN = 640, 480, 60
 
@@ -12,9 +14,7 @@ WIDTH, HEIGHT, MARGIN = 640, 480, 60
 def deck(kit, corner, netlist, vicm):
     """Open-loop differential response, the loop closed in DC by a lowpass, written with wrdata."""
     lines = [
-        header(kit, corner), f".include {netlist}", fixture(vicm),
-        "cloadp outp 0 2p", "cloadn outn 0 2p",
-        "rlow od odl 1e6", "clow odl 0 1",
+        header(kit, corner), f".include {netlist}", fixture(vicm, ac=True, drive=True),
         ".control", "set num_threads=1", "set wr_singlescale",
         "ac dec 20 1 1g",
         "let vod = v(outp) - v(outn)",
@@ -23,14 +23,7 @@ def deck(kit, corner, netlist, vicm):
         "wrdata bode.txt mag phase",
         ".endc", ".end",
     ]
-    text = "\n".join(lines) + "\n"
-    # drive the test input in AC, and feed back through the lowpass rather than straight from od
-    for old, new in (("vset set 0 {vset}", "vset set 0 dc {vset} ac 1"),
-                     ("ep2 p1 cm od 0 -0.5", "ep2 p1 cm odl 0 -0.5"), ("en2 n1 cm od 0 0.5", "en2 n1 cm odl 0 0.5")):
-        if old not in text:
-            raise ValueError(f"the operating point fixture has no line {old!r}")
-        text = text.replace(old, new)
-    return text
+    return "\n".join(lines) + "\n"
 
 
 def parse_table(text):
@@ -106,8 +99,7 @@ def main():
     corner = corners()[args.corner]
     tag = f"bode_{args.corner}"
     run(deck(kit_path(), corner, write_netlist(), args.vicm), tag)
-    from garland.studies.ota_point import RUN
-    rows = parse_table((RUN / tag / "bode.txt").read_text())
+    rows = parse_table((ota_point.RUN / tag / "bode.txt").read_text())
     frequency, margin = unity(rows)
     title = f"gt_ota schematic at {args.corner} ({corner['vdd']} V, {corner['temp']} C), input common mode {args.vicm} V"
     command = f"python -m garland.studies.bode at corner {args.corner} and {args.vicm:g} V input common mode"

@@ -2,7 +2,6 @@
 
 import argparse
 import math
-import os
 import re
 import shutil
 import subprocess
@@ -10,6 +9,7 @@ import tomllib
 from pathlib import Path
 
 from garland.blocks.ota import NFET, ota_circuit
+from garland.studies.kit import kit_path, model_files
 
 RUN = Path("build/study/ota_point")
 LIMITS = Path("signoff/ota.limits.toml")
@@ -20,7 +20,6 @@ SWINGS = (-1.0, 0.0, 1.0)
 
 # Load the kit's combined model set exactly as signoff does for each corner
 SWITCHES = ("MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
-PASSIVES = {"typical": ("nom", "typical"), "high": ("high", "high"), "low": ("low", "low")}
 
 RESULT = re.compile(r"([a-z][a-z0-9_]*) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 FAILURE = re.compile(r"\berror\b|\baborted\b", re.IGNORECASE)
@@ -36,15 +35,9 @@ def corners(path=LIMITS):
 
 def header(kit, corner):
     """Model includes, temperature and supply of one corner."""
-    process = corner["process"]
-    parameters, rescap = PASSIVES[corner.get("res", "typical")]
-    files = [f"continuous/parameters_fet_{process}.spice", f"continuous/parameters_res_{parameters}.spice",
-             f"continuous/parameters_cap_{parameters}.spice"]
-    files += [f"continuous/models_{kind}.spice" for kind in ("global", "fet", "bjt", "diodes", "resistors", "capacitors")]
-    files += [f"corners/{process}.spice", f"corners/{process}/specialized_cells.spice",
-              f"rescap/res_{rescap}__cap_{rescap}.spice", f"rescap/res_{rescap}__cap_{rescap}__lin.spice"]
     lines = [f"* gt_ota at {corner['name']}: written by garland.studies.ota_point"]
     lines += [f".param {switch}" for switch in SWITCHES]
+    files = model_files(corner["process"], corner.get("res", "typical"))
     lines += [f".include {kit}/libs.tech/combined/{name}" for name in files]
     lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd']}"]
     return "\n".join(lines) + "\n"
@@ -86,22 +79,31 @@ def pair_gm_vectors(circuit):
     return vectors
 
 
-def fixture(vicm):
-    """The cell, its supplies and inputs, with the differential output set by parameter vset."""
-    return "\n".join([
+def fixture(vicm, reference="cm", ac=False, drive=False):
+    """The cell, its supplies and inputs, with the differential output set by parameter vset.
+
+    The inputs sit at the common mode of vic, or at vcm when reference is "vcm". For an AC run
+    the outputs carry their 2 pF, the feedback runs through a lowpass of 1e6 s so that the loop
+    is open at every frequency of the sweep, and drive puts the AC test signal on vset.
+    """
+    feedback = "odl" if ac else "od"
+    lines = [
         f".param vset = 0 vicm = {vicm}",
         "xdut vdd 0 inp inn outp outn vcm ibias gt_ota",
         "vsupply vdd 0 {vdd}",
         "vref vcm 0 {vdd / 2}",
         "iref vdd ibias 10u",
         "vic cm 0 {vicm}",
-        "vset set 0 {vset}",
+        "vset set 0 dc {vset}" + (" ac 1" if drive else ""),
         "eout od 0 outp outn 1",
         "ep1 inp p1 set 0 0.5",
-        "ep2 p1 cm od 0 -0.5",
+        f"ep2 p1 {reference} {feedback} 0 -0.5",
         "en1 inn n1 set 0 -0.5",
-        "en2 n1 cm od 0 0.5",
-    ]) + "\n"
+        f"en2 n1 {reference} {feedback} 0 0.5",
+    ]
+    if ac:
+        lines += ["cloadp outp 0 2p", "cloadn outn 0 2p", "rlow od odl 1e6", "clow odl 0 1"]
+    return "\n".join(lines) + "\n"
 
 
 def headroom_deck(kit, corner, netlist, found, vicm=1.6):
@@ -181,11 +183,6 @@ def run(deck, tag):
     return done.stdout + "\n" + done.stderr
 
 
-def kit_path():
-    """The kit under PDK_ROOT, named by PDK or else sky130A."""
-    return Path(os.environ.get("PDK_ROOT", "/nonexistent")) / os.environ.get("PDK", "sky130A")
-
-
 def write_netlist():
     netlist = RUN / "gt_ota.spice"
     netlist.parent.mkdir(parents=True, exist_ok=True)
@@ -202,13 +199,14 @@ def headroom(corner_name):
     names += [f"output_{s}" for s in range(len(SWINGS))] + [f"common_{s}" for s in range(len(SWINGS))]
     text = run(headroom_deck(kit_path(), corner, write_netlist(), found), f"headroom_{corner_name}")
     values = parse(text, names)
+    margins = least_margins(found, values)
     outputs = ", ".join(f"{values[f'output_{s}'][0]:+.3f}" for s in range(len(SWINGS)))
     common = ", ".join(f"{values[f'common_{s}'][0]:+.1f}" for s in range(len(SWINGS)))
     print(f"corner {corner_name}, {corner['vdd']} V, {corner['temp']} C; differential outputs {outputs} V")
     print(f"output common mode against vcm at those outputs: {common} mV")
-    for margin, role in least_margins(found, values):
+    for margin, role in margins:
         print(f"{margin:+.3f} V  {role}")
-    return least_margins(found, values)
+    return margins
 
 
 def gbw(corner_name):
@@ -259,18 +257,13 @@ def tile_index(circuit, tile):
 
 def cut_loop_deck(kit, corner, netlist, pbias):
     """Common-mode loop gain as the current returned to a test current injected into cmfb."""
-    lines = [header(kit, corner), f".include {netlist}", fixture(1.6),
-             "cloadp outp 0 2p", "cloadn outn 0 2p", "rlow od odl 1e6", "clow odl 0 1",
+    lines = [header(kit, corner), f".include {netlist}", fixture(1.6, reference="vcm", ac=True),
              "itest 0 xdut.cmfb dc 0 ac 1",
              ".control", "set num_threads=1", "ac dec 20 10 1g",
              f"let loop = -i(v.xdut.x{pbias}.vreturn)", "let mag = db(loop)", "let phase = 180 / pi * cph(loop)",
              "meas ac unity when mag=0", "meas ac phase_unity find phase at=unity",
              "let pm = 180 + phase_unity", 'echo "pm_deg = $&pm"', ".endc", ".end"]
-    text = "\n".join(lines) + "\n"
-    # inputs at vcm, with the differential loop closed in DC only
-    for old, new in (("ep2 p1 cm od 0 -0.5", "ep2 p1 vcm odl 0 -0.5"), ("en2 n1 cm od 0 0.5", "en2 n1 vcm odl 0 0.5")):
-        text = text.replace(old, new)
-    return text
+    return "\n".join(lines) + "\n"
 
 
 def cmloop(corner_name):

@@ -10,6 +10,7 @@ import subprocess
 from pathlib import Path
 
 from garland.devices import res_figures, res_kind
+from garland.studies.kit import model_files
 from garland.tech import um
 
 RUN = Path("build/study/unit_sigma")
@@ -21,21 +22,7 @@ TEMPERATURE = 27
 # libs.ref/sky130_fd_pr/spice give a larger sigma (about 0.36 % for 2.85 by 40 um), but signoff
 # never loads them.
 SWITCHES = ("MC_MM_SWITCH=1", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1", "mismatch_factor=1")
-MODELS = (
-    "continuous/parameters_fet_tt.spice",
-    "continuous/parameters_res_nom.spice",
-    "continuous/parameters_cap_nom.spice",
-    "continuous/models_global.spice",
-    "continuous/models_fet.spice",
-    "continuous/models_bjt.spice",
-    "continuous/models_diodes.spice",
-    "continuous/models_resistors.spice",
-    "continuous/models_capacitors.spice",
-    "corners/tt.spice",
-    "corners/tt/specialized_cells.spice",
-    "rescap/res_typical__cap_typical.spice",
-    "rescap/res_typical__cap_typical__lin.spice",
-)
+MODELS = model_files("tt")
 
 RESULT = re.compile(r"(unit\d+_ohm) = ([-+]?\d+(?:\.\d*)?(?:[eE][-+]?\d+)?)")
 FAILURE = re.compile(r"\berror\b|\baborted\b", re.IGNORECASE)
