@@ -125,7 +125,7 @@ tile ``gt_pair`` has fingers of 10 by 1 um. The shorter fingers put four times t
 capacitance on the fold nodes. The ``ac`` bench run at every corner on the netlist of
 ``OtaSizes(pair_l=1000, pair_nf=16)`` (a design run, not kept) gave 61.7 to 66.4 degrees of
 phase margin, against the 70 degrees that the design aims for on the schematic. The longer
-fingers give 70.8 to 72.9 degrees. They also raise the pair's gate-source voltage, which takes
+fingers give 70.8 to 72.9 degrees in schematic run 3, named below. They also raise the pair's gate-source voltage, which takes
 headroom from the tail at 1.2 V of input common mode, where the output common mode moves most
 (see the ``dc`` bench below). The tile ``gt_pair`` is not redrawn, so the OTA's pair is drawn
 by the same generator at its own finger, as the tile ``gt_ota_pair``.
