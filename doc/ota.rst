@@ -11,10 +11,11 @@ gate of the NMOS sinks, which holds the output common mode at ``vcm``. A 10 uA r
 
 The circuit is written by ``garland/blocks/ota.py`` as ten subcircuits, one for each group
 that the layout draws as a tile, with the CMFB tile placed twice. The input pair is the
-``gt_pair`` tile generator at the OTA's sizes, and the PMOS sources, PMOS cascodes, NMOS sinks,
-NMOS cascodes and CMFB pairs are the drawn tiles of ``garland/cells/ota_tiles.py``, dummies
-included. The block's layout is not drawn yet, so every figure below is of the schematic
-netlist ``build/netlist/gt_ota.spice``.
+``gt_pair`` tile generator at the OTA's sizes, and every other group is a drawn tile of
+``garland/cells/ota_tiles.py``, dummies included: the PMOS sources, PMOS cascodes, NMOS sinks,
+NMOS cascodes and CMFB pairs in two matched rows, and the sink diode, the CMFB's degeneration
+and the PMOS and NMOS bias in stacks of rows. The block itself is not laid out yet, so every
+figure below is of the schematic netlist ``build/netlist/gt_ota.spice``.
 
 .. list-table::
    :header-rows: 1

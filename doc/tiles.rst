@@ -556,8 +556,63 @@ that run were 5709.7 um2 (``gt_ota_pair``), 4724.8 um2 (``gt_ota_sources``), 827
 ``make gradient`` runs the gradient study on these tiles too, and in CI run 20 it gave 0 uV
 in x and in y for each of them.
 
-The rest of the OTA is not drawn yet: the cascoded diode that sets the sinks' gate, the
-CMFB's degeneration devices and PMOS loads, and the bias devices with the tail.
+OTA bias stacks
+---------------
+
+Four more tiles hold the OTA's devices that mirror and feed one another rather than match in
+pairs: the cascoded diode that sets the sinks' gate, the CMFB's degeneration devices, the
+PMOS loads and bias, and the NMOS bias with the tail. Each is a stack: rows of units inside
+one ring, each row with a finger size of its own, bottom row first
+(``garland.array.mos_stack_array``). Every row ends in a dummy unit on each side, and a tap
+strip lies between each two rows. ``gt_ota`` builds these groups from the same functions, so
+with the six tiles above the OTA holds exactly the devices of its ten tiles, dummies included
+(``tests/test_ota.py``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 56
+
+   * - Tile
+     - Ring
+     - Ports
+     - Rows, bottom first: finger W by L, units (one finger each) and nets
+   * - ``gt_ota_diode``
+     - ptap, ``vss``
+     - ``cmfb vcn vss``
+     - 8 by 6 um, four units, drain ``sd``, gate ``cmfb``. 10 by 1 um, four units, drain
+       ``cmfb``, gate ``vcn``, source ``sd``. The sinks' fingers and unit under the
+       cascodes' fingers and unit, as many as one side of ``gt_ota_sinks``.
+   * - ``gt_ota_degen``
+     - ptap, ``vss``
+     - ``ta tb tc td vdd vss``
+     - 0.5 by 3.5 um, two units: ``ta`` to ``tb`` and ``tc`` to ``td``, gates on ``vdd``.
+   * - ``gt_ota_pbias``
+     - ntap, ``vdd``
+     - ``cx cy cmfb vbp vcp vcn vdd``
+     - 4 by 4 um, NLMNNMLN in one-row common centroid: diodes ``cx`` (L) and ``cy`` (M) of
+       two fingers each, and the mirror of ``cx`` into ``cmfb`` (N). 8 by 8 um: the source
+       fingers under the ``vbp`` and ``vcn`` feeds, gates ``vbp``. 10 by 1 um: their cascode
+       fingers, gates ``vcp``, drains ``vbp`` and ``vcn``. 2 by 4.5 um: the ``vcp`` diode.
+   * - ``gt_ota_nbias``
+     - ptap, ``vss``
+     - ``ibias tail ta tb tc td vbp vcp vcn vss``
+     - 12 by 5 um, two rows of eight, gates on ``ibias``: the reference diode (two units in
+       the middle of the lower row), the tail (two units on each side of the middle of both
+       rows) and one unit for each of ``ta``, ``tb``, ``tc``, ``td``, ``vbp`` and ``vcp``. 2 by
+       5 um: the ``vcn`` diode.
+
+Each row carries a met2 track over its units for every source and drain net, and a met2 track
+above them for every gate net, reached by a met1 stub from each unit's upper gate bar. The
+end dummies are tied to the tap below them in met1. A net with tracks in more than one place
+(a diode's gate and drain, or a net that runs from one row to the next) is joined by a met3
+column left of the rows, and a port is labelled on that column. A port with a single track is
+labelled on met2 at the right end of its row. A source on the ring's net runs out to the ring
+on both sides. The widest row sets the width of the ring, so a short row leaves room on its
+right.
+
+In CI run 24 the four tiles passed DRC (Magic and KLayout), LVS and extraction with
+``parasitics = "rc"``. Their areas in that run were 1237.6 um2 (``gt_ota_diode``), 125.09 um2
+(``gt_ota_degen``), 2430.1 um2 (``gt_ota_pbias``) and 2495.1 um2 (``gt_ota_nbias``).
 
 Array patterns and the gradient study
 -------------------------------------
@@ -919,6 +974,61 @@ Probe run 2 drew the same 40 sizes as PMOS mirrors (seed 1, ``mirror``), on 2026
 cells byte-identical to those that commit ``fc89040`` builds. All 40 passed DRC (Magic and
 KLayout) and LVS. They ranged from 24 to 2304 fingers and from 549 to 246,635 um2. DRC took
 24 min and LVS under 2 min on four cores.
+
+Stack envelope
+~~~~~~~~~~~~~~
+
+``garland.array.mos_stack_array`` draws the stacks. Each row takes the finger sizes of the
+two-row array's envelope, and the stack adds its own bounds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Parameter
+     - Least
+     - Most
+   * - Units in a row (``units``)
+     - 1
+     - 24
+   * - Source and drain nets in a row (``nets``)
+     - 2
+     - 6
+   * - Gate nets in a row (``gates``)
+     - 1
+     - 3
+   * - Rows (``rows``)
+     - 1
+     - 4
+
+It refuses a size past a bound with an error that names the parameter and the bound, and it
+also refuses a letter that names no group, a gate or drain on the ring's net, a drain on its
+own source, a net with a single track that is no port (nothing would reach it) and a port on
+no track. A row marked as centred has its group centroids checked as in the two-row array.
+
+Four sweep cells of four rows each (``stack_cells`` in ``garland/cells/sweep.py``) hold every
+bound, in NMOS (``gt_sweep_stack_bounds``, ``gt_sweep_stack_tracks``) and PMOS
+(``gt_sweep_pmos_stack_bounds``, ``gt_sweep_pmos_stack_tracks``). Three groups, two with
+sources of their own and one on the ring's net, appear in every row where they can, so every
+net but the ring's is joined by a column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 76
+
+   * - Cell
+     - Rows, bottom first (``w``, ``l``, ``nf``, units)
+   * - ``gt_sweep_stack_bounds``
+     - 0.42 um, 0.5 um, 1, ABC (six source and drain nets, three gate nets); 12 um, 20 um, 1,
+       CBA; 0.42 um, 0.5 um, 32, B; 0.42 um, 0.5 um, 1, ABC eight times (24 units)
+   * - ``gt_sweep_stack_tracks``
+     - 3.835 um and 3.84 um, 0.8 um, 2, ABC and CAB (the widest finger with six packed tracks and
+       the narrowest with six spread ones); 1.275 um and 1.28 um, 0.8 um, 2, A (the same for
+       two tracks)
+
+In CI run 24 all four passed DRC (Magic and KLayout) and LVS. As in the two-row array, the
+sweep takes each bound with the other sizes small and does not draw the far corner of the
+envelope.
 
 Resistor array envelope
 ~~~~~~~~~~~~~~~~~~~~~~~

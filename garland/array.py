@@ -188,9 +188,13 @@ class RowTracks:
 
     @classmethod
     def for_width(cls, w, split=False):
+        """The pair array's s, a and b tracks, and t where the groups have sources of their own."""
+        return cls.for_roles(w, SPLIT_TRACKS if split else ROW_TRACKS)
+
+    @classmethod
+    def for_roles(cls, w, fractions):
         """Spread the tracks over a wide finger; pack them on a narrow one and let the strips reach."""
         via_clear = VIA1 // 2 + rule("via.4a")
-        fractions = SPLIT_TRACKS if split else ROW_TRACKS
         spread = {role: snap(w * fraction) for role, fraction in fractions.items()}
         centres = sorted(spread.values())
         fits = all(upper - lower - TRACK_WIDTH >= rule("m2.2") for lower, upper in zip(centres, centres[1:]))
@@ -511,6 +515,294 @@ def label_pins(draw, plan, groups, sources, columns):
     for net, key in nets:
         x1, x2 = columns[key]
         pin(draw, "met3", net, x1, plan.lower, x2, plan.lower + 2000)
+
+
+# Stacks: single rows of units inside one ring, each row its own finger size. The bias devices
+# and the CMFB loads are drawn so, since they mirror and feed each other rather than match in pairs.
+STACK_ENVELOPE = {
+    "w": PAIR_ENVELOPE["w"],
+    "l": PAIR_ENVELOPE["l"],
+    "nf": PAIR_ENVELOPE["nf"],
+    "units": ("units per row", 1, 24),
+    "nets": ("source and drain nets per row", 2, 6),
+    "gates": ("gate nets per row", 1, 3),
+    "rows": ("rows per stack", 1, 4),
+}
+
+# Met3 columns left of the rows, one for each net that has more than one track
+STACK_COLUMN = 800
+STACK_COLUMN_SPACE = 400
+STACK_FIELD_GAP = 600
+TRACK_PAST = 200
+STRIP_CLEAR = 400
+PIN_LENGTH = 2000
+
+
+@dataclass
+class MosRow:
+    """One row of a stack: finger size and the units from left to right, a letter each."""
+
+    w: int
+    l: int
+    nf: int
+    units: str
+    centred: bool = False
+
+
+@dataclass
+class StackRow:
+    """One placed row: its unit, tracks, nets and height in the stack."""
+
+    spec: MosRow
+    unit: object
+    tracks: RowTracks
+    gates: list
+    y: int
+
+    @property
+    def pitch_x(self):
+        return self.unit.width + UNIT_GAP
+
+    @property
+    def letters(self):
+        return DUMMY + self.spec.units + DUMMY
+
+    @property
+    def width(self):
+        return len(self.letters) * self.pitch_x - UNIT_GAP
+
+    @property
+    def heads(self):
+        return max(self.unit.head_top, self.unit.bar_reach) + ROW_TAP_CLEAR
+
+    def gate_track(self, net):
+        """A gate net's met2 track above the row, as a y range."""
+        first = self.y + self.unit.w + self.unit.bar_reach + GATE_TRACK_GAP
+        y1 = first + self.gates.index(net) * (GATE_TRACK + GATE_TRACK_SPACE)
+        return y1, y1 + GATE_TRACK
+
+    @property
+    def top(self):
+        """The top of the row's last gate track."""
+        return self.gate_track(self.gates[-1])[1]
+
+    def strip_track(self, net):
+        y1, y2 = self.tracks.spans[net]
+        return self.y + y1, self.y + y2
+
+
+def mos_stack_array(kind, rows, groups, rail, ports):
+    """Place, tie and route rows of units in one ring, bottom row first.
+
+    groups maps each letter to a MosGroup; a group without a source of its own has it on the
+    rail. Each row carries a met2 track for every source and drain net over its units and one
+    for every gate net above them, with a tap strip between rows. A net with more than one
+    track is joined by a met3 column left of the rows, and a port on one track is labelled at
+    its right end. Returns the drawing and (drain, gate, source, body) of every finger.
+    """
+    check_envelope(STACK_ENVELOPE, rows=len(rows))
+    placed_rows = plan_stack(kind, rows, groups, rail)
+    nets = stack_nets(placed_rows, groups, rail, ports)
+    columns = stack_columns(nets)
+    inner = stack_ring_box(placed_rows, columns)
+
+    draw = Drawing()
+    fingers = []
+    for row in placed_rows:
+        fingers += place_row(draw, row, groups, rail)
+    draw_stack_ring(draw, kind, placed_rows, inner, rail)
+    for row, below in zip(placed_rows, [inner[1]] + [strip[1] for strip in stack_strips(placed_rows)]):
+        tie_row_dummies(draw, row, below)
+        route_row(draw, row, groups, rail)
+    join_stack_nets(draw, nets, columns)
+    join_stack_rail(draw, placed_rows, inner, rail)
+    label_stack_pins(draw, nets, columns, ports, rail)
+    return draw, fingers
+
+
+def plan_stack(kind, rows, groups, rail):
+    """Size each row's unit and tracks and stack the rows, bottom first, a tap strip between each two."""
+    placed = []
+    for spec in rows:
+        check_envelope(STACK_ENVELOPE, w=spec.w, l=spec.l, nf=spec.nf, units=len(spec.units))
+        letters = set(spec.units)
+        unknown = letters - set(groups)
+        if unknown:
+            raise ValueError(f"row {spec.units!r} holds letters {sorted(unknown)} that name no group")
+        strips = ordered(net for letter in spec.units for net in (groups[letter].source or rail, groups[letter].drain))
+        gates = ordered(groups[letter].gate for letter in spec.units)
+        check_envelope(STACK_ENVELOPE, nets=len(strips), gates=len(gates))
+        for letter in letters:
+            group = groups[letter]
+            if group.gate == rail or group.drain == rail:
+                raise ValueError(f"group {letter} has its gate or drain on the rail {rail!r}")
+            if group.drain == (group.source or rail):
+                raise ValueError(f"group {letter} has its drain and source on one net {group.drain!r}")
+        tracks = RowTracks.for_roles(spec.w, even_fractions(strips))
+        unit = mos_fingers(kind, spec.w, spec.l, spec.nf, tracks.reach)
+        row = StackRow(spec, unit, tracks, gates, 0)
+        if spec.centred:
+            check_centroids([spec.units], row.pitch_x, 0)
+        if placed:
+            below = placed[-1]
+            row.y = snap(below.top + STRIP_CLEAR + TAP_WIDTH + row.heads)
+        placed.append(row)
+    return placed
+
+
+def even_fractions(roles):
+    """Each role at the middle of its equal share of the finger width."""
+    return {role: (index + 0.5) / len(roles) for index, role in enumerate(roles)}
+
+
+def ordered(items):
+    """The items without repeats, in the order of their first appearance."""
+    return list(dict.fromkeys(items))
+
+
+def stack_strips(rows):
+    """The tap strip above each row but the last, as y ranges."""
+    strips = []
+    for row in rows[:-1]:
+        y1 = snap(row.top + STRIP_CLEAR)
+        strips.append((y1, y1 + TAP_WIDTH))
+    return strips
+
+
+def stack_nets(rows, groups, rail, ports):
+    """Every met2 track of each net but the rail's, as (row, y range); refuse a net that is neither joined nor a port."""
+    nets = {}
+    for row in rows:
+        for net in row.tracks.spans:
+            if net != rail:
+                nets.setdefault(net, []).append((row, row.strip_track(net)))
+        for net in row.gates:
+            nets.setdefault(net, []).append((row, row.gate_track(net)))
+    for net, tracks in nets.items():
+        if len(tracks) == 1 and net not in ports:
+            raise ValueError(f"net {net!r} has a single track and is not a port, so nothing would reach it")
+    missing = set(ports) - set(nets) - {rail}
+    if missing:
+        raise ValueError(f"ports {sorted(missing)} are on no track of the stack")
+    return nets
+
+
+def stack_columns(nets):
+    """A met3 column's x range for each net with more than one track, the first nearest the rows."""
+    columns = {}
+    for net, tracks in nets.items():
+        if len(tracks) > 1:
+            right = -STACK_FIELD_GAP - len(columns) * (STACK_COLUMN + STACK_COLUMN_SPACE)
+            columns[net] = (right - STACK_COLUMN, right)
+    return columns
+
+
+def stack_ring_box(rows, columns):
+    """The ring's inner box: around the rows and their columns."""
+    left = min([-RING_MARGIN] + [x1 - RING_MARGIN for x1, _ in columns.values()])
+    bottom = rows[0].y - max(RING_MARGIN, snap(rows[0].heads))
+    return left, bottom, max(row.width for row in rows) + RING_MARGIN, rows[-1].top + RING_MARGIN
+
+
+def place_row(draw, row, groups, rail):
+    """Place the row's units with an end dummy at each side and cover them with the implants."""
+    fingers = []
+    for column, letter in enumerate(row.letters):
+        draw.add(row.unit.drawing, db.Trans(column * row.pitch_x, row.y))
+        for _ in range(row.spec.nf):
+            if letter == DUMMY:
+                fingers.append((rail, rail, rail, rail))
+            else:
+                group = groups[letter]
+                fingers.append((group.drain, group.gate, group.source or rail, rail))
+    for layer, enclosure in implants(row.unit.kind):
+        draw.rect(layer, -enclosure, row.y - enclosure, row.width + enclosure, row.y + row.spec.w + enclosure)
+    return fingers
+
+
+def draw_stack_ring(draw, kind, rows, inner, rail):
+    """Draw the ring, a tap strip between each two rows and the thick-oxide marker over all."""
+    ring_type = MOS_KINDS[kind]["ring"]
+    ring, outer = tap_ring(ring_type, *inner, rail)
+    draw.add(ring)
+    for y1, y2 in stack_strips(rows):
+        draw.add(tap_strip(ring_type, inner[0], y1, inner[2], y2))
+    enclosure = max(rule("hvi.2a"), well_margin(ring_type))
+    draw.rect("hvi", outer[0] - enclosure, outer[1] - enclosure, outer[2] + enclosure, outer[3] + enclosure)
+
+
+def tie_row_dummies(draw, row, below):
+    """Tie each end dummy to the tap below it in met1: its lower strips and gate bar."""
+    for column in (0, len(row.letters) - 1):
+        x = column * row.pitch_x
+        draw.rect("met1", x - STRIP_OVERHANG, below, x + row.unit.width + STRIP_OVERHANG, row.y + 200)
+
+
+def route_row(draw, row, groups, rail):
+    """Run the row's met2 tracks and drop a via on every strip and every gate stub of its net."""
+    unit = row.unit
+    for y1, y2 in [row.strip_track(net) for net in row.tracks.spans] + [row.gate_track(net) for net in row.gates]:
+        draw.rect("met2", 0, y1, row.width, y2)
+    bar_left = unit.bar_x[0]
+    upper_bar = unit.head_bars()[1]
+    for column, letter in enumerate(row.letters):
+        if letter == DUMMY:
+            continue
+        x = column * row.pitch_x
+        group = groups[letter]
+        for index in range(unit.nf + 1):
+            net = (group.source or rail) if unit.strip_role(index) == "s" else group.drain
+            via(draw, "via1", VIA1, x + unit.strip_x(index), row.y + row.tracks.centre(net))
+        y1, y2 = row.gate_track(group.gate)
+        stub_x = x + bar_left
+        draw.rect("met1", stub_x, row.y + upper_bar[0], stub_x + STUB_WIDTH, y2)
+        via(draw, "via1", VIA1, stub_x + STUB_WIDTH // 2, (y1 + y2) // 2)
+
+
+def join_stack_nets(draw, nets, columns):
+    """Run each joined net's tracks left to its met3 column and fill each crossing with via2."""
+    for net, (x1, x2) in columns.items():
+        spans = [span for _, span in nets[net]]
+        for y1, y2 in spans:
+            draw.rect("met2", x1 - TRACK_PAST, y1, 0, y2)
+            via2_array(draw, (x1, x2), (y1, y2))
+        draw.rect("met3", x1, min(y1 for y1, _ in spans) - TRACK_PAST, x2, max(y2 for _, y2 in spans) + TRACK_PAST)
+
+
+def join_stack_rail(draw, rows, inner, rail):
+    """Run each row's rail track out to both sides of the ring and drop a via onto its strap."""
+    left, right = inner[0] - TAP_WIDTH, inner[2] + TAP_WIDTH
+    for row in rows:
+        if rail not in row.tracks.spans:
+            continue
+        y1, y2 = row.strip_track(rail)
+        draw.rect("met2", left, y1, right, y2)
+        for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
+            via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
+
+
+def label_stack_pins(draw, nets, columns, ports, rail):
+    """Label a joined port on its met3 column, and a port of one track at that track's right end."""
+    for net in ports:
+        if net == rail:
+            continue
+        if net in columns:
+            x1, x2 = columns[net]
+            spans = [span for _, span in nets[net]]
+            pin(draw, "met3", net, x1, min(y1 for y1, _ in spans), x2, max(y2 for _, y2 in spans))
+        else:
+            (row, (y1, y2)), = nets[net]
+            pin(draw, "met2", net, max(0, row.width - PIN_LENGTH), y1, row.width, y2)
+
+
+def stack_tile(name, ports, kind, rows, groups, rail):
+    """Return the drawing of a stack and its circuit, one device for every finger."""
+    draw, fingers = mos_stack_array(kind, rows, groups, rail, ports)
+    circuit = Circuit(name, ports)
+    sizes = [(row.w, row.l) for row in rows for _ in range((len(row.units) + 2) * row.nf)]
+    for (drain, gate, source, body), (w, l) in zip(fingers, sizes):
+        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
+    return draw, circuit
 
 
 # Resistor array: one row of units, each group a series string between its two pins

@@ -147,16 +147,32 @@ def ota_group_devices(names):
     return found
 
 
+def test_every_group_of_the_ota_is_a_drawn_tile():
+    print("naming the tile of each instance of gt_ota")
+    names = {target.name for _, target, _, _ in ota_circuit().elements}
+    assert names == set(ota_tiles.TILES)
+
+
 def test_drawn_tiles_hold_exactly_the_otas_devices():
-    print("comparing the six drawn tiles with the groups of gt_ota")
-    assert tile_devices(ota_tiles.TILES) == ota_group_devices(set(ota_tiles.TILES))
-    assert sum(ota_group_devices(set(ota_tiles.TILES)).values()) == 96 + 48 + 24 + 24 + 24 + 2 * 24
+    print("comparing the ten drawn tiles with the devices of gt_ota")
+    assert tile_devices(ota_tiles.TILES) == Counter(flat_devices(ota_circuit()))
+    by_size = Counter((kind, w, l) for kind, d, g, s_, b, w, l in tile_devices(ota_tiles.TILES).elements())
+    assert by_size == Counter((kind, w, l) for kind, d, g, s_, b, w, l in flat_devices(ota_circuit()))
+    assert sum(by_size.values()) == 96 + 48 + 24 + 24 + 24 + 2 * 24 + 12 + 4 + 21 + 23
 
 
-def test_a_tile_left_out_or_resized_is_caught():
-    print("leaving the sinks tile out, then drawing the sources 10 nm narrower")
+@pytest.mark.parametrize("tile, change", [
+    ("gt_ota_sinks", None),
+    ("gt_ota_nbias", None),
+    ("gt_ota_sources", lambda: ota_tiles.ota_tile("sources", w=7990)),
+    ("gt_ota_pbias", lambda: ota_tiles.pbias_tile(diode=(2000, 4400))),
+    ("gt_ota_degen", lambda: ota_tiles.degen_tile(size=(505, 3500))),
+])
+def test_a_tile_left_out_or_resized_is_caught(tile, change):
+    print(f"{'leaving out' if change is None else 'resizing'} {tile}")
     tiles = dict(ota_tiles.TILES)
-    del tiles["gt_ota_sinks"]
-    assert tile_devices(tiles) != ota_group_devices(set(ota_tiles.TILES))
-    resized = dict(ota_tiles.TILES, gt_ota_sources=lambda: ota_tiles.ota_tile("sources", w=7990))
-    assert tile_devices(resized) != ota_group_devices(set(ota_tiles.TILES))
+    if change is None:
+        del tiles[tile]
+    else:
+        tiles[tile] = change
+    assert tile_devices(tiles) != Counter(flat_devices(ota_circuit()))

@@ -45,19 +45,19 @@ class OtaSizes:
     sink_l: int = ota_tiles.SINK["l"]
     ncascode_w: int = ota_tiles.NCASCODE["w"]
     ncascode_l: int = ota_tiles.NCASCODE["l"]
-    nbias_w: int = 12000
-    nbias_l: int = 5000
+    nbias_w: int = ota_tiles.NBIAS[0]
+    nbias_l: int = ota_tiles.NBIAS[1]
     cmfb_w: int = ota_tiles.SENSE["w"]
     cmfb_l: int = ota_tiles.SENSE["l"]
     cmfb_nf: int = ota_tiles.SENSE["nf"]
-    degen_w: int = 500
-    degen_l: int = 3500
-    load_w: int = 4000
-    load_l: int = 4000
-    pgen_w: int = 2000
-    pgen_l: int = 4500
-    ngen_w: int = 2000
-    ngen_l: int = 5000
+    degen_w: int = ota_tiles.DEGEN[0]
+    degen_l: int = ota_tiles.DEGEN[1]
+    load_w: int = ota_tiles.LOAD[0]
+    load_l: int = ota_tiles.LOAD[1]
+    pgen_w: int = ota_tiles.PGEN[0]
+    pgen_l: int = ota_tiles.PGEN[1]
+    ngen_w: int = ota_tiles.NGEN[0]
+    ngen_l: int = ota_tiles.NGEN[1]
 
     def __post_init__(self):
         for item in fields(self):
@@ -98,12 +98,6 @@ def bounds(name):
     return COUNTS[name]
 
 
-def fingers(circuit, kind, count, d, g, s, b, w, l):
-    """Add count equal fingers of one device."""
-    for _ in range(count):
-        circuit.device(kind, {"d": d, "g": g, "s": s, "b": b}, w=w, l=l)
-
-
 def input_pair(name, sizes):
     """The input pair: the gt_pair tile generator at the OTA's sizes."""
     _, circuit = ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
@@ -126,60 +120,18 @@ def drawn_tiles(name, sizes):
     return tiles
 
 
-def sink_diode(name, sizes):
-    """The diode that sets the sinks' gate: as many sink fingers under as many cascode fingers as one side has.
-
-    The sinks' gate is on the cascode's drain, so the diode sees the same drain voltage as the sinks.
-    """
-    circuit = Circuit(f"{name}_diode", ["cmfb", "vcn", "vss"])
-    fingers(circuit, NFET, sizes.sink_fingers, "sd", "cmfb", "vss", "vss", sizes.sink_w, sizes.sink_l)
-    fingers(circuit, NFET, sizes.sink_fingers, "cmfb", "vcn", "sd", "vss", sizes.ncascode_w, sizes.ncascode_l)
-    return circuit
-
-
-def degeneration(name, sizes):
-    """The triode devices between the two sources of each CMFB pair, gates on vdd.
-
-    They keep each pair linear over most of the output swing. An undegenerated pair steers its
-    whole tail within a few hundred mV and leaves the common mode free at full swing.
-    """
-    circuit = Circuit(f"{name}_degen", ["ta", "tb", "tc", "td", "vdd", "vss"])
-    for left, right in (("ta", "tb"), ("tc", "td")):
-        fingers(circuit, NFET, 1, left, "vdd", right, "vss", sizes.degen_w, sizes.degen_l)
-    return circuit
-
-
-def pmos_bias(name, sizes):
-    """PMOS loads of the CMFB pairs and the PMOS bias devices.
-
-    The output side's load cx is mirrored into the sinks' diode, and the reference side's load
-    cy only balances it. The vbp diode is a source finger under a cascode finger, so that it
-    sees the same drain voltage as the sources it biases.
-    """
-    circuit = Circuit(f"{name}_pbias", ["cx", "cy", "cmfb", "vbp", "vcp", "vcn", "vdd"])
-    loads = REFERENCE_UA // FINGER_UA
-    fingers(circuit, PFET, loads, "cx", "cx", "vdd", "vdd", sizes.load_w, sizes.load_l)
-    fingers(circuit, PFET, loads, "cy", "cy", "vdd", "vdd", sizes.load_w, sizes.load_l)
-    fingers(circuit, PFET, sizes.sink_fingers, "cmfb", "cx", "vdd", "vdd", sizes.load_w, sizes.load_l)
-
-    # bias diodes: vbp cascoded like the sources, vcp a long diode, and the feed of vcn
-    fingers(circuit, PFET, 1, "pb", "vbp", "vdd", "vdd", sizes.source_w, sizes.source_l)
-    fingers(circuit, PFET, 1, "vbp", "vcp", "pb", "vdd", sizes.pcascode_w, sizes.pcascode_l)
-    fingers(circuit, PFET, 1, "vcp", "vcp", "vdd", "vdd", sizes.pgen_w, sizes.pgen_l)
-    fingers(circuit, PFET, 1, "pg", "vbp", "vdd", "vdd", sizes.source_w, sizes.source_l)
-    fingers(circuit, PFET, 1, "vcn", "vcp", "pg", "vdd", sizes.pcascode_w, sizes.pcascode_l)
-    return circuit
-
-
-def nmos_bias(name, sizes):
-    """NMOS bias: the reference diode, the tail, the CMFB tails, the pull-downs and the vcn diode."""
-    circuit = Circuit(f"{name}_nbias", ["ibias", "tail", "ta", "tb", "tc", "td", "vbp", "vcp", "vcn", "vss"])
-    fingers(circuit, NFET, REFERENCE_UA // FINGER_UA, "ibias", "ibias", "vss", "vss", sizes.nbias_w, sizes.nbias_l)
-    fingers(circuit, NFET, sizes.source_fingers, "tail", "ibias", "vss", "vss", sizes.nbias_w, sizes.nbias_l)
-    for branch in ("ta", "tb", "tc", "td", "vbp", "vcp"):
-        fingers(circuit, NFET, 1, branch, "ibias", "vss", "vss", sizes.nbias_w, sizes.nbias_l)
-    fingers(circuit, NFET, 1, "vcn", "vcn", "vss", "vss", sizes.ngen_w, sizes.ngen_l)
-    return circuit
+def stacks(name, sizes):
+    """The circuits of the diode, degeneration and bias stacks at the OTA's sizes, by tile."""
+    return {
+        "diode": ota_tiles.diode_tile(f"{name}_diode", sizes.sink_fingers, (sizes.sink_w, sizes.sink_l),
+                                      (sizes.ncascode_w, sizes.ncascode_l))[1],
+        "degen": ota_tiles.degen_tile(f"{name}_degen", (sizes.degen_w, sizes.degen_l))[1],
+        "pbias": ota_tiles.pbias_tile(f"{name}_pbias", sizes.sink_fingers, (sizes.load_w, sizes.load_l),
+                                      (sizes.source_w, sizes.source_l), (sizes.pcascode_w, sizes.pcascode_l),
+                                      (sizes.pgen_w, sizes.pgen_l))[1],
+        "nbias": ota_tiles.nbias_tile(f"{name}_nbias", sizes.source_fingers, (sizes.nbias_w, sizes.nbias_l),
+                                      (sizes.ngen_w, sizes.ngen_l))[1],
+    }
 
 
 def ota_circuit(name=NAME, sizes=None):
@@ -195,15 +147,16 @@ def ota_circuit(name=NAME, sizes=None):
     circuit.instance(tiles["pcascodes"], {"vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
     circuit.instance(tiles["sinks"], {"cmfb": "cmfb", "sa": "sa", "sb": "sb", "vss": "vss"})
     circuit.instance(tiles["ncascodes"], {"vcn": "vcn", "sa": "sa", "sb": "sb", "oa": "outn", "ob": "outp", "vss": "vss"})
-    circuit.instance(sink_diode(name, sizes), {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
+    bias = stacks(name, sizes)
+    circuit.instance(bias["diode"], {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
 
     # common-mode feedback onto the sinks' gate: each output against vcm in a pair of its own
     for out, left, right in (("outp", "ta", "tb"), ("outn", "tc", "td")):
         circuit.instance(tiles["sense"], {"g": out, "ref": "vcm", "dx": "cx", "dy": "cy", "sa": left, "sb": right, "vss": "vss"})
-    circuit.instance(degeneration(name, sizes), {"ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
-    circuit.instance(pmos_bias(name, sizes), {
+    circuit.instance(bias["degen"], {"ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
+    circuit.instance(bias["pbias"], {
         "cx": "cx", "cy": "cy", "cmfb": "cmfb", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vdd": "vdd"})
-    circuit.instance(nmos_bias(name, sizes), {
+    circuit.instance(bias["nbias"], {
         "ibias": "ibias", "tail": "tail", "ta": "ta", "tb": "tb", "tc": "tc", "td": "td",
         "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vss": "vss"})
     return circuit

@@ -1,8 +1,8 @@
-"""Matched tiles of the OTA's input pair, current sources and cascodes"""
+"""Tiles of the OTA: the input pair, current sources, cascodes, CMFB pairs and the bias stacks"""
 
 from functools import partial
 
-from garland.array import MosGroup, array_tile, common_centroid
+from garland.array import MosGroup, MosRow, array_tile, common_centroid, stack_tile
 from garland.cells.pair import pair_tile
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -17,6 +17,13 @@ SINK = {"w": 8000, "l": 6000, "nf": 1}
 NCASCODE = {"w": 10000, "l": 1000, "nf": 1}
 SENSE = {"w": 2000, "l": 2000, "nf": 1}
 
+# Fingers of the bias stacks, as (w, l) in nm
+DEGEN = (500, 3500)
+LOAD = (4000, 4000)
+PGEN = (2000, 4500)
+NBIAS = (12000, 5000)
+NGEN = (2000, 5000)
+
 PORTS = {
     "pair": ["ga", "gb", "da", "db", "s", "vss"],
     "sources": ["vbp", "fa", "fb", "vdd"],
@@ -24,6 +31,10 @@ PORTS = {
     "sinks": ["cmfb", "sa", "sb", "vss"],
     "ncascodes": ["vcn", "sa", "sb", "oa", "ob", "vss"],
     "sense": ["g", "ref", "dx", "dy", "sa", "sb", "vss"],
+    "diode": ["cmfb", "vcn", "vss"],
+    "degen": ["ta", "tb", "tc", "td", "vdd", "vss"],
+    "pbias": ["cx", "cy", "cmfb", "vbp", "vcp", "vcn", "vdd"],
+    "nbias": ["ibias", "tail", "ta", "tb", "tc", "td", "vbp", "vcp", "vcn", "vss"],
 }
 
 
@@ -59,7 +70,73 @@ def ota_tile(key, name=None, units=UNITS, **size):
     return array_tile(name or f"gt_ota_{key}", PORTS[key], kind, w, l, nf, groups, pattern(units), source, rail)
 
 
-TILES = {"gt_ota_pair": input_pair_tile, **{f"gt_ota_{key}": partial(ota_tile, key) for key in SPECS}}
+def quarters(count, words):
+    """A quarter of a count, refusing one that four does not share."""
+    if count < 4 or count % 4:
+        raise ValueError(f"{words} = {count} must be a positive multiple of 4")
+    return count // 4
+
+
+def diode_tile(name="gt_ota_diode", fingers=4, sink=(SINK["w"], SINK["l"]), cascode=(NCASCODE["w"], NCASCODE["l"])):
+    """The sinks' diode: sink fingers under as many cascode fingers, so it sees the sinks' drain voltage.
+
+    fingers is one side of the sinks tile, so the diode carries what each sink carries.
+    """
+    rows = [MosRow(*sink, 1, "S" * fingers), MosRow(*cascode, 1, "C" * fingers)]
+    groups = {"S": MosGroup("sd", "cmfb"), "C": MosGroup("cmfb", "vcn", "sd")}
+    return stack_tile(name, PORTS["diode"], NFET, rows, groups, "vss")
+
+
+def degen_tile(name="gt_ota_degen", size=DEGEN):
+    """The triode devices between the two tails of each CMFB pair, gates on vdd."""
+    groups = {"P": MosGroup("ta", "vdd", "tb"), "Q": MosGroup("tc", "vdd", "td")}
+    return stack_tile(name, PORTS["degen"], NFET, [MosRow(*size, 1, "PQ")], groups, "vss")
+
+
+def pbias_tile(name="gt_ota_pbias", mirror=4, load=LOAD, source=(SOURCE["w"], SOURCE["l"]),
+               cascode=(PCASCODE["w"], PCASCODE["l"]), diode=PGEN):
+    """The CMFB loads and the PMOS bias: four rows in one ntap ring.
+
+    The loads row holds the two diodes cx and cy of two fingers each and the mirror of cx into
+    the sinks' diode, in one-row common centroid. Above it the vbp and vcn feeds, each a source
+    finger under a cascode finger, and the long vcp diode on top.
+    """
+    quarter = "N" * quarters(mirror, "mirror")
+    rows = [
+        MosRow(*load, 1, quarter + "LM" + 2 * quarter + "ML" + quarter, centred=True),
+        MosRow(*source, 1, "PQ"),
+        MosRow(*cascode, 1, "RS"),
+        MosRow(*diode, 1, "T"),
+    ]
+    groups = {
+        "L": MosGroup("cx", "cx"), "M": MosGroup("cy", "cy"), "N": MosGroup("cmfb", "cx"),
+        "P": MosGroup("pb", "vbp"), "Q": MosGroup("pg", "vbp"),
+        "R": MosGroup("vbp", "vcp", "pb"), "S": MosGroup("vcn", "vcp", "pg"),
+        "T": MosGroup("vcp", "vcp"),
+    }
+    return stack_tile(name, PORTS["pbias"], PFET, rows, groups, "vdd")
+
+
+def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN):
+    """The NMOS bias: the reference diode, the tail and six branch feeds in two rows, and the vcn diode.
+
+    The tail and the reference diode sit in the middle of both rows, the six single feeds at
+    the row ends.
+    """
+    half = "T" * quarters(tail, "tail")
+    rows = [
+        MosRow(*size, 1, "a" + half + "RR" + half + "b"),
+        MosRow(*size, 1, "c" + half + "dp" + half + "q"),
+        MosRow(*diode, 1, "V"),
+    ]
+    groups = {"R": MosGroup("ibias", "ibias"), "T": MosGroup("tail", "ibias"), "V": MosGroup("vcn", "vcn")}
+    for letter, net in zip("abcdpq", ("ta", "tb", "tc", "td", "vbp", "vcp")):
+        groups[letter] = MosGroup(net, "ibias")
+    return stack_tile(name, PORTS["nbias"], NFET, rows, groups, "vss")
+
+
+STACKS = {"gt_ota_diode": diode_tile, "gt_ota_degen": degen_tile, "gt_ota_pbias": pbias_tile, "gt_ota_nbias": nbias_tile}
+TILES = {"gt_ota_pair": input_pair_tile, **{f"gt_ota_{key}": partial(ota_tile, key) for key in SPECS}, **STACKS}
 
 
 def builders():

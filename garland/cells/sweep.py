@@ -1,8 +1,11 @@
-"""Size sweep of the two-row array"""
+"""Size sweep of the two-row arrays and the stacks"""
 
-from garland.array import PAIR_ENVELOPE, RES_ENVELOPE, RowTracks, common_centroid, interdigitated
+from garland.array import (
+    PAIR_ENVELOPE, RES_ENVELOPE, STACK_ENVELOPE, MosGroup, MosRow, RowTracks, common_centroid, even_fractions, interdigitated,
+    stack_tile,
+)
 from garland.cells.mirror import mirror_tile
-from garland.cells.ota_tiles import ota_tile
+from garland.cells.ota_tiles import NFET, PFET, ota_tile
 from garland.cells.pair import pair_tile
 from garland.cells.resarray import resarray_tile
 from garland.devices import RES_WIDTHS
@@ -12,10 +15,10 @@ def bound(key, end):
     return PAIR_ENVELOPE[key][1 if end == "least" else 2]
 
 
-def first_spread_width(split=False):
+def first_spread_width(split=False, fractions=None):
     """The narrowest finger whose row tracks are spread rather than packed."""
     w = bound("w", "least")
-    while RowTracks.for_width(w, split).packed:
+    while (RowTracks.for_roles(w, fractions) if fractions else RowTracks.for_width(w, split)).packed:
         w += 5
     return w
 
@@ -61,6 +64,7 @@ def cells():
         found[f"gt_sweep_pmos_{key}"] = (mirror_tile, (w, l, nf, pattern))
     found["gt_sweep_ratio"] = (mirror_tile, (bound("w", "least"), 1000, 2, interdigitated({"A": 2, "B": 8}, rows=2)))
     found.update(shared_and_split_cells())
+    found.update(stack_cells())
     for key, size in res_sizes().items():
         found[f"gt_sweep_res_{key}"] = (resarray_tile, size)
     return found
@@ -83,6 +87,35 @@ def shared_and_split_cells():
     }
     return {f"gt_sweep_{key}": (lambda name, w, l, nf, units, tile=tile: ota_tile(tile, name, units, w=w, l=l, nf=nf), (w, l, nf, units))
             for key, (tile, w, l, nf, units) in sizes.items()}
+
+
+# Stack sweep: three groups whose every net has a track in every row they share, so each net is
+# joined by a column. Group A has a source of its own, B another, C has its source on the rail.
+STACK_GROUPS = {"A": MosGroup("da", "ga", "sa"), "B": MosGroup("db", "gb", "sb"), "C": MosGroup("dc", "gc")}
+STACK_PORTS = ["da", "ga", "sa", "db", "gb", "sb", "dc", "gc"]
+
+
+def stack_cells():
+    """Stacks of four rows, each row at one bound: the least sizes with the most nets, the most
+    width and length, the most fingers and the most units; and rows on each side of the width
+    where six and two tracks stop being packed."""
+    w0, w1 = bound("w", "least"), bound("w", "most")
+    l0, l1 = bound("l", "least"), bound("l", "most")
+    nf1 = bound("nf", "most")
+    units = STACK_ENVELOPE["units"][2]
+    bounds = [MosRow(w0, l0, 1, "ABC"), MosRow(w1, l1, 1, "CBA"), MosRow(w0, l0, nf1, "B"), MosRow(w0, l0, 1, "ABC" * (units // 3))]
+    six = first_spread_width(fractions=even_fractions(range(6)))
+    two = first_spread_width(fractions=even_fractions(range(2)))
+    tracks = [MosRow(six - 5, 800, 2, "ABC"), MosRow(six, 800, 2, "CAB"), MosRow(two - 5, 800, 2, "A"), MosRow(two, 800, 2, "A")]
+    found = {}
+    for key, rows in (("bounds", bounds), ("tracks", tracks)):
+        for kind, prefix, rail in ((NFET, "gt_sweep_stack", "vss"), (PFET, "gt_sweep_pmos_stack", "vdd")):
+            found[f"{prefix}_{key}"] = (stack_sweep_tile, (kind, rows, rail))
+    return found
+
+
+def stack_sweep_tile(name, kind, rows, rail):
+    return stack_tile(name, STACK_PORTS + [rail], kind, rows, STACK_GROUPS, rail)
 
 
 def builders():

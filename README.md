@@ -10,9 +10,9 @@ resistor-ladder VGA.
 The tiles are the NMOS input pair `gt_pair`, the PMOS current mirror `gt_mirror` and the
 unit-resistor array `gt_resarray`. The first block is the folded-cascode OTA `gt_ota`, whose
 circuit is built from tile circuits and signed off on its schematic until its layout is drawn.
-Six of its groups are drawn tiles already (`gt_ota_pair`, `gt_ota_sources`,
-`gt_ota_pcascodes`, `gt_ota_sinks`, `gt_ota_ncascodes` and `gt_ota_sense`), and its datasheet
-is `doc/ota.rst`. Their datasheets are in `doc/tiles.rst`, which also gives
+Each of its groups is a drawn tile (`gt_ota_pair`, `gt_ota_sources`, `gt_ota_pcascodes`,
+`gt_ota_sinks`, `gt_ota_ncascodes`, `gt_ota_sense`, `gt_ota_diode`, `gt_ota_degen`,
+`gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. Their datasheets are in `doc/tiles.rst`, which also gives
 the array patterns with their gradient study, the guard ring check, the unit sigma study of
 the resistor, the sizes that the array compiler accepts and the sweep cells that CI checks at
 each bound. The findings of the design review and how each is covered are in
