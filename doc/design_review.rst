@@ -70,8 +70,8 @@ Findings of the first review
      - medium
      - The fault patch cuts the tail to a quarter of its width (about 5 V/us); a half-width
        patch stays as a listed miss if it passes.
-     - ``ota`` fault ``undersized_tail``, planted and caught on the schematic item of
-       ``slew_rate`` until the OTA layout exists. The half-width patch is not written yet.
+     - ``ota`` fault ``undersized_tail``, planted and caught on ``slew_rate`` after
+       extraction, since CI run 25. The half-width patch is not written yet.
    * - R7
      - The CI budget counted the tile Monte Carlo rows at one corner while planning three.
      - medium
@@ -152,8 +152,8 @@ These findings come from the section Review of the changes of the Design review 
 architecture, written after the cases above and the block layout section came into the plan.
 The figures of F1 to F5 and the hand figure of F6 are that document's, from its hand
 calculations and kit-model runs, and nothing here has simulated them. F6 concerns a part that
-is built, and F1 one that is built in part (the ring check, not yet the OTA). Their rows name
-the tests and runs that cover them.
+is built, and F1 and F5 concern the OTA's layout, which is built. Their rows name the tests and
+runs that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -171,10 +171,11 @@ the tests and runs that cover them.
      - The block draws no band ring, and every tile keeps its own. The ring check judges
        each tile instance: the loop must lie in the same tile cell and enclose no device of
        another tile.
-     - A test of the ring check on a block whose tile has no ring, placed inside its
-       neighbour's loop, in ``tests/test_rings.py``. The ``tiles`` fault
-       ``missing_guard_ring`` is caught by the check. The ``ota`` fault comes with the OTA
-       layout; open as ``ota:faults``.
+     - Tests of the ring check in ``tests/test_rings.py``: a block whose tile has no ring,
+       placed inside its neighbour's loop or the block's, and a ringed tile placed inside
+       another tile's ring or a ring of the block. The ``tiles`` and ``ota`` faults
+       ``missing_guard_ring`` are caught by the check, the ``ota`` one on ``gt_ota`` since
+       CI run 25.
    * - F2
      - On a clean checkout the behavioural model is never compiled, so the ``behaviour``
        bench finds no .osdi and the ``model_*`` rows cannot run.
@@ -208,8 +209,9 @@ the tests and runs that cover them.
      - low
      - The left half is routed with its vertical constraints and mirrored, and nets that
        cross the axis get a centred track of their own.
-     - Router tests and the twin-length test of the OTA block. Come with the channel router;
-       open as ``ota:drc`` and ``ota:lvs``.
+     - ``tests/test_route.py`` and the twin-length tests of ``tests/test_ota_layout.py``.
+       ``gt_ota`` passed DRC and LVS in CI run 25, with ``outp`` and ``outn`` routed over
+       227.35 um each.
    * - F6
      - A pair of 400 um2 a side gives 1.74 mV at 3 sigma by hand, a margin of 30 % against the
        2.5 mV limit, short of 40 %.

@@ -17,7 +17,8 @@ def build(root, names=None):
             draw, circuit = CELLS[name]()
             write_cell(root, name, draw, circuit, HEADER.format(name=name))
         elif name in BLOCKS:
-            write_netlist(root, name, BLOCKS[name](), BLOCK_HEADER.format(name=name))
+            draw, circuit = BLOCKS[name]()
+            write_cell(root, name, draw, circuit, BLOCK_HEADER.format(name=name))
         else:
             raise SystemExit(f"unknown cell {name!r}: the library builds {', '.join(known)}")
 
@@ -31,14 +32,6 @@ def write_cell(root, name, draw, circuit, header):
     draw.write(name, gds)
     spice.write_text(circuit.spice(header))
     print(f"built {gds} and {spice}")
-
-
-def write_netlist(root, name, circuit, header):
-    """Write the netlist of a block that has no layout yet."""
-    spice = Path(root) / "netlist" / f"{name}.spice"
-    spice.parent.mkdir(parents=True, exist_ok=True)
-    spice.write_text(circuit.spice(header))
-    print(f"built {spice}")
 
 
 if __name__ == "__main__":

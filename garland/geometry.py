@@ -11,6 +11,7 @@ class Drawing:
     def __init__(self):
         self.boxes = {}
         self.labels = []
+        self.instances = []
 
     def rect(self, layer, x1, y1, x2, y2):
         if layer not in LAYERS:
@@ -53,6 +54,13 @@ class Drawing:
             point = trans * db.Point(x, y)
             self.labels.append((layer, text, point.x, point.y))
 
+    def place(self, name, drawing, trans=None):
+        """Place another drawing as an instance of a cell of its own, moved by a klayout.db.Trans."""
+        for known, other, _ in self.instances:
+            if known == name and other is not drawing:
+                raise ValueError(f"two different drawings are placed as cell {name!r}")
+        self.instances.append((name, drawing, trans or db.Trans()))
+
     def region(self, layer):
         return db.Region(self.boxes.get(layer, []))
 
@@ -62,13 +70,24 @@ class Drawing:
             if layers is None or layer in layers:
                 for item in boxes:
                     box += item
+        for _, drawing, trans in self.instances:
+            inner = drawing.bbox(layers)
+            if not inner.empty():
+                box += trans * inner
         return box
 
     def write(self, name, path):
-        """Write the drawing as one flat cell; the output depends on the shapes alone."""
+        """Write the drawing and the cells it places; the output depends on the shapes alone."""
         layout = db.Layout()
         layout.dbu = DBU_UM
-        top = layout.create_cell(name)
+        self.fill(layout, layout.create_cell(name), {})
+        options = db.SaveLayoutOptions()
+        options.format = "GDS2"
+        options.gds2_write_timestamps = False
+        layout.write(str(path), options)
+
+    def fill(self, layout, top, cells):
+        """Write the shapes and labels into a cell, and each placed drawing into a cell of its own."""
         for layer in sorted(self.boxes):
             index = layout.layer(*LAYERS[layer])
             region = self.region(layer)
@@ -79,10 +98,11 @@ class Drawing:
         for layer, text, x, y in sorted(self.labels):
             index = layout.layer(*LAYERS[layer])
             top.shapes(index).insert(db.Text(text, db.Trans(x, y)))
-        options = db.SaveLayoutOptions()
-        options.format = "GDS2"
-        options.gds2_write_timestamps = False
-        layout.write(str(path), options)
+        for name, drawing, trans in sorted(self.instances, key=lambda item: (item[0], str(item[2]))):
+            if name not in cells:
+                cells[name] = layout.create_cell(name)
+                drawing.fill(layout, cells[name], cells)
+            top.insert(db.CellInstArray(cells[name].cell_index(), trans))
 
 
 def snap_down(value):

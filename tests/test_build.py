@@ -8,8 +8,11 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
+from garland.blocks import BLOCKS
 from garland.build import build
 from garland.cells import CELLS
+
+VIEWS = {**CELLS, **BLOCKS}
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -27,14 +30,14 @@ def digest(path):
 
 def test_two_builds_are_byte_identical(built, tmp_path):
     build(tmp_path)
-    for name in CELLS:
+    for name in VIEWS:
         for kind, suffix in (("gds", "gds"), ("netlist", "spice")):
             first = built / kind / f"{name}.{suffix}"
             second = tmp_path / kind / f"{name}.{suffix}"
             assert digest(first) == digest(second), f"{first.name} differs between builds"
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(VIEWS))
 def test_every_vertex_is_on_the_grid(built, name):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{name}.gds"))
@@ -48,10 +51,13 @@ def test_every_vertex_is_on_the_grid(built, name):
                 else:
                     points = list(shape.polygon.each_point_hull())
                 off += [(layer, p.x, p.y) for p in points if p.x % 5 or p.y % 5]
+        for instance in cell.each_inst():
+            shift = instance.trans.disp
+            off += [("instance", shift.x, shift.y)] if shift.x % 5 or shift.y % 5 else []
     assert not off, f"{len(off)} vertices off the 5 nm grid, first {off[:3]}"
 
 
-@pytest.mark.parametrize("name", sorted(CELLS))
+@pytest.mark.parametrize("name", sorted(VIEWS))
 def test_every_port_is_labelled_in_the_top_cell(built, name):
     layout = db.Layout()
     layout.read(str(built / "gds" / f"{name}.gds"))
@@ -62,7 +68,7 @@ def test_every_port_is_labelled_in_the_top_cell(built, name):
         for shape in top.shapes(layer).each():
             if shape.is_text():
                 labels.add(shape.text.string)
-    _, circuit = CELLS[name]()
+    _, circuit = VIEWS[name]()
     assert set(circuit.ports) <= labels
 
 

@@ -201,6 +201,42 @@ def test_tile_without_its_own_ring_fails_in_a_block(tmp_path, ringed_block):
         "bare: NMOS gate at (-0.150, -0.300)-(0.150, 0.300) um not enclosed by any ptap loop of its own cell"]
 
 
+def two_tiles(tmp_path, apart):
+    """Place two ringed tiles, side by side or the second inside the first one's ring, and run the check."""
+    layout, top = new_layout("block")
+    outer = layout.create_cell("outer")
+    gate(outer, -6000, 0)
+    ring(outer, "ptap", inner=(-8000, -3000, 8000, 3000))
+    inner = layout.create_cell("inner")
+    gate(inner, 0, 0)
+    ring(inner, "ptap")
+    top.insert(db.CellInstArray(outer.cell_index(), db.Trans()))
+    top.insert(db.CellInstArray(inner.cell_index(), db.Trans(30000 if apart else 2000, 0)))
+    return run_check(write(layout, tmp_path / "block.gds"), "block")
+
+
+def test_a_tile_inside_another_tiles_ring_fails(tmp_path):
+    print("placing a ringed tile inside a neighbour's ring, then beside it")
+    result = two_tiles(tmp_path, apart=False)
+    assert result.returncode == 1
+    assert ("outer: a ptap loop encloses the NMOS gate of inner at (1.850, -0.300)-(2.150, 0.300) um, "
+            "a device of another cell") in result.stdout
+    assert two_tiles(tmp_path, apart=True).returncode == 0
+
+
+def test_a_block_ring_around_a_band_fails(tmp_path):
+    print("drawing a ring in the block around a ringed tile")
+    layout, top = new_layout("block")
+    child = layout.create_cell("ringed")
+    gate(child, 0, 0)
+    ring(child, "ptap")
+    top.insert(db.CellInstArray(child.cell_index(), db.Trans()))
+    ring(top, "ptap", inner=(-5000, -5000, 5000, 5000))
+    result = run_check(write(layout, tmp_path / "block.gds"), "block")
+    assert result.returncode == 1
+    assert "block: a ptap loop encloses the NMOS gate of ringed at (-0.150, -0.300)-(0.150, 0.300) um" in result.stdout
+
+
 def test_gate_drawn_across_cells_fails(tmp_path):
     layout, top = new_layout("block")
     child = layout.create_cell("diffusion")

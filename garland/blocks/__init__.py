@@ -2,4 +2,4 @@
 
 from garland.blocks import ota
 
-BLOCKS = {ota.NAME: ota.ota_circuit}
+BLOCKS = {ota.NAME: ota.ota_views}

@@ -105,33 +105,42 @@ def input_pair(name, sizes):
     return circuit
 
 
-def drawn_tiles(name, sizes):
-    """The circuits of the source, sink, cascode and CMFB tiles at the OTA's sizes, by tile."""
-    finger_sizes = {
+def finger_sizes(sizes):
+    """Finger width, length and count a unit of the source, sink, cascode and CMFB tiles."""
+    return {
         "sources": (sizes.source_w, sizes.source_l, sizes.source_fingers // TILE_UNITS),
         "pcascodes": (sizes.pcascode_w, sizes.pcascode_l, sizes.sink_fingers // TILE_UNITS),
         "sinks": (sizes.sink_w, sizes.sink_l, sizes.sink_fingers // TILE_UNITS),
         "ncascodes": (sizes.ncascode_w, sizes.ncascode_l, sizes.sink_fingers // TILE_UNITS),
         "sense": (sizes.cmfb_w, sizes.cmfb_l, sizes.cmfb_nf),
     }
+
+
+def drawn_tiles(name, sizes):
+    """The circuits of the source, sink, cascode and CMFB tiles at the OTA's sizes, by tile."""
     tiles = {}
-    for key, (w, l, nf) in finger_sizes.items():
+    for key, (w, l, nf) in finger_sizes(sizes).items():
         _, tiles[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=nf)
     return tiles
 
 
-def stacks(name, sizes):
-    """The circuits of the diode, degeneration and bias stacks at the OTA's sizes, by tile."""
+def stack_views(name, sizes):
+    """The drawings and circuits of the diode, degeneration and bias stacks at the OTA's sizes, by tile."""
     return {
         "diode": ota_tiles.diode_tile(f"{name}_diode", sizes.sink_fingers, (sizes.sink_w, sizes.sink_l),
-                                      (sizes.ncascode_w, sizes.ncascode_l))[1],
-        "degen": ota_tiles.degen_tile(f"{name}_degen", (sizes.degen_w, sizes.degen_l))[1],
+                                      (sizes.ncascode_w, sizes.ncascode_l)),
+        "degen": ota_tiles.degen_tile(f"{name}_degen", (sizes.degen_w, sizes.degen_l)),
         "pbias": ota_tiles.pbias_tile(f"{name}_pbias", sizes.sink_fingers, (sizes.load_w, sizes.load_l),
                                       (sizes.source_w, sizes.source_l), (sizes.pcascode_w, sizes.pcascode_l),
-                                      (sizes.pgen_w, sizes.pgen_l))[1],
+                                      (sizes.pgen_w, sizes.pgen_l)),
         "nbias": ota_tiles.nbias_tile(f"{name}_nbias", sizes.source_fingers, (sizes.nbias_w, sizes.nbias_l),
-                                      (sizes.ngen_w, sizes.ngen_l))[1],
+                                      (sizes.ngen_w, sizes.ngen_l)),
     }
+
+
+def stacks(name, sizes):
+    """The circuits of the diode, degeneration and bias stacks, by tile."""
+    return {key: circuit for key, (_, circuit) in stack_views(name, sizes).items()}
 
 
 def ota_circuit(name=NAME, sizes=None):
@@ -160,3 +169,11 @@ def ota_circuit(name=NAME, sizes=None):
         "ibias": "ibias", "tail": "tail", "ta": "ta", "tb": "tb", "tc": "tc", "td": "td",
         "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vss": "vss"})
     return circuit
+
+
+def ota_views(name=NAME, sizes=None):
+    """Return the OTA's layout and its circuit, drawn from the same tiles."""
+    from garland.blocks.ota_layout import ota_layout
+
+    sizes = sizes or OtaSizes()
+    return ota_layout(name, sizes), ota_circuit(name, sizes)

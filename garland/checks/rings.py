@@ -131,6 +131,9 @@ def check(path, name):
             failures.append(f"{cell.name}: gate at {box(polygon, layout.dbu)} can't be classified, because it"
                             f" does not lie in nsdm alone or in psdm alone")
 
+    # catch loops that guard another cell's devices, such as a block's ring around a band
+    failures += foreign_devices(top)
+
     # catch devices that only flattening makes, which no cell above could see
     across = drawn_across(top, parts)
     for polygon in in_order(across):
@@ -138,6 +141,37 @@ def check(path, name):
                         f" so no ring can be judged for it")
     if not found + across.count():
         raise CheckError(f"cell {name} and its children hold no MOS gate or resistor body, so nothing was checked")
+    return failures
+
+
+def placements(cell, trans=None):
+    """The cell and every cell placed under it, each with its transformation into the cell."""
+    trans = trans or db.ICplxTrans()
+    found = [(cell, trans)]
+    for instance in cell.each_inst():
+        for placed in instance.cell_inst.each_cplx_trans():
+            found += placements(instance.cell, trans * placed)
+    return found
+
+
+def foreign_devices(top):
+    """Report every device that a loop of another placed cell encloses."""
+    layout = top.layout()
+    placed = placements(top)
+    devices = [(cell, trans, find_devices(cell)[0]) for cell, trans in placed]
+    failures = []
+    for index, (cell, trans) in enumerate(placed):
+        for ring, loops in find_loops(cell).items():
+            if loops.is_empty():
+                continue
+            holes = loops.holes().transformed(trans)
+            for other, (guest, guest_trans, kinds) in enumerate(devices):
+                if other == index or guest is cell and guest_trans == trans:
+                    continue
+                for kind, region in kinds.items():
+                    for polygon in in_order(region.transformed(guest_trans).inside(holes)):
+                        failures.append(f"{cell.name}: a {ring} loop encloses the {kind} of {guest.name} at "
+                                        f"{box(polygon, layout.dbu)}, a device of another cell")
     return failures
 
 

@@ -1,0 +1,122 @@
+"""OTA layout: hierarchy, twins and the ring check"""
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from garland.blocks import ota_layout
+from garland.blocks.ota import OtaSizes
+from garland.build import build
+from garland.checks import twins
+from garland.checks.rings import CheckError
+from garland.geometry import Drawing
+from garland.tech import LAYERS
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+@pytest.fixture(scope="module")
+def gds(tmp_path_factory):
+    root = tmp_path_factory.mktemp("ota")
+    build(root, ["gt_ota"])
+    return root / "gds" / "gt_ota.gds"
+
+
+def test_every_tile_is_a_cell_of_its_own(gds):
+    print("listing the cells of gt_ota's GDS")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    children = sorted(layout.cell(index).name for index in top.each_child_cell())
+    assert children == sorted(f"gt_ota_{key}" for key in (
+        "pair", "sources", "pcascodes", "sinks", "ncascodes", "sense", "diode", "degen", "pbias", "nbias"))
+    placed = sorted(instance.cell.name for instance in top.each_inst())
+    assert placed.count("gt_ota_sense") == 2 and len(placed) == 11
+
+
+def test_the_top_cell_draws_no_device_and_no_ring(gds):
+    print("looking for diffusion, poly and tap in the top cell")
+    layout = db.Layout()
+    layout.read(str(gds))
+    top = layout.top_cell()
+    for layer in ("diff", "tap", "poly"):
+        assert top.shapes(layout.layer(*LAYERS[layer])).is_empty()
+
+
+@pytest.mark.parametrize("net, twin", [("outp", "outn"), ("inp", "inn")])
+def test_twin_nets_are_routed_equally_long(gds, net, twin):
+    print(f"measuring {net} and {twin} in gt_ota")
+    layout, top = twins.load(gds, "gt_ota")
+    assert twins.routed_length(top, net) == pytest.approx(twins.routed_length(top, twin), abs=1e-6)
+
+
+def test_the_ring_check_passes_on_the_block(gds):
+    print("running the guard ring check on gt_ota")
+    result = subprocess.run([sys.executable, "-m", "garland.checks.rings", str(gds), "gt_ota"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    assert "gt_ota_nbias: 23 NMOS gates" in result.stdout
+
+
+def test_a_drop_that_misses_its_track_is_refused():
+    print("asking for a drop past the end of the degeneration's vdd track")
+    tiles = ota_layout.tile_drawings("gt_ota", OtaSizes())
+    placed, _ = ota_layout.floorplan(tiles, (20000, 20000))
+    with pytest.raises(ValueError, match="misses the vdd track"):
+        ota_layout.track(placed["degen"], "vdd", 30000)
+    with pytest.raises(ValueError, match="has no met2 or met3 pin labelled 'vbp'"):
+        ota_layout.track(placed["degen"], "vbp", 1000)
+
+
+# the twin length measurement
+
+def routed(tmp_path, segments, labels):
+    """Write a cell of met2, met3 and via2 boxes with met3 labels, and load it."""
+    draw = Drawing()
+    for layer, box in segments:
+        draw.rect(layer, *box)
+    for net, x, y in labels:
+        draw.label("met3_label", net, x, y)
+    path = tmp_path / "net.gds"
+    draw.write("net", path)
+    return twins.load(path, "net")
+
+
+# a 10 um met2 track, a 5 um drop and a 3 um drop on it, all 0.4 um wide
+SEGMENTS = [("met2", (0, 0, 10000, 400)), ("met3", (0, 0, 400, 5000)), ("via2", (100, 100, 300, 300)),
+            ("met3", (9600, -3000, 10000, 400)), ("via2", (9700, 100, 9900, 300))]
+
+
+def test_a_length_equals_the_hand_sum_of_its_segments(tmp_path):
+    print("measuring a track with two drops")
+    layout, cell = routed(tmp_path, SEGMENTS + [("met3", (5000, 2000, 5400, 6000))], [("a", 200, 4000), ("b", 5200, 4000)])
+    assert twins.routed_length(cell, "a") == pytest.approx(10 + 5 + 3.4)
+    assert twins.routed_length(cell, "b") == pytest.approx(4)
+
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_unequal_twins_fail_in_both_orders(tmp_path, order):
+    print(f"comparing {order[0]} with {order[1]}")
+    routed(tmp_path, SEGMENTS + [("met3", (5000, 2000, 5400, 6000))], [("a", 200, 4000), ("b", 5200, 4000)])
+    path = tmp_path / "net.gds"
+    rows, failures = twins.check(path, "net", [order])
+    assert len(failures) == 1 and "is routed over" in failures[0]
+    assert twins.check(path, "net", [("a", "a")])[1] == []
+
+
+def test_a_missing_label_or_file_is_refused(tmp_path):
+    print("asking for a net without a label, then reading a garbled file")
+    layout, cell = routed(tmp_path, SEGMENTS, [("a", 200, 4000)])
+    with pytest.raises(CheckError, match="no met3 label 'b'"):
+        twins.routed_length(cell, "b")
+    layout, cell = routed(tmp_path, SEGMENTS, [("a", 3000, 4000)])
+    with pytest.raises(CheckError, match="lies on no met3"):
+        twins.routed_length(cell, "a")
+    garbled = tmp_path / "garbled.gds"
+    garbled.write_bytes(b"not a stream")
+    result = subprocess.run([sys.executable, "-m", "garland.checks.twins", str(garbled), "net", "a", "b"],
+                            cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 2 and "is not a GDS file" in result.stderr
