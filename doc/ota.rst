@@ -14,8 +14,9 @@ that the layout draws as a tile, with the CMFB tile placed twice. The input pair
 ``gt_pair`` tile generator at the OTA's sizes, and every other group is a drawn tile of
 ``garland/cells/ota_tiles.py``, dummies included: the PMOS sources, PMOS cascodes, NMOS sinks,
 NMOS cascodes and CMFB pairs in two matched rows, and the sink diode, the CMFB's degeneration
-and the PMOS and NMOS bias in stacks of rows. The block itself is not laid out yet, so every
-figure below is of the schematic netlist ``build/netlist/gt_ota.spice``.
+and the PMOS and NMOS bias in stacks of rows. ``garland/blocks/ota_layout.py`` places the
+same tiles and routes them (see Layout below), and signoff judges every row on the netlist
+that Magic extracts from that layout.
 
 .. list-table::
    :header-rows: 1
@@ -276,6 +277,66 @@ differential response at the corner and common mode of least phase margin into
 and 70.8 degrees of phase margin, the ``ac`` bench's figures at that point.
 
 .. image:: ota_bode.svg
+
+Layout
+------
+
+The GDS keeps one cell for each tile, and the top cell ``gt_ota`` places them and draws only
+the routing, the two supply rails and the port pins. Every tile keeps its own guard ring, and
+the block draws no ring around a band. The tiles stand in three bands about a vertical axis,
+with a routing channel between each two bands:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 60 28
+
+   * - Band
+     - Tiles, left to right
+     - Rings
+   * - Top
+     - ``gt_ota_sources`` on the axis, over ``gt_ota_pcascodes`` on the axis and
+       ``gt_ota_pbias`` to its right
+     - ntap in nwell, ``vdd``
+   * - Middle
+     - ``gt_ota_sense`` (mirrored, for ``outn``), ``gt_ota_pair`` on the axis and
+       ``gt_ota_sense`` (for ``outp``)
+     - ptap, ``vss``
+   * - Bottom
+     - ``gt_ota_nbias``, ``gt_ota_ncascodes`` on the axis, ``gt_ota_diode`` and
+       ``gt_ota_degen``, over ``gt_ota_sinks`` on the axis
+     - ptap, ``vss``
+
+.. image:: ota_floorplan.svg
+
+The picture is drawn from the GDS by
+``python -m garland.studies.floorplan build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg``,
+which also prints the box of every tile. On commit ``1563813`` the cell is 163.53 by 272.01 um
+(44,482 um2), which misses the stretch row ``area`` of 20,000 um2. Most of the excess is in the
+matched tiles' dummy units and dummy rows, and in the room that a short row of a bias stack
+leaves beside the widest one.
+
+In each channel every net gets one horizontal met2 track, and reaches each of its pins with a
+vertical met3 drop and via2 (``garland/route.py``). The router folds the right half onto the
+left, gives a net and its mirror twin one track, assigns the tracks by the left-edge rule with
+the vertical constraints of the drops, and gives each net that crosses the axis a track of its
+own. It refuses a vertical-constraint cycle rather than break it with a dogleg, and refuses a
+pin off the grid, a net with one pin and two drops closer than the met3 pitch. A drop reaches
+a tile's met3 column at its end, or a met2 track at a point clear of the tile's columns. Seven
+met3 feedthroughs over the input pair carry ``outn``, ``outp``, ``vdd``, ``vbp``, ``vcn``,
+``vcp`` and ``cmfb`` from one channel to the other. The middle band's rings reach ``vss``
+through the lower channel and the ring of ``gt_ota_ncascodes``.
+
+``vdd`` and ``vss`` are 3 um met3 rails along the top and bottom edges, and the rings next to
+them are strapped to them through a via stack. The ports are labelled in the top cell on met3:
+``vdd`` and ``vss`` on the rails, ``inp`` and ``inn`` on stubs from the pair's gate tracks
+(``inp`` down from the lower track and ``inn`` up from the upper one), ``outp`` and ``outn`` on
+their feedthroughs, ``vcm`` on its drop to the right CMFB pair and ``ibias`` on the NMOS bias
+stack's column.
+
+``python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp inn`` measures the
+routing of each net in the top cell as its met2 and met3 area over the 0.4 um wire width. On
+commit ``1563813`` it gave 227.35 um for both ``outp`` and ``outn``, and 25.495 um for both ``inp``
+and ``inn``. The routing inside the tiles is not counted, and the tiles are mirror images.
 
 Using the block
 ---------------

@@ -138,14 +138,22 @@ def column(placed, net, side):
 
 
 def track(placed, net, x):
-    """A drop onto a met2 track at a point along the tile."""
+    """A drop onto a met2 track at a point along the tile, or back from the track's right end where
+    x is negative."""
     metal, box, label = placed.pin(net)
     if metal != "met2":
         raise ValueError(f"{placed.name}: {net} is on {metal}, not on a met2 track")
-    x = placed.local_x(x)
+    x = placed.local_x(x) if x >= 0 else box.right + x
     if not box.left + DROP_WIDTH <= x <= box.right - DROP_WIDTH:
         raise ValueError(f"{placed.name}: a drop at x = {x} misses the {net} track")
     return x, label.y, "met2"
+
+
+def land(placed, net, side, x):
+    """A drop onto a net's met3 column, or onto its met2 track at a point along the tile where the
+    net has a single track (a net that the stack does not join)."""
+    metal, _, _ = placed.pin(net)
+    return column(placed, net, side) if metal == "met3" else track(placed, net, x)
 
 
 def ring_pad(draw, placed, side, x):
@@ -193,14 +201,14 @@ def channel_pins(draw, placed, channels):
 
     # lower channel: tail, CMFB tails, outputs, sinks and the NMOS bias
     add(lower, "tail", "above", column(pair, "s", "above"))
-    add(lower, "tail", "below", column(nbias, "tail", "below"))
+    add(lower, "tail", "below", land(nbias, "tail", "below", -8000))
     for net, own in (("ta", "sa"), ("tb", "sb")):
         add(lower, net, "above", column(sense_p, own, "above"))
     for net, own in (("tc", "sa"), ("td", "sb")):
         add(lower, net, "above", column(sense_n, own, "above"))
-    for net in ("ta", "tb", "tc", "td"):
-        add(lower, net, "below", track(degen, net, 9000 + 700 * "ta tb tc td".split().index(net)))
-        add(lower, net, "below", track(nbias, net, 40000 + 700 * "ta tb tc td".split().index(net)))
+    for index, net in enumerate(("ta", "tb", "tc", "td")):
+        add(lower, net, "below", track(degen, net, 9000 + 700 * index))
+        add(lower, net, "below", track(nbias, net, -2000 - 700 * index))
     for net, cascode in (("outn", "oa"), ("outp", "ob")):
         add(lower, net, "below", column(ncascodes, cascode, "below"))
     for net in ("sa", "sb"):
@@ -211,8 +219,8 @@ def channel_pins(draw, placed, channels):
     add(lower, "vcn", "below", column(nbias, "vcn", "below"))
     add(lower, "cmfb", "below", track(sinks, "cmfb", 8240))
     add(lower, "cmfb", "below", column(diode, "cmfb", "below"))
-    add(lower, "vbp", "below", track(nbias, "vbp", 44000))
-    add(lower, "vcp", "below", track(nbias, "vcp", 46000))
+    add(lower, "vbp", "below", track(nbias, "vbp", -4800))
+    add(lower, "vcp", "below", track(nbias, "vcp", -5500))
     add(lower, "vdd", "below", track(degen, "vdd", 12000))
     for tile, x in ((pair, pair.local_x(8850)), (sense_p, sense_p.local_x(9240)), (sense_n, sense_n.local_x(9240))):
         add(lower, "vss", "above", ring_pad(draw, tile, "above", x))

@@ -9,7 +9,7 @@ resistor-ladder VGA.
 
 The tiles are the NMOS input pair `gt_pair`, the PMOS current mirror `gt_mirror` and the
 unit-resistor array `gt_resarray`. The first block is the folded-cascode OTA `gt_ota`, whose
-circuit is built from tile circuits and signed off on its schematic until its layout is drawn.
+circuit and layout are built from the same tiles and which is signed off after extraction.
 Each of its groups is a drawn tile (`gt_ota_pair`, `gt_ota_sources`, `gt_ota_pcascodes`,
 `gt_ota_sinks`, `gt_ota_ncascodes`, `gt_ota_sense`, `gt_ota_diode`, `gt_ota_degen`,
 `gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. Their datasheets are in `doc/tiles.rst`, which also gives
@@ -31,12 +31,15 @@ and the tests with
 
 Both make a Python environment in `build/venv` first. `make` builds every cell into
 `build/gds/CELL.gds` and `build/netlist/CELL.spice`, then runs `signoff run` on every
-configuration in `signoff/`. `gt_ota` has no layout yet, so only its netlist is built. `make test`
-also builds every tile and runs the guard ring check (`python -m garland.checks.rings GDS CELL`)
-on it, and runs the OTA's operating point study, which needs ngspice and the kit under `PDK_ROOT`. `make
+configuration in `signoff/`. `gt_ota` is written as a hierarchical GDS, one cell for each
+tile. `make test` also builds every tile and the OTA and runs the guard ring check
+(`python -m garland.checks.rings GDS CELL`) on them, and runs the OTA's operating point study, which needs ngspice and the kit under `PDK_ROOT`. `make
 gradient` prints the gradient study of the matched tiles. `python -m garland.studies.ota_point
 headroom --corner ss_cold` prints the saturation margin of every device of the OTA over a 1 V
 differential output, and `python -m garland.studies.bode` redraws the OTA's Bode plot.
+`python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp inn` compares the
+routed lengths of the OTA's twin nets, and `python -m garland.studies.floorplan
+build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg` redraws its floorplan.
 
 ## Tools
 
@@ -53,7 +56,7 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
 `signoff run` whole on `signoff/tiles.toml` (with its two planted faults) and on
-`signoff/ota.toml` (with its planted tail fault), prints the gradient study, fails when any of
+`signoff/ota.toml` (with its planted tail and guard ring faults), prints the gradient study, fails when any of
 them fails, and prints `signoff/pending`.
 It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
 the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
