@@ -70,8 +70,9 @@ Findings of the first review
      - medium
      - The fault patch cuts the tail to a quarter of its width (about 5 V/us); a half-width
        patch stays as a listed miss if it passes.
-     - ``ota`` fault ``undersized_tail``, planted and caught on ``slew_rate`` after
-       extraction, since CI run 25. The half-width patch is not written yet.
+     - ``ota`` faults ``undersized_tail`` and ``half_tail`` (every tail finger at half its
+       width), both caught on ``slew_rate`` after extraction in CI run 25, at 3.61 and
+       8.37 V/us.
    * - R7
      - The CI budget counted the tile Monte Carlo rows at one corner while planning three.
      - medium

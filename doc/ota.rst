@@ -142,17 +142,207 @@ outside the array compiler's envelope, a count outside its range and a size off 
 naming the parameter and its bound. The tail ratio is 4 or 8, since each side of the source,
 sink and cascode tiles is four units of equal fingers.
 
+Results after extraction
+------------------------
+
+The figures come from CI run 25: ``.ci/run`` on a clean clone of commit ``e53be8d``, with an
+empty ``HOME``, on two cores, on 2026-12-25. In it ``signoff run signoff/ota.toml`` judged every
+row on the netlist that Magic extracts from the layout with its wiring capacitance
+(``parasitics = "c"``). Each row is the worst over the seven corners of the specification, and
+the ``ac``, ``dc`` and ``tran`` rows are the worst over input common modes of 1.2, 1.6 and
+2.0 V. The offset is the 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold,
+with the worst of the three common modes taken in each sample. The schematic column is
+schematic run 3, named in the next section.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 18 16 18
+
+   * - Row
+     - Extracted, worst (corner)
+     - Schematic
+     - Limit
+     - Design target
+   * - ``dc_gain``
+     - 75.58 dB (ff_hot)
+     - 75.6 dB
+     - at least 60 dB
+     - 70 dB
+   * - ``gbw``
+     - 17.26 MHz (ss_hot)
+     - 18.3 MHz
+     - at least 5 MHz
+     - 10 MHz
+   * - ``phase_margin``
+     - 66.45 deg (ss_cold)
+     - 70.8 deg
+     - at least 60 deg
+     - 70 deg
+   * - ``offset``
+     - 2.50 mV, 3 sigma (ss_hot)
+     - 2.36 mV
+     - within 4 mV
+     - 2.4 mV
+   * - ``supply_current``
+     - 146.97 uA (ff_cold)
+     - 147.0 uA
+     - at most 250 uA
+     - 150 uA
+   * - ``slew_rate``
+     - 21.02 V/us (ss_cold)
+     - 22.15 V/us
+     - at least 10 V/us
+     - 15 V/us
+   * - ``cm_phase_margin``
+     - 58.62 deg (ff_cold)
+     - 61.8 deg
+     - at least 45 deg
+     - 60 deg
+   * - ``startup``
+     - 18.16 mV (ss_hot)
+     - 18.2 mV
+     - within 50 mV
+     - 20 mV
+   * - ``input_noise`` (stretch)
+     - 21.94 nV/rtHz (ss_hot), missed
+     - 21.9 nV/rtHz
+     - at most 20 nV/rtHz
+     -
+   * - ``area`` (stretch)
+     - 44,482 um2, missed
+     -
+     - at most 20,000 um2
+     -
+
+Every binding row is met after extraction. The wiring (2307 fF in all, 85.7 fF on each output)
+takes 4.4 degrees of phase margin at ss_cold, 1.0 MHz of GBW at ss_hot and 3.2 degrees of
+common-mode phase margin at ff_cold. Three figures now miss their design targets while meeting
+their limits. The phase margin is 66.4 degrees against 70, the common-mode phase margin 58.6
+degrees against 60, and the offset keeps 37.6 % of margin against the 40 % that the design
+review asks of a Monte Carlo row. The extraction does not move the operating point, so the
+offset moved from 2.36 to 2.50 mV only because the extracted netlist lists its devices in
+another order and each draws other random numbers (see the offset below). The planted faults
+were caught in the same run: ``undersized_tail`` at 3.61 V/us (ss_hot), ``half_tail``, with
+every tail finger at half its width, at 8.37 V/us (ss_cold), and ``missing_guard_ring`` by
+the guard ring check, which exited with 1 and printed ``not enclosed``.
+
+Three more figures check the extracted results by other means:
+
+* The GBW against a hand figure:
+  ``python -m garland.studies.ota_point gbw --corner tt --extracted NETLIST``, with the
+  netlist that CI run 25 extracted. gm of one input side at the schematic's operating point is
+  312.9 uS, and the extracted netlist holds 85.7 fF of wiring on each output, so
+  gm / (2 pi 2.0857 pF) = 23.87 MHz, against 23.33 MHz from the ``ac`` bench on the extracted
+  netlist at 1.6 V (a ratio of 0.977).
+* The phase margin against a second run: ``python -m garland.studies.bode --corner ss_cold
+  --vicm 2.0 --extracted NETLIST`` gave 66.4 degrees at 29.56 MHz, the row's worst point, and
+  drew ``doc/ota_bode_extracted.svg``.
+* The offset statistic against a second computation:
+  ``python -m garland.studies.offsets build/signoff/ota/spec/dc --svg doc/ota_offset.svg``
+  reads the 90 Monte Carlo runs of CI run 25 and gives 3-sigma bounds about the mean of
+  -2.497 to +2.490 mV at ss_hot, signoff's figure.
+
+.. image:: ota_bode_extracted.svg
+
+Extraction with wire resistance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With ``parasitics = "rc"`` the extracted netlist holds 71359 resistors. The ``ac`` bench at
+ss_hot took 5 min 1 s on one core on it, where the whole bench at tt took 6.7 s on the
+``"c"`` netlist. Both are design runs on the layout as it stood just before commit
+``1563813``, and are not kept. The ``"rc"`` run
+gave a GBW of 17.24 MHz and a phase margin of 68.07 degrees at worst, against 17.26 MHz and
+68.42 degrees at ss_hot on the ``"c"`` netlist, so the wire resistance costs about 0.35 degrees.
+Seven corners of every bench and 90 Monte Carlo runs on ``"rc"`` would not fit the hour that CI
+has on two cores, so ``signoff/ota.toml`` extracts with ``"c"`` and says why.
+
+Offset
+~~~~~~
+
+The ``dc`` bench without mismatch gives the offset of the layout alone. On the ``"c"``
+netlist of CI run 25 it is under 1.1e-5 uV at every corner, numerical noise, because that
+netlist carries no wire resistance. On the ``"rc"`` netlist
+(``signoff sim`` of the ``dc`` bench with ``--samples 0`` and a copy of
+``signoff/ota.toml`` that asks for ``"rc"``, on commit ``e53be8d``) it is 0.57 uV at tt,
+0.48 uV at ss_hot and 0.67 uV at ff_cold. The random offset has a sigma of 0.80, 0.83 and
+0.78 mV at those corners, over a thousand times more, so the layout's symmetry leaves the offset
+to mismatch alone. The histogram holds the 90 samples of CI run 25.
+
+.. image:: ota_offset.svg
+
+Crossings
+~~~~~~~~~
+
+The specification's corners already hold four of the crossings (ss_cold at -40 C and 2.97 V,
+ff_hot at 125 C and 2.97 V, sf and fs). The fifth, ss at -40 C and 3.63 V, was run once outside
+CI with ``signoff sim signoff/ota.toml BENCH --corner ss_cold --at vdd=3.63 --samples 0`` for
+the ``ac``, ``dc``, ``tran``, ``cmloop``, ``startup`` and ``noise`` benches, on the extracted
+layout of commit ``e53be8d``. ``python -m garland.studies.crossings signoff/ota.limits.toml``
+with the value tables of CI run 25 and of those runs gives the worst value of each row:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 15 17 15 15 15
+
+   * - Row
+     - ss, -40 C, 2.97 V
+     - ss, -40 C, 3.63 V
+     - ff, 125 C, 2.97 V
+     - sf
+     - fs
+   * - ``dc_gain`` (dB)
+     - 76.41
+     - 78.38
+     - 75.58
+     - 78.29
+     - 77.19
+   * - ``gbw`` (MHz)
+     - 26.53
+     - 26.62
+     - 17.54
+     - 22.37
+     - 21.59
+   * - ``phase_margin`` (deg)
+     - 66.45
+     - 66.63
+     - 68.47
+     - 67.43
+     - 67.64
+   * - ``supply_current`` (uA)
+     - 146.5
+     - 147.3
+     - 146.1
+     - 146.3
+     - 146.9
+   * - ``slew_rate`` (V/us)
+     - 21.02
+     - 21.08
+     - 21.17
+     - 21.17
+     - 21.23
+   * - ``cm_phase_margin`` (deg)
+     - 66.79
+     - 61.83
+     - 70.32
+     - 65.42
+     - 65.94
+   * - ``startup`` (mV)
+     - 13.71
+     - 4.527
+     - 12.22
+     - 6.042
+     - 9.017
+
+Every row holds at every crossing, so no corner was added.
+
 Results on the schematic
 ------------------------
 
-The figures come from schematic run 3: ``signoff run signoff/ota.toml`` whole on commit
-``101e683``, on 2026-12-25, on six cores. CI run 20 (commit ``3a41848``, the same circuit)
-gave the same figures, since every simulation has a fixed seed. Each row is the worst over the
-seven corners of the specification, and the ``ac``, ``dc`` and ``tran`` rows are the worst over
-input common modes of 1.2, 1.6 and 2.0 V. The offset is the
-3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three
-common modes taken in each sample. Signoff holds each row to the schematic in its item
-``ROW/schematic``, and the row itself stays in ``signoff/pending`` until the layout is extracted.
+These figures come from schematic run 3: ``signoff run signoff/ota.toml`` whole on commit
+``101e683``, on 2026-12-25, on six cores, before the layout existed. CI run 20 (commit
+``3a41848``, the same circuit) gave the same figures, since every simulation has a fixed seed.
+Corners, common modes and samples are those of the extracted results above. Until the layout
+existed, signoff held each row to the schematic in its item ``ROW/schematic``.
 
 .. list-table::
    :header-rows: 1
@@ -226,7 +416,7 @@ Four more figures back the table:
   ``python -m garland.studies.ota_point cmloop --corner ff_cold`` cuts the loop at the mirror
   that feeds the sink diode and reads the returned current. On commit ``101e683`` it gave 61.59
   degrees against the bench's 61.76. A test holds the two within 2 degrees.
-* The fault ``undersized_tail`` (every tail finger at a quarter of its width) fails the item
+* The fault ``undersized_tail`` (every tail finger at a quarter of its width) failed the item
   ``slew_rate/schematic`` in the same run, at 3.94 V/us (ss_hot).
 
 The ``dc`` bench also prints the output common-mode error at each input common mode
@@ -341,8 +531,9 @@ and ``inn``. The routing inside the tiles is not counted, and the tiles are mirr
 Using the block
 ---------------
 
-Build the netlist with ``make`` (or ``python -m garland.build build gt_ota``) and instantiate
-the subcircuit by its ports:
+Build the GDS and the netlist with ``make`` (or ``python -m garland.build build gt_ota``),
+which writes ``build/gds/gt_ota.gds`` and ``build/netlist/gt_ota.spice``, and instantiate the
+subcircuit by its ports:
 
 .. code-block:: spice
 
@@ -353,10 +544,13 @@ the subcircuit by its ports:
 
 Feed ``ibias`` from a 10 uA source, hold ``vcm`` at the wanted output common mode, and load
 each output with about 2 pF, which sets both the GBW and the phase margin. The benches in
-``benches/ota/`` show the feedback used to measure each figure. To size another OTA, pass an
-``OtaSizes`` to ``ota_circuit``:
+``benches/ota/`` show the feedback used to measure each figure. Reach the ports from above
+the top cell: ``vdd`` and ``vss`` on the met3 rails, and the other ports on the met3 shapes that
+carry their labels. To size another OTA, pass an ``OtaSizes`` to ``ota_views``, which returns
+the layout and the circuit:
 
 .. code-block:: python
 
-   from garland.blocks.ota import OtaSizes, ota_circuit
-   circuit = ota_circuit("my_ota", OtaSizes(tail_ratio=6))
+   from garland.blocks.ota import OtaSizes, ota_views
+   drawing, circuit = ota_views("my_ota", OtaSizes(tail_ratio=8))
+   drawing.write("my_ota", "my_ota.gds")

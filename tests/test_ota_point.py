@@ -163,3 +163,21 @@ def test_cmloop_bench_agrees_with_the_loop_cut_at_the_mirror(tmp_path, monkeypat
     monkeypatch.setattr(ota_point, "RUN", tmp_path)
     bench, direct = ota_point.cmloop("ff_cold")
     assert bench == pytest.approx(direct, abs=2)
+
+
+def test_wiring_capacitance_sums_every_capacitor_on_the_net():
+    print("summing the capacitors on outp of a small extracted netlist")
+    text = "* extracted\nCw1 outp vss 1.5e-15\nCw2 fa outp 2f\nCw3 outn vss 9e-15\nX0 outp a b c model\n"
+    assert ota_point.wiring_capacitance(text, "outp") == pytest.approx(3.5e-15)
+    assert ota_point.wiring_capacitance(text, "outn") == pytest.approx(9e-15)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("Cw1 outn vss 1e-15\n", "no capacitor touches net 'outp'"),
+    ("Cw1 outp vss\n", "has no value"),
+    ("Cw1 outp vss 1.5q\n", "is not a SPICE number"),
+])
+def test_a_garbled_or_missing_capacitance_is_refused(text, words):
+    print(f"reading {text.strip()!r}")
+    with pytest.raises(ValueError, match=words):
+        ota_point.wiring_capacitance(text, "outp")

@@ -93,16 +93,21 @@ def main():
     parser.add_argument("--corner", default="ss_cold")
     parser.add_argument("--vicm", type=float, default=2.0, help="input common mode in V")
     parser.add_argument("--out", default="doc/ota_bode.svg")
+    parser.add_argument("--extracted", help="draw the response of this extracted netlist of gt_ota")
     args = parser.parse_args()
     if args.corner not in corners():
         raise SystemExit(f"bode: no corner {args.corner!r} in the OTA limits")
     corner = corners()[args.corner]
     tag = f"bode_{args.corner}"
-    run(deck(kit_path(), corner, write_netlist(), args.vicm), tag)
+    netlist = Path(args.extracted).resolve() if args.extracted else write_netlist()
+    if not netlist.is_file():
+        raise SystemExit(f"bode: no netlist at {netlist}")
+    run(deck(kit_path(), corner, netlist, args.vicm), tag)
     rows = parse_table((ota_point.RUN / tag / "bode.txt").read_text())
     frequency, margin = unity(rows)
-    title = f"gt_ota schematic at {args.corner} ({corner['vdd']} V, {corner['temp']} C), input common mode {args.vicm} V"
-    command = f"python -m garland.studies.bode at corner {args.corner} and {args.vicm:g} V input common mode"
+    view = "extracted" if args.extracted else "schematic"
+    title = f"gt_ota {view} at {args.corner} ({corner['vdd']} V, {corner['temp']} C), input common mode {args.vicm} V"
+    command = f"python -m garland.studies.bode on the {view} netlist at corner {args.corner} and {args.vicm:g} V input common mode"
     Path(args.out).write_text(svg(rows, title, frequency, margin, command))
     print(f"{args.corner}: gain {rows[0][1]:.1f} dB at {rows[0][0]:g} Hz, unity gain at {frequency / 1e6:.2f} MHz, "
           f"phase margin {margin:.1f} deg; wrote {args.out}")

@@ -209,19 +209,56 @@ def headroom(corner_name):
     return margins
 
 
-def gbw(corner_name):
-    """Compare the ac bench's GBW at 1.6 V input common mode with gm over 2 pi C of the input pair."""
+def gbw(corner_name, extracted=None):
+    """Compare the ac bench's GBW at 1.6 V input common mode with gm over 2 pi C of the input pair.
+
+    With an extracted netlist the bench runs on it, and C adds the mean wiring capacitance of the
+    two outputs. gm is read at the schematic's operating point, which a "c" extraction keeps,
+    because the extraction renames the devices.
+    """
     corner = corners()[corner_name]
     circuit = ota_circuit()
     netlist = write_netlist()
     gm = parse(run(gm_deck(kit_path(), corner, netlist, pair_gm_vectors(circuit)), f"gm_{corner_name}"), ["gm_pair"])["gm_pair"][0]
+    wiring = 0.0
+    if extracted:
+        text = Path(extracted).read_text()
+        wiring = (wiring_capacitance(text, "outp") + wiring_capacitance(text, "outn")) / 2
+        netlist = Path(extracted).resolve()
     bench = parse(run(bench_deck(kit_path(), corner, netlist, AC_BENCH), f"ac_{corner_name}"), ["gbw_mhz"])["gbw_mhz"]
     if len(bench) != 3:
         raise ValueError(f"the ac bench printed {len(bench)} gbw_mhz values, not one at each of 3 common modes")
-    hand = gm / (2 * math.pi * CLOAD) / 1e6
-    print(f"corner {corner_name}: gm of one side {gm * 1e6:.1f} uS, gm / (2 pi 2 pF) = {hand:.2f} MHz, "
-          f"ac bench at 1.6 V = {bench[1]:.2f} MHz, ratio {bench[1] / hand:.3f}")
+    hand = gm / (2 * math.pi * (CLOAD + wiring)) / 1e6
+    print(f"corner {corner_name}: gm of one side {gm * 1e6:.1f} uS, wiring at each output {wiring * 1e15:.1f} fF, "
+          f"gm / (2 pi C) = {hand:.2f} MHz, ac bench at 1.6 V = {bench[1]:.2f} MHz, ratio {bench[1] / hand:.3f}")
     return hand, bench[1]
+
+
+def wiring_capacitance(text, net):
+    """The sum of an extracted netlist's capacitors on a net, in F, counting every other net as ground."""
+    total, found = 0.0, 0
+    for line in text.splitlines():
+        words = line.split()
+        if not words or not words[0].upper().startswith("C"):
+            continue
+        if len(words) < 4:
+            raise ValueError(f"capacitor line {line!r} has no value")
+        if net in words[1:3]:
+            total += spice_number(words[3])
+            found += 1
+    if not found:
+        raise ValueError(f"no capacitor touches net {net!r}")
+    return total
+
+
+def spice_number(word):
+    """A SPICE value with an optional scale suffix, such as 1.2e-15 or 1.2f."""
+    scales = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+    match = re.fullmatch(r"([-+0-9.eE]+)([fpnum]?)", word)
+    try:
+        return float(match.group(1)) * scales.get(match.group(2), 1.0)
+    except (AttributeError, ValueError):
+        raise ValueError(f"{word!r} is not a SPICE number") from None
 
 
 def broken_netlist(circuit):
@@ -284,10 +321,16 @@ def main():
     parser = argparse.ArgumentParser(description="Operating point studies of gt_ota.")
     parser.add_argument("study", choices=["headroom", "gbw", "cmloop"])
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--extracted", help="run the gbw study's bench on this extracted netlist of gt_ota")
     args = parser.parse_args()
     if args.corner not in corners():
         raise SystemExit(f"ota_point: no corner {args.corner!r} in {LIMITS}")
-    {"headroom": headroom, "gbw": gbw, "cmloop": cmloop}[args.study](args.corner)
+    if args.extracted and args.study != "gbw":
+        raise SystemExit("ota_point: only the gbw study takes an extracted netlist")
+    if args.study == "gbw":
+        gbw(args.corner, args.extracted)
+    else:
+        {"headroom": headroom, "cmloop": cmloop}[args.study](args.corner)
 
 
 if __name__ == "__main__":

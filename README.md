@@ -56,7 +56,7 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
 `signoff run` whole on `signoff/tiles.toml` (with its two planted faults) and on
-`signoff/ota.toml` (with its planted tail and guard ring faults), prints the gradient study, fails when any of
+`signoff/ota.toml` (with its two tail faults and its guard ring fault), prints the gradient study, fails when any of
 them fails, and prints `signoff/pending`.
 It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
 the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
@@ -72,6 +72,8 @@ run 1, and each of its 37 ngspice runs slows with them.
 | CI run 14: clean clone of commit `aa7204d`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 12 min 3 s, of which 557 s in the tiles' `spec` check and 121 s in the OTA's `spec` and `faults` checks |
 | CI run 17: clean clone of commit `166fd4b`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 13 min 36 s, of which 578 s in the tiles' `spec` check and 163 s in the OTA's `spec` and `faults` checks |
 | CI run 20: clean clone of commit `3a41848`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 15 min 39 s, of which 660 s in the tiles' `spec` check and 215 s in the OTA's `spec` and `faults` checks |
+| CI run 24: clean clone of commit `468abd5`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 17 min 24 s, of which 703 s in the tiles' `spec` check and 257 s in the OTA's `spec` and `faults` checks |
+| CI run 25: clean clone of commit `e53be8d`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 19 min 40 s, of which 724 s in the tiles' `spec` check, 208 s in the OTA's `spec` check on its extracted layout and 153 s in its three faults |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
