@@ -6,7 +6,7 @@ CONFIGS = signoff/tiles.toml signoff/ota.toml
 STUDY = gt_pair gt_pair_inter gt_pair_side gt_mirror gt_mirror_inter gt_mirror_side \
 	gt_ota_pair gt_ota_sources gt_ota_pcascodes gt_ota_sinks gt_ota_ncascodes gt_ota_sense
 
-.PHONY: all cells signoff gradient test clean
+.PHONY: all cells signoff gradient extracted test clean
 
 all: signoff
 
@@ -30,6 +30,10 @@ gradient: cells
 	@for cell in $(STUDY); do \
 		$(PYTHON) -m garland.checks.gradient build/gds/$$cell.gds $$cell || exit 1; \
 	done
+
+# Compare the extracted OTA's GBW at tt with gm over 2 pi C, C holding the extracted output wiring
+extracted: $(VENV)/installed
+	$(PYTHON) -m garland.studies.ota_point gbw --corner tt --extracted build/signoff/ota/netlists/gt_ota.spice --tolerance 0.15
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests

@@ -233,7 +233,8 @@ Three more figures check the extracted results by other means:
   netlist that CI run 25 extracted. gm of one input side at the schematic's operating point is
   312.9 uS, and the extracted netlist holds 85.7 fF of wiring on each output, so
   gm / (2 pi 2.0857 pF) = 23.87 MHz, against 23.33 MHz from the ``ac`` bench on the extracted
-  netlist at 1.6 V (a ratio of 0.977).
+  netlist at 1.6 V (a ratio of 0.977). ``make extracted`` runs the same comparison on the
+  netlist of each CI run and fails beyond 15 %.
 * The phase margin against a second run: ``python -m garland.studies.bode --corner ss_cold
   --vicm 2.0 --extracted NETLIST`` gave 66.4 degrees at 29.56 MHz, the row's worst point, and
   drew ``doc/ota_bode_extracted.svg``.

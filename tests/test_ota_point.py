@@ -181,3 +181,17 @@ def test_a_garbled_or_missing_capacitance_is_refused(text, words):
     print(f"reading {text.strip()!r}")
     with pytest.raises(ValueError, match=words):
         ota_point.wiring_capacitance(text, "outp")
+
+
+@pytest.mark.parametrize("hand, bench, expected", [
+    (20.0, 22.99, True), (20.0, 23.01, False), (20.0, 17.01, True), (20.0, 16.99, False),
+])
+def test_gbw_agreement_holds_just_inside_the_tolerance_above_and_below(hand, bench, expected):
+    print(f"comparing a bench GBW of {bench} MHz with a hand figure of {hand} MHz")
+    assert ota_point.agrees(hand, bench, 0.15) is expected
+
+
+def test_a_gbw_of_zero_is_refused():
+    print("comparing with a hand figure of 0 MHz")
+    with pytest.raises(ValueError, match="can't be compared"):
+        ota_point.agrees(0.0, 20.0, 0.15)

@@ -234,6 +234,13 @@ def gbw(corner_name, extracted=None):
     return hand, bench[1]
 
 
+def agrees(hand, bench, tolerance):
+    """Whether a bench figure lies within a fraction of a hand figure."""
+    if hand <= 0 or bench <= 0:
+        raise ValueError(f"a GBW of {hand} or {bench} MHz can't be compared")
+    return abs(bench / hand - 1) <= tolerance
+
+
 def wiring_capacitance(text, net):
     """The sum of an extracted netlist's capacitors on a net, in F, counting every other net as ground."""
     total, found = 0.0, 0
@@ -322,13 +329,19 @@ def main():
     parser.add_argument("study", choices=["headroom", "gbw", "cmloop"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--extracted", help="run the gbw study's bench on this extracted netlist of gt_ota")
+    parser.add_argument("--tolerance", type=float, help="fail the gbw study when bench over hand is further than this from 1")
     args = parser.parse_args()
     if args.corner not in corners():
         raise SystemExit(f"ota_point: no corner {args.corner!r} in {LIMITS}")
     if args.extracted and args.study != "gbw":
         raise SystemExit("ota_point: only the gbw study takes an extracted netlist")
+    if args.extracted and not Path(args.extracted).is_file():
+        raise SystemExit(f"ota_point: no extracted netlist at {args.extracted}")
     if args.study == "gbw":
-        gbw(args.corner, args.extracted)
+        hand, bench = gbw(args.corner, args.extracted)
+        if args.tolerance is not None and not agrees(hand, bench, args.tolerance):
+            raise SystemExit(f"ota_point: the bench's GBW is {bench / hand:.3f} times the hand figure, "
+                             f"further than {args.tolerance} from 1")
     else:
         {"headroom": headroom, "cmloop": cmloop}[args.study](args.corner)
 

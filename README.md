@@ -56,8 +56,9 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
 `signoff run` whole on `signoff/tiles.toml` (with its two planted faults) and on
-`signoff/ota.toml` (with its two tail faults and its guard ring fault), prints the gradient study, fails when any of
-them fails, and prints `signoff/pending`.
+`signoff/ota.toml` (with its two tail faults and its guard ring fault), prints the gradient study,
+compares the extracted OTA's GBW at tt with gm over 2 pi C (`make extracted`, within 15 %),
+fails when any of them fails, and prints `signoff/pending`.
 It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
 the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
 run 1, and each of its 37 ngspice runs slows with them.
