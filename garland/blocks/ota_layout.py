@@ -5,6 +5,7 @@ from dataclasses import dataclass
 import klayout.db as db
 
 from garland.array import VIA1, VIA2, via
+from garland.blocks import ota
 from garland.cells import ota_tiles
 from garland.geometry import Drawing
 from garland.ring import TAP_WIDTH
@@ -235,12 +236,8 @@ def channel_pins(draw, placed, channels):
     return upper, lower
 
 
-
-
 def tile_drawings(name, sizes):
     """Draw each tile of the OTA at its sizes, with the cell names that the circuit gives them."""
-    from garland.blocks import ota
-
     drawn = {"pair": ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
                                                nf=sizes.pair_nf)[0]}
     for key, (w, l, nf) in ota.finger_sizes(sizes).items():
@@ -268,7 +265,7 @@ def ota_layout(name, sizes):
     for key, plan in plans.items():
         draw_channel(draw, plan, channels[key][0])
     draw_rails(draw, placed)
-    label_ports(draw, placed, plans, channels)
+    label_ports(draw, placed, channels)
     return draw
 
 
@@ -307,7 +304,7 @@ def draw_rails(draw, placed):
             draw.rect("met3", x - DROP_WIDTH // 2, bottom - RAIL_WIDTH // 2, x + DROP_WIDTH // 2, y + PAD // 2)
 
 
-def label_ports(draw, placed, plans, channels):
+def label_ports(draw, placed, channels):
     """Label the inputs on stubs from the pair's gates, the outputs on their feedthroughs, vcm on
     its track and ibias on the bias stack's column."""
     pair = placed["pair"]
