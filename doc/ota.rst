@@ -511,11 +511,26 @@ vertical met3 drop and via2 (``garland/route.py``). The router folds the right h
 left, gives a net and its mirror twin one track, assigns the tracks by the left-edge rule with
 the vertical constraints of the drops, and gives each net that crosses the axis a track of its
 own. It refuses a vertical-constraint cycle rather than break it with a dogleg, and refuses a
-pin off the grid, a net with one pin and two drops closer than the met3 pitch. A drop reaches
-a tile's met3 column at its end, or a met2 track at a point clear of the tile's columns. Seven
-met3 feedthroughs over the input pair carry ``outn``, ``outp``, ``vdd``, ``vbp``, ``vcn``,
+pin off the grid, a net with one pin and two drops closer than the met3 pitch. Seven met3
+feedthroughs across the middle band carry ``outn``, ``outp``, ``vdd``, ``vbp``, ``vcn``,
 ``vcp`` and ``cmfb`` from one channel to the other. The middle band's rings reach ``vss``
 through the lower channel and the ring of ``gt_ota_ncascodes``.
+
+The x of every drop, feedthrough and strap is chosen before routing
+(``DropPlanner`` in ``garland/blocks/ota_layout.py``). A drop onto a tile's met3 column lies on
+the column. A drop onto a met2 track, a ring pad, a feedthrough and a strap each take the free
+point nearest a preferred one, which keeps the met3 spacing from every tile's met3 and from
+every other net's wire, and the router's drop pitch from the other drops on its side of the
+channel. It keeps that pitch from the drops on the other side too wherever it can, so that the
+router needs few vertical constraints. The side tiles of the top and bottom bands move outwards
+until their met3 clears the columns whose drops pass them. Where a column's drop runs into the
+met3 of a tile that cannot move (the sources' columns over the PMOS cascodes, or the sinks'
+under the NMOS cascodes), the layout refuses the sizes with an error that names both tiles and
+the sizes of ``OtaSizes`` that place them.
+
+``python -m garland.studies.ota_envelope --points N --out FOLDER`` lays the OTA out with each
+size of ``OtaSizes`` at N points of its range (both bounds included) and the others at the
+design's values, and writes a configuration for the DRC and LVS of every layout. ENVELOPE_RUNS
 
 ``vdd`` and ``vss`` are 3 um met3 rails along the top and bottom edges, and the rings next to
 them are strapped to them through a via stack. The ports are labelled in the top cell on met3:

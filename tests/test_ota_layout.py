@@ -2,13 +2,14 @@
 
 import subprocess
 import sys
+from dataclasses import fields
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from garland.blocks import ota_layout
-from garland.blocks.ota import OtaSizes
+from garland.blocks.ota import OtaSizes, bounds, ota_views
 from garland.build import build
 from garland.checks import twins
 from garland.checks.rings import CheckError
@@ -61,14 +62,43 @@ def test_the_ring_check_passes_on_the_block(gds):
     assert "gt_ota_nbias: 23 NMOS gates" in result.stdout
 
 
-def test_a_drop_that_misses_its_track_is_refused():
-    print("asking for a drop past the end of the degeneration's vdd track")
+def test_a_pin_that_a_tile_does_not_have_is_refused():
+    print("asking for the degeneration's vbp pin and for a met3 column on its met2 track")
     tiles = ota_layout.tile_drawings("gt_ota", OtaSizes())
     placed, _ = ota_layout.floorplan(tiles, (20000, 20000))
-    with pytest.raises(ValueError, match="misses the vdd track"):
-        ota_layout.track(placed["degen"], "vdd", 30000)
     with pytest.raises(ValueError, match="has no met2 or met3 pin labelled 'vbp'"):
-        ota_layout.track(placed["degen"], "vbp", 1000)
+        ota_layout.track(placed["degen"], "vbp", "below", "lower", 1000)
+    with pytest.raises(ValueError, match="vdd is on met2, not on a met3 column"):
+        ota_layout.column(placed["degen"], "vdd", "below", "lower")
+
+
+def test_a_preferred_point_off_the_track_is_moved_onto_it():
+    print("placing a drop whose preferred point lies past the end of its range")
+    tiles = ota_layout.tile_drawings("gt_ota", OtaSizes())
+    placed, channels = ota_layout.floorplan(tiles, (20000, 20000))
+    planner = ota_layout.DropPlanner(placed, channels)
+    landing = ota_layout.track(placed["degen"], "vdd", "below", "lower", 1000)
+    landing.prefer = landing.high + 50000
+    assert landing.low <= planner.place(landing).x <= landing.high
+
+
+# every bound of OtaSizes builds, or is refused where two stacked tiles put their columns in line
+REFUSED = {("source_l", 500): "the fa column of sources lies in line with met3 of pcascodes",
+           ("sink_l", 500): "the sa column of sinks lies in line with met3 of ncascodes"}
+BOUNDS = [(item.name, value) for item in fields(OtaSizes) for value in bounds(item.name)
+          if not (item.name in ("pair_units", "tail_ratio") and value % 4)]
+
+
+@pytest.mark.parametrize("name, value", BOUNDS)
+def test_every_bound_of_the_sizes_is_laid_out_or_refused_by_name(name, value):
+    print(f"laying out gt_ota with {name} = {value}")
+    if (name, value) in REFUSED:
+        with pytest.raises(ValueError, match=REFUSED[(name, value)]) as refusal:
+            ota_views("gt_ota", OtaSizes(**{name: value}))
+        assert name in str(refusal.value)
+    else:
+        drawing, circuit = ota_views("gt_ota", OtaSizes(**{name: value}))
+        assert len(drawing.instances) == 11 and circuit.ports[0] == "vdd"
 
 
 # the twin length measurement
@@ -120,3 +150,13 @@ def test_a_missing_label_or_file_is_refused(tmp_path):
     result = subprocess.run([sys.executable, "-m", "garland.checks.twins", str(garbled), "net", "a", "b"],
                             cwd=ROOT, capture_output=True, text=True)
     assert result.returncode == 2 and "is not a GDS file" in result.stderr
+
+
+def test_the_scan_takes_both_bounds_and_even_points():
+    print("listing the scan's points for a length, a count and the tail ratio")
+    from garland.studies import ota_envelope
+    assert ota_envelope.values("source_l", 2) == [500, 20000]
+    assert ota_envelope.values("source_l", 3) == [500, 10250, 20000]
+    assert ota_envelope.values("cmfb_nf", 2) == list(range(1, 9))
+    assert ota_envelope.values("tail_ratio", 5) == [4, 8]
+    assert ota_envelope.main(["--points", "1"]) == 2
