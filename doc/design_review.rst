@@ -71,8 +71,8 @@ Findings of the first review
      - The fault patch cuts the tail to a quarter of its width (about 5 V/us); a half-width
        patch stays as a listed miss if it passes.
      - ``ota`` faults ``undersized_tail`` and ``half_tail`` (every tail finger at half its
-       width), both caught on ``slew_rate`` after extraction in CI run 25, at 3.61 and
-       8.37 V/us.
+       width), both caught on ``slew_rate`` after extraction in CI run 29, at 3.60 and
+       8.35 V/us.
    * - R7
      - The CI budget counted the tile Monte Carlo rows at one corner while planning three.
      - medium
@@ -175,8 +175,8 @@ runs that cover them.
      - Tests of the ring check in ``tests/test_rings.py``: a block whose tile has no ring,
        placed inside its neighbour's loop or the block's, and a ringed tile placed inside
        another tile's ring or a ring of the block. The ``tiles`` and ``ota`` faults
-       ``missing_guard_ring`` are caught by the check, the ``ota`` one on ``gt_ota`` since
-       CI run 25.
+       ``missing_guard_ring`` are caught by the check, the ``ota`` one on ``gt_ota`` in
+       CI runs 25 and 29.
    * - F2
      - On a clean checkout the behavioural model is never compiled, so the ``behaviour``
        bench finds no .osdi and the ``model_*`` rows cannot run.
@@ -211,8 +211,8 @@ runs that cover them.
      - The left half is routed with its vertical constraints and mirrored, and nets that
        cross the axis get a centred track of their own.
      - ``tests/test_route.py`` and the twin-length tests of ``tests/test_ota_layout.py``.
-       ``gt_ota`` passed DRC and LVS in CI run 25, with ``outp`` and ``outn`` routed over
-       227.35 um each.
+       ``gt_ota`` passed DRC and LVS in CI run 29, with ``outp`` and ``outn`` routed over
+       230.35 um each on its commit ``219c070``.
    * - F6
      - A pair of 400 um2 a side gives 1.74 mV at 3 sigma by hand, a margin of 30 % against the
        2.5 mV limit, short of 40 %.

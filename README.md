@@ -75,6 +75,7 @@ run 1, and each of its 37 ngspice runs slows with them.
 | CI run 20: clean clone of commit `3a41848`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 15 min 39 s, of which 660 s in the tiles' `spec` check and 215 s in the OTA's `spec` and `faults` checks |
 | CI run 24: clean clone of commit `468abd5`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 17 min 24 s, of which 703 s in the tiles' `spec` check and 257 s in the OTA's `spec` and `faults` checks |
 | CI run 25: clean clone of commit `e53be8d`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 19 min 40 s, of which 724 s in the tiles' `spec` check, 208 s in the OTA's `spec` check on its extracted layout and 153 s in its three faults |
+| CI run 29: clean clone of commit `219c070`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 15 min 44 s, of which 553 s in the tiles' `spec` check, 171 s in the OTA's `spec` check on its extracted layout and 99 s in its three faults |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
