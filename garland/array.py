@@ -496,12 +496,17 @@ def join_gates(draw, plan, groups, columns):
 
 def join_source_to_ring(draw, plan, tracks):
     """Run each row's source track out to both sides of the ring and drop a via onto its strap."""
-    left, right = -RING_MARGIN - TAP_WIDTH, plan.width + RING_MARGIN + TAP_WIDTH
     for y in (plan.lower, plan.upper):
-        y1, y2 = tracks[(y, "s")]
-        draw.rect("met2", left, y1, right, y2)
-        for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
-            via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
+        track_to_ring(draw, -RING_MARGIN, plan.width + RING_MARGIN, tracks[(y, "s")])
+
+
+def track_to_ring(draw, inner_left, inner_right, track):
+    """Run a met2 track out to both sides of a ring whose inner edges are given, with a via1 onto each side."""
+    left, right = inner_left - TAP_WIDTH, inner_right + TAP_WIDTH
+    y1, y2 = track
+    draw.rect("met2", left, y1, right, y2)
+    for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
+        via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
 
 
 def label_pins(draw, plan, groups, sources, columns):
@@ -771,14 +776,9 @@ def join_stack_nets(draw, nets, columns):
 
 def join_stack_rail(draw, rows, inner, rail):
     """Run each row's rail track out to both sides of the ring and drop a via onto its strap."""
-    left, right = inner[0] - TAP_WIDTH, inner[2] + TAP_WIDTH
     for row in rows:
-        if rail not in row.tracks.spans:
-            continue
-        y1, y2 = row.strip_track(rail)
-        draw.rect("met2", left, y1, right, y2)
-        for x in (left + TAP_WIDTH // 2, right - TAP_WIDTH // 2):
-            via(draw, "via1", VIA1, snap(x), snap((y1 + y2) // 2))
+        if rail in row.tracks.spans:
+            track_to_ring(draw, inner[0], inner[2], row.strip_track(rail))
 
 
 def label_stack_pins(draw, nets, columns, ports, rail):

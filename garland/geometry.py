@@ -56,9 +56,6 @@ class Drawing:
 
     def place(self, name, drawing, trans=None):
         """Place another drawing as an instance of a cell of its own, moved by a klayout.db.Trans."""
-        for known, other, _ in self.instances:
-            if known == name and other is not drawing:
-                raise ValueError(f"two different drawings are placed as cell {name!r}")
         self.instances.append((name, drawing, trans or db.Trans()))
 
     def region(self, layer):
@@ -100,9 +97,11 @@ class Drawing:
             top.shapes(index).insert(db.Text(text, db.Trans(x, y)))
         for name, drawing, trans in sorted(self.instances, key=lambda item: (item[0], str(item[2]))):
             if name not in cells:
-                cells[name] = layout.create_cell(name)
-                drawing.fill(layout, cells[name], cells)
-            top.insert(db.CellInstArray(cells[name].cell_index(), trans))
+                cells[name] = (layout.create_cell(name), drawing)
+                drawing.fill(layout, cells[name][0], cells)
+            elif cells[name][1] is not drawing:
+                raise ValueError(f"two different drawings are placed as cell {name!r}")
+            top.insert(db.CellInstArray(cells[name][0].cell_index(), trans))
 
 
 def snap_down(value):

@@ -118,3 +118,24 @@ def test_unknown_cell_fails_the_build(tmp_path):
     )
     assert result.returncode != 0
     assert "unknown cell 'nokit'" in result.stderr
+
+
+def test_a_placed_drawing_becomes_one_cell_and_a_second_drawing_of_its_name_is_refused(tmp_path):
+    print("placing one drawing twice, then another drawing under the same name one level down")
+    from garland.geometry import Drawing
+    leaf, other = Drawing(), Drawing()
+    leaf.rect("met1", 0, 0, 1000, 1000)
+    other.rect("met2", 0, 0, 1000, 1000)
+    top = Drawing()
+    top.place("leaf", leaf)
+    top.place("leaf", leaf, db.Trans(5000, 0))
+    top.write("top", tmp_path / "top.gds")
+    layout = db.Layout()
+    layout.read(str(tmp_path / "top.gds"))
+    assert sorted(cell.name for cell in layout.each_cell()) == ["leaf", "top"]
+    assert layout.top_cell().bbox() == db.Box(0, 0, 6000, 1000)
+    middle = Drawing()
+    middle.place("leaf", other)
+    top.place("middle", middle)
+    with pytest.raises(ValueError, match="two different drawings are placed as cell 'leaf'"):
+        top.write("top", tmp_path / "clash.gds")

@@ -34,10 +34,13 @@ STRAPS = {"sources": 0, "pcascodes": 0, "pbias": 40000, "sinks": 0, "ncascodes":
 
 # The sizes of OtaSizes that set each tile's columns
 TILE_SIZES = {
-    "pair": ("pair_w", "pair_l", "pair_nf"), "sense_p": ("cmfb_w", "cmfb_l", "cmfb_nf"), "sense_n": ("cmfb_w", "cmfb_l", "cmfb_nf"),
-    "sources": ("source_w", "source_l"), "pcascodes": ("pcascode_w", "pcascode_l"), "sinks": ("sink_w", "sink_l"),
-    "ncascodes": ("ncascode_w", "ncascode_l"), "pbias": ("load_w", "load_l", "source_l", "pcascode_l", "pgen_l"),
-    "nbias": ("nbias_w", "nbias_l", "ngen_l"), "diode": ("sink_l", "ncascode_l"), "degen": ("degen_w", "degen_l"),
+    "pair": ("pair_w", "pair_l", "pair_nf", "pair_units"), "sense_p": ("cmfb_w", "cmfb_l", "cmfb_nf"),
+    "sense_n": ("cmfb_w", "cmfb_l", "cmfb_nf"), "sources": ("source_w", "source_l", "tail_ratio"),
+    "pcascodes": ("pcascode_w", "pcascode_l", "tail_ratio"), "sinks": ("sink_w", "sink_l", "tail_ratio"),
+    "ncascodes": ("ncascode_w", "ncascode_l", "tail_ratio"),
+    "pbias": ("load_w", "load_l", "source_w", "source_l", "pcascode_w", "pcascode_l", "pgen_w", "pgen_l", "tail_ratio"),
+    "nbias": ("nbias_w", "nbias_l", "ngen_w", "ngen_l", "tail_ratio"),
+    "diode": ("sink_w", "sink_l", "ncascode_w", "ncascode_l", "tail_ratio"), "degen": ("degen_w", "degen_l"),
 }
 
 # Drops keep this far from a ring's corners, and the planner tries points this far apart
@@ -209,9 +212,7 @@ def land(placed, net, side, channel, x, name=None):
     """A drop onto a net's met3 column, or onto its met2 track where the net has a single track."""
     metal, _, _ = placed.pin(net)
     if metal == "met3":
-        found = column(placed, net, side, channel)
-        found.net = name or net
-        return found
+        return renamed(column(placed, net, side, channel), name or net)
     return track(placed, net, side, channel, x, name)
 
 
@@ -244,13 +245,18 @@ class DropPlanner:
             return top, landing.y + PAD // 2
         return landing.y - PAD // 2, bottom
 
+    def blocking(self, x, span, target=None):
+        """The tiles whose met3, other than the target, a met3 wire at x over the span would come too near."""
+        room = db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1]).enlarged(rule("m3.2") - 1, 0)
+        return sorted({name for name, obstacle in self.obstacles
+                       if (target is None or obstacle != target) and room.overlaps(obstacle.enlarged(0, rule("m3.2") - 1))})
+
     def free(self, net, x, span, target, claims, strict):
         """Whether a met3 wire at x over the span keeps its spacing to everything placed so far, and
         its channel pins keep the drop pitch."""
+        if self.blocking(x, span, target):
+            return False
         room = db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1]).enlarged(rule("m3.2") - 1, 0)
-        for _, obstacle in self.obstacles:
-            if (target is None or obstacle != target) and room.overlaps(obstacle.enlarged(0, rule("m3.2") - 1)):
-                return False
         for other_net, wire in self.wires:
             if other_net != net and room.overlaps(wire.enlarged(0, rule("m3.2") - 1)):
                 return False
@@ -282,18 +288,11 @@ class DropPlanner:
                         return x
         raise ValueError(f"{net}: every drop between x = {low} and {high} nm would touch another net's metal")
 
-    def in_line(self, landing):
-        """The tiles whose met3 lies in the way of a column's drop, which cannot move."""
-        span = self.span(landing)
-        room = db.Box(landing.low - DROP_WIDTH // 2, span[0], landing.low + DROP_WIDTH // 2, span[1]).enlarged(rule("m3.2") - 1, 0)
-        return sorted({name for name, obstacle in self.obstacles
-                       if obstacle != landing.target and room.overlaps(obstacle.enlarged(0, rule("m3.2") - 1))})
-
     def place(self, landing):
         """Place one landing's drop and return its router pin."""
         owner = landing.owner
         if owner and landing.low == landing.high:
-            others = self.in_line(landing)
+            others = self.blocking(landing.low, self.span(landing), landing.target)
             if others:
                 sizes = ", ".join(sorted({size for key in (owner, *others) for size in TILE_SIZES[key]}))
                 raise ValueError(f"the {landing.net} column of {owner} lies in line with met3 of {', '.join(others)}, "
@@ -394,11 +393,11 @@ def renamed(landing, net):
 
 
 def pair_interior(pair):
-    """The x range over the pair between its met3 columns, where a feedthrough may cross it."""
-    columns = sorted(pair.trans * polygon.bbox() for polygon in pair.drawing.region("met3").merged().each())
+    """The x range over the pair between its met3 columns, where a stub may cross it."""
     middle = pair.box().center().x
-    left = max(box.right for box in columns if box.right < middle)
-    right = min(box.left for box in columns if box.left > middle)
+    columns = columns_of(pair.drawing, pair.trans.disp.x)
+    left = max(right for _, right in columns if right < middle)
+    right = min(left for left, _ in columns if left > middle)
     return left + rule("m3.2") + DROP_WIDTH, right - rule("m3.2") - DROP_WIDTH
 
 

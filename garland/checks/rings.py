@@ -166,7 +166,7 @@ def foreign_devices(top):
                 continue
             holes = loops.holes().transformed(trans)
             for other, (guest, guest_trans, kinds) in enumerate(devices):
-                if other == index or guest is cell and guest_trans == trans:
+                if other == index:
                     continue
                 for kind, region in kinds.items():
                     for polygon in in_order(region.transformed(guest_trans).inside(holes)):
