@@ -603,7 +603,7 @@ def mos_stack_array(kind, rows, groups, rail, ports):
     rail. Each row carries a met2 track for every source and drain net over its units and one
     for every gate net above them, with a tap strip between rows. A net with more than one
     track is joined by a met3 column left of the rows, and a port on one track is labelled at
-    its right end. Returns the drawing and (drain, gate, source, body) of every finger.
+    its right end. Returns the drawing and (drain, gate, source, body, w, l) of every finger.
     """
     check_envelope(STACK_ENVELOPE, rows=len(rows))
     placed_rows = plan_stack(kind, rows, groups, rail)
@@ -710,16 +710,18 @@ def stack_ring_box(rows, columns):
 
 
 def place_row(draw, row, groups, rail):
-    """Place the row's units with an end dummy at each side and cover them with the implants."""
+    """Place the row's units with an end dummy at each side and cover them with the implants;
+    return (drain, gate, source, body, w, l) of every finger."""
     fingers = []
+    size = (row.spec.w, row.spec.l)
     for column, letter in enumerate(row.letters):
         draw.add(row.unit.drawing, db.Trans(column * row.pitch_x, row.y))
         for _ in range(row.spec.nf):
             if letter == DUMMY:
-                fingers.append((rail, rail, rail, rail))
+                fingers.append((rail, rail, rail, rail, *size))
             else:
                 group = groups[letter]
-                fingers.append((group.drain, group.gate, group.source or rail, rail))
+                fingers.append((group.drain, group.gate, group.source or rail, rail, *size))
     for layer, enclosure in implants(row.unit.kind):
         draw.rect(layer, -enclosure, row.y - enclosure, row.width + enclosure, row.y + row.spec.w + enclosure)
     return fingers
@@ -799,8 +801,7 @@ def stack_tile(name, ports, kind, rows, groups, rail):
     """Return the drawing of a stack and its circuit, one device for every finger."""
     draw, fingers = mos_stack_array(kind, rows, groups, rail, ports)
     circuit = Circuit(name, ports)
-    sizes = [(row.w, row.l) for row in rows for _ in range((len(row.units) + 2) * row.nf)]
-    for (drain, gate, source, body), (w, l) in zip(fingers, sizes):
+    for drain, gate, source, body, w, l in fingers:
         circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
     return draw, circuit
 

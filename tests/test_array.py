@@ -88,14 +88,18 @@ def build_pair(w=420, l=500, nf=1, rows=("ABBA", "BAAB")):
     return mos_pair_array(NFET, w, l, nf, GROUPS, centred(*rows), "s", "vss")[0]
 
 
-@pytest.mark.parametrize("key, inside, past, words", [
+# Each finger size bound of the MOS arrays: a value on it, one just past it and the refusal
+FINGER_BOUNDS = [
     ("w", 420, 415, "finger width w = 0.415 um is under the array's least of 0.42 um"),
     ("w", 12000, 12005, "finger width w = 12.005 um is over the array's most of 12 um"),
     ("l", 500, 495, "gate length l = 0.495 um is under the array's least of 0.5 um"),
     ("l", 20000, 20005, "gate length l = 20.005 um is over the array's most of 20 um"),
     ("nf", 1, 0, "finger count nf = 0 is under the array's least of 1"),
     ("nf", 32, 33, "finger count nf = 33 is over the array's most of 32"),
-])
+]
+
+
+@pytest.mark.parametrize("key, inside, past, words", FINGER_BOUNDS)
 def test_each_size_bound_builds_inside_and_is_refused_past_it(key, inside, past, words):
     sizes = {"w": 420, "l": 500, "nf": 1}
     build_pair(**{**sizes, key: inside})

@@ -52,6 +52,12 @@ def test_the_worst_is_the_largest_magnitude_in_both_orders(values):
     assert worst(values) == "ss_hot"
 
 
+@pytest.mark.parametrize("values, first", [({"tt": 2.0, "ss_hot": -2.0}, "tt"), ({"ss_hot": -2.0, "tt": 2.0}, "ss_hot")])
+def test_a_tie_in_magnitude_gives_the_first_key(values, first):
+    print(f"taking the worst of {values}, two equal magnitudes")
+    assert worst(values) == first
+
+
 def test_the_spread_matches_a_hand_figure():
     print("taking mean and sigma of 1, 2 and 3 mV")
     assert spread([1.0, 2.0, 3.0]) == pytest.approx((2.0, 1.0, -1.0, 5.0))

@@ -9,7 +9,7 @@ import klayout.db as db
 import pytest
 
 from garland.blocks import ota_layout
-from garland.blocks.ota import OtaSizes, bounds, ota_views
+from garland.blocks.ota import OtaSizes, bounds, ota_views, tile_views
 from garland.build import build
 from garland.checks import twins
 from garland.checks.rings import CheckError
@@ -64,7 +64,7 @@ def test_the_ring_check_passes_on_the_block(gds):
 
 def test_a_pin_that_a_tile_does_not_have_is_refused():
     print("asking for the degeneration's vbp pin and for a met3 column on its met2 track")
-    tiles = ota_layout.tile_drawings("gt_ota", OtaSizes())
+    tiles = {key: drawing for key, (drawing, _) in tile_views("gt_ota", OtaSizes()).items()}
     placed, _ = ota_layout.floorplan(tiles, (20000, 20000))
     with pytest.raises(ValueError, match="has no met2 or met3 pin labelled 'vbp'"):
         ota_layout.track(placed["degen"], "vbp", "below", "lower", 1000)
@@ -74,7 +74,7 @@ def test_a_pin_that_a_tile_does_not_have_is_refused():
 
 def test_a_preferred_point_off_the_track_is_moved_onto_it():
     print("placing a drop whose preferred point lies past the end of its range")
-    tiles = ota_layout.tile_drawings("gt_ota", OtaSizes())
+    tiles = {key: drawing for key, (drawing, _) in tile_views("gt_ota", OtaSizes()).items()}
     placed, channels = ota_layout.floorplan(tiles, (20000, 20000))
     planner = ota_layout.DropPlanner(placed, channels)
     landing = ota_layout.track(placed["degen"], "vdd", "below", "lower", 1000)

@@ -7,6 +7,7 @@ from garland.array import STACK_ENVELOPE, MosGroup, MosRow, mos_stack_array, sta
 from garland.cells import sweep
 from garland.cells.ota_tiles import NFET, PFET, nbias_tile, pbias_tile
 from garland.tech import rule
+from test_array import FINGER_BOUNDS
 
 GROUPS = dict(sweep.STACK_GROUPS)
 PORTS = sweep.STACK_PORTS
@@ -27,13 +28,7 @@ def row(**size):
     return MosRow(sizes["w"], sizes["l"], sizes["nf"], sizes["units"])
 
 
-@pytest.mark.parametrize("key, inside, past, words", [
-    ("w", 420, 415, "finger width w = 0.415 um is under the array's least of 0.42 um"),
-    ("w", 12000, 12005, "finger width w = 12.005 um is over the array's most of 12 um"),
-    ("l", 500, 495, "gate length l = 0.495 um is under the array's least of 0.5 um"),
-    ("l", 20000, 20005, "gate length l = 20.005 um is over the array's most of 20 um"),
-    ("nf", 1, 0, "finger count nf = 0 is under the array's least of 1"),
-    ("nf", 32, 33, "finger count nf = 33 is over the array's most of 32"),
+@pytest.mark.parametrize("key, inside, past, words", FINGER_BOUNDS + [
     ("units", "A", "", "units per row units = 0 is under the array's least of 1"),
     ("units", "ABC" * 8, "ABC" * 8 + "A", "units per row units = 25 is over the array's most of 24"),
 ])

@@ -98,13 +98,6 @@ def bounds(name):
     return COUNTS[name]
 
 
-def input_pair(name, sizes):
-    """The input pair: the gt_pair tile generator at the OTA's sizes."""
-    _, circuit = ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
-                                           nf=sizes.pair_nf)
-    return circuit
-
-
 def finger_sizes(sizes):
     """Finger width, length and count a unit of the source, sink, cascode and CMFB tiles."""
     return {
@@ -116,56 +109,53 @@ def finger_sizes(sizes):
     }
 
 
-def drawn_tiles(name, sizes):
-    """The circuits of the source, sink, cascode and CMFB tiles at the OTA's sizes, by tile."""
-    tiles = {}
+def tile_views(name, sizes):
+    """The drawing and circuit of every tile at the OTA's sizes, by tile.
+
+    The input pair is the gt_pair tile generator at the OTA's sizes; the diode, degeneration and
+    bias devices are stacks.
+    """
+    views = {"pair": ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
+                                               nf=sizes.pair_nf)}
     for key, (w, l, nf) in finger_sizes(sizes).items():
-        _, tiles[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=nf)
-    return tiles
-
-
-def stack_views(name, sizes):
-    """The drawings and circuits of the diode, degeneration and bias stacks at the OTA's sizes, by tile."""
-    return {
-        "diode": ota_tiles.diode_tile(f"{name}_diode", sizes.sink_fingers, (sizes.sink_w, sizes.sink_l),
-                                      (sizes.ncascode_w, sizes.ncascode_l)),
-        "degen": ota_tiles.degen_tile(f"{name}_degen", (sizes.degen_w, sizes.degen_l)),
-        "pbias": ota_tiles.pbias_tile(f"{name}_pbias", sizes.sink_fingers, (sizes.load_w, sizes.load_l),
-                                      (sizes.source_w, sizes.source_l), (sizes.pcascode_w, sizes.pcascode_l),
-                                      (sizes.pgen_w, sizes.pgen_l)),
-        "nbias": ota_tiles.nbias_tile(f"{name}_nbias", sizes.source_fingers, (sizes.nbias_w, sizes.nbias_l),
-                                      (sizes.ngen_w, sizes.ngen_l)),
-    }
-
-
-def stacks(name, sizes):
-    """The circuits of the diode, degeneration and bias stacks, by tile."""
-    return {key: circuit for key, (_, circuit) in stack_views(name, sizes).items()}
+        views[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=nf)
+    views["diode"] = ota_tiles.diode_tile(f"{name}_diode", sizes.sink_fingers, (sizes.sink_w, sizes.sink_l),
+                                          (sizes.ncascode_w, sizes.ncascode_l))
+    views["degen"] = ota_tiles.degen_tile(f"{name}_degen", (sizes.degen_w, sizes.degen_l))
+    views["pbias"] = ota_tiles.pbias_tile(f"{name}_pbias", sizes.sink_fingers, (sizes.load_w, sizes.load_l),
+                                          (sizes.source_w, sizes.source_l), (sizes.pcascode_w, sizes.pcascode_l),
+                                          (sizes.pgen_w, sizes.pgen_l))
+    views["nbias"] = ota_tiles.nbias_tile(f"{name}_nbias", sizes.source_fingers, (sizes.nbias_w, sizes.nbias_l),
+                                          (sizes.ngen_w, sizes.ngen_l))
+    return views
 
 
 def ota_circuit(name=NAME, sizes=None):
     """Return the OTA's circuit, one subcircuit for each tile."""
-    sizes = sizes or OtaSizes()
+    views = tile_views(name, sizes or OtaSizes())
+    return connect(name, {key: circuit for key, (_, circuit) in views.items()})
+
+
+def connect(name, tiles):
+    """Join the tiles' circuits into the OTA."""
     circuit = Circuit(name, PORTS)
 
     # the input pair folds into the sources; side A drives outn, side B outp
-    circuit.instance(input_pair(name, sizes), {
+    circuit.instance(tiles["pair"], {
         "ga": "inp", "gb": "inn", "da": "fa", "db": "fb", "s": "tail", "vss": "vss"})
-    tiles = drawn_tiles(name, sizes)
     circuit.instance(tiles["sources"], {"vbp": "vbp", "fa": "fa", "fb": "fb", "vdd": "vdd"})
     circuit.instance(tiles["pcascodes"], {"vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
     circuit.instance(tiles["sinks"], {"cmfb": "cmfb", "sa": "sa", "sb": "sb", "vss": "vss"})
     circuit.instance(tiles["ncascodes"], {"vcn": "vcn", "sa": "sa", "sb": "sb", "oa": "outn", "ob": "outp", "vss": "vss"})
-    bias = stacks(name, sizes)
-    circuit.instance(bias["diode"], {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
+    circuit.instance(tiles["diode"], {"cmfb": "cmfb", "vcn": "vcn", "vss": "vss"})
 
     # common-mode feedback onto the sinks' gate: each output against vcm in a pair of its own
     for out, left, right in (("outp", "ta", "tb"), ("outn", "tc", "td")):
         circuit.instance(tiles["sense"], {"g": out, "ref": "vcm", "dx": "cx", "dy": "cy", "sa": left, "sb": right, "vss": "vss"})
-    circuit.instance(bias["degen"], {"ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
-    circuit.instance(bias["pbias"], {
+    circuit.instance(tiles["degen"], {"ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
+    circuit.instance(tiles["pbias"], {
         "cx": "cx", "cy": "cy", "cmfb": "cmfb", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vdd": "vdd"})
-    circuit.instance(bias["nbias"], {
+    circuit.instance(tiles["nbias"], {
         "ibias": "ibias", "tail": "tail", "ta": "ta", "tb": "tb", "tc": "tc", "td": "td",
         "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vss": "vss"})
     return circuit
@@ -175,5 +165,6 @@ def ota_views(name=NAME, sizes=None):
     """Return the OTA's layout and its circuit, drawn from the same tiles."""
     from garland.blocks.ota_layout import ota_layout
 
-    sizes = sizes or OtaSizes()
-    return ota_layout(name, sizes), ota_circuit(name, sizes)
+    views = tile_views(name, sizes or OtaSizes())
+    drawings = {key: drawing for key, (drawing, _) in views.items()}
+    return ota_layout(name, drawings), connect(name, {key: circuit for key, (_, circuit) in views.items()})

@@ -4,9 +4,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.array import VIA1, VIA2, via
-from garland.blocks import ota
-from garland.cells import ota_tiles
+from garland.array import VIA1, VIA2, pin, snap, via
 from garland.geometry import Drawing
 from garland.ring import TAP_WIDTH
 from garland.route import DROP_PITCH, DROP_WIDTH, Pin, draw_channel, plan_channel
@@ -247,7 +245,7 @@ class DropPlanner:
 
     def blocking(self, x, span, target=None):
         """The tiles whose met3, other than the target, a met3 wire at x over the span would come too near."""
-        room = db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1]).enlarged(rule("m3.2") - 1, 0)
+        room = wire(x, span).enlarged(rule("m3.2") - 1, 0)
         return sorted({name for name, obstacle in self.obstacles
                        if (target is None or obstacle != target) and room.overlaps(obstacle.enlarged(0, rule("m3.2") - 1))})
 
@@ -256,9 +254,9 @@ class DropPlanner:
         its channel pins keep the drop pitch."""
         if self.blocking(x, span, target):
             return False
-        room = db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1]).enlarged(rule("m3.2") - 1, 0)
-        for other_net, wire in self.wires:
-            if other_net != net and room.overlaps(wire.enlarged(0, rule("m3.2") - 1)):
+        room = wire(x, span).enlarged(rule("m3.2") - 1, 0)
+        for other_net, other in self.wires:
+            if other_net != net and room.overlaps(other.enlarged(0, rule("m3.2") - 1)):
                 return False
         for channel, side in claims:
             for other_net, other_channel, other_side, other_x in self.claims:
@@ -283,7 +281,7 @@ class DropPlanner:
             for step in steps:
                 for x in (prefer + step * CANDIDATE_STEP, prefer - step * CANDIDATE_STEP):
                     if low <= x <= high and self.free(net, x, span, target, claims, strict):
-                        self.wires.append((net, db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])))
+                        self.wires.append((net, wire(x, span)))
                         self.claims += [(net, channel, side, x) for channel, side in claims]
                         return x
         raise ValueError(f"{net}: every drop between x = {low} and {high} nm would touch another net's metal")
@@ -335,11 +333,8 @@ def channel_pins(draw, placed, channels):
     # input stubs over the pair's inner rows, clear of its columns
     inner = pair_interior(pair)
     feeds = {}
-    for port, (gate, prefer, edge) in INPUTS.items():
-        _, _, label = pair.pin(gate)
-        end = pair.box().top if edge == "top" else pair.box().bottom
-        span = (label.y - PAD // 2, end) if edge == "top" else (end, label.y + PAD // 2)
-        feeds[port] = planner.choose(port, inner[0], inner[1], prefer, span)
+    for port, (_, prefer, _) in INPUTS.items():
+        feeds[port] = planner.choose(port, inner[0], inner[1], prefer, input_stub(pair, port)[1])
 
     # feedthroughs across the middle band, over a tile's inner rows or between tiles
     band = [item.box() for item in (pair, sense_p, sense_n)]
@@ -348,7 +343,7 @@ def channel_pins(draw, placed, channels):
     for net, prefer in FEEDTHROUGHS.items():
         x = planner.choose(net, low, high, prefer, span, claims=[("upper", "below"), ("lower", "above")])
         feeds[net] = x
-        draw.rect("met3", x - DROP_WIDTH // 2, channels["lower"][1], x + DROP_WIDTH // 2, channels["upper"][0])
+        drop(draw, x, span)
         pins["upper"].append(Pin(net, x, "below", channels["upper"][0] - COLUMN_LAND, "met3"))
         pins["lower"].append(Pin(net, x, "above", channels["lower"][1] + COLUMN_LAND, "met3"))
 
@@ -379,11 +374,30 @@ def channel_pins(draw, placed, channels):
     movable += [ring_side(tile, "vss", "above", "lower", x) for tile, x in ((pair, 8850), (sense_p, 9240), (sense_n, 9240))]
     movable.append(ring_side(ncascodes, "vss", "below", "lower", -700))
     for landing in movable:
-        pin = planner.place(landing)
+        found = planner.place(landing)
         if landing.layer == "pad":
-            pad(draw, pin.x, pin.y)
-        pins[landing.channel].append(pin)
+            pad(draw, found.x, found.y)
+        pins[landing.channel].append(found)
     return pins["upper"], pins["lower"], feeds, planner
+
+
+def input_stub(pair, port):
+    """The y of an input's gate track and the y range of its stub from there to the pair's edge."""
+    gate, _, edge = INPUTS[port]
+    _, _, label = pair.pin(gate)
+    if edge == "top":
+        return label.y, (label.y - PAD // 2, pair.box().top)
+    return label.y, (pair.box().bottom, label.y + PAD // 2)
+
+
+def wire(x, span):
+    """The box of a met3 drop at x over a y range."""
+    return db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])
+
+
+def drop(draw, x, span):
+    """Draw a met3 drop at x over a y range."""
+    draw.rect("met3", x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])
 
 
 def renamed(landing, net):
@@ -407,20 +421,8 @@ def pad(draw, x, y):
     draw.rect("met2", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
 
 
-def tile_drawings(name, sizes):
-    """Draw each tile of the OTA at its sizes, with the cell names that the circuit gives them."""
-    drawn = {"pair": ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
-                                               nf=sizes.pair_nf)[0]}
-    for key, (w, l, nf) in ota.finger_sizes(sizes).items():
-        drawn[key] = ota_tiles.ota_tile(key, f"{name}_{key}", ota.TILE_UNITS, w=w, l=l, nf=nf)[0]
-    for key, (drawing, _) in ota.stack_views(name, sizes).items():
-        drawn[key] = drawing
-    return drawn
-
-
-def ota_layout(name, sizes):
-    """Place the tiles in three bands, route the two channels, draw the rails and label the ports."""
-    tiles = tile_drawings(name, sizes)
+def ota_layout(name, tiles):
+    """Place the tiles' drawings in three bands, route the two channels, draw the rails and label the ports."""
 
     # plan with roomy channels, then place again with the heights that the plans need
     heights = (40000, 40000)
@@ -451,7 +453,7 @@ def draw_rails(draw, placed, planner):
     top, bottom = max(box.top for box in boxes) + RAIL_GAP, min(box.bottom for box in boxes) - RAIL_GAP
     for net, y in (("vdd", top), ("vss", bottom - RAIL_WIDTH)):
         draw.rect("met3", left, y, right, y + RAIL_WIDTH)
-        pin(draw, net, left, y, right, y + RAIL_WIDTH)
+        pin(draw, "met3", net, left, y, right, y + RAIL_WIDTH)
 
     # straps: each from a pad on the ring's outer side to its rail
     for key, prefer in STRAPS.items():
@@ -464,38 +466,26 @@ def draw_rails(draw, placed, planner):
                            prefer if prefer is not None else snap(ring.center().x), span)
         pad(draw, x, y)
         via(draw, "via2", VIA2, x, y)
-        draw.rect("met3", x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])
+        drop(draw, x, span)
 
 
 def label_ports(draw, placed, channels, feeds, upper):
     """Label the inputs on stubs from the pair's gates, the outputs on their feedthroughs, vcm on
     its drop to the right CMFB pair and ibias on the bias stack's column."""
     pair = placed["pair"]
-    for port, (gate, _, edge) in INPUTS.items():
-        _, _, label = pair.pin(gate)
-        y, x = label.y, feeds[port]
-        end = pair.box().top if edge == "top" else pair.box().bottom
-        span = (y - PAD // 2, end) if edge == "top" else (end, y + PAD // 2)
+    for port, (_, _, edge) in INPUTS.items():
+        (y, span), x = input_stub(pair, port), feeds[port]
         via(draw, "via2", VIA2, x, y)
-        draw.rect("met3", x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])
+        drop(draw, x, span)
+        end = span[1] if edge == "top" else span[0]
         inside = end - 2000 if edge == "top" else end + 2000
-        pin(draw, port, x - DROP_WIDTH // 2, min(end, inside), x + DROP_WIDTH // 2, max(end, inside))
+        pin(draw, "met3", port, x - DROP_WIDTH // 2, min(end, inside), x + DROP_WIDTH // 2, max(end, inside))
     low_top = channels["lower"][1]
     for port in ("outp", "outn"):
         x = feeds[port]
-        pin(draw, port, x - DROP_WIDTH // 2, low_top + 2000, x + DROP_WIDTH // 2, low_top + 4000)
+        pin(draw, "met3", port, x - DROP_WIDTH // 2, low_top + 2000, x + DROP_WIDTH // 2, low_top + 4000)
     vcm = max((found for found in upper if found.net == "vcm"), key=lambda found: found.x)
-    pin(draw, "vcm", vcm.x - DROP_WIDTH // 2, vcm.y + 500, vcm.x + DROP_WIDTH // 2, vcm.y + 1500)
+    pin(draw, "met3", "vcm", vcm.x - DROP_WIDTH // 2, vcm.y + 500, vcm.x + DROP_WIDTH // 2, vcm.y + 1500)
     _, box, _ = placed["nbias"].pin("ibias")
     draw.rect("met3", box.left, box.bottom, box.right, box.bottom + 2000)
-    pin(draw, "ibias", box.left, box.bottom, box.right, box.bottom + 2000)
-
-
-def pin(draw, net, x1, y1, x2, y2):
-    """Label a port on met3 in the top cell."""
-    draw.rect("met3_pin", x1, y1, x2, y2)
-    draw.label("met3_label", net, snap((x1 + x2) // 2), snap((y1 + y2) // 2))
-
-
-def snap(value):
-    return int(round(value / 5)) * 5
+    pin(draw, "met3", "ibias", box.left, box.bottom, box.right, box.bottom + 2000)

@@ -59,7 +59,7 @@ def worst(values):
     """The key whose value is largest in magnitude; the first such key on a tie."""
     if not values:
         raise StudyError("no value to take the worst of")
-    return max(values, key=lambda key: (abs(values[key]), -list(values).index(key)))
+    return max(values, key=lambda key: abs(values[key]))
 
 
 def spread(values):
