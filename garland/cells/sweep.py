@@ -1,8 +1,8 @@
 """Size sweep of the two-row arrays and the stacks"""
 
 from garland.array import (
-    PAIR_ENVELOPE, RES_ENVELOPE, STACK_ENVELOPE, MosGroup, MosRow, RowTracks, common_centroid, even_fractions, interdigitated,
-    stack_tile,
+    PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks, common_centroid,
+    even_fractions, interdigitated, stack_tile,
 )
 from garland.cells.mirror import mirror_tile
 from garland.cells.ota_tiles import NFET, PFET, ota_tile
@@ -16,9 +16,11 @@ def bound(key, end):
 
 
 def first_spread_width(split=False, fractions=None):
-    """The narrowest finger whose row tracks are spread rather than packed."""
+    """The narrowest finger whose row tracks are spread rather than packed: the two-row array's
+    tracks, with split sources or not, or the given fractions of the finger width."""
+    fractions = fractions or (SPLIT_TRACKS if split else ROW_TRACKS)
     w = bound("w", "least")
-    while (RowTracks.for_roles(w, fractions) if fractions else RowTracks.for_width(w, split)).packed:
+    while RowTracks.for_roles(w, fractions).packed:
         w += 5
     return w
 

@@ -5,6 +5,7 @@ import sys
 from dataclasses import fields
 from pathlib import Path
 
+from garland.array import snap
 from garland.blocks.ota import OtaSizes, bounds, ota_views
 from garland.build import write_cell
 
@@ -19,7 +20,7 @@ def values(name, points):
     if not name.endswith(("_w", "_l")):
         return list(range(least, most + 1))
     step = (most - least) / (points - 1)
-    return sorted({int(round((least + index * step) / 5)) * 5 for index in range(points)})
+    return sorted({snap(least + index * step) for index in range(points)})
 
 
 def scan(points, root=None):
