@@ -4,9 +4,10 @@ import klayout.db as db
 import pytest
 
 from garland.array import (
-    GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, PAIR_ENVELOPE, MosGroup, Pattern, RowTracks, centroids,
-    check_centroids, common_centroid, interdigitated, mos_pair_array, side_by_side,
+    DUMMY_FINGERS, GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, PAIR_ENVELOPE, MosGroup, Pattern, RowTracks, centroids,
+    check_centroids, common_centroid, mos_pair_array,
 )
+from garland.build import build
 from garland.cells import sweep
 from garland.devices import head_contact, mos_fingers
 from garland.tech import rule
@@ -181,9 +182,97 @@ def test_packed_tracks_widen_the_strips_and_move_the_heads_out():
 
 
 def test_the_sweep_reaches_both_bounds_of_every_parameter():
-    found = {key: set() for key in PAIR_ENVELOPE}
-    for w, l, nf, units in sweep.sizes().values():
-        for key, value in zip(("w", "l", "nf", "units"), (w, l, nf, units)):
+    keys = ("w", "l", "nf", "units", "dummies")
+    found = {key: set() for key in keys}
+    rows = set()
+    for *values, dummy_rows in sweep.sizes().values():
+        rows.add(dummy_rows)
+        for key, value in zip(keys, values):
             found[key].add(value)
     for key, (words, least, most) in PAIR_ENVELOPE.items():
         assert {least, most} <= found[key], f"no sweep cell at a bound of the {words}"
+    assert rows == {False, True}, "the sweep must draw the array with dummy rows and without"
+
+
+def fingers_of(nf=2, dummies=DUMMY_FINGERS, dummy_rows=False, rows=("ABBA", "BAAB")):
+    return mos_pair_array(NFET, 420, 500, nf, GROUPS, centred(*rows), "s", "vss", dummies, dummy_rows)[1]
+
+
+@pytest.mark.parametrize("inside, past, words", [
+    (0, -1, "dummy fingers at each row end dummies = -1 is under the array's least of 0"),
+    (4, 5, "dummy fingers at each row end dummies = 5 is over the array's most of 4"),
+])
+def test_dummy_finger_bounds(inside, past, words):
+    print(f"drawing {inside} dummy fingers at each row end, then {past}")
+    fingers_of(dummies=inside)
+    with pytest.raises(ValueError, match=words):
+        fingers_of(dummies=past)
+
+
+@pytest.mark.parametrize("dummies, dummy_rows, words", [
+    (2.0, False, "dummies = 2.0 must be a whole number"),
+    (True, False, "dummies = True must be a whole number"),
+    (2, "yes", "dummy_rows = 'yes' must be True or False"),
+    (2, 1, "dummy_rows = 1 must be True or False"),
+])
+def test_garbled_dummy_choices_are_refused(dummies, dummy_rows, words):
+    with pytest.raises(ValueError, match=words):
+        fingers_of(dummies=dummies, dummy_rows=dummy_rows)
+
+
+@pytest.mark.parametrize("dummies", [0, 1, 2, 4])
+def test_each_row_ends_in_its_dummy_fingers(dummies):
+    nf, units = 2, 4
+    fingers = fingers_of(nf=nf, dummies=dummies)
+    row = 2 * dummies + units * nf
+    assert len(fingers) == 2 * row, "two rows and no dummy row by default"
+    rail = ("vss",) * 4
+    for start in (0, row):
+        found = fingers[start:start + row]
+        assert found[:dummies] == [rail] * dummies and found[row - dummies:] == [rail] * dummies
+        assert rail not in found[dummies:row - dummies], "every finger between the end groups is matched"
+
+
+def test_dummy_rows_add_a_row_of_dummies_above_and_below():
+    nf, dummies = 2, 2
+    plain, with_rows = fingers_of(nf=nf, dummies=dummies), fingers_of(nf=nf, dummies=dummies, dummy_rows=True)
+    row = 2 * dummies + 4 * nf
+    assert len(with_rows) == len(plain) + 2 * row
+    rail = ("vss",) * 4
+    assert with_rows[:row] == [rail] * row and with_rows[-row:] == [rail] * row
+    assert with_rows[row:-row] == plain
+
+
+def far_from_taps(draw, reach):
+    """The diffusion that lies farther than reach from every tap, in nm."""
+    return merged(draw, "diff") - merged(draw, "tap").sized(reach)
+
+
+@pytest.mark.parametrize("dummy_rows", [False, True])
+def test_both_dummy_row_choices_keep_every_diffusion_near_a_tap_and_tie_every_end(dummy_rows):
+    w = PAIR_ENVELOPE["w"][2]
+    draw = mos_pair_array(NFET, w, 500, 1, GROUPS, centred("ABBA", "BAAB"), "s", "vss", 2, dummy_rows)[0]
+    print(f"measuring the diffusion's reach to a tap at w = {w} nm, dummy rows {dummy_rows}")
+    assert far_from_taps(draw, 15000).is_empty(), "LU.2 asks for a tap within 15 um"
+    assert not far_from_taps(draw, w // 2).is_empty(), "the middle of a wide row lies more than w / 2 from a tap"
+    taps = merged(draw, "tap")
+    holes = sum(polygon.holes() for polygon in taps.each())
+    assert taps.count() == 1 and holes == (3 if dummy_rows else 1), "a tap strip across the ring at each dummy row"
+
+    # every end group's met1 reaches the ring's met1
+    met1 = merged(draw, "met1")
+    ring = met1.interacting(taps)
+    assert ring.count() == 1, "the ring, the strips and every dummy tie are one met1 piece"
+    width = draw.region("diff").bbox().width()
+    for x in (0, width - 1):
+        corner = db.Region(db.Box(x, 0, x + 1, 1))
+        assert not met1.interacting(corner).is_empty()
+
+
+def test_a_tile_with_end_fingers_is_byte_identical_when_built_twice(tmp_path):
+    for name in ("gt_pair", "gt_mirror", "gt_sweep_bare", "gt_sweep_pmos_dummy_rows"):
+        build(tmp_path / "first", [name])
+        build(tmp_path / "second", [name])
+        for kind, suffix in (("gds", "gds"), ("netlist", "spice")):
+            first = (tmp_path / "first" / kind / f"{name}.{suffix}").read_bytes()
+            assert first == (tmp_path / "second" / kind / f"{name}.{suffix}").read_bytes(), f"{name}.{suffix} differs"

@@ -158,7 +158,9 @@ def test_drawn_tiles_hold_exactly_the_otas_devices():
     assert tile_devices(ota_tiles.TILES) == Counter(flat_devices(ota_circuit()))
     by_size = Counter((kind, w, l) for kind, d, g, s_, b, w, l in tile_devices(ota_tiles.TILES).elements())
     assert by_size == Counter((kind, w, l) for kind, d, g, s_, b, w, l in flat_devices(ota_circuit()))
-    assert sum(by_size.values()) == 96 + 48 + 24 + 24 + 24 + 2 * 24 + 12 + 4 + 21 + 23
+
+    # two rows of four units and their end fingers in each array tile, the stacks as drawn
+    assert sum(by_size.values()) == 40 + 24 + 12 + 12 + 12 + 2 * 12 + 12 + 4 + 21 + 23
 
 
 @pytest.mark.parametrize("tile, change", [

@@ -4,7 +4,7 @@ import klayout.db as db
 import pytest
 
 from garland.array import (
-    DUMMY, MosGroup, Pattern, RowTracks, centroids, common_centroid, interdigitated, mos_pair_array, side_by_side,
+    MosGroup, Pattern, RowTracks, centroids, common_centroid, interdigitated, mos_pair_array, side_by_side,
 )
 from garland.devices import head_contact, mos_fingers
 from garland.ring import tap_ring
@@ -74,18 +74,16 @@ def test_side_by_side_keeps_each_group_together():
     assert side_by_side({"A": 4, "B": 4}, rows=2).rows == ["AABB", "AABB"]
 
 
-def test_every_matched_row_ends_in_a_dummy():
-    nf = 2
+def test_every_matched_row_ends_in_its_dummy_fingers():
+    nf, dummies = 2, 1
     pattern = interdigitated({"A": 2, "B": 8}, rows=2)
-    _, fingers = mos_pair_array(PFET, 420, 1000, nf, MIRROR, pattern, "vdd", "vdd")
-    columns = len(pattern.rows[0]) + 2
-    units = [fingers[index * nf] for index in range(len(fingers) // nf)]
-    rows = [units[index:index + columns] for index in range(0, len(units), columns)]
-    assert len(rows) == 4
+    _, fingers = mos_pair_array(PFET, 420, 1000, nf, MIRROR, pattern, "vdd", "vdd", dummies)
+    length = 2 * dummies + len(pattern.rows[0]) * nf
+    rows = [fingers[index:index + length] for index in range(0, len(fingers), length)]
+    assert len(rows) == 2
     for row in rows:
-        assert row[0] == row[-1] == ("vdd",) * 4
-    letters = ["".join(DUMMY if unit[0] == "vdd" else ("A" if unit[0] == "din" else "B") for unit in row[1:-1])
-               for row in rows[1:3]]
+        assert row[:dummies] == row[length - dummies:] == [("vdd",) * 4] * dummies
+    letters = ["".join("A" if unit[0] == "din" else "B" for unit in row[dummies:length - dummies:nf]) for row in rows]
     assert letters == pattern.rows
 
 

@@ -3,7 +3,7 @@
 import klayout.db as db
 import pytest
 
-from garland.array import STACK_ENVELOPE, MosGroup, MosRow, mos_stack_array, stack_tile
+from garland.array import STACK_ENVELOPE, MosGroup, MosRow, mos_stack_array
 from garland.cells import sweep
 from garland.cells.ota_tiles import NFET, PFET, nbias_tile, pbias_tile
 from garland.tech import rule
@@ -47,6 +47,20 @@ def test_rows_bounds():
         build([])
     with pytest.raises(ValueError, match="rows per stack rows = 5 is over the array's most of 4"):
         build([row()] * 5)
+
+
+@pytest.mark.parametrize("inside, past, words", [
+    (0, -1, "dummy fingers at each row end dummies = -1 is under the array's least of 0"),
+    (4, 5, "dummy fingers at each row end dummies = 5 is over the array's most of 4"),
+])
+def test_dummy_finger_bounds(inside, past, words):
+    print(f"ending each row in {inside} dummy fingers, then {past}")
+    rows = [row(nf=2, units="ABC")]
+    _, fingers = mos_stack_array(NFET, rows, GROUPS, "vss", PORTS, inside)
+    assert len(fingers) == 2 * inside + 3 * 2
+    assert fingers[:inside] == fingers[len(fingers) - inside:] == [("vss",) * 4 + (420, 500)] * inside
+    with pytest.raises(ValueError, match=words):
+        mos_stack_array(NFET, rows, GROUPS, "vss", PORTS, past)
 
 
 def test_net_and_gate_counts_past_their_bounds_are_refused():
@@ -126,15 +140,16 @@ def test_the_bias_stacks_hold_their_finger_counts():
 def test_the_sweep_reaches_both_bounds_of_every_stack_parameter():
     print("collecting the sizes of the stack sweep")
     found = {key: set() for key in STACK_ENVELOPE}
-    for tile, (kind, rows, rail) in sweep.stack_cells().values():
-        draw, _ = tile("probe", kind, rows, rail)
+    for tile, (kind, rows, rail, dummies) in sweep.stack_cells().values():
+        draw, _ = tile("probe", kind, rows, rail, dummies)
         found["rows"].add(len(rows))
+        found["dummies"].add(dummies)
         for spec in rows:
             found["w"].add(spec.w)
             found["l"].add(spec.l)
             found["nf"].add(spec.nf)
             found["units"].add(len(spec.units))
-    for key in ("w", "l", "nf"):
+    for key in ("w", "l", "nf", "dummies"):
         words, least, most = STACK_ENVELOPE[key]
         assert {least, most} <= found[key], f"no sweep row at a bound of the {words}"
     assert STACK_ENVELOPE["units"][2] in found["units"] and STACK_ENVELOPE["rows"][2] in found["rows"]

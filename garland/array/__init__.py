@@ -6,9 +6,9 @@ from garland.array.patterns import (
 from garland.array.pins import label_pins, label_stack_pins, label_string_pins, pin
 from garland.array.place import cover_rows, place_resistors, place_row, place_units
 from garland.array.plans import (
-    COLUMN_WIDTH, COLUMNS, DUMMY_ROW_GAP, GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, NARROW_TRACK, PAIR_ENVELOPE,
-    RING_MARGIN, ROW_TAP_CLEAR, ROW_TRACKS, SPLIT_TRACKS, STRIP_OVERHANG, STUB_WIDTH, TRACK_WIDTH, UNIT_GAP, VIA1, VIA2,
-    MosGroup, PairPlan, RowTracks, check_envelope, snap,
+    COLUMN_WIDTH, COLUMNS, DUMMY_FINGERS, DUMMY_ROW_GAP, GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, NARROW_TRACK,
+    PAIR_ENVELOPE, RING_MARGIN, ROW_TAP_CLEAR, ROW_TRACKS, SPLIT_TRACKS, STRIP_OVERHANG, STUB_WIDTH, TRACK_WIDTH,
+    UNIT_GAP, VIA1, VIA2, MosGroup, PairPlan, RowTracks, check_ends, check_envelope, end_group, row_slots, slots_width, snap,
 )
 from garland.array.res_plan import (
     RES_ENVELOPE, RES_GAP, RES_TRACK_GAP, RES_TRACK_SPACE, RES_TRACKS, RES_WIRE, ResGroup, ResPlan,
@@ -29,10 +29,12 @@ from garland.geometry import Drawing
 from garland.netlist import Circuit
 
 
-def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
+def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail, dummies=DUMMY_FINGERS, dummy_rows=False):
     """Place, tie and route a two-row matched MOS array with dummies and a tap ring.
 
     groups maps the letters A and B to MosGroup nets, and pattern holds the two matched rows.
+    Each row ends in a group of dummies fingers at both sides, and a dummy row is drawn above
+    and below the matched rows where dummy_rows is set.
     A gate net that is also a drain net (a mirror's diode side) is joined to that drain's
     column, two groups on one gate net get their gate tracks joined, and a source on the rail
     is joined to the ring. A group with a source of its own (a cascode) takes it from its side's
@@ -51,19 +53,21 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail):
             raise ValueError(f"group {letter} has no unit in rows {rows}")
     sources = {letter: groups[letter].source or source for letter in ("A", "B")}
     check_nets(groups, sources, rail)
-    check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=len(rows[0]))
+    check_ends(dummies, dummy_rows)
+    check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=len(rows[0]), dummies=dummies)
     split = sources["A"] != sources["B"]
     tracks = RowTracks.for_width(w, split)
     unit = mos_fingers(kind, w, l, nf, tracks.reach)
-    plan = PairPlan(unit, tracks, rows, len(rows[0]) + 2, {"A": "s", "B": "t" if split else "s"})
+    end = end_group(kind, w, l, dummies, tracks.reach)
+    plan = PairPlan(unit, end, tracks, rows, {"A": "s", "B": "t" if split else "s"}, dummy_rows)
     if pattern.centred:
         check_centroids(rows, plan.pitch_x, plan.upper)
 
     draw = Drawing()
     placed = place_units(draw, plan)
     fingers = []
-    for letter, _, _ in placed:
-        for _ in range(nf):
+    for letter, _, _, group in placed:
+        for _ in range(group.nf):
             if letter == DUMMY:
                 fingers.append((rail, rail, rail, rail))
             else:
@@ -94,26 +98,27 @@ def check_nets(groups, sources, rail):
             raise ValueError(f"gate {groups[letter].gate!r} of group {letter} is on a source or the rail")
 
 
-def array_tile(name, ports, kind, w, l, nf, groups, pattern, source, rail):
+def array_tile(name, ports, kind, w, l, nf, groups, pattern, source, rail, dummies=DUMMY_FINGERS, dummy_rows=False):
     """Return the drawing of a matched array and its circuit, one device for every finger."""
-    draw, fingers = mos_pair_array(kind, w, l, nf, groups, pattern, source, rail)
+    draw, fingers = mos_pair_array(kind, w, l, nf, groups, pattern, source, rail, dummies, dummy_rows)
     circuit = Circuit(name, ports)
     for drain, gate, finger_source, body in fingers:
         circuit.device(kind, {"d": drain, "g": gate, "s": finger_source, "b": body}, w=w, l=l)
     return draw, circuit
 
 
-def mos_stack_array(kind, rows, groups, rail, ports):
+def mos_stack_array(kind, rows, groups, rail, ports, dummies=DUMMY_FINGERS):
     """Place, tie and route rows of units in one ring, bottom row first.
 
     groups maps each letter to a MosGroup; a group without a source of its own has it on the
-    rail. Each row carries a met2 track for every source and drain net over its units and one
-    for every gate net above them, with a tap strip between rows. A net with more than one
+    rail. Each row ends in a group of dummies fingers at both sides, and carries a met2 track
+    for every source and drain net over its units and one for every gate net above them, with
+    a tap strip between rows. A net with more than one
     track is joined by a met3 column left of the rows, and a port on one track is labelled at
     its right end. Returns the drawing and (drain, gate, source, body, w, l) of every finger.
     """
     check_envelope(STACK_ENVELOPE, rows=len(rows))
-    placed_rows = plan_stack(kind, rows, groups, rail)
+    placed_rows = plan_stack(kind, rows, groups, rail, dummies)
     nets = stack_nets(placed_rows, groups, rail, ports)
     columns = stack_columns(nets)
     inner = stack_ring_box(placed_rows, columns)
@@ -132,9 +137,9 @@ def mos_stack_array(kind, rows, groups, rail, ports):
     return draw, fingers
 
 
-def stack_tile(name, ports, kind, rows, groups, rail):
+def stack_tile(name, ports, kind, rows, groups, rail, dummies=DUMMY_FINGERS):
     """Return the drawing of a stack and its circuit, one device for every finger."""
-    draw, fingers = mos_stack_array(kind, rows, groups, rail, ports)
+    draw, fingers = mos_stack_array(kind, rows, groups, rail, ports, dummies)
     circuit = Circuit(name, ports)
     for drain, gate, source, body, w, l in fingers:
         circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)

@@ -7,33 +7,30 @@ from garland.devices import implants, res_implants
 
 
 def place_units(draw, plan):
-    """Place every unit, dummy rows and end dummies included; return (letter, x, y) of each."""
+    """Place every unit and end group, dummy rows included; return (letter, x, y, finger group) of each."""
     placed = []
-    rows = ((plan.top, DUMMY * plan.columns), (plan.upper, DUMMY + plan.rows[0] + DUMMY),
-            (plan.lower, DUMMY + plan.rows[1] + DUMMY), (plan.bottom, DUMMY * plan.columns))
-    for y, letters in rows:
-        for column, letter in enumerate(letters):
-            x = column * plan.pitch_x
-            draw.add(plan.unit.drawing, db.Trans(x, y))
-            placed.append((letter, x, y))
+    for y, letters in plan.placed_rows():
+        for letter, x, group in plan.row_slots(letters):
+            draw.add(group.drawing, db.Trans(x, y))
+            placed.append((letter, x, y, group))
     return placed
 
 
 def cover_rows(draw, plan):
     """Cover each row with one band of every implant and well of its finger group."""
-    for y in (plan.bottom, plan.lower, plan.upper, plan.top):
+    for y, _ in plan.placed_rows():
         for layer, enclosure in implants(plan.unit.kind):
             draw.rect(layer, -enclosure, y - enclosure, plan.width + enclosure, y + plan.w + enclosure)
 
 
 def place_row(draw, row, groups, rail):
-    """Place the row's units with an end dummy at each side and cover them with the implants;
+    """Place the row's units between its end groups and cover them with the implants;
     return (drain, gate, source, body, w, l) of every finger."""
     fingers = []
     size = (row.spec.w, row.spec.l)
-    for column, letter in enumerate(row.letters):
-        draw.add(row.unit.drawing, db.Trans(column * row.pitch_x, row.y))
-        for _ in range(row.spec.nf):
+    for letter, x, unit in row.slots():
+        draw.add(unit.drawing, db.Trans(x, row.y))
+        for _ in range(unit.nf):
             if letter == DUMMY:
                 fingers.append((rail, rail, rail, rail, *size))
             else:

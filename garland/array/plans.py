@@ -2,7 +2,8 @@
 
 from dataclasses import dataclass
 
-from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1
+from garland.array.patterns import DUMMY
+from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, mos_fingers
 from garland.ring import TAP_WIDTH
 from garland.tech import GRID, rule
 
@@ -26,7 +27,10 @@ SPLIT_TRACKS = {"s": 0.125, "a": 0.375, "b": 0.625, "t": 0.875}
 TRACK_WIDTH = 500
 NARROW_TRACK = 280
 
-# Met3 columns over the end dummies, measured in from the array's outer edge
+# Dummy fingers at each row end, the default of every MOS tile
+DUMMY_FINGERS = 2
+
+# Met3 columns at the row ends, measured in from the array's outer edge
 COLUMN_WIDTH = 1500
 COLUMNS = {"d": 1000, "s": 3000}
 
@@ -43,7 +47,16 @@ PAIR_ENVELOPE = {
     "l": ("gate length", rule("poly.13"), 20000),
     "nf": ("finger count", 1, 32),
     "units": ("units per row", 4, 16),
+    "dummies": ("dummy fingers at each row end", 0, 4),
 }
+
+
+def check_ends(dummies, dummy_rows=False):
+    """Refuse a dummy count that is not a whole number, and a dummy row choice that is not True or False."""
+    if isinstance(dummies, bool) or not isinstance(dummies, int):
+        raise ValueError(f"dummy fingers at each row end dummies = {dummies!r} must be a whole number")
+    if not isinstance(dummy_rows, bool):
+        raise ValueError(f"dummy rows dummy_rows = {dummy_rows!r} must be True or False")
 
 
 def check_envelope(envelope, **sizes):
@@ -109,15 +122,36 @@ class RowTracks:
         return min(y1 for y1, _ in self.spans.values()), max(y2 for _, y2 in self.spans.values())
 
 
+def end_group(kind, w, l, dummies, reach):
+    """The finger group that ends a row, or None where a row ends in no dummy finger."""
+    return mos_fingers(kind, w, l, dummies, reach) if dummies else None
+
+
+def row_slots(unit, end, letters):
+    """Each unit of a row from the left as (letter, x, finger group): an end group, the units, an end group."""
+    pitch = unit.width + UNIT_GAP
+    start = end.width + UNIT_GAP if end else 0
+    slots = [(letter, start + column * pitch, unit) for column, letter in enumerate(letters)]
+    if end:
+        slots = [(DUMMY, 0, end)] + slots + [(DUMMY, start + len(letters) * pitch, end)]
+    return slots
+
+
+def slots_width(slots):
+    _, x, group = slots[-1]
+    return x + group.width
+
+
 @dataclass
 class PairPlan:
     """The sizes that follow from one unit: pitches, rows and the gate channel."""
 
     unit: object
+    end: object
     tracks: RowTracks
     rows: list
-    columns: int
     source_roles: dict
+    dummy_rows: bool = False
 
     @property
     def w(self):
@@ -126,6 +160,17 @@ class PairPlan:
     @property
     def pitch_x(self):
         return self.unit.width + UNIT_GAP
+
+    def row_slots(self, letters):
+        return row_slots(self.unit, self.end, letters)
+
+    def placed_rows(self):
+        """Each row's y and letters from the top, dummy rows included where the tile asks for them."""
+        rows = [(self.upper, self.rows[0]), (self.lower, self.rows[1])]
+        if self.dummy_rows:
+            blank = DUMMY * len(self.rows[0])
+            rows = [(self.top, blank)] + rows + [(self.bottom, blank)]
+        return rows
 
     @property
     def gate_tracks(self):
@@ -162,7 +207,7 @@ class PairPlan:
 
     @property
     def ring_gap(self):
-        """Gap between a dummy row and the ring above or below it."""
+        """Gap between the outermost row and the ring above or below it."""
         return max(RING_MARGIN, snap(self.heads))
 
     @property
@@ -174,8 +219,15 @@ class PairPlan:
         return self.upper + self.w + self.dummy_gap
 
     @property
+    def outer(self):
+        """The lower edge of the lowest row and the upper edge of the highest."""
+        if self.dummy_rows:
+            return self.bottom, self.top + self.w
+        return self.lower, self.upper + self.w
+
+    @property
     def width(self):
-        return self.columns * self.pitch_x - UNIT_GAP
+        return slots_width(self.row_slots(self.rows[0]))
 
 
 def snap(value):

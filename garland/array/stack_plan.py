@@ -2,10 +2,10 @@
 
 from dataclasses import dataclass
 
-from garland.array.patterns import DUMMY, check_centroids
+from garland.array.patterns import check_centroids
 from garland.array.plans import (
     GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, PAIR_ENVELOPE, RING_MARGIN, ROW_TAP_CLEAR, UNIT_GAP, RowTracks,
-    check_envelope, snap,
+    check_ends, check_envelope, end_group, row_slots, slots_width, snap,
 )
 from garland.devices import mos_fingers
 from garland.ring import TAP_WIDTH
@@ -20,6 +20,7 @@ STACK_ENVELOPE = {
     "nets": ("source and drain nets per row", 2, 6),
     "gates": ("gate nets per row", 1, 3),
     "rows": ("rows per stack", 1, 4),
+    "dummies": PAIR_ENVELOPE["dummies"],
 }
 
 # Met3 columns left of the rows, one for each net that has more than one track
@@ -48,6 +49,7 @@ class StackRow:
 
     spec: MosRow
     unit: object
+    end: object
     tracks: RowTracks
     gates: list
     y: int
@@ -56,13 +58,12 @@ class StackRow:
     def pitch_x(self):
         return self.unit.width + UNIT_GAP
 
-    @property
-    def letters(self):
-        return DUMMY + self.spec.units + DUMMY
+    def slots(self):
+        return row_slots(self.unit, self.end, self.spec.units)
 
     @property
     def width(self):
-        return len(self.letters) * self.pitch_x - UNIT_GAP
+        return slots_width(self.slots())
 
     @property
     def heads(self):
@@ -84,8 +85,10 @@ class StackRow:
         return self.y + y1, self.y + y2
 
 
-def plan_stack(kind, rows, groups, rail):
-    """Size each row's unit and tracks and stack the rows, bottom first, a tap strip between each two."""
+def plan_stack(kind, rows, groups, rail, dummies):
+    """Size each row's unit, end groups and tracks and stack the rows, bottom first, a tap strip between each two."""
+    check_ends(dummies)
+    check_envelope(STACK_ENVELOPE, dummies=dummies)
     placed = []
     for spec in rows:
         check_envelope(STACK_ENVELOPE, w=spec.w, l=spec.l, nf=spec.nf, units=len(spec.units))
@@ -104,7 +107,8 @@ def plan_stack(kind, rows, groups, rail):
                 raise ValueError(f"group {letter} has its drain and source on one net {group.drain!r}")
         tracks = RowTracks.for_roles(spec.w, even_fractions(strips))
         unit = mos_fingers(kind, spec.w, spec.l, spec.nf, tracks.reach)
-        row = StackRow(spec, unit, tracks, gates, 0)
+        end = end_group(kind, spec.w, spec.l, dummies, tracks.reach)
+        row = StackRow(spec, unit, end, tracks, gates, 0)
         if spec.centred:
             check_centroids([spec.units], row.pitch_x, 0)
         if placed:

@@ -1,5 +1,6 @@
 """Rings, tap strips and dummy ties"""
 
+from garland.array.patterns import DUMMY
 from garland.array.plans import RING_MARGIN, STRIP_OVERHANG
 from garland.array.stack_plan import stack_strips
 from garland.devices import MOS_KINDS
@@ -10,14 +11,16 @@ from garland.tech import rule
 def draw_ring(draw, plan, rail):
     """Draw the ring, a tap strip across each dummy row gap and the thick-oxide marker over all."""
     kind = MOS_KINDS[plan.unit.kind]["ring"]
-    inner = (-RING_MARGIN, plan.bottom - plan.ring_gap, plan.width + RING_MARGIN, plan.top + plan.w + plan.ring_gap)
+    low, high = plan.outer
+    inner = (-RING_MARGIN, low - plan.ring_gap, plan.width + RING_MARGIN, high + plan.ring_gap)
     ring, outer = tap_ring(kind, *inner, rail)
     draw.add(ring)
 
     # keep every diffusion within a row of a tap
-    for y in (plan.bottom + plan.w, plan.upper + plan.w):
-        middle = y + plan.dummy_gap // 2
-        draw.add(tap_strip(kind, inner[0], middle - TAP_WIDTH // 2, inner[2], middle + TAP_WIDTH // 2))
+    if plan.dummy_rows:
+        for y in (plan.bottom + plan.w, plan.upper + plan.w):
+            middle = y + plan.dummy_gap // 2
+            draw.add(tap_strip(kind, inner[0], middle - TAP_WIDTH // 2, inner[2], middle + TAP_WIDTH // 2))
 
     # cover the ring and its well with the thick-oxide marker
     enclosure = max(rule("hvi.2a"), well_margin(kind))
@@ -25,16 +28,19 @@ def draw_ring(draw, plan, rail):
 
 
 def tie_dummies(draw, plan):
-    """Tie the dummy rows and the end dummies to the ring in met1, on the sides away from the channel."""
+    """Tie the dummy rows and the end groups to the ring in met1, on the sides away from the channel."""
     w, reach, inset = plan.w, plan.unit.bar_reach, 200
 
     # dummy rows on their outer side
-    left, right = -STRIP_OVERHANG, plan.width + STRIP_OVERHANG
-    draw.rect("met1", left, plan.bottom - plan.ring_gap, right, plan.bottom + inset)
-    draw.rect("met1", left, plan.top + w - inset, right, plan.top + w + plan.ring_gap)
+    if plan.dummy_rows:
+        left, right = -STRIP_OVERHANG, plan.width + STRIP_OVERHANG
+        draw.rect("met1", left, plan.bottom - plan.ring_gap, right, plan.bottom + inset)
+        draw.rect("met1", left, plan.top + w - inset, right, plan.top + w + plan.ring_gap)
 
-    # end dummies of the matched rows: upper row on its top side, lower row on its bottom side
-    end = plan.unit.width + STRIP_OVERHANG
+    # end groups of the matched rows: upper row on its top side, lower row on its bottom side
+    if plan.end is None:
+        return
+    end = plan.end.width + STRIP_OVERHANG
     for x_from, x_to in ((-RING_MARGIN, end), (plan.width - end, plan.width + RING_MARGIN)):
         draw.rect("met1", x_from, plan.upper + w - inset, x_to, plan.upper + w + reach)
         draw.rect("met1", x_from, plan.lower - reach, x_to, plan.lower + inset)
@@ -52,10 +58,10 @@ def draw_stack_ring(draw, kind, rows, inner, rail):
 
 
 def tie_row_dummies(draw, row, below):
-    """Tie each end dummy to the tap below it in met1: its lower strips and gate bar."""
-    for column in (0, len(row.letters) - 1):
-        x = column * row.pitch_x
-        draw.rect("met1", x - STRIP_OVERHANG, below, x + row.unit.width + STRIP_OVERHANG, row.y + 200)
+    """Tie each end group to the tap below it in met1: its lower strips and gate bar."""
+    for letter, x, group in row.slots():
+        if letter == DUMMY:
+            draw.rect("met1", x - STRIP_OVERHANG, below, x + group.width + STRIP_OVERHANG, row.y + 200)
 
 
 def draw_resistor_ring(draw, plan, rail):

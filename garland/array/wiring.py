@@ -21,8 +21,8 @@ def route_gates(draw, plan, placed):
     stub_right = max(bar_right, bar_left + 2 * STUB_WIDTH + rule("m1.2"))
     lower_bar = unit.head_bars()[1]
     upper_bar = [plan.upper + edge for edge in unit.head_bars()[0]]
-    for letter, x, y in placed:
-        if letter == DUMMY or y not in (plan.lower, plan.upper):
+    for letter, x, y, _ in placed:
+        if letter == DUMMY:
             continue
         track = plan.gate_track(letter)
         if y == plan.lower:
@@ -46,8 +46,8 @@ def route_rows(draw, plan, placed):
         for role, (y1, y2) in plan.tracks.spans.items():
             tracks[(y, role)] = (y + y1, y + y2)
             draw.rect("met2", 0, y + y1, plan.width, y + y2)
-    for letter, x, y in placed:
-        if letter == DUMMY or y not in (plan.lower, plan.upper):
+    for letter, x, y, _ in placed:
+        if letter == DUMMY:
             continue
         for index in range(plan.unit.nf + 1):
             role = plan.source_roles[letter] if plan.unit.strip_role(index) == "s" else letter.lower()
@@ -56,7 +56,7 @@ def route_rows(draw, plan, placed):
 
 
 def join_rows(draw, plan, tracks):
-    """Join the rows in met3 columns over the end dummies: A drain and source left, B drain and source right."""
+    """Join the rows in met3 columns at the row ends: A drain and source left, B drain and source right."""
     low = min(plan.lower, plan.lower + plan.tracks.extent()[0] - rule("m3.4"))
     high = max(plan.upper + plan.w, plan.upper + plan.tracks.extent()[1] + rule("m3.4"))
     columns = {}
@@ -110,10 +110,9 @@ def route_row(draw, row, groups, rail):
         draw.rect("met2", 0, y1, row.width, y2)
     bar_left = unit.bar_x[0]
     upper_bar = unit.head_bars()[1]
-    for column, letter in enumerate(row.letters):
+    for letter, x, _ in row.slots():
         if letter == DUMMY:
             continue
-        x = column * row.pitch_x
         group = groups[letter]
         for index in range(unit.nf + 1):
             net = (group.source or rail) if unit.strip_role(index) == "s" else group.drain

@@ -1,6 +1,6 @@
 """Current mirror tile gt_mirror"""
 
-from garland.array import MosGroup, array_tile, common_centroid
+from garland.array import DUMMY_FINGERS, MosGroup, array_tile, common_centroid
 from garland.tech import um
 
 NAME = "gt_mirror"
@@ -15,10 +15,10 @@ FINGERS = 2
 UNITS = 4
 
 
-def mirror_tile(name, w, l, nf, pattern):
+def mirror_tile(name, w, l, nf, pattern, dummies=DUMMY_FINGERS, dummy_rows=False):
     """Return the drawing and the circuit of a PMOS mirror: A is the diode side, B the output."""
     groups = {"A": MosGroup(drain="din", gate="din"), "B": MosGroup(drain="dout", gate="din")}
-    return array_tile(name, PORTS, KIND, w, l, nf, groups, pattern, source="vdd", rail="vdd")
+    return array_tile(name, PORTS, KIND, w, l, nf, groups, pattern, "vdd", "vdd", dummies, dummy_rows)
 
 
 def build():

@@ -2,7 +2,7 @@
 
 from functools import partial
 
-from garland.array import MosGroup, MosRow, array_tile, common_centroid, stack_tile
+from garland.array import DUMMY_FINGERS, MosGroup, MosRow, array_tile, common_centroid, stack_tile
 from garland.cells.pair import pair_tile
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
@@ -42,10 +42,23 @@ def pattern(units):
     return common_centroid({"A": units, "B": units})
 
 
+def end_fingers(*counts):
+    """Dummy fingers at each row end: the default, but no more than the fewest fingers of a unit.
+
+    A row of single-finger units ends in one dummy finger, because two would make the end group
+    wider than a unit.
+    """
+    return min(DUMMY_FINGERS, *counts)
+
+
+def stack_ends(rows):
+    return end_fingers(*(row.nf for row in rows))
+
+
 def input_pair_tile(name="gt_ota_pair", units=UNITS, **size):
     """The input pair: gt_pair's generator with 640 um2 a side in longer fingers."""
     w, l, nf = (size.get(key, PAIR[key]) for key in ("w", "l", "nf"))
-    return pair_tile(name, w, l, nf, pattern(units))
+    return pair_tile(name, w, l, nf, pattern(units), end_fingers(nf))
 
 
 # Each tile: device, default finger, groups A and B, common source and ring net
@@ -67,7 +80,8 @@ def ota_tile(key, name=None, units=UNITS, **size):
     """
     kind, finger, groups, source, rail = SPECS[key]
     w, l, nf = (size.get(item, finger[item]) for item in ("w", "l", "nf"))
-    return array_tile(name or f"gt_ota_{key}", PORTS[key], kind, w, l, nf, groups, pattern(units), source, rail)
+    return array_tile(name or f"gt_ota_{key}", PORTS[key], kind, w, l, nf, groups, pattern(units), source, rail,
+                      end_fingers(nf))
 
 
 def quarters(count, words):
@@ -84,13 +98,14 @@ def diode_tile(name="gt_ota_diode", fingers=4, sink=(SINK["w"], SINK["l"]), casc
     """
     rows = [MosRow(*sink, 1, "S" * fingers), MosRow(*cascode, 1, "C" * fingers)]
     groups = {"S": MosGroup("sd", "cmfb"), "C": MosGroup("cmfb", "vcn", "sd")}
-    return stack_tile(name, PORTS["diode"], NFET, rows, groups, "vss")
+    return stack_tile(name, PORTS["diode"], NFET, rows, groups, "vss", stack_ends(rows))
 
 
 def degen_tile(name="gt_ota_degen", size=DEGEN):
     """The triode devices between the two tails of each CMFB pair, gates on vdd."""
     groups = {"P": MosGroup("ta", "vdd", "tb"), "Q": MosGroup("tc", "vdd", "td")}
-    return stack_tile(name, PORTS["degen"], NFET, [MosRow(*size, 1, "PQ")], groups, "vss")
+    rows = [MosRow(*size, 1, "PQ")]
+    return stack_tile(name, PORTS["degen"], NFET, rows, groups, "vss", stack_ends(rows))
 
 
 def pbias_tile(name="gt_ota_pbias", mirror=4, load=LOAD, source=(SOURCE["w"], SOURCE["l"]),
@@ -114,7 +129,7 @@ def pbias_tile(name="gt_ota_pbias", mirror=4, load=LOAD, source=(SOURCE["w"], SO
         "R": MosGroup("vbp", "vcp", "pb"), "S": MosGroup("vcn", "vcp", "pg"),
         "T": MosGroup("vcp", "vcp"),
     }
-    return stack_tile(name, PORTS["pbias"], PFET, rows, groups, "vdd")
+    return stack_tile(name, PORTS["pbias"], PFET, rows, groups, "vdd", stack_ends(rows))
 
 
 def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN):
@@ -132,7 +147,7 @@ def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN):
     groups = {"R": MosGroup("ibias", "ibias"), "T": MosGroup("tail", "ibias"), "V": MosGroup("vcn", "vcn")}
     for letter, net in zip("abcdpq", ("ta", "tb", "tc", "td", "vbp", "vcp")):
         groups[letter] = MosGroup(net, "ibias")
-    return stack_tile(name, PORTS["nbias"], NFET, rows, groups, "vss")
+    return stack_tile(name, PORTS["nbias"], NFET, rows, groups, "vss", stack_ends(rows))
 
 
 STACKS = {"gt_ota_diode": diode_tile, "gt_ota_degen": degen_tile, "gt_ota_pbias": pbias_tile, "gt_ota_nbias": nbias_tile}

@@ -1,6 +1,6 @@
 """Input pair tile gt_pair"""
 
-from garland.array import MosGroup, array_tile, common_centroid
+from garland.array import DUMMY_FINGERS, MosGroup, array_tile, common_centroid
 from garland.tech import um
 
 NAME = "gt_pair"
@@ -14,10 +14,10 @@ FINGERS = 16
 UNITS = 4
 
 
-def pair_tile(name, w, l, nf, pattern):
+def pair_tile(name, w, l, nf, pattern, dummies=DUMMY_FINGERS, dummy_rows=False):
     """Return the drawing and the circuit of a matched pair from one description."""
     groups = {"A": MosGroup(drain="da", gate="ga"), "B": MosGroup(drain="db", gate="gb")}
-    return array_tile(name, PORTS, KIND, w, l, nf, groups, pattern, source="s", rail="vss")
+    return array_tile(name, PORTS, KIND, w, l, nf, groups, pattern, "s", "vss", dummies, dummy_rows)
 
 
 def build():

@@ -1,8 +1,8 @@
 """Size sweep of the two-row arrays and the stacks"""
 
 from garland.array import (
-    PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks, common_centroid,
-    even_fractions, interdigitated, stack_tile,
+    DUMMY_FINGERS, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks,
+    common_centroid, even_fractions, interdigitated, stack_tile,
 )
 from garland.cells.mirror import mirror_tile
 from garland.cells.ota_tiles import NFET, PFET, ota_tile
@@ -26,20 +26,26 @@ def first_spread_width(split=False, fractions=None):
 
 
 def sizes():
-    """The sweep sizes: each bound of the envelope, with the other sizes small, and a few between."""
+    """The sweep sizes as (w, l, nf, units, dummies, dummy rows): each bound of the envelope, with
+    the other sizes small, and a few between."""
     w0, w1 = bound("w", "least"), bound("w", "most")
     l0, l1 = bound("l", "least"), bound("l", "most")
     nf0, nf1 = bound("nf", "least"), bound("nf", "most")
     u0, u1 = bound("units", "least"), bound("units", "most")
+    d0, d1 = bound("dummies", "least"), bound("dummies", "most")
+    ends = (DUMMY_FINGERS, False)
     return {
-        "narrow": (w0, l0, 2, u0),
-        "wide": (w1, l0, nf0, u0),
-        "long": (w0, l1, nf0, u0),
-        "fingers": (w0, l0, nf1, u0),
-        "units": (w0, l0, nf0, u1),
-        "odd": (w0 + 5, l0 + 5, 3, 8),
-        "packed": (first_spread_width() - 5, 800, 2, u0),
-        "spread": (first_spread_width(), 800, 2, u0),
+        "narrow": (w0, l0, 2, u0, *ends),
+        "wide": (w1, l0, nf0, u0, *ends),
+        "long": (w0, l1, nf0, u0, *ends),
+        "fingers": (w0, l0, nf1, u0, *ends),
+        "units": (w0, l0, nf0, u1, *ends),
+        "odd": (w0 + 5, l0 + 5, 3, 8, *ends),
+        "packed": (first_spread_width() - 5, 800, 2, u0, *ends),
+        "spread": (first_spread_width(), 800, 2, u0, *ends),
+        "bare": (w0, l0, 2, u0, d0, False),
+        "ends": (w0, l0, 2, u0, d1, False),
+        "dummy_rows": (w1, l0, nf0, u0, DUMMY_FINGERS, True),
     }
 
 
@@ -60,10 +66,10 @@ def res_sizes():
 def cells():
     """Every sweep cell: the NMOS pair and the PMOS mirror at each size, a 1:4 mirror and the resistor arrays."""
     found = {}
-    for key, (w, l, nf, units) in sizes().items():
+    for key, (w, l, nf, units, dummies, dummy_rows) in sizes().items():
         pattern = common_centroid({"A": units, "B": units})
-        found[f"gt_sweep_{key}"] = (pair_tile, (w, l, nf, pattern))
-        found[f"gt_sweep_pmos_{key}"] = (mirror_tile, (w, l, nf, pattern))
+        found[f"gt_sweep_{key}"] = (pair_tile, (w, l, nf, pattern, dummies, dummy_rows))
+        found[f"gt_sweep_pmos_{key}"] = (mirror_tile, (w, l, nf, pattern, dummies, dummy_rows))
     found["gt_sweep_ratio"] = (mirror_tile, (bound("w", "least"), 1000, 2, interdigitated({"A": 2, "B": 8}, rows=2)))
     found.update(shared_and_split_cells())
     found.update(stack_cells())
@@ -99,8 +105,9 @@ STACK_PORTS = ["da", "ga", "sa", "db", "gb", "sb", "dc", "gc"]
 
 def stack_cells():
     """Stacks of four rows, each row at one bound: the least sizes with the most nets, the most
-    width and length, the most fingers and the most units; and rows on each side of the width
-    where six and two tracks stop being packed."""
+    width and length, the most fingers and the most units; rows on each side of the width
+    where six and two tracks stop being packed; and those rows with no dummy finger and with
+    the most."""
     w0, w1 = bound("w", "least"), bound("w", "most")
     l0, l1 = bound("l", "least"), bound("l", "most")
     nf1 = bound("nf", "most")
@@ -109,15 +116,17 @@ def stack_cells():
     six = first_spread_width(fractions=even_fractions(range(6)))
     two = first_spread_width(fractions=even_fractions(range(2)))
     tracks = [MosRow(six - 5, 800, 2, "ABC"), MosRow(six, 800, 2, "CAB"), MosRow(two - 5, 800, 2, "A"), MosRow(two, 800, 2, "A")]
+    ends = STACK_ENVELOPE["dummies"][1:]
     found = {}
-    for key, rows in (("bounds", bounds), ("tracks", tracks)):
+    for key, rows, dummies in (("bounds", bounds, DUMMY_FINGERS), ("tracks", tracks, DUMMY_FINGERS),
+                               ("bare", tracks, ends[0]), ("ends", tracks, ends[1])):
         for kind, prefix, rail in ((NFET, "gt_sweep_stack", "vss"), (PFET, "gt_sweep_pmos_stack", "vdd")):
-            found[f"{prefix}_{key}"] = (stack_sweep_tile, (kind, rows, rail))
+            found[f"{prefix}_{key}"] = (stack_sweep_tile, (kind, rows, rail, dummies))
     return found
 
 
-def stack_sweep_tile(name, kind, rows, rail):
-    return stack_tile(name, STACK_PORTS + [rail], kind, rows, STACK_GROUPS, rail)
+def stack_sweep_tile(name, kind, rows, rail, dummies):
+    return stack_tile(name, STACK_PORTS + [rail], kind, rows, STACK_GROUPS, rail, dummies)
 
 
 def builders():
