@@ -3,6 +3,7 @@
 import sys
 from pathlib import Path
 
+from garland import lef
 from garland.blocks import BLOCKS
 from garland.cells import CELLS
 
@@ -24,14 +25,25 @@ def build(root, names=None):
 
 
 def write_cell(root, name, draw, circuit, header):
-    """Write one cell's GDS and netlist under root."""
+    """Write one cell's GDS, netlist and LEF abstract under root."""
     gds = Path(root) / "gds" / f"{name}.gds"
     spice = Path(root) / "netlist" / f"{name}.spice"
+    view = Path(root) / "lef" / f"{name}.lef"
     gds.parent.mkdir(parents=True, exist_ok=True)
     spice.parent.mkdir(parents=True, exist_ok=True)
     draw.write(name, gds)
     spice.write_text(circuit.spice(header))
-    print(f"built {gds} and {spice}")
+
+    # A refused abstract leaves the cell without a view but does not stop the build, because a planted
+    # layout fault must still build for its own check; the rebuilt comparison and the tests then fail on it.
+    try:
+        lef.write(gds, name, view, ports=circuit.ports)
+    except lef.Refused as refusal:
+        print(f"built {gds} and {spice}, and no LEF view, because the LEF writer refuses the layout:", file=sys.stderr)
+        for line in refusal.faults:
+            print(f"  {line}", file=sys.stderr)
+        return
+    print(f"built {gds}, {spice} and {view}")
 
 
 if __name__ == "__main__":

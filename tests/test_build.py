@@ -31,7 +31,7 @@ def digest(path):
 def test_two_builds_are_byte_identical(built, tmp_path):
     build(tmp_path)
     for name in VIEWS:
-        for kind, suffix in (("gds", "gds"), ("netlist", "spice")):
+        for kind, suffix in (("gds", "gds"), ("netlist", "spice"), ("lef", "lef")):
             first = built / kind / f"{name}.{suffix}"
             second = tmp_path / kind / f"{name}.{suffix}"
             assert digest(first) == digest(second), f"{first.name} differs between builds"

@@ -30,8 +30,11 @@ and the tests with
     make test
 
 Both make a Python environment in `build/venv` first. `make` builds every cell into
-`build/gds/CELL.gds` and `build/netlist/CELL.spice`, then runs `signoff run` on every
-configuration in `signoff/`. `gt_ota` is written as a hierarchical GDS, one cell for each
+`build/gds/CELL.gds`, `build/netlist/CELL.spice` and its LEF abstract `build/lef/CELL.lef`,
+then runs `signoff run` on every configuration in `signoff/`. The LEF views are also committed
+under `lef/`, and signoff fails when a committed view differs from the built one, so copy
+`build/lef/*.lef` to `lef/` after a change to a layout. `python -m garland.lef GDS CELL NETLIST
+OUT` writes one cell's view and refuses a layout whose pin shapes and labels do not agree. `gt_ota` is written as a hierarchical GDS, one cell for each
 tile. `make test` also builds every tile and the OTA and runs the guard ring check
 (`python -m garland.checks.rings GDS CELL`) on them, and runs the OTA's operating point study, which needs ngspice and the kit under `PDK_ROOT`. `make
 gradient` prints the gradient study of the matched tiles. `python -m garland.studies.ota_point
