@@ -1,5 +1,6 @@
 """Guard ring check"""
 
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -16,6 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 IMPLANTS = {"ptap": "psdm", "ntap": "nsdm", "NMOS": "nsdm", "PMOS": "psdm"}
 TAP = 400
 ENCLOSURE = 125
+CONTACT = 170
+PITCH = 500
 
 # inner edge of the test ring in nm
 INNER = (-2000, -2000, 2000, 2000)
@@ -41,27 +44,60 @@ def resistor(cell, x, y):
     rect(cell, "polyres", x - 200, y - 600, x + 200, y + 600)
 
 
-def bar(cell, kind, left, bottom, right, top):
-    """Draw one straight piece of tap with its implant."""
-    rect(cell, "tap", left, bottom, right, top)
-    rect(cell, IMPLANTS[kind], left - ENCLOSURE, bottom - ENCLOSURE, right + ENCLOSURE, top + ENCLOSURE)
+def bar(cell, kind, left, bottom, right, top, enclosure=ENCLOSURE, shift=0):
+    """Draw one straight piece of tap with its li and met1, moved by shift nm in x from its implant."""
+    rect(cell, IMPLANTS[kind], left - enclosure, bottom - enclosure, right + enclosure, top + enclosure)
+    for layer in ("tap", "li", "met1"):
+        rect(cell, layer, left + shift, bottom, right + shift, top)
 
 
-def ring(cell, kind, inner=INNER, gap=0, well=False, corner=False):
-    """Draw a tap ring around the inner box, with a gap in its right side or that side touching at corners only."""
+def contacts(cell, left, bottom, right, top, layers=("licon", "mcon"), bare=None):
+    """Draw contacts at a fixed pitch along a piece of tap, or with bare nm of tap between two at its middle."""
+    margin = (TAP - CONTACT) // 2
+    horizontal = right - left > top - bottom
+    low, high = (left, right) if horizontal else (bottom, top)
+    low, high = low + margin, high - margin
+    if bare is None:
+        starts = list(range(low, high - CONTACT + 1, PITCH))
+    else:
+        middle = (low + high) // 2 // GRID * GRID
+        starts = [*range(middle - CONTACT, low - 1, -PITCH), *range(middle + bare, high - CONTACT + 1, PITCH)]
+    for start in starts:
+        for layer in layers:
+            if horizontal:
+                rect(cell, layer, start, bottom + margin, start + CONTACT, top - margin)
+            else:
+                rect(cell, layer, left + margin, start, right - margin, start + CONTACT)
+
+
+def ring(cell, kind, inner=INNER, gap=0, well=False, corner=False, enclosure=ENCLOSURE, shift=0,
+         layers=("licon", "mcon"), bare=None, slit=0):
+    """Draw a tap ring around the inner box with contacts, li and met1 on every side.
+
+    The right side can have a gap in its tap, touch the rest only at corners, have bare nm of tap
+    between two of its contacts or a slit in its met1. The tap, contacts and straps can be moved by
+    shift nm in x from the implant.
+    """
     left, bottom, right, top = inner
     outer = (left - TAP, bottom - TAP, right + TAP, top + TAP)
-    bar(cell, kind, outer[0], outer[1], outer[2], bottom)
-    bar(cell, kind, outer[0], top, outer[2], outer[3])
-    bar(cell, kind, outer[0], bottom, left, top)
+    sides = [(outer[0], outer[1], outer[2], bottom), (outer[0], top, outer[2], outer[3]), (outer[0], bottom, left, top)]
     if corner:
-        bar(cell, kind, outer[2], bottom, outer[2] + TAP, top)
+        sides.append((outer[2], bottom, outer[2] + TAP, top))
     elif gap:
         middle = (bottom + top) // 2
-        bar(cell, kind, right, bottom, outer[2], middle)
-        bar(cell, kind, right, middle + gap, outer[2], top)
+        sides += [(right, bottom, outer[2], middle), (right, middle + gap, outer[2], top)]
     else:
-        bar(cell, kind, right, bottom, outer[2], top)
+        sides.append((right, bottom, outer[2], top))
+    for number, (x1, y1, x2, y2) in enumerate(sides):
+        bar(cell, kind, x1, y1, x2, y2, enclosure, shift)
+        contacts(cell, x1 + shift, y1, x2 + shift, y2, layers, bare if number == 3 else None)
+    if slit:
+        middle = (bottom + top) // 2
+        cut = db.Region(db.Box(right + shift, middle, outer[2] + shift, middle + slit))
+        layer = cell.layout().layer(*LAYERS["met1"])
+        strap = db.Region(cell.shapes(layer)) - cut
+        cell.shapes(layer).clear()
+        cell.shapes(layer).insert(strap)
     if well:
         rect(cell, "nwell", outer[0] - 500, outer[1] - 500, outer[2] + 500, outer[3] + 500)
 
@@ -110,6 +146,30 @@ def test_nmos_gate_in_closed_ptap_loop_passes(tmp_path):
     assert result.returncode == 0, result.stdout + result.stderr
     assert "tile: 1 NMOS gate, 0 PMOS gates, 0 resistor bodies, 1 ptap loop, 0 ntap loops" in result.stdout
     assert "passes" in result.stdout
+
+
+def test_the_ring_figures_match_the_drawing(tmp_path):
+    print("measuring the test ring: 34 contacts at a 0.5 um pitch, 0.33 um apart, psdm 125 nm past the tap")
+    result = tile(tmp_path, lambda cell: (gate(cell, 0, 0), ring(cell, "ptap")))
+    assert result.returncode == 0, result.stdout
+    assert ("tile: ptap loop at (-2.400, -2.400)-(2.400, 2.400) um: psdm 125 nm around its tap, 34 contacts,"
+            " widest gap 0.330 um") in result.stdout
+
+
+@pytest.mark.parametrize("dbu", [0.0005, 0.01], ids=["half a nm", "ten nm"])
+def test_the_figures_hold_in_another_database_unit(tmp_path, dbu):
+    print(f"writing the test ring with a database unit of {dbu} um")
+    layout, cell = new_layout()
+    gate(cell, 0, 0)
+    ring(cell, "ptap")
+    layout.transform(db.ICplxTrans(0.001 / dbu))
+    layout.dbu = dbu
+    result = run_check(write(layout, tmp_path / "tile.gds"), "tile")
+    if dbu < 0.001:
+        assert result.returncode == 0, result.stdout + result.stderr
+        assert "psdm 125 nm around its tap, 34 contacts, widest gap 0.330 um" in result.stdout
+    else:
+        refused(result, "the database unit of 0.01 um does not divide 1 nm")
 
 
 def test_ptap_loop_with_a_gap_of_one_grid_step_fails(tmp_path):
@@ -173,6 +233,74 @@ def test_resistor_body_needs_a_ptap_loop(tmp_path, x, passes):
     result = tile(tmp_path, lambda cell: (resistor(cell, x, 0), ring(cell, "ptap")))
     assert "1 resistor body" in result.stdout
     verdict(result, passes, "tile: resistor body at (5.800, -0.600)-(6.200, 0.600) um not enclosed by any ptap loop of its own cell")
+
+
+# implant, contacts and strap of a loop
+
+RING_KINDS = {
+    "ptap": dict(device="NMOS", well=False, implant="psdm", rule="psd.5b"),
+    "ntap": dict(device="PMOS", well=True, implant="nsdm", rule="nsd.5b"),
+}
+
+
+def ringed_gate(kind, **options):
+    """Return a drawing of one gate of the ring kind's device inside a ring of that kind."""
+    device, well = RING_KINDS[kind]["device"], RING_KINDS[kind]["well"]
+    return lambda cell: (gate(cell, 0, 0, device, well=well), ring(cell, kind, well=well, **options))
+
+
+def refusal(result, kind, words):
+    """Assert that the check refused the ring and failed the gate inside it, and return the refusal."""
+    device = RING_KINDS[kind]["device"]
+    assert result.returncode == 1, result.stdout
+    assert findings(result) == [f"tile: {device} gate at (-0.150, -0.300)-(0.150, 0.300) um not enclosed by any"
+                                f" {kind} loop of its own cell"]
+    lines = [line for line in result.stdout.splitlines() if " refused, because " in line]
+    assert len(lines) == 1 and words in lines[0], result.stdout
+    return lines[0]
+
+
+@pytest.mark.parametrize("kind", sorted(RING_KINDS))
+@pytest.mark.parametrize("shift, margin", [(5, 125), (10, 120), (200, None)],
+                         ids=["just inside the margin", "just past the margin", "off the implant"])
+def test_tap_shifted_against_its_implant(tmp_path, kind, shift, margin):
+    implant, rule_name = RING_KINDS[kind]["implant"], RING_KINDS[kind]["rule"]
+    print(f"drawing a {kind} ring whose tap lies {shift} nm off the middle of an implant 130 nm wider")
+    result = tile(tmp_path, ringed_gate(kind, enclosure=130, shift=shift))
+    if margin == 125:
+        assert result.returncode == 0, result.stdout
+        assert f"{implant} 125 nm around its tap" in result.stdout
+    elif margin:
+        words = f"{implant} passes its tap by only {margin} nm at (2.530, -2.525)-(2.535, 2.525) um and 1 other place"
+        line = refusal(result, kind, words)
+        assert line.endswith(f"where {rule_name} asks for 125 nm")
+    else:
+        refusal(result, kind, f"its tap leaves {implant} at (2.530, -2.400)-(2.600, 2.400) um")
+
+
+@pytest.mark.parametrize("layers", [(), ("licon",), ("mcon",)], ids=["no contacts", "licon alone", "mcon alone"])
+def test_ring_without_contacts_fails(tmp_path, layers):
+    result = tile(tmp_path, ringed_gate("ptap", layers=layers))
+    refusal(result, "ptap", "it carries no contact (licon on its tap with mcon over it, under li and met1)")
+
+
+@pytest.mark.parametrize("kind", sorted(RING_KINDS))
+@pytest.mark.parametrize("bare, passes", [(510, True), (515, False), (1500, False)],
+                         ids=["just inside the accepted gap", "just past it", "contacts missing along a side"])
+def test_contacts_with_a_gap_along_one_side(tmp_path, kind, bare, passes):
+    print(f"leaving {bare} nm of bare tap between two contacts of the right side of a {kind} ring")
+    result = tile(tmp_path, ringed_gate(kind, bare=bare))
+    if passes:
+        assert result.returncode == 0, result.stdout
+        assert f"widest gap {bare / 1000:.3f} um" in result.stdout
+    else:
+        refusal(result, kind, f"its contacts leave up to {bare / 1000:.3f} um of bare tap between neighbours at"
+                              f" (2.000, 0.000)-(2.400, {bare / 1000:.3f}) um, where the check accepts 0.510 um")
+
+
+def test_ring_with_a_broken_strap_fails(tmp_path):
+    result = tile(tmp_path, ringed_gate("ptap", slit=GRID))
+    refusal(result, "ptap", "its met1 strap is broken at (2.000, 0.000)-(2.400, 0.005) um")
 
 
 # hierarchy
@@ -293,13 +421,6 @@ def test_cell_without_devices_is_refused(tmp_path):
 
 # known weaknesses
 
-@pytest.mark.xfail(reason="the check looks at tap alone, so a ring without a single contact counts as a guard ring",
-                   strict=True)
-def test_ring_without_contacts_fails(tmp_path):
-    result = tile(tmp_path, lambda cell: (gate(cell, 0, 0), ring(cell, "ptap")))
-    assert result.returncode == 1
-
-
 @pytest.mark.xfail(reason="a PMOS gate is classified by psdm alone, so one off nwell passes in the hole of an ntap"
                           " loop that lies in a frame of nwell", strict=True)
 def test_pmos_gate_off_nwell_fails(tmp_path):
@@ -314,6 +435,88 @@ def test_pmos_gate_off_nwell_fails(tmp_path):
 
     result = tile(tmp_path, draw)
     assert result.returncode == 1
+
+
+# built tiles with a fault in their ring
+
+TILE_RINGS = {"gt_pair": "ptap", "gt_mirror": "ntap"}
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    directory = tmp_path_factory.mktemp("built")
+    print(f"building {' and '.join(sorted(TILE_RINGS))}")
+    build(directory, sorted(TILE_RINGS))
+    return directory / "gds"
+
+
+def edited(source, name, target, change):
+    """Write a copy of a built tile with change(cell) applied to the tile cell."""
+    layout = db.Layout()
+    layout.read(str(source))
+    change(layout.cell(name))
+    return write(layout, target)
+
+
+def move_tap(cell):
+    """Move every tap shape of the cell 100 nm in x, against its implant."""
+    shapes = cell.shapes(cell.layout().layer(*LAYERS["tap"]))
+    assert not shapes.is_empty()
+    shapes.transform(db.Trans(100, 0))
+
+
+def remove_tap_contacts(cell):
+    """Delete every licon that lies on the cell's tap."""
+    layout = cell.layout()
+    shapes = cell.shapes(layout.layer(*LAYERS["licon"]))
+    licon = db.Region(shapes)
+    kept = licon.not_inside(db.Region(cell.shapes(layout.layer(*LAYERS["tap"]))))
+    assert kept.count() < licon.count()
+    shapes.clear()
+    shapes.insert(kept)
+
+
+def gates(result, name):
+    numbers = re.search(rf"^{name}: (\d+) NMOS gates?, (\d+) PMOS gates?", result.stdout, re.MULTILINE)
+    return int(numbers[1]) + int(numbers[2])
+
+
+def test_the_built_pair_ring_keeps_the_drawn_figures(built):
+    print("measuring the ring of gt_pair: psdm drawn 125 nm past the tap, contacts at most 0.49 um apart")
+    result = run_check(built / "gt_pair.gds", "gt_pair")
+    assert result.returncode == 0, result.stdout + result.stderr
+    figures = re.search(r"^gt_pair: ptap loop at .* um: psdm (\d+) nm around its tap, (\d+) contacts, "
+                        r"widest gap ([0-9.]+) um$", result.stdout, re.MULTILINE)
+    assert figures, result.stdout
+    assert int(figures[1]) == 125
+    assert 0.340 <= float(figures[3]) <= 0.490
+
+
+@pytest.mark.parametrize("name", sorted(TILE_RINGS))
+def test_a_built_ring_moved_against_its_implant_fails(built, tmp_path, name):
+    kind = TILE_RINGS[name]
+    implant, rule_name = RING_KINDS[kind]["implant"], RING_KINDS[kind]["rule"]
+    print(f"checking {name} as built, then with its {kind} tap moved 100 nm against its {implant}")
+    source = built / f"{name}.gds"
+    result = run_check(source, name)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    moved = run_check(edited(source, name, tmp_path / f"{name}.gds", move_tap), name)
+    assert moved.returncode == 1, moved.stdout + moved.stderr
+    refusals = [line for line in moved.stdout.splitlines() if " refused, because " in line]
+    assert len(refusals) == 1, moved.stdout
+    assert f"{implant} passes its tap by only 25 nm at" in refusals[0]
+    assert refusals[0].endswith(f"where {rule_name} asks for 125 nm")
+    assert len(findings(moved)) == gates(moved, name) > 0
+
+
+@pytest.mark.parametrize("name", sorted(TILE_RINGS))
+def test_a_built_ring_without_contacts_fails(built, tmp_path, name):
+    print(f"checking {name} with every licon on its tap removed")
+    result = run_check(edited(built / f"{name}.gds", name, tmp_path / f"{name}.gds", remove_tap_contacts), name)
+    assert result.returncode == 1, result.stdout + result.stderr
+    assert "refused, because it carries no contact" in result.stdout
+    assert len(findings(result)) == gates(result, name) > 0
 
 
 # every tile of the library
