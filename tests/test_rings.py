@@ -10,6 +10,8 @@ import pytest
 
 from garland.build import build
 from garland.cells import CELLS
+from garland.checks import rings
+from garland.ring import CONTACT_PITCH, TAP_WIDTH, tap_ring, tap_strip
 from garland.tech import GRID, LAYERS
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -489,7 +491,28 @@ def test_the_built_pair_ring_keeps_the_drawn_figures(built):
                         r"widest gap ([0-9.]+) um$", result.stdout, re.MULTILINE)
     assert figures, result.stdout
     assert int(figures[1]) == 125
-    assert 0.340 <= float(figures[3]) <= 0.490
+    assert 0.340 <= float(figures[3]) <= 0.495
+
+
+@pytest.mark.parametrize("kind", sorted(RING_KINDS))
+def test_every_ring_size_of_the_library_keeps_its_contacts_within_the_accepted_gap(kind):
+    print(f"drawing a {kind} ring with a strip across it for every 5 nm remainder of the contact pitch")
+    steps = CONTACT_PITCH // GRID
+    widest = 0
+    for step in range(steps):
+        width, height = 5000 + GRID * step, 3000 + GRID * (37 * step % steps)
+        drawing, _ = tap_ring(kind, 0, 0, width, height, "vss")
+        middle = height // 2 // GRID * GRID
+        drawing.add(tap_strip(kind, 0, middle - TAP_WIDTH // 2, width, middle + TAP_WIDTH // 2))
+        layout, cell = new_layout()
+        drawing.fill(layout, cell, {})
+        (polygon,) = rings.find_loops(cell)[kind].each()
+        figures, reasons = rings.judge(cell, kind, polygon)
+        assert not reasons, f"{width} by {height} nm: {reasons}"
+        widest = max(widest, float(re.search(r"widest gap ([0-9.]+) um", figures)[1]))
+
+    # 240 nm from a corner contact to the first of a side, and up to 255 nm that the centring leaves
+    assert widest == 0.495
 
 
 @pytest.mark.parametrize("name", sorted(TILE_RINGS))

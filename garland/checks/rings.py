@@ -259,10 +259,10 @@ def check(path, name):
 
     The kit has no rule for the spacing of tap contacts, so the accepted gap is measured from the
     rings of garland.ring. Their contacts are 170 nm at a 510 nm pitch, which leaves 340 nm between
-    neighbours along a side. The contacts of a side are centred between its two corner contacts, so
-    the first one lies up to 490 nm from a corner contact (240 nm of clearance and up to 250 nm of
-    centring). One contact pitch, 510 nm, passes every ring that the library draws and refuses a
-    ring with any one contact left out (850 nm).
+    neighbours along a side. The contacts of a side are centred between its two corner contacts,
+    240 nm clear of each, and the centring leaves up to 255 nm more at one end, so a gap at a corner
+    reaches 495 nm. One contact pitch, 510 nm, passes every ring that the library draws and refuses
+    a ring with any one contact left out (850 nm).
     """
     print(f"reading cell {name} of {path}")
     layout, top = load(path, name)
