@@ -19,7 +19,7 @@ PLURALS = {"resistor body": "resistor bodies"}
 # implant of each ring kind and the kit's rule for its margin around the tap
 IMPLANTS = {"ptap": ("psdm", "psd.5b"), "ntap": ("nsdm", "nsd.5b")}
 
-# widest bare tap in nm between neighbouring contacts of a loop
+# widest bare tap in nm between neighbouring contacts, one contact pitch of garland.ring
 ACCEPTED_GAP = 510
 
 # largest implant margin in nm that the check measures
@@ -85,7 +85,7 @@ def find_loops(cell):
 
 
 def implant_margin(tap, implant, limit):
-    """Return the smallest margin, up to limit, by which implant passes tap, or -1 where tap leaves the implant."""
+    """Return the margin by which implant passes tap all round, up to limit, or -1 where tap leaves the implant."""
     def holds(margin):
         return (tap.sized(margin) - implant).is_empty()
 
