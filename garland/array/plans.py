@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from garland.array.patterns import DUMMY
 from garland.devices import MOS_KINDS, STRIP, STRIP_INSET, STRIP_MET1, mos_fingers
 from garland.ring import TAP_WIDTH
-from garland.tech import GRID, rule
+from garland.tech import GRID, rule, snap_up
 
 # Spacing between units, rows and the ring, in nm
 UNIT_GAP = 600
@@ -33,6 +33,9 @@ DUMMY_FINGERS = 2
 # Met3 columns at the row ends, measured in from the array's outer edge
 COLUMN_WIDTH = 1500
 COLUMNS = {"d": 1000, "s": 3000}
+
+# Row and gate tracks run past the array's edges, so that a via on an edge strip keeps its met2 enclosure
+TRACK_END = 100
 
 STUB_WIDTH = 340
 STRIP_OVERHANG = STRIP_MET1 // 2 - STRIP // 2
@@ -127,13 +130,13 @@ def end_group(kind, w, l, dummies, reach):
     return mos_fingers(kind, w, l, dummies, reach) if dummies else None
 
 
-def row_slots(unit, end, letters):
+def row_slots(unit, end, letters, pad=0):
     """Each unit of a row from the left as (letter, x, finger group): an end group, the units, an end group."""
     pitch = unit.width + UNIT_GAP
-    start = end.width + UNIT_GAP if end else 0
+    start = pad + (end.width + UNIT_GAP if end else 0)
     slots = [(letter, start + column * pitch, unit) for column, letter in enumerate(letters)]
     if end:
-        slots = [(DUMMY, 0, end)] + slots + [(DUMMY, start + len(letters) * pitch, end)]
+        slots = [(DUMMY, pad, end)] + slots + [(DUMMY, start + len(letters) * pitch, end)]
     return slots
 
 
@@ -161,8 +164,15 @@ class PairPlan:
     def pitch_x(self):
         return self.unit.width + UNIT_GAP
 
+    @property
+    def pad(self):
+        """Room left empty at each row end where the rows alone are too short for the four met3 columns."""
+        least = 2 * (COLUMNS["s"] + COLUMN_WIDTH) + rule("m3.2")
+        rows = slots_width(row_slots(self.unit, self.end, self.rows[0]))
+        return max(0, snap_up(-(-(least - rows) // 2)))
+
     def row_slots(self, letters):
-        return row_slots(self.unit, self.end, letters)
+        return row_slots(self.unit, self.end, letters, self.pad)
 
     def placed_rows(self):
         """Each row's y and letters from the top, dummy rows included where the tile asks for them."""
@@ -227,7 +237,7 @@ class PairPlan:
 
     @property
     def width(self):
-        return slots_width(self.row_slots(self.rows[0]))
+        return slots_width(self.row_slots(self.rows[0])) + self.pad
 
 
 def snap(value):

@@ -40,8 +40,10 @@ def tie_dummies(draw, plan):
     # end groups of the matched rows: upper row on its top side, lower row on its bottom side
     if plan.end is None:
         return
-    end = plan.end.width + STRIP_OVERHANG
-    for x_from, x_to in ((-RING_MARGIN, end), (plan.width - end, plan.width + RING_MARGIN)):
+    slots = plan.row_slots(plan.rows[0])
+    (_, first, group), (_, last, _) = slots[0], slots[-1]
+    ends = ((-RING_MARGIN, first + group.width + STRIP_OVERHANG), (last - STRIP_OVERHANG, plan.width + RING_MARGIN))
+    for x_from, x_to in ends:
         draw.rect("met1", x_from, plan.upper + w - inset, x_to, plan.upper + w + reach)
         draw.rect("met1", x_from, plan.lower - reach, x_to, plan.lower + inset)
 

@@ -2,7 +2,7 @@
 
 from garland.array.patterns import DUMMY
 from garland.array.plans import (
-    COLUMN_WIDTH, COLUMNS, GATE_TRACK, RING_MARGIN, STUB_WIDTH, VIA1, VIA2, snap,
+    COLUMN_WIDTH, COLUMNS, GATE_TRACK, RING_MARGIN, STUB_WIDTH, TRACK_END, VIA1, VIA2, snap,
 )
 from garland.array.res_plan import RES_TRACKS, RES_WIRE
 from garland.array.stack_plan import TRACK_PAST
@@ -36,7 +36,7 @@ def route_gates(draw, plan, placed):
         via(draw, "via1", VIA1, stub_x + STUB_WIDTH // 2, sum(track) // 2)
     for letter in ("A", "B"):
         y1, y2 = plan.gate_track(letter)
-        draw.rect("met2", 0, y1, plan.width, y2)
+        draw.rect("met2", -TRACK_END, y1, plan.width + TRACK_END, y2)
 
 
 def route_rows(draw, plan, placed):
@@ -45,7 +45,7 @@ def route_rows(draw, plan, placed):
     for y in (plan.lower, plan.upper):
         for role, (y1, y2) in plan.tracks.spans.items():
             tracks[(y, role)] = (y + y1, y + y2)
-            draw.rect("met2", 0, y + y1, plan.width, y + y2)
+            draw.rect("met2", -TRACK_END, y + y1, plan.width + TRACK_END, y + y2)
     for letter, x, y, _ in placed:
         if letter == DUMMY:
             continue
@@ -107,7 +107,7 @@ def route_row(draw, row, groups, rail):
     """Run the row's met2 tracks and drop a via on every strip and every gate stub of its net."""
     unit = row.unit
     for y1, y2 in [row.strip_track(net) for net in row.tracks.spans] + [row.gate_track(net) for net in row.gates]:
-        draw.rect("met2", 0, y1, row.width, y2)
+        draw.rect("met2", -TRACK_END, y1, row.width + TRACK_END, y2)
     bar_left = unit.bar_x[0]
     upper_bar = unit.head_bars()[1]
     for letter, x, _ in row.slots():
