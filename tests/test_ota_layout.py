@@ -160,3 +160,15 @@ def test_the_scan_takes_both_bounds_and_even_points():
     assert ota_envelope.values("cmfb_nf", 2) == list(range(1, 9))
     assert ota_envelope.values("tail_ratio", 5) == [4, 8]
     assert ota_envelope.main(["--points", "1"]) == 2
+
+
+def test_a_tile_without_its_ring_is_placed_at_its_own_box():
+    print("taking the ring box of a tile with a ring, then of one without any tap")
+    ringed = Drawing()
+    ringed.rect("tap", -500, -500, 2500, 2500)
+    ringed.rect("hvi", -700, -700, 2700, 2700)
+    bare = Drawing()
+    bare.rect("hvi", -700, -700, 2700, 2700)
+    shift = db.Trans(1000, 0)
+    assert ota_layout.Placed("ringed", ringed, shift).ring() == db.Box(500, -500, 3500, 2500)
+    assert ota_layout.Placed("bare", bare, shift).ring() == db.Box(300, -700, 3700, 2700)

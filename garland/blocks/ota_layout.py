@@ -75,8 +75,13 @@ class Placed:
         raise ValueError(f"tile {self.name} has no met2 or met3 pin labelled {net!r}")
 
     def ring(self):
-        """The outer box of the tile's ring, in block coordinates."""
-        return self.trans * self.drawing.region("tap").merged().bbox()
+        """The outer box of the tile's ring, in block coordinates.
+
+        A tile without any tap is taken at its own box, so that a tile that has lost its ring still
+        places and routes, and the guard ring check names it rather than the block failing to build.
+        """
+        taps = self.drawing.region("tap")
+        return self.trans * (self.drawing.bbox() if taps.is_empty() else taps.merged().bbox())
 
     def local_x(self, x):
         """A block x for an x measured along the tile from its left end, mirrored with the tile."""
