@@ -221,3 +221,66 @@ runs that cover them.
        units a side of 16 fingers of 10 um by 1 um (1.37 mV at 3 sigma by hand, 45 %).
      - ``tiles`` row ``pair_offset``, and the 300-sample schematic run named in the tile
        datasheet (1.40 mV, 44 %).
+
+Findings of the third review
+----------------------------
+
+These findings come from the section Third review of the Design review of the architecture.
+That review measured the landed tiles from their own build and drew 24 single-shape layout
+mutants of ``gt_pair``, ``gt_mirror`` and ``gt_resarray``, of which 5 survived signoff's DRC
+and LVS and the ring check. The counts of T1 are that review's, and the rows name the runs and
+tests that now cover each finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - T1
+     - Whole dummy units at the row ends and a dummy row above and below leave ``gt_pair`` with
+       128 matched fingers of 384, 19 % of its 6785 um2 in matched gate, and 39665 resistors
+       in its ``"rc"`` extraction. The OTA's tiles, drawn by the same compiler, would be most
+       of their area in dummies.
+     - medium
+     - Each MOS row ends in dummy fingers (two by default, 0 to 4), as a finger group of its
+       own beside the outermost unit, and dummy rows are drawn only where a tile asks for them.
+       ``gt_pair``, ``gt_mirror`` and the OTA's tiles have no dummy rows.
+     - CI run 36 (commit ``5ed37af``): ``gt_pair`` has 50.1 % of its 2552.9 um2 in matched
+       gate and 4055 resistors, every ``tiles`` row is met after extraction, and the tiles'
+       ``spec`` check took 79 s against 583 s in CI run 35. The sweep cells
+       ``gt_sweep_bare``, ``gt_sweep_ends``, ``gt_sweep_dummy_rows``, their PMOS twins and the
+       stack cells ``gt_sweep_stack_bare`` and ``gt_sweep_stack_ends`` pass DRC and LVS on
+       every landing. The dummy bounds are tested in ``tests/test_array.py`` and
+       ``tests/test_stack.py``.
+   * - T2
+     - The ptap ring of ``gt_pair`` moved 100 nm against its psdm leaves 25 nm of implant
+       where psd.5b asks for 125 nm, and a ring without contacts counts, yet the ring check
+       finds a closed loop and neither kit deck flags the tap.
+     - medium
+     - A loop counts as a guard ring only where its implant passes its tap by 125 nm all
+       round, its met1 strap is unbroken and its contacts leave at most 0.51 um of bare tap
+       between neighbours.
+     - ``tests/test_rings.py``: the tap of a built ``gt_pair`` and ``gt_mirror`` moved 100 nm
+       against its implant fails with exit 1, the unchanged tiles pass, an implant margin of
+       120 nm fails and one of 125 nm passes in both ring kinds, and rings with their contacts
+       removed, or a contact gap past 0.51 um along one side, fail. The listed miss of
+       a ring without a contact is now a passing test.
+   * - T3
+     - The ``ga`` met2 pin shape of ``gt_pair`` moved 100 nm past its metal, and the ``vdd``
+       met3 pin shape of ``gt_mirror`` deleted with its label kept, are clean in DRC and LVS,
+       because LVS takes a port from its label.
+     - medium
+     - Every cell gets a LEF abstract written from its built pin shapes and labels, committed
+       under ``lef/``, rebuilt in CI and listed in ``signoff/tiles.toml`` and
+       ``signoff/ota.toml``. The writer refuses a port with no pin shape, a label outside its
+       pin and a pin shape with no label, naming the port.
+     - ``tests/test_lef.py``: the deleted ``vdd`` pin of a built ``gt_mirror``, a label 10 nm
+       outside its pin and an unlabelled pin are refused with the port's name, and a label
+       inside its pin or on its edge passes. In CI run 36 signoff's ``lef`` check passed on
+       all 61 cells of ``signoff/tiles.toml`` (183 items) and on ``gt_ota``, and the rebuilt
+       comparison passed on 62 views. The pin moved past its metal is left to signoff's lef
+       check, which judges it on every landing.

@@ -145,9 +145,10 @@ sink and cascode tiles is four units of equal fingers.
 Results after extraction
 ------------------------
 
-The figures come from CI run 29: ``.ci/run`` on a clean clone of commit ``219c070``, with an
-empty ``HOME``, on two cores, on 2026-12-25. In it ``signoff run signoff/ota.toml`` judged every
-row on the netlist that Magic extracts from the layout with its wiring capacitance
+The figures come from CI run 36: ``taskset -c 0,1 .ci/run`` on a clean clone of commit
+``5ed37af``, with an empty ``HOME``, on 2026-12-25, on the layout whose tiles end their rows in
+dummy fingers and have no dummy rows. In it ``signoff run signoff/ota.toml`` judged every row
+on the netlist that Magic extracts from the layout with its wiring capacitance
 (``parasitics = "c"``). Each row is the worst over the seven corners of the specification, and
 the ``ac``, ``dc`` and ``tran`` rows are the worst over input common modes of 1.2, 1.6 and
 2.0 V. The offset is the 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold,
@@ -169,17 +170,17 @@ schematic run 3, named in the next section.
      - at least 60 dB
      - 70 dB
    * - ``gbw``
-     - 17.21 MHz (ss_hot)
+     - 17.30 MHz (ss_hot)
      - 18.3 MHz
      - at least 5 MHz
      - 10 MHz
    * - ``phase_margin``
-     - 66.52 deg (ss_cold)
+     - 66.67 deg (ss_cold)
      - 70.8 deg
      - at least 60 deg
      - 70 deg
    * - ``offset``
-     - 2.07 mV, 3 sigma (ss_hot)
+     - 1.47 mV, 3 sigma (ss_hot)
      - 2.36 mV
      - within 4 mV
      - 2.4 mV
@@ -189,12 +190,12 @@ schematic run 3, named in the next section.
      - at most 250 uA
      - 150 uA
    * - ``slew_rate``
-     - 20.96 V/us (ss_cold)
+     - 21.10 V/us (ss_cold)
      - 22.15 V/us
      - at least 10 V/us
      - 15 V/us
    * - ``cm_phase_margin``
-     - 58.94 deg (ff_cold)
+     - 58.37 deg (ff_cold)
      - 61.8 deg
      - at least 45 deg
      - 60 deg
@@ -209,66 +210,72 @@ schematic run 3, named in the next section.
      - at most 20 nV/rtHz
      -
    * - ``area`` (stretch)
-     - 45,409 um2, missed
+     - 28,912 um2, missed
      -
      - at most 20,000 um2
      -
 
-Every binding row is met after extraction. The wiring (2307 fF in all, 90.2 fF on each output)
-takes 4.3 degrees of phase margin at ss_cold, 1.1 MHz of GBW at ss_hot and 2.9 degrees of
-common-mode phase margin at ff_cold. Two figures now miss their design targets while meeting
-their limits: the phase margin is 66.5 degrees against 70, and the common-mode phase margin
-58.9 degrees against 60. The extraction does not move the operating point, so the offset moves
-only because the extracted netlist lists its devices in another order and each draws other
-random numbers. It was 2.50 mV in CI run 25 (commit ``e53be8d``, 37.6 % of margin, short of the
-40 % that the design review asks of a Monte Carlo row) and 2.07 mV here (48 %), the spread that a
-30-sample estimate carries (see the offset below). The planted faults were caught in the same
-run: ``undersized_tail`` at 3.60 V/us (ss_hot), ``half_tail``, with every tail finger at half
-its width, at 8.35 V/us (ss_cold), and ``missing_guard_ring`` by the guard ring check, which
-exited with 1 and printed ``not enclosed``.
+Every binding row is met after extraction. The wiring (1937 fF in all, 80.9 fF on each output)
+takes 4.1 degrees of phase margin at ss_cold, 1.0 MHz of GBW at ss_hot and 3.4 degrees of
+common-mode phase margin at ff_cold. Two figures miss their design targets while meeting their
+limits: the phase margin is 66.7 degrees against 70, and the common-mode phase margin 58.4
+degrees against 60. On the earlier layout with dummy units and dummy rows, CI run 29 (commit
+``219c070``) gave 17.21 MHz, 66.52 degrees and 58.94 degrees for these rows, with 2307 fF of
+wiring. The extraction does not move the operating point, so the offset moves only because the
+extracted netlist lists its devices in another order and each draws other random numbers. It
+was 2.50 mV in CI run 25 (commit ``e53be8d``, 37.6 % of margin, short of the 40 % that the
+design review asks of a Monte Carlo row), 2.07 mV in CI run 29 and 1.47 mV here (63 %), the
+spread that a 30-sample estimate carries (see the offset below). The faults ``undersized_tail``
+and ``half_tail`` (every tail finger at half its width) were caught in the same run, at
+3.62 V/us (ss_hot) and 8.38 V/us (ss_cold). In that run the fault ``missing_guard_ring`` could
+not be built, because the layout found no ring to strap in a tile whose rows no longer end in a
+tap strip. The layout now places a tile without any tap at its own box, and CI run 37 (named
+below) caught the fault with the guard ring check, which exited with 1 and printed ``not
+enclosed``.
 
 Three more figures check the extracted results by other means:
 
 * The GBW against a hand figure: ``make extracted`` runs
   ``python -m garland.studies.ota_point gbw --corner tt --extracted NETLIST`` on the netlist
-  that the CI run extracted, and fails beyond 15 %. In CI run 29, gm of one input side at the
-  schematic's operating point was 312.9 uS and the extracted netlist held 90.2 fF of wiring on
-  each output, so gm / (2 pi 2.0902 pF) = 23.82 MHz, against 23.26 MHz from the ``ac`` bench on
-  the extracted netlist at 1.6 V (a ratio of 0.976).
+  that the CI run extracted, and fails beyond 15 %. In CI run 36, gm of one input side at the
+  schematic's operating point was 312.9 uS and the extracted netlist held 80.9 fF of wiring on
+  each output, so gm / (2 pi 2.0809 pF) = 23.93 MHz, against 23.39 MHz from the ``ac`` bench on
+  the extracted netlist at 1.6 V (a ratio of 0.977).
 * The phase margin against a second run: ``python -m garland.studies.bode --corner ss_cold
-  --vicm 2.0 --extracted NETLIST`` on the netlist of CI run 29 gave 66.5 degrees at 29.47 MHz,
+  --vicm 2.0 --extracted NETLIST`` on the netlist of CI run 36 gave 66.7 degrees at 29.63 MHz,
   the row's worst point, and drew ``doc/ota_bode_extracted.svg``.
 * The offset statistic against a second computation:
   ``python -m garland.studies.offsets build/signoff/ota/spec/dc --svg doc/ota_offset.svg``
-  reads the 90 Monte Carlo runs of CI run 29 and gives 3-sigma bounds about the mean of
-  -1.907 to +2.071 mV at ss_hot, signoff's figure.
+  reads the 90 Monte Carlo runs of CI run 36 and gives 3-sigma bounds about the mean of
+  -1.468 to +1.465 mV at ss_hot, signoff's figure.
 
 .. image:: ota_bode_extracted.svg
 
 Extraction with wire resistance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-With ``parasitics = "rc"`` the extracted netlist holds 71359 resistors. The ``ac`` bench at
-ss_hot took 5 min 1 s on one core on it, where the whole bench at tt took 6.7 s on the
-``"c"`` netlist. Both are design runs on the layout as it stood just before commit
-``1563813``, and are not kept. The ``"rc"`` run gave a GBW of 17.24 MHz and a phase margin of
-68.07 degrees at worst at ss_hot, against 17.26 MHz and 68.42 degrees at ss_hot on the ``"c"``
-netlist of CI run 25 (commit ``e53be8d``, whose outputs are routed as in that design run), so
-the wire resistance costs about 0.35 degrees.
-Seven corners of every bench and 90 Monte Carlo runs on ``"rc"`` would not fit the hour that CI
-has on two cores, so ``signoff/ota.toml`` extracts with ``"c"`` and says why.
+With ``parasitics = "rc"`` the extracted netlist of commit ``5ed37af`` holds 32643 resistors,
+against 71359 on the layout with dummy units and rows. RC run 1 ran the ``ac`` bench at ss_hot
+on it, with ``signoff sim`` and a copy of ``signoff/ota.toml`` that asks for ``"rc"``, on one
+core, on 2026-12-25: its three input common modes took 72.4 s, against 3.3 s on the ``"c"``
+netlist with the same command. RC run 1 gave a GBW of 17.28 MHz and a phase margin of 68.28
+degrees at worst, against 17.30 MHz and 68.61 degrees on ``"c"``, so the wire resistance costs
+about 0.3 degrees, as on the earlier layout. A whole ``signoff run`` of that copy on two cores
+was stopped after 8 minutes with 18 of the ``spec`` check's runs done, which puts the seven
+corners of every bench and the 90 Monte Carlo runs far past the hour that CI has.
+``signoff/ota.toml`` therefore extracts with ``"c"`` and says why.
 
 Offset
 ~~~~~~
 
 The ``dc`` bench without mismatch gives the offset of the layout alone. On the ``"c"`` netlist
-of CI run 29 it is under 5e-6 uV at every corner, numerical noise, because that netlist carries
-no wire resistance. On the ``"rc"`` netlist (``signoff sim`` of the ``dc`` bench with
-``--samples 0`` and a copy of ``signoff/ota.toml`` that asks for ``"rc"``, on commit
-``219c070``) it is 0.57 uV at tt, 0.48 uV at ss_hot and 0.67 uV at ff_cold. The random offset
-has a sigma of 0.64, 0.66 and 0.62 mV at tt, ss_hot and ff_cold in CI run 29, over a thousand
+of CI run 36 it is under 2e-5 uV at every corner, numerical noise, because that netlist carries
+no wire resistance. On the ``"rc"`` netlist it is 0.57 uV at tt, 0.47 uV at ss_hot and 0.66 uV
+at ff_cold, in RC run 2: ``signoff sim`` of the ``dc`` bench with ``--samples 0`` and the copy
+of ``signoff/ota.toml`` that asks for ``"rc"``, on commit ``5ed37af``. The random offset has a
+sigma of 0.48, 0.49 and 0.48 mV at tt, ss_hot and ff_cold in CI run 36, more than seven hundred
 times more, so the layout's symmetry leaves the offset to mismatch alone. The histogram holds
-the 90 samples of CI run 29.
+the 90 samples of CI run 36.
 
 .. image:: ota_offset.svg
 
@@ -279,8 +286,8 @@ The specification's corners already hold four of the crossings (ss_cold at -40 C
 ff_hot at 125 C and 2.97 V, sf and fs). The fifth, ss at -40 C and 3.63 V, was run once outside
 CI with ``signoff sim signoff/ota.toml BENCH --corner ss_cold --at vdd=3.63 --samples 0`` for
 the ``ac``, ``dc``, ``tran``, ``cmloop``, ``startup`` and ``noise`` benches, on the extracted
-layout of commit ``219c070``. ``python -m garland.studies.crossings signoff/ota.limits.toml``
-with the value tables of CI run 29 and of those runs gives the worst value of each row:
+layout of commit ``5ed37af``. ``python -m garland.studies.crossings signoff/ota.limits.toml``
+with the value tables of CI run 36 and of those runs gives the worst value of each row:
 
 .. list-table::
    :header-rows: 1
@@ -299,17 +306,17 @@ with the value tables of CI run 29 and of those runs gives the worst value of ea
      - 78.29
      - 77.19
    * - ``gbw`` (MHz)
-     - 26.45
-     - 26.54
-     - 17.49
-     - 22.31
-     - 21.52
+     - 26.59
+     - 26.68
+     - 17.58
+     - 22.42
+     - 21.63
    * - ``phase_margin`` (deg)
-     - 66.52
-     - 66.70
-     - 68.53
-     - 67.49
-     - 67.71
+     - 66.67
+     - 66.85
+     - 68.66
+     - 67.64
+     - 67.85
    * - ``supply_current`` (uA)
      - 146.5
      - 147.3
@@ -317,17 +324,17 @@ with the value tables of CI run 29 and of those runs gives the worst value of ea
      - 146.3
      - 146.9
    * - ``slew_rate`` (V/us)
-     - 20.96
-     - 21.02
-     - 21.11
-     - 21.11
-     - 21.17
+     - 21.10
+     - 21.16
+     - 21.24
+     - 21.25
+     - 21.31
    * - ``cm_phase_margin`` (deg)
-     - 67.10
-     - 62.16
-     - 70.61
-     - 65.74
-     - 66.25
+     - 66.53
+     - 61.58
+     - 69.98
+     - 65.13
+     - 65.64
    * - ``startup`` (mV)
      - 13.71
      - 4.527
@@ -502,10 +509,13 @@ with a routing channel between each two bands:
 
 The picture is drawn from the GDS by
 ``python -m garland.studies.floorplan build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg``,
-which also prints the box of every tile. On commit ``219c070`` the cell is 166.94 by 272.01 um
-(45,409 um2), which misses the stretch row ``area`` of 20,000 um2. Most of the excess is in the
-matched tiles' dummy units and dummy rows, and in the room that a short row of a bias stack
-leaves beside the widest one.
+which also prints the box of every tile. On commit ``5ed37af`` the cell is 162.44 by 177.99 um
+(28,912 um2), which still misses the stretch row ``area`` of 20,000 um2. On commit ``219c070``,
+with dummy units and dummy rows in the matched tiles, it was 166.94 by 272.01 um (45,409 um2).
+The eleven tile instances hold 13,624 um2 together (the sum of their areas in CI run 36), so
+more than half of the cell lies outside the tiles: in the two channels, the rails and the
+bands' empty corners, such as the room left of the PMOS cascodes, where the top band holds
+``gt_ota_pbias`` on the right only (see the boxes that the floorplan study prints).
 
 In each channel every net gets one horizontal met2 track, and reaches each of its pins with a
 vertical met3 drop and via2 (``garland/route.py``). The router folds the right half onto the
@@ -532,7 +542,8 @@ the sizes of ``OtaSizes`` that place them.
 ``python -m garland.studies.ota_envelope --points N --out FOLDER`` lays the OTA out with each
 size of ``OtaSizes`` at N points of its range (both bounds included) and the others at the
 design's values, and writes a configuration for the DRC and LVS of every layout. Envelope
-probe 1 ran it with ``--points 2`` on commit ``219c070``, outside CI: every bound of every
+probe 1 ran it with ``--points 2`` on commit ``219c070``, outside CI, on the tiles with dummy
+units and rows: every bound of every
 size, and every value of each count. It laid out 88 sizes and refused two, ``source_l`` and
 ``sink_l`` at 0.5 um, where the sources' or sinks' columns fall in line with those of the
 cascodes. All 88 layouts passed LVS, and the KLayout deck found nothing in them. Magic's DRC of
@@ -551,8 +562,9 @@ stack's column.
 
 ``python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp inn`` measures the
 routing of each net in the top cell as its met2 and met3 area over the 0.4 um wire width. On
-commit ``219c070`` it gave 230.35 um for both ``outp`` and ``outn``, and 25.495 um for both ``inp``
-and ``inn``. The routing inside the tiles is not counted, and the tiles are mirror images.
+commit ``5ed37af`` it gave 151.17 um for both ``outp`` and ``outn``, and 13.095 um for both
+``inp`` and ``inn`` (230.35 um and 25.495 um on commit ``219c070``, before the tiles shrank).
+The routing inside the tiles is not counted, and the tiles are mirror images.
 
 Using the block
 ---------------

@@ -8,17 +8,17 @@ gt_pair, input pair
 (``sky130_fd_pr__nfet_g5v0d10v5``) with a common source. Each side has 640 um2 of gate, as
 four units of 16 fingers, each finger 10 um wide and 1 um long. The units are placed in
 common centroid in two rows, ABBA over BAAB, so the two group centroids coincide. Each
-matched row has a dummy unit at both ends, and a full row of dummies lies above and below.
-Every dummy has gate, source and drain tied to ``vss``. A ptap ring with a met1 strap
-encloses the array, and ptap strips cross the gaps next to the dummy rows to keep every
-diffusion within the latch-up spacing of a tap.
+matched row ends in two dummy fingers at both sides, drawn as a finger group of their own at
+the units' spacing, and no dummy row is drawn. Every dummy has gate, source and drain tied to
+``vss``. A ptap ring with a met1 strap encloses the array 1 um from each row, which keeps
+every diffusion within the latch-up spacing of a tap.
 
 The OTA's input pair comes from the same generator with the same 640 um2 a side, but in
 fingers of 10 by 4 um (four units of four fingers), because the shorter fingers of this tile
 leave the OTA short of its phase-margin target. The datasheet of ``gt_ota`` gives the runs.
 
 The gates run on two met2 tracks in the channel between the matched rows. Drains and the
-source run on met2 tracks over each row and join in met3 columns over the end dummies.
+source run on met2 tracks over each row and join in met3 columns at the row ends.
 
 .. list-table::
    :header-rows: 1
@@ -46,8 +46,10 @@ source run on met2 tracks over each row and join in met3 columns over the end du
      - met1
      - Ring, body of every device and the tie of every dummy
 
-The cell holds 384 fingers (128 matched, 256 dummy) in 131.8 by 51.5 um. The finger count
-was taken from the netlist and the size from the GDS bounding box of the build in CI run 3.
+The cell holds 136 fingers (128 matched, 8 dummy) in 95.65 by 26.69 um, so 50.1 % of its
+area is matched gate. The finger count was taken from the netlist and the size from the GDS
+bounding box of the build in CI run 36. The section Dummy fingers below gives the figures
+before and after the dummy units and rows gave way to end fingers.
 
 The finger is 10 um wide rather than the 16 um of a squarer split, because the array's
 envelope stops at 12 um (see the next section). Sixteen fingers of 10 um give the same
@@ -62,8 +64,12 @@ steps and reports the input that balances the drain currents.
 
 The runs that made the figures:
 
-* CI run 3: ``taskset -c 0,1 .ci/run`` with an empty ``HOME``, on a clean clone of commit
-  ``2795f36``, on 2026-12-25. It ran ``signoff run signoff/tiles.toml`` whole.
+* CI run 36: ``taskset -c 0,1 .ci/run`` with an empty ``HOME``, on a clean clone of commit
+  ``5ed37af``, on 2026-12-25. It ran ``signoff run signoff/tiles.toml`` whole on the tile with
+  end fingers.
+* MC run 1: ``signoff sim signoff/tiles.toml pair mirror --samples 300 --corner tt`` on the
+  extracted layouts that commit ``5ed37af`` builds, on 2026-12-25. This is a design estimate,
+  not a sign-off.
 * Schematic run 2: ``signoff sim signoff/tiles.toml pair --schematic --samples 300`` on the
   ``gt_pair`` netlist that commit ``2795f36`` builds, on 2026-12-25. This is a design
   estimate, not a sign-off.
@@ -81,27 +87,31 @@ The runs that made the figures:
    * - DRC (Magic and KLayout)
      - no violation
      -
-     - CI run 3
+     - CI run 36
    * - LVS
-     - 384 devices and 6 ports match
+     - 136 devices and 6 ports match
      -
-     - CI run 3
+     - CI run 36
    * - Cell area
-     - 6784.8 um2
+     - 2552.9 um2
      -
-     - CI run 3
+     - CI run 36
    * - Extracted wiring
-     - 447.1 fF, 39665 resistors
+     - 406.4 fF, 4055 resistors
      -
-     - CI run 3
+     - CI run 36
    * - ``pair_offset``, 3 sigma, extracted, tt, 30 samples
-     - -1.37 / +1.10 mV about a mean of -0.13 mV (sigma 0.41 mV)
+     - -1.65 / +1.47 mV
      - 2.5 mV
-     - CI run 3
+     - CI run 36
    * - ``pair_systematic_offset``, extracted, worst of 7 corners
-     - 4.8e-6 mV (ff_hot)
+     - 4.1e-6 mV (ff_hot)
      - 0.2 mV
-     - CI run 3
+     - CI run 36
+   * - Offset, 3 sigma, extracted, tt, 300 samples
+     - -1.38 / +1.37 mV (sigma 0.458 mV)
+     - 2.5 mV
+     - MC run 1
    * - Offset, 3 sigma, schematic, tt, 300 samples
      - -1.40 / +1.36 mV (sigma 0.459 mV)
      - 2.5 mV
@@ -111,11 +121,15 @@ The runs that made the figures:
      - 2.5 mV
      - Hand calculation
 
-Margin is measured against the limit, as (limit - value) / limit. The 300-sample figure
-leaves 44 % and the hand figure 45 %, so the pair meets the 40 % that the design review asks
-of every Monte Carlo row. The 30-sample sigma of CI run 3 lies 10 % under the 300-sample
-one, inside the 13 % sampling error of a 30-sample estimate, so another seed set can move the
-sign-off figure by about 0.2 mV either way.
+Margin is measured against the limit, as (limit - value) / limit. The 300-sample schematic
+figure leaves 44 % and the hand figure 45 %, so the pair meets the 40 % that the design review
+asks of every Monte Carlo row. The 300-sample figure on the extracted
+tile (MC run 1) has the hand figure's sigma and leaves 45 %. The 30-sample figure of CI run 36
+leaves 34 %, and its spread lies about 13 % over the 300-sample one, at the edge of the 13 %
+sampling error of a 30-sample estimate. The matched devices are those of the earlier layout,
+whose 30-sample figure in CI run 3 was -1.37 / +1.10 mV, so the change is taken to be a new
+draw: the netlist now holds fewer dummies for the fixed seeds to draw for. Another seed set
+can move the sign-off figure by about 0.2 mV either way.
 
 Using the tile
 ~~~~~~~~~~~~~~
@@ -138,11 +152,10 @@ gt_mirror, PMOS current mirror
 ``gt_mirror`` is a 1:1 current mirror of thick-oxide PMOS (``sky130_fd_pr__pfet_g5v0d10v5``)
 with its sources on ``vdd``. Side A is the diode side and side B the output. Each side has
 256 um2 of gate, as four units of two fingers, each finger 4 um wide and 8 um long. The units
-are placed in common centroid in two rows, ABBA over BAAB, with a dummy unit at both ends of
-each matched row and a full row of dummies above and below. Every dummy has gate, source and
-drain on ``vdd``. An ntap ring with a met1 strap encloses the array, ntap strips cross the
-gaps next to the dummy rows, and one nwell fills the ring, so the ring is the body contact of
-every device.
+are placed in common centroid in two rows, ABBA over BAAB, with two dummy fingers at both
+ends of each matched row and no dummy row. Every dummy has gate, source and drain on ``vdd``.
+An ntap ring with a met1 strap encloses the array, and one nwell fills the ring, so the ring
+is the body contact of every device.
 
 The array is routed like ``gt_pair``. The two gate tracks in the channel carry ``din`` and
 are joined by via2 to the met3 column of the diode side's drain, which makes the diode
@@ -166,8 +179,15 @@ its strap.
      - met3 and met1
      - Sources, ring, body of every device and the tie of every dummy
 
-The cell holds 48 fingers (16 matched, 32 dummy) in 107.7 by 27.9 um. The finger count was
-taken from the netlist and the size from the GDS bounding box of the build in CI run 6.
+The cell holds 24 fingers (16 matched, 8 dummy) in 107.7 by 15.07 um, so 31.5 % of its area
+is matched gate. The finger count was taken from the netlist and the size from the GDS
+bounding box of the build in CI run 36. A unit of this tile has two fingers, so its end groups
+are as large as the dummy units they replace, and the cell lost only its dummy rows. Of the
+1623 um2, the two rows hold 834 um2 (512 um2 of matched gate and 256 um2 of dummy gate, since
+the end fingers are 8 um long like the matched ones). The rest is fixed height: the ring with
+its 1 um margins takes about 415 um2 and the gate channel between the rows 374 um2, because
+the rows are only 4 um high. These shares were computed from the generator's pitches, not
+measured.
 
 The size is set by the row ``mirror_mismatch`` at the bench's 40 uA, the current of the OTA's
 PMOS sources. The long channel and the large overdrive (0.82 V at tt) keep gm/Id at 2.25 /V,
@@ -189,8 +209,8 @@ judges.
 
 The runs that made the figures:
 
-* CI run 6: ``taskset -c 4,5 .ci/run`` with an empty ``HOME``, on a clean clone of commit
-  ``fc89040``, on 2026-12-25. It ran ``signoff run signoff/tiles.toml`` whole.
+* CI run 36, named in the datasheet of ``gt_pair``.
+* MC run 1, named there too.
 * Schematic run 3: ``signoff sim signoff/tiles.toml mirror --schematic --samples 300`` on the
   ``gt_mirror`` netlist that commit ``fc89040`` builds, on 2026-12-25. This is a design
   estimate, not a sign-off.
@@ -209,32 +229,35 @@ The runs that made the figures:
    * - DRC (Magic and KLayout)
      - no violation
      -
-     - CI run 6
+     - CI run 36
    * - LVS
-     - 48 devices and 3 ports match
+     - 24 devices and 3 ports match
      -
-     - CI run 6
+     - CI run 36
    * - Cell area
-     - 3001.6 um2
+     - 1623.0 um2
      -
-     - CI run 6
+     - CI run 36
    * - Extracted wiring
-     - 444.9 fF (324.5 fF of it from ``vdd`` to the substrate, mostly the well), 5956
-       resistors, counted in the extracted netlist
+     - 315.6 fF, 884 resistors, counted in the extracted netlist
      -
-     - CI run 6
+     - CI run 36
    * - ``mirror_mismatch``, 3 sigma, extracted, tt, 30 samples
-     - -0.78 / +0.84 % about a mean of +0.03 % (sigma 0.27 %)
+     - -0.68 / +0.62 %
      - 2 %
-     - CI run 6
+     - CI run 36
    * - ``mirror_systematic_error``, extracted, worst of 7 corners
      - -0.012 % (ff_cold)
      - 0.5 %
-     - CI run 6
+     - CI run 36
    * - Error with ``dout`` at ``vdd`` - 1.5 V, extracted, 7 corners
-     - -0.18 to -0.33 %
+     - -0.18 to -0.33 %, read from the bench logs
      -
-     - CI run 6
+     - CI run 36
+   * - Current error, 3 sigma, extracted, tt, 300 samples
+     - -0.79 / +0.73 % (sigma 0.253 %)
+     - 2 %
+     - MC run 1
    * - Current error, 3 sigma, schematic, tt, 300 samples
      - -0.78 / +0.82 % about a mean of +0.02 % (sigma 0.267 %)
      - 2 %
@@ -248,9 +271,9 @@ The hand sigma lies 10 % under the 300-sample one. In the kit's model the thresh
 enters the mobility term, so at this overdrive the current moves by about 2.5 % for each
 10 mV of threshold, more than the 2.25 % that gm/Id gives. That figure comes from a sizing
 run on the schematic that shifted one finger's threshold by 1 mV, a design estimate that is
-not kept in the repository. The 300-sample figure leaves 59 % of margin against the limit,
-and the 30-sample figure 58 %, both above the 40 % that the design review asks of every Monte
-Carlo row.
+not kept in the repository. The 300-sample schematic figure leaves 59 % of margin against
+the limit, the 300-sample extracted figure of MC run 1 61 % and the 30-sample figure of CI
+run 36 66 %, all above the 40 % that the design review asks of every Monte Carlo row.
 
 The layout's own error of about -0.01 % is some 40 times under its limit. The error with the
 output at ``vdd`` minus 1.5 V shows what channel-length modulation adds when the two drains
@@ -498,8 +521,10 @@ OTA input pair, source, sink, cascode and CMFB tiles
 
 Six tiles hold the OTA's input pair, PMOS sources, PMOS cascodes, NMOS sinks, NMOS cascodes
 and one CMFB pair, each as two matched groups of four units in common centroid (ABBA over
-BAAB), with dummy units at the row ends, dummy rows above and below and the ring of its
-device. ``garland/cells/ota_tiles.py``
+BAAB), with dummy fingers at the row ends, no dummy row and the ring of its device. A row ends
+in two dummy fingers, but in no more than the fingers of one unit, so a row of single-finger
+units ends in one (``end_fingers`` in ``garland/cells/ota_tiles.py``), since two would make
+the end group wider than a unit. ``garland/cells/ota_tiles.py``
 draws them with the array compiler at the OTA's sizes, and ``gt_ota`` builds its circuit from
 their circuits, so the OTA holds exactly their devices, dummies included. Side A of each tile
 belongs to the input device on ``inp``, whose output is ``outn``.
@@ -546,27 +571,27 @@ belongs to the input device on ``inp``, whose output is ``outn``.
        and ``sb``. The OTA places it twice, once for each output.
 
 The gates are labelled on their met2 tracks in the channel between the rows, and the drains
-and the sources of their own on met3 columns over the end dummies (A on the left, B on the
-right). A source on the ring's net is joined to the ring on both sides. In CI run 20 all six
+and the sources of their own on met3 columns at the row ends (A on the left, B on the
+right). A source on the ring's net is joined to the ring on both sides. In CI run 36 all six
 passed DRC (Magic and KLayout), LVS and extraction with ``parasitics = "rc"``. Their areas in
-that run were 5709.7 um2 (``gt_ota_pair``), 4724.8 um2 (``gt_ota_sources``), 827.85 um2
-(``gt_ota_pcascodes``), 1986.2 um2 (``gt_ota_sinks``), 806.85 um2 (``gt_ota_ncascodes``) and
-422.35 um2 (``gt_ota_sense``).
+that run were 2501.7 um2 (``gt_ota_pair``), 2484.6 um2 (``gt_ota_sources``), 432.04 um2
+(``gt_ota_pcascodes``), 1036.3 um2 (``gt_ota_sinks``), 418.23 um2 (``gt_ota_ncascodes``) and
+231.65 um2 (``gt_ota_sense``).
 
-``make gradient`` runs the gradient study on these tiles too, and in CI run 20 it gave 0 uV
+``make gradient`` runs the gradient study on these tiles too, and in CI run 36 it gave 0 uV
 in x and in y for each of them.
 
 OTA bias stacks
 ---------------
 
 Four more tiles hold the OTA's devices that mirror and feed one another rather than match in
-pairs: the cascoded diode that sets the sinks' gate, the CMFB's degeneration devices, the
-PMOS loads and bias, and the NMOS bias with the tail. Each is a stack: rows of units inside
-one ring, each row with a finger size of its own, bottom row first
-(``garland.array.mos_stack_array``). Every row ends in a dummy unit on each side, and a tap
-strip lies between each two rows. ``gt_ota`` builds these groups from the same functions, so
-with the six tiles above the OTA holds exactly the devices of its ten tiles, dummies included
-(``tests/test_ota.py``).
+pairs: the cascoded diode that sets the sinks' gate, the CMFB's degeneration devices, the PMOS
+loads and bias, and the NMOS bias with the tail. Each is a stack: rows of units inside one
+ring, each row with a finger size of its own, bottom row first
+(``garland.array.mos_stack_array``). Every row ends in one dummy finger on each side, as large
+as one of its single-finger units, and a tap strip lies between each two rows. ``gt_ota``
+builds these groups from the same functions, so with the six tiles above the OTA holds exactly
+the devices of its ten tiles, dummies included (``tests/test_ota.py``).
 
 .. list-table::
    :header-rows: 1
@@ -603,25 +628,137 @@ with the six tiles above the OTA holds exactly the devices of its ten tiles, dum
 
 Each row carries a met2 track over its units for every source and drain net, and a met2 track
 above them for every gate net, reached by a met1 stub from each unit's upper gate bar. The
-end dummies are tied to the tap below them in met1. A net with tracks in more than one place
+end fingers are tied to the tap below them in met1. A net with tracks in more than one place
 (a diode's gate and drain, or a net that runs from one row to the next) is joined by a met3
 column left of the rows, and a port is labelled on that column. A port with a single track is
 labelled on met2 at the right end of its row. A source on the ring's net runs out to the ring
 on both sides. The widest row sets the width of the ring, so a short row leaves room on its
 right.
 
-In CI run 24 the four tiles passed DRC (Magic and KLayout), LVS and extraction with
+In CI run 36 the four tiles passed DRC (Magic and KLayout), LVS and extraction with
 ``parasitics = "rc"``. Their areas in that run were 1237.6 um2 (``gt_ota_diode``), 125.09 um2
-(``gt_ota_degen``), 2430.1 um2 (``gt_ota_pbias``) and 2495.1 um2 (``gt_ota_nbias``).
+(``gt_ota_degen``), 2430.1 um2 (``gt_ota_pbias``) and 2495.1 um2 (``gt_ota_nbias``), the same
+as with the dummy units of CI run 24, because each of those units was one finger.
+
+Dummy fingers
+-------------
+
+A MOS row of the array compiler ends in a few dummy fingers rather than a whole dummy unit,
+and a dummy row above and below the matched rows is drawn only where a tile asks for it
+(``dummies`` and ``dummy_rows``, see the section Array size envelope). The end fingers give
+the outermost matched gates the same poly and diffusion neighbours as the inner ones, and in
+the two-row common centroid each group holds two of the four row ends. The dummy units and
+rows that the tiles had before put most of each tile's area in dummies.
+
+The table gives each two-row tile's matched gate area over its bounding-box area, before and
+after, with the resistor count of its ``"rc"`` extraction. The figures before come from CI
+run 35, on the commit before the change, and those after from CI run 36. The areas are
+signoff's ``area_um2`` figures, the resistors are counted in the extracted netlists of each
+run, and the matched gate area is the generator's finger count times W times L.
+
+* CI run 35: ``taskset -c 2,3 .ci/run`` with an empty ``HOME``, on a clean clone of commit
+  ``8e9e7f7``, on 2026-12-25 (dummy units and dummy rows).
+* CI run 36: ``taskset -c 0,1 .ci/run`` with an empty ``HOME``, on a clean clone of commit
+  ``5ed37af``, on 2026-12-25 (end fingers, no dummy rows).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 12 13 11 13 11 10 10
+
+   * - Tile
+     - Matched gate
+     - Area, run 35
+     - Share
+     - Area, run 36
+     - Share
+     - Resistors, run 35
+     - Resistors, run 36
+   * - ``gt_pair``
+     - 1280 um2
+     - 6784.8 um2
+     - 18.9 %
+     - 2552.9 um2
+     - 50.1 %
+     - 39665
+     - 4055
+   * - ``gt_mirror``
+     - 512 um2
+     - 3001.6 um2
+     - 17.1 %
+     - 1623 um2
+     - 31.5 %
+     - 5956
+     - 884
+   * - ``gt_ota_pair``
+     - 1280 um2
+     - 5709.7 um2
+     - 22.4 %
+     - 2501.7 um2
+     - 51.2 %
+     - 15034
+     - 1036
+   * - ``gt_ota_sources``
+     - 1024 um2
+     - 4724.8 um2
+     - 21.7 %
+     - 2484.6 um2
+     - 41.2 %
+     - 8270
+     - 1070
+   * - ``gt_ota_pcascodes``
+     - 80 um2
+     - 827.85 um2
+     - 9.7 %
+     - 432.04 um2
+     - 18.5 %
+     - 2567
+     - 384
+   * - ``gt_ota_sinks``
+     - 384 um2
+     - 1986.2 um2
+     - 19.3 %
+     - 1036.3 um2
+     - 37.1 %
+     - 4117
+     - 410
+   * - ``gt_ota_ncascodes``
+     - 80 um2
+     - 806.85 um2
+     - 9.9 %
+     - 418.23 um2
+     - 19.1 %
+     - 2337
+     - 283
+   * - ``gt_ota_sense``
+     - 32 um2
+     - 422.35 um2
+     - 7.6 %
+     - 231.65 um2
+     - 13.8 %
+     - 2576
+     - 279
+
+The stacks keep their areas and resistor counts (1237.6, 125.09, 2430.1 and 2495.1 um2, with
+819, 130, 4267 and 2634 resistors in both runs), because their rows were already ended by
+one-finger units.
+
+``gt_pair`` now has half its area in matched gate. ``gt_mirror`` gains least, by a factor of
+1.8, because its
+units of two fingers end in groups as large as the units they replace. The tiles' ``spec``
+check, which simulates the extracted ``gt_pair``, ``gt_mirror`` and ``gt_resarray`` over the
+seven corners and the Monte Carlo samples, took 583 s in CI run 35 and 79 s in CI run 36, and
+their extraction (``pex``) 218 s and 59 s, on two cores. The gradient study still gives 0 uV
+for every common-centroid tile (next section). The OTA laid out from these tiles shrank from
+45,409 um2 to 28,912 um2, and its datasheet gives its figures.
 
 Array patterns and the gradient study
 -------------------------------------
 
-The array compiler places two groups of units in one of the patterns below, in two matched
-rows for a MOS array and in one row for a resistor array, with a dummy unit at both ends of
-every row. Only a common-centroid pattern has its
-group centroids checked, and the compiler refuses one whose centroids differ by more than one
-grid step.
+The array compiler places two groups of units in one of the patterns below, in two matched rows
+for a MOS array and in one row for a resistor array, with dummy fingers at both ends of every
+MOS row and a dummy unit at both ends of the resistor row. Only a common-centroid pattern has
+its group centroids checked, and the compiler refuses one whose centroids differ by more than
+one grid step.
 
 .. list-table::
    :header-rows: 1
@@ -659,7 +796,7 @@ two groups, first along x and then along y::
 ``make gradient`` runs it on both tiles and on their pattern variants (``gt_pair_side``,
 ``gt_pair_inter``, ``gt_mirror_side`` and ``gt_mirror_inter``), which hold the same units as
 the tile in the same two rows. The variants are built and checked in DRC and LVS with the
-tiles. The table below is the output of ``make gradient`` in CI run 6, and CI prints it on
+tiles. The table below is the output of ``make gradient`` in CI run 36, and CI prints it on
 every run.
 
 .. list-table::
@@ -715,47 +852,122 @@ Guard ring check
 Every tile carries its own guard ring: a ptap ring around NMOS devices and resistors, and an
 ntap ring in the nwell around PMOS devices. The guard ring check reads the GDS alone and
 fails every MOS gate (poly over diffusion) and every resistor body (poly under the poly
-resistor marker) that no closed tap loop of the right kind encloses::
+resistor marker) that no guard ring of the right kind encloses::
 
     python -m garland.checks.rings build/gds/gt_pair.gds gt_pair
 
-A gate in nsdm is an NMOS and needs a ptap loop, one in psdm is a PMOS and needs an ntap loop
-that lies inside nwell, and a resistor body needs a ptap loop. A loop is a merged tap shape
-with a hole, so a ring with a gap of one grid step, or with sides that touch only at a corner,
-is no loop. The check judges every cell of the hierarchy on the shapes that the cell draws
-itself, so a loop drawn by a neighbour or by the block around a tile never stands in for the
-tile's own ring.
+A gate in nsdm is an NMOS and needs a ptap ring, one in psdm is a PMOS and needs an ntap ring
+that lies inside nwell, and a resistor body needs a ptap ring. A ring starts as a loop, a
+merged tap shape with a hole, so a ring with a gap of one grid step, or with sides that touch
+only at a corner, is no loop. A loop counts as a guard ring only when all of the following
+hold:
 
-The check prints one line for each device that it found no loop around, with the cell, the
-kind of device, the ring that it needs and its box in um, and exits with 1. A gate that lies
-in neither implant or in both is reported in the same way. The check exits with 0 when every
-device is enclosed, and with 2 when it could not judge: a missing or garbled file, an unknown
-cell or a cell without devices.
+* Its own implant (psdm for ptap, nsdm for ntap) passes every tap shape of the loop by at
+  least 125 nm, the kit's rules psd.5b and nsd.5b.
+* Contacts follow the loop with at most 0.51 um of bare tap between neighbours. A contact is
+  a licon on the loop's tap with an mcon over it, both under li and met1.
+* Its met1 strap runs unbroken along the loop.
 
-``make test`` builds every tile and runs the check on it. The fault ``missing_guard_ring``
-of ``signoff/tiles.toml`` removes the ring call of the array compiler in a copy of the
-project and builds ``gt_pair``. In CI run 9 the check printed a line for each of its 384
-gates and exited with 1, so the fault was caught.
+The kit has no rule for the spacing of tap contacts, so the accepted gap is one contact pitch
+of the library's own rings. Their contacts leave 0.34 um between neighbours along a side and
+up to 0.495 um at a corner, because the contacts of a side are centred between the corner
+contacts. A ring with a single contact left out leaves 0.85 um and fails.
 
-The check does not see two weaknesses, which stay in ``tests/test_rings.py`` as expected
-failures:
+The check judges every cell of the hierarchy on the shapes that the cell draws itself, so a
+loop drawn by a neighbour or by the block around a tile never stands in for the tile's own
+ring.
 
-* A ring without a single contact counts as a guard ring, because the check looks at tap
-  alone.
-* A PMOS gate is classified by psdm alone, so one with no nwell under it passes when it lies
-  in the hole of an ntap loop inside a ring-shaped nwell.
+The check prints a line for each loop with its implant margin, its number of contacts and the
+widest gap between them. A loop that fails is printed with the reason and its place in um:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - Ring
+     - Reason printed
+   * - Tap moved 100 nm against its implant
+     - ``psdm passes its tap by only 25 nm at ... where psd.5b asks for 125 nm``
+   * - Tap partly outside its implant
+     - ``its tap leaves psdm at ...``
+   * - No contact
+     - ``it carries no contact (licon on its tap with mcon over it, under li and met1)``
+   * - Contacts missing along a side
+     - ``its contacts leave up to ... um of bare tap between neighbours at ...``
+   * - met1 cut across the loop
+     - ``its met1 strap is broken at ...``
+
+Every device inside a refused loop is then reported as not enclosed, with the cell, the kind
+of device, the ring that it needs and its box in um. A gate that lies in neither implant or in
+both is reported in the same way. The check exits with 1 on any of these, with 0 when every
+device is enclosed by a guard ring, and with 2 when it could not judge: a missing or garbled
+file, an unknown cell, a cell without devices, or a database unit that does not divide 1 nm.
+
+``make test`` builds every tile and runs the check on it, and its tests move the ring's tap of
+a built ``gt_pair`` and ``gt_mirror`` 100 nm against the implant and remove the ring's
+contacts, which the check refuses. The fault ``missing_guard_ring`` of ``signoff/tiles.toml``
+removes the ring call of the array compiler in a copy of the project and builds ``gt_pair``,
+and the check then reports every gate of the tile as not enclosed.
+
+The check does not see one weakness, which stays in ``tests/test_rings.py`` as an expected
+failure. A PMOS gate is classified by psdm alone, so one with no nwell under it passes when it
+lies in the hole of an ntap loop inside a ring-shaped nwell. It does not measure the nwell
+around an ntap ring either.
 
 It is also strict across cells: a tile whose implant or well is drawn by its parent fails,
 even where the flattened layout is correct.
+
+LEF views
+---------
+
+Every cell that the build draws also gets a LEF abstract, ``build/lef/CELL.lef``, written by
+the project's own writer ``garland.lef`` on klayout.db. It reads the built GDS and the ports of
+the cell's ``.subckt`` line. The view is a MACRO of CLASS BLOCK whose ORIGIN and SIZE come from
+the cell's bounding box, so its shapes keep the GDS coordinates. Each schematic port is a PIN,
+in the schematic's order, holding every pin shape of that port in the top cell (``met1_pin``,
+``met2_pin`` or ``met3_pin``, labelled on the label layer of the same metal). ``vdd`` and
+``vss`` are written as USE POWER and USE GROUND. All other li1, met1, met2 and met3 of the
+flattened cell is OBS. A block such as ``gt_ota`` takes its pins from its own top cell, and
+the metal of its tiles becomes OBS. Magic's ``lef write`` was not tried, because the writer
+reads the pin shapes and labels as a router does and refuses them by name where they disagree.
+
+The views are committed under ``lef/`` and listed in ``signoff/tiles.toml`` and
+``signoff/ota.toml``, so signoff's lef check judges every pin on its own net's metal, and the
+rebuilt check fails when a committed view differs from the built one. Copy
+``build/lef/*.lef`` to ``lef/`` after any change to a layout. To write one view, run::
+
+    python -m garland.lef build/gds/gt_pair.gds gt_pair build/netlist/gt_pair.spice build/lef/gt_pair.lef
+
+The writer exits with 1 and names the cell and the port when the pins and labels disagree:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Fault
+     - Message
+   * - A schematic port with no pin shape
+     - ``port P has no pin shape``
+   * - A port label outside every pin shape of its layer
+     - ``the met3 label of port P at (x, y) um lies outside every met3 pin shape``
+   * - A pin shape with no label
+     - ``... has no label, and lies on the metal of port P`` (or ``on no port's metal``)
+   * - A pin shape labelled with no port, or with two
+     - ``... which no port of the schematic is called``, ``... more than one port``
+
+A label on the edge of its pin shape counts as inside. A missing or unreadable input exits
+with 2. In the build, a refused cell gets no view and the build goes on, because a planted
+layout fault must still build for its own check. The missing view then fails ``make test``
+and the rebuilt check.
 
 Array size envelope
 -------------------
 
 ``garland.array.mos_pair_array`` draws any two-row array of either device, in any of the
-patterns above, with dummies and the device's ring (ptap for the NMOS, ntap in an nwell for
-the PMOS), whose sizes lie in the envelope below. It refuses any other size with an error
-that names the parameter and the bound it passes. ``gt_pair`` and ``gt_mirror`` are two such
-arrays.
+patterns above, with dummy fingers at the row ends, dummy rows where asked, and the device's
+ring (ptap for the NMOS, ntap in an nwell for the PMOS), whose sizes lie in the envelope below.
+It refuses any other size with an error that names the parameter and the bound it passes.
+``gt_pair`` and ``gt_mirror`` are two such arrays.
 
 .. list-table::
    :header-rows: 1
@@ -769,8 +981,8 @@ arrays.
      - 0.42 um
      - 12 um
      - The least is the model's. The most keeps the far edge of each matched row within 15 um
-       of a tap contact (LU.2), since that edge lies ``w`` plus 1.2 um from the tap strip
-       beside the row.
+       of a tap contact (LU.2), since that edge lies ``w`` plus about 1 um from the ring, or
+       from the tap strip beside a dummy row.
    * - Gate length ``l``
      - 0.5 um
      - 20 um
@@ -785,6 +997,16 @@ arrays.
      - 16
      - Both rows hold the same number. In common centroid this is the count of each group,
        a multiple of 4.
+   * - Dummy fingers at each row end (``dummies``)
+     - 0
+     - 4
+     - Two by default. The architecture asks for one or two, and the sweep signs off both
+       bounds.
+   * - Dummy rows (``dummy_rows``)
+     - off
+     - on
+     - Off by default. Any other value than ``True`` or ``False`` is refused, and so is a
+       dummy count that is not a whole number.
 
 Every size is on the 5 nm grid. The layout follows the size in the ways below. The widths and
 lengths in this list are the generator's own values, computed from the rule values in
@@ -800,8 +1022,20 @@ lengths in this list are the generator's own values, computed from the rule valu
   to 4.2 um.
 * In a single-finger unit, the upper row's gate bar is widened to 820 nm, so that the gate
   stubs of the two rows keep met1 spacing where they pass in one column.
-* The drain and source columns in met3 lie 1 um and 3 um in from each outer edge, so the left
-  and right sets stay apart down to the smallest array (9.48 um wide).
+* Each matched row ends in an end group at both sides: a finger group of its own, of
+  ``dummies`` fingers at the unit's ``w`` and ``l``, 0.6 um from the outermost unit, as the
+  units stand 0.6 um apart. Every terminal of an end group is on the ring's net, and a met1
+  tie joins its strips and gate bar to the ring on the row's side away from the channel.
+  With ``dummy_rows`` set, a row of dummy units with the same end groups lies above and
+  below the matched rows, with a tap strip in each gap. Without dummy rows the ring lies
+  1 um (or the heads' reach and 200 nm) from each matched row.
+* The drain and source columns in met3 lie 1 um and 3 um in from each outer edge, over the
+  end groups and, where those are narrow, the outermost units. Rows shorter than 9.3 um are
+  widened by the same empty margin at both ends, so that the left and right sets keep the
+  m3.2 spacing.
+* The row and gate tracks in met2 run 100 nm past both edges of the array, so that a via on
+  the outer strip of an edge unit keeps its met2 enclosure (m2.5) when the row has no end
+  group.
 * A gate length that is an odd multiple of 5 nm puts the gate contact on the grid below the
   middle of the gate.
 * A PMOS gate contact lies at least 235 nm from the diffusion, against 190 nm for the NMOS,
@@ -815,15 +1049,16 @@ lengths in this list are the generator's own values, computed from the rule valu
   a narrower finger they are packed at the 420 nm pitch. The left source column joins A's
   source and the right one B's. Neither source may then be the ring's net.
 * The packed four tracks reach 550 nm past a 0.42 um finger, which moves the gate heads out.
-  The gap between a matched row and its dummy row, and between a dummy row and the ring, then
-  grows from 2.4 um and 1 um to keep 200 nm between the heads and the tap.
+  The gap between a matched row and its dummy row, and between the outermost row and the ring,
+  then grows from 2.4 um and 1 um to keep 200 nm between the heads and the tap.
 
 The sweep cells in ``signoff/tiles.toml`` take their sizes from the bounds of the envelope
-(``garland/cells/sweep.py``), so CI draws and checks each bound on every landing. Each size
-is drawn twice, as an NMOS pair with the ports of ``gt_pair`` (``gt_sweep_narrow`` and so on)
-and as a PMOS mirror with the ports of ``gt_mirror`` (``gt_sweep_pmos_narrow`` and so on).
-One more cell, ``gt_sweep_ratio``, is a 1:4 interdigitated PMOS mirror (BBABB over BBABB of
-two 0.42 um by 1 um fingers).
+(``garland/cells/sweep.py``), so CI draws and checks each bound on every landing. Each size is
+drawn twice, as an NMOS pair with the ports of ``gt_pair`` (``gt_sweep_narrow`` and so on) and
+as a PMOS mirror with the ports of ``gt_mirror`` (``gt_sweep_pmos_narrow`` and so on). Every
+cell but the last three of the table has two dummy fingers at each row end and no dummy row.
+One more cell, ``gt_sweep_ratio``, is a 1:4 interdigitated PMOS mirror (BBABB over BBABB of two
+0.42 um by 1 um fingers).
 
 .. list-table::
    :header-rows: 1
@@ -883,6 +1118,24 @@ two 0.42 um by 1 um fingers).
      - 2
      - 4
      - Narrowest finger with spread tracks
+   * - ``gt_sweep_bare``
+     - 0.42 um
+     - 0.5 um
+     - 2
+     - 4
+     - No dummy finger, and a row widened for its columns
+   * - ``gt_sweep_ends``
+     - 0.42 um
+     - 0.5 um
+     - 2
+     - 4
+     - Four dummy fingers at each row end
+   * - ``gt_sweep_dummy_rows``
+     - 12 um
+     - 0.5 um
+     - 1
+     - 4
+     - Dummy rows with their tap strips, at the widest finger
 
 Eight more cells sweep the shared gate and the sources of their own with the OTA tiles'
 generators (``shared_and_split_cells`` in ``garland/cells/sweep.py``), NMOS with the ports of
@@ -1000,15 +1253,18 @@ two-row array's envelope, and the stack adds its own bounds:
    * - Rows (``rows``)
      - 1
      - 4
+   * - Dummy fingers at each row end (``dummies``)
+     - 0
+     - 4
 
 It refuses a size past a bound with an error that names the parameter and the bound, and it
 also refuses a letter that names no group, a gate or drain on the ring's net, a drain on its
 own source, a net with a single track that is no port (nothing would reach it) and a port on
 no track. A row marked as centred has its group centroids checked as in the two-row array.
 
-Four sweep cells of four rows each (``stack_cells`` in ``garland/cells/sweep.py``) hold every
-bound, in NMOS (``gt_sweep_stack_bounds``, ``gt_sweep_stack_tracks``) and PMOS
-(``gt_sweep_pmos_stack_bounds``, ``gt_sweep_pmos_stack_tracks``). Three groups, two with
+Eight sweep cells of four rows each (``stack_cells`` in ``garland/cells/sweep.py``) hold every
+bound, in NMOS (``gt_sweep_stack_bounds``, ``gt_sweep_stack_tracks``, ``gt_sweep_stack_bare``,
+``gt_sweep_stack_ends``) and PMOS (the same names with ``pmos``). Three groups, two with
 sources of their own and one on the ring's net, appear in every row where they can, so every
 net but the ring's is joined by a column.
 
@@ -1025,6 +1281,8 @@ net but the ring's is joined by a column.
      - 3.835 um and 3.84 um, 0.8 um, 2, ABC and CAB (the widest finger with six packed tracks and
        the narrowest with six spread ones); 1.275 um and 1.28 um, 0.8 um, 2, A (the same for
        two tracks)
+   * - ``gt_sweep_stack_bare``, ``gt_sweep_stack_ends``
+     - The rows of ``gt_sweep_stack_tracks``, with no dummy finger at the row ends and with four
 
 In CI run 24 all four passed DRC (Magic and KLayout) and LVS. As in the two-row array, the
 sweep takes each bound with the other sizes small and does not draw the far corner of the

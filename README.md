@@ -34,15 +34,17 @@ Both make a Python environment in `build/venv` first. `make` builds every cell i
 then runs `signoff run` on every configuration in `signoff/`. The LEF views are also committed
 under `lef/`, and signoff fails when a committed view differs from the built one, so copy
 `build/lef/*.lef` to `lef/` after a change to a layout. `python -m garland.lef GDS CELL NETLIST
-OUT` writes one cell's view and refuses a layout whose pin shapes and labels do not agree. `gt_ota` is written as a hierarchical GDS, one cell for each
-tile. `make test` also builds every tile and the OTA and runs the guard ring check
-(`python -m garland.checks.rings GDS CELL`) on them, and runs the OTA's operating point study, which needs ngspice and the kit under `PDK_ROOT`. `make
-gradient` prints the gradient study of the matched tiles. `python -m garland.studies.ota_point
-headroom --corner ss_cold` prints the saturation margin of every device of the OTA over a 1 V
-differential output, and `python -m garland.studies.bode` redraws the OTA's Bode plot.
-`python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp inn` compares the
-routed lengths of the OTA's twin nets, and `python -m garland.studies.floorplan
-build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg` redraws its floorplan.
+OUT` writes one cell's view and refuses a layout whose pin shapes and labels do not agree.
+`gt_ota` is written as a hierarchical GDS, one cell for each tile. `make test` also builds
+every tile and the OTA and runs the guard ring check (`python -m garland.checks.rings GDS
+CELL`) on them, and runs the OTA's operating point study, which needs ngspice and the kit under
+`PDK_ROOT`. `make gradient` prints the gradient study of the matched tiles. `python -m
+garland.studies.ota_point headroom --corner ss_cold` prints the saturation margin of every
+device of the OTA over a 1 V differential output, and `python -m garland.studies.bode` redraws
+the OTA's Bode plot. `python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp
+inn` compares the routed lengths of the OTA's twin nets, and `python -m
+garland.studies.floorplan build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg` redraws its
+floorplan.
 
 ## Tools
 
@@ -57,14 +59,16 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 
 ## Continuous integration
 
-`.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs
-`signoff run` whole on `signoff/tiles.toml` (with its two planted faults) and on
-`signoff/ota.toml` (with its two tail faults and its guard ring fault), prints the gradient study,
-compares the extracted OTA's GBW at tt with gm over 2 pi C (`make extracted`, within 15 %),
-fails when any of them fails, and prints `signoff/pending`.
-It must end within 60 minutes on two cores. The `spec` check grew from run 2 to run 3 because
-the larger `gt_pair` extracts with 39665 wiring resistors in CI run 3, against 22449 in CI
-run 1, and each of its 37 ngspice runs slows with them.
+`.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs `signoff
+run` whole on `signoff/tiles.toml` (with its two planted faults) and on `signoff/ota.toml`
+(with its two tail faults and its guard ring fault), prints the gradient study, compares the
+extracted OTA's GBW at tt with gm over 2 pi C (`make extracted`, within 15 %), fails when any
+of them fails, and prints `signoff/pending`. It must end within 60 minutes on two cores. The
+`spec` check grew from run 2 to run 3 because the larger `gt_pair` extracts with 39665 wiring
+resistors in CI run 3, against 22449 in CI run 1, and each of its 37 ngspice runs slows with
+them. It fell in CI run 36, when the matched tiles' rows came to end in dummy fingers without
+dummy rows: `gt_pair` extracts there with 4055 resistors, and the tiles' `spec` check took 79 s
+against 583 s in CI run 35.
 
 | Run | Command | Time |
 |---|---|---|
@@ -79,6 +83,8 @@ run 1, and each of its 37 ngspice runs slows with them.
 | CI run 24: clean clone of commit `468abd5`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 17 min 24 s, of which 703 s in the tiles' `spec` check and 257 s in the OTA's `spec` and `faults` checks |
 | CI run 25: clean clone of commit `e53be8d`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 19 min 40 s, of which 724 s in the tiles' `spec` check, 208 s in the OTA's `spec` check on its extracted layout and 153 s in its three faults |
 | CI run 29: clean clone of commit `219c070`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 15 min 44 s, of which 553 s in the tiles' `spec` check, 171 s in the OTA's `spec` check on its extracted layout and 99 s in its three faults |
+| CI run 35: clean clone of commit `8e9e7f7`, empty `HOME`, 2026-12-25 | `taskset -c 2,3 .ci/run` | 16 min 15 s, of which 583 s in the tiles' `spec` check, 165 s in the OTA's `spec` check and 116 s in its three faults |
+| CI run 36: clean clone of commit `5ed37af`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 59 s, of which 79 s in the tiles' `spec` check, 105 s in the OTA's `spec` check and 69 s in its three faults; it failed, because the OTA's `missing_guard_ring` fault did not build |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
