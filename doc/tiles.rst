@@ -1228,6 +1228,14 @@ cells byte-identical to those that commit ``fc89040`` builds. All 40 passed DRC 
 KLayout) and LVS. They ranged from 24 to 2304 fingers and from 549 to 246,635 um2. DRC took
 24 min and LVS under 2 min on four cores.
 
+The probe also draws the dummy choices of each size, 0 to 4 dummy fingers at each row end and
+dummy rows on or off, from a stream of their own, so that a seed keeps the sizes it drew
+before. Probe runs 3 and 4 drew 16 sizes with seed 3, as NMOS pairs and as PMOS mirrors, on
+2026-12-25, with the generator of commit ``5eec1ab``, which the later commits of that day leave
+unchanged. All 32 cells passed DRC (Magic and KLayout) and LVS. They ranged from 8 to 1824
+fingers, and from 454 to 131,110 um2 as pairs and from 468 to 132,050 um2 as mirrors. DRC took
+6 to 7 min and LVS 2 min on two cores for each run.
+
 Stack envelope
 ~~~~~~~~~~~~~~
 
