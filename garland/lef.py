@@ -5,7 +5,7 @@ from pathlib import Path
 
 import klayout.db as db
 
-from garland.checks.rings import CheckError, load, own
+from garland.checks.rings import CheckError, count, load, own
 from garland.tech import DBU_UM, LAYERS
 
 USAGE = "usage: python -m garland.lef GDS CELL NETLIST OUT"
@@ -259,7 +259,7 @@ def main(argv):
     except Refused as refusal:
         for line in refusal.faults:
             print(line)
-        print(f"LEF writer refuses {name} on {len(refusal.faults)} fault{'s' if len(refusal.faults) > 1 else ''}")
+        print(f"LEF writer refuses {name} on {count(len(refusal.faults), 'fault')}")
         return 1
     print(f"wrote {out} for {name} with {len(ports)} pins")
     return 0
