@@ -85,6 +85,7 @@ against 583 s in CI run 35.
 | CI run 29: clean clone of commit `219c070`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 15 min 44 s, of which 553 s in the tiles' `spec` check, 171 s in the OTA's `spec` check on its extracted layout and 99 s in its three faults |
 | CI run 35: clean clone of commit `8e9e7f7`, empty `HOME`, 2026-12-25 | `taskset -c 2,3 .ci/run` | 16 min 15 s, of which 583 s in the tiles' `spec` check, 165 s in the OTA's `spec` check and 116 s in its three faults |
 | CI run 36: clean clone of commit `5ed37af`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 59 s, of which 79 s in the tiles' `spec` check, 105 s in the OTA's `spec` check and 69 s in its three faults; it failed, because the OTA's `missing_guard_ring` fault did not build |
+| CI run 37: clean clone of commit `ceac15b`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 31 s, of which 71 s in the tiles' `spec` check, 98 s in the OTA's `spec` check and 65 s in its three faults |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
