@@ -229,9 +229,10 @@ spread that a 30-sample estimate carries (see the offset below). The faults ``un
 and ``half_tail`` (every tail finger at half its width) were caught in the same run, at
 3.62 V/us (ss_hot) and 8.38 V/us (ss_cold). In that run the fault ``missing_guard_ring`` could
 not be built, because the layout found no ring to strap in a tile whose rows no longer end in a
-tap strip. The layout now places a tile without any tap at its own box, and CI run 37 (named
-below) caught the fault with the guard ring check, which exited with 1 and printed ``not
-enclosed``.
+tap strip. The layout now places a tile without any tap at its own box, and CI run 37
+(``taskset -c 0,1 .ci/run`` on a clean clone of commit ``ceac15b``, with an empty ``HOME``, on
+2026-12-25) caught the fault with the guard ring check, which exited with 1 and printed ``not
+enclosed``. Its other figures equal those of CI run 36.
 
 Three more figures check the extracted results by other means:
 
