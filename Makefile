@@ -2,7 +2,7 @@
 
 VENV = build/venv
 PYTHON = $(VENV)/bin/python
-CONFIGS = signoff/tiles.toml signoff/ota.toml
+CONFIGS = signoff/tiles.toml signoff/ota.toml signoff/vga.toml
 STUDY = gt_pair gt_pair_inter gt_pair_side gt_mirror gt_mirror_inter gt_mirror_side \
 	gt_ota_pair gt_ota_sources gt_ota_pcascodes gt_ota_sinks gt_ota_ncascodes gt_ota_sense
 

@@ -24,6 +24,8 @@ COUNTS = {
     "pair_units": (4, 16),
     "tail_ratio": (4, 8),
     "cmfb_nf": (1, 8),
+    "pairs": (1, 2),
+    "source_nf": (1, 16),
 }
 TILE_UNITS = ota_tiles.UNITS
 
@@ -79,6 +81,11 @@ class OtaSizes:
         return self.tail_ratio * REFERENCE_UA
 
     @property
+    def tail_fingers(self):
+        """Fingers of one pair's tail device."""
+        return self.tail_ua // FINGER_UA
+
+    @property
     def source_fingers(self):
         """Fingers of one PMOS source, which carries the whole tail current."""
         return self.tail_ua // FINGER_UA
@@ -87,6 +94,35 @@ class OtaSizes:
     def sink_fingers(self):
         """Fingers of one NMOS sink and of one cascode, which carry half the tail current."""
         return self.tail_ua // 2 // FINGER_UA
+
+
+@dataclass(frozen=True)
+class AmpSizes(OtaSizes):
+    """The OTA's sizes with one or two input pairs and a source current of its own.
+
+    Each source unit holds source_nf fingers of 5 uA, and each pair takes half its tail from
+    each side, so the sinks and cascodes carry what the pairs leave of the source current.
+    """
+
+    pairs: int = 1
+    source_nf: int = 2
+
+    def __post_init__(self):
+        super().__post_init__()
+        left = self.source_fingers - self.pairs * self.tail_fingers // 2
+        if left < TILE_UNITS or left % TILE_UNITS:
+            raise ValueError(
+                f"source_nf = {self.source_nf} leaves {left * FINGER_UA} uA a side to the sinks and cascodes after "
+                f"{self.pairs} pair(s) of tail_ratio = {self.tail_ratio}, where {TILE_UNITS} whole 5 uA fingers "
+                f"or a multiple of them are needed")
+
+    @property
+    def source_fingers(self):
+        return TILE_UNITS * self.source_nf
+
+    @property
+    def sink_fingers(self):
+        return self.source_fingers - self.pairs * self.tail_fingers // 2
 
 
 def bounds(name):
@@ -125,8 +161,12 @@ def tile_views(name, sizes):
     views["pbias"] = ota_tiles.pbias_tile(f"{name}_pbias", sizes.sink_fingers, (sizes.load_w, sizes.load_l),
                                           (sizes.source_w, sizes.source_l), (sizes.pcascode_w, sizes.pcascode_l),
                                           (sizes.pgen_w, sizes.pgen_l))
-    views["nbias"] = ota_tiles.nbias_tile(f"{name}_nbias", sizes.source_fingers, (sizes.nbias_w, sizes.nbias_l),
-                                          (sizes.ngen_w, sizes.ngen_l))
+    second = sizes.tail_fingers if getattr(sizes, "pairs", 1) == 2 else 0
+    views["nbias"] = ota_tiles.nbias_tile(f"{name}_nbias", sizes.tail_fingers, (sizes.nbias_w, sizes.nbias_l),
+                                          (sizes.ngen_w, sizes.ngen_l), second)
+    if second:
+        views["pair"] = ota_tiles.two_pair_tile(f"{name}_pairs", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
+                                                nf=sizes.pair_nf)
     return views
 
 
@@ -143,6 +183,12 @@ def connect(name, tiles):
     # the input pair folds into the sources; side A drives outn, side B outp
     circuit.instance(tiles["pair"], {
         "ga": "inp", "gb": "inn", "da": "fa", "db": "fb", "s": "tail", "vss": "vss"})
+    amplifier(circuit, tiles)
+    return circuit
+
+
+def amplifier(circuit, tiles):
+    """Add every tile but the input pairs: sources, cascodes, sinks, CMFB and bias."""
     circuit.instance(tiles["sources"], {"vbp": "vbp", "fa": "fa", "fb": "fb", "vdd": "vdd"})
     circuit.instance(tiles["pcascodes"], {"vcp": "vcp", "fa": "fa", "fb": "fb", "oa": "outn", "ob": "outp", "vdd": "vdd"})
     circuit.instance(tiles["sinks"], {"cmfb": "cmfb", "sa": "sa", "sb": "sb", "vss": "vss"})
@@ -155,10 +201,11 @@ def connect(name, tiles):
     circuit.instance(tiles["degen"], {"ta": "ta", "tb": "tb", "tc": "tc", "td": "td", "vdd": "vdd", "vss": "vss"})
     circuit.instance(tiles["pbias"], {
         "cx": "cx", "cy": "cy", "cmfb": "cmfb", "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vdd": "vdd"})
-    circuit.instance(tiles["nbias"], {
-        "ibias": "ibias", "tail": "tail", "ta": "ta", "tb": "tb", "tc": "tc", "td": "td",
-        "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vss": "vss"})
-    return circuit
+    nets = {"ibias": "ibias", "tail": "tail", "ta": "ta", "tb": "tb", "tc": "tc", "td": "td",
+            "vbp": "vbp", "vcp": "vcp", "vcn": "vcn", "vss": "vss"}
+    if "tail2" in tiles["nbias"].ports:
+        nets["tail2"] = "tail2"
+    circuit.instance(tiles["nbias"], nets)
 
 
 def ota_views(name=NAME, sizes=None):

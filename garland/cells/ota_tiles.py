@@ -4,6 +4,7 @@ from functools import partial
 
 from garland.array import DUMMY_FINGERS, MosGroup, MosRow, array_tile, common_centroid, stack_tile
 from garland.cells.pair import pair_tile
+from garland.netlist import Circuit
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -132,11 +133,12 @@ def pbias_tile(name="gt_ota_pbias", mirror=4, load=LOAD, source=(SOURCE["w"], SO
     return stack_tile(name, PORTS["pbias"], PFET, rows, groups, "vdd", stack_ends(rows))
 
 
-def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN):
+def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN, second=0):
     """The NMOS bias: the reference diode, the tail and six branch feeds in two rows, and the vcn diode.
 
     The tail and the reference diode sit in the middle of both rows, the six single feeds at
-    the row ends.
+    the row ends. A second tail of its own fingers (tail2, for a second input pair) takes a row of
+    its own on top.
     """
     half = "T" * quarters(tail, "tail")
     rows = [
@@ -147,7 +149,27 @@ def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN):
     groups = {"R": MosGroup("ibias", "ibias"), "T": MosGroup("tail", "ibias"), "V": MosGroup("vcn", "vcn")}
     for letter, net in zip("abcdpq", ("ta", "tb", "tc", "td", "vbp", "vcp")):
         groups[letter] = MosGroup(net, "ibias")
-    return stack_tile(name, PORTS["nbias"], NFET, rows, groups, "vss", stack_ends(rows))
+    ports = PORTS["nbias"]
+    if second:
+        rows.append(MosRow(*size, 1, "U" * second))
+        groups["U"] = MosGroup("tail2", "ibias")
+        ports = ports[:2] + ["tail2"] + ports[2:]
+    return stack_tile(name, ports, NFET, rows, groups, "vss", stack_ends(rows))
+
+
+def two_pair_tile(name="gt_vga_pairs", units=UNITS, **size):
+    """Two input pairs on tails of their own, their drains crossed onto one pair of folding nodes.
+
+    The signal pair (gates sp and sn) drives da and db. The feedback pair's gate fp lands on db
+    and fn on da, so the loop forces fp less fn to equal sp less sn. The tile is not drawn yet,
+    so its drawing is None.
+    """
+    w, l, nf = (size.get(key, PAIR[key]) for key in ("w", "l", "nf"))
+    circuit = Circuit(name, ["sp", "sn", "fp", "fn", "da", "db", "ts", "tf", "vss"])
+    for gate, drain, source in (("sp", "da", "ts"), ("sn", "db", "ts"), ("fp", "db", "tf"), ("fn", "da", "tf")):
+        for _ in range(units * nf):
+            circuit.device(NFET, {"d": drain, "g": gate, "s": source, "b": "vss"}, w=w, l=l)
+    return None, circuit
 
 
 STACKS = {"gt_ota_diode": diode_tile, "gt_ota_degen": degen_tile, "gt_ota_pbias": pbias_tile, "gt_ota_nbias": nbias_tile}

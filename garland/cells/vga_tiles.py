@@ -1,0 +1,64 @@
+"""Tiles of the VGA: the ladder, the switches and the feedback divider"""
+
+from garland.cells.ota_tiles import NFET
+from garland.devices import res_kind
+from garland.netlist import Circuit
+
+# Ladder from inp to inn: units of each section and the tap after it, so that the taps span
+# 32, 16, 8 and 4 units about the centre (0, -6, -12 and -18 dB)
+LADDER = [(8, "p6"), (4, "p12"), (2, "p18"), (2, None), (2, "n18"), (2, "n12"), (4, "n6"), (8, "inn")]
+LADDER_PORTS = ["inp", "inn", "p6", "n6", "p12", "n12", "p18", "n18", "vss"]
+
+# Taps that each select pin connects to the amplifier's inputs, from 0 to 18 dB of gain
+SETTINGS = [("sel0", "p18", "n18"), ("sel1", "p12", "n12"), ("sel2", "p6", "n6"), ("sel3", "inp", "inn")]
+SWITCH_PORTS = ["inp", "inn", "p6", "n6", "p12", "n12", "p18", "n18", "sel0", "sel1", "sel2", "sel3", "xp", "xn", "vss"]
+
+DIVIDER_PORTS = ["outp", "outn", "fbp", "fbn", "vss"]
+
+
+def ladder_tile(name="gt_vga_ladder", w=2850, l=40000, sections=LADDER):
+    """The attenuator: a string of matched units from inp to inn with its taps, a dummy at each end.
+
+    The tile is not drawn yet, so its drawing is None.
+    """
+    kind = res_kind(w)
+    circuit = Circuit(name, LADDER_PORTS)
+    circuit.device(kind, {"r0": "vss", "r1": "vss", "b": "vss"}, l=l)
+    node, index = "inp", 0
+    for units, tap in sections:
+        for unit in range(units):
+            index += 1
+            after = tap if unit == units - 1 and tap else f"r{index}"
+            circuit.device(kind, {"r0": node, "r1": after, "b": "vss"}, l=l)
+            node = after
+    circuit.device(kind, {"r0": "vss", "r1": "vss", "b": "vss"}, l=l)
+    return None, circuit
+
+
+def switches_tile(name="gt_vga_switches", w=3000, l=500, nf=2):
+    """Two NMOS switches for each select pin, from its tap pair to the amplifier's inputs xp and xn.
+
+    The tile is not drawn yet, so its drawing is None.
+    """
+    circuit = Circuit(name, SWITCH_PORTS)
+    for select, plus, minus in SETTINGS:
+        for tap, out in ((plus, "xp"), (minus, "xn")):
+            for _ in range(nf):
+                circuit.device(NFET, {"d": tap, "g": select, "s": out, "b": "vss"}, w=w, l=l)
+    return None, circuit
+
+
+def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
+    """The feedback divider: a string of units from each output to a common midpoint, tapped one unit above it.
+
+    The tile is not drawn yet, so its drawing is None.
+    """
+    kind = res_kind(w)
+    circuit = Circuit(name, DIVIDER_PORTS)
+    for out, tap in (("outp", "fbp"), ("outn", "fbn")):
+        node = out
+        for index in range(1, units + 1):
+            after = tap if index == units - 1 else ("mid" if index == units else f"{out}_{index}")
+            circuit.device(kind, {"r0": node, "r1": after, "b": "vss"}, l=l)
+            node = after
+    return None, circuit
