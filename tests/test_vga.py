@@ -159,19 +159,25 @@ def test_the_gains_by_hand_at_one_point():
     assert gains == pytest.approx([loss, 20 * math.log10(2) + loss, 20 * math.log10(4) + loss, 20 * math.log10(8) + loss])
 
 
-@pytest.mark.parametrize("shift", [0.0099, -0.0099])
+@pytest.mark.parametrize("shift", [0.0499, -0.0499])
 def test_gains_inside_the_tolerance_agree(shift):
     hand = vga_point.expected_gains_db(35.0)
     _, worst, agrees = vga_point.compare_gains([gain + shift for gain in hand], 35.0)
     assert agrees and worst[3] == pytest.approx(shift)
 
 
-@pytest.mark.parametrize("order", [(0.002, 0.0101), (0.0101, 0.002)])
+@pytest.mark.parametrize("order", [(0.002, 0.0501), (0.0501, 0.002)])
 def test_the_largest_gain_difference_is_found_in_either_order_and_just_past_the_tolerance_fails(order):
     hand = vga_point.expected_gains_db(35.0)
     measured = [hand[0] + order[0], hand[1] + order[1], hand[2], hand[3]]
     _, worst, agrees = vga_point.compare_gains(measured, 35.0)
-    assert not agrees and worst[3] == pytest.approx(0.0101)
+    assert not agrees and worst[3] == pytest.approx(0.0501)
+
+
+def test_a_halved_loop_gain_is_caught():
+    hand = vga_point.expected_gains_db(35.0)
+    assert not vga_point.compare_gains(hand, 35.0 - 20 * math.log10(2))[2]
+    assert not vga_point.compare_gains(hand, 35.0 + 20 * math.log10(2))[2]
 
 
 def test_a_short_gain_list_is_refused():

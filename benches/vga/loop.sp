@@ -46,7 +46,7 @@ ac dec 40 100 1g
 let loop = (v(outp) - v(outn)) / ac1.zclosed - 1
 let mag = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac loop_sel0_db find mag at=1k
+meas ac t0_sel0 find mag at=1k
 meas ac unity when mag=0
 meas ac phase_unity find phase at=unity
 let pm_sel0 = 180 + phase_unity
@@ -65,7 +65,7 @@ ac dec 40 100 1g
 let loop = (v(outp) - v(outn)) / ac3.zclosed - 1
 let mag = db(loop)
 let phase = 180 / pi * cph(loop)
-meas ac loop_sel3_db find mag at=1k
+meas ac t0_sel3 find mag at=1k
 meas ac unity when mag=0
 meas ac phase_unity find phase at=unity
 let pm_sel3 = 180 + phase_unity
@@ -76,8 +76,10 @@ let worst = ac2.pm_sel0
 if pm_sel3 < worst
   let worst = pm_sel3
 end
+echo "loop_sel0_db = $&ac2.t0_sel0"
 echo "pm_sel0_deg = $&ac2.pm_sel0"
 echo "unity_sel0_mhz = $&ac2.unity_sel0"
+echo "loop_sel3_db = $&t0_sel3"
 echo "pm_sel3_deg = $&pm_sel3"
 echo "unity_sel3_mhz = $&unity_sel3"
 echo "pm_deg = $&worst"

@@ -18,8 +18,11 @@ LOOP_BENCH = Path("benches/vga/loop.sp")
 SWINGS = (-1.0, 0.0, 1.0)
 SETTINGS = range(4)
 
-# Agreement asked of the second checks: a gain against the loop's figure, a phase margin by a second method
-GAIN_TOLERANCE_DB = 0.01
+# Agreement asked of the second checks. The loop bench kills the loop by shorting the taps, which
+# leaves seven divider units on each output at low frequency, so its loop gain reads about 1 dB
+# low and the hand gains about 0.015 dB low. A halved or doubled loop gain moves a gain by 0.16 or
+# 0.08 dB, past the gain tolerance.
+GAIN_TOLERANCE_DB = 0.05
 MARGIN_TOLERANCE_DEG = 3.0
 
 
@@ -170,12 +173,13 @@ def broken_netlist():
     return netlist.resolve()
 
 
-def middlebrook_deck(kit, corner, netlist):
+def middlebrook_deck(kit, corner, netlist, table=False):
     """The loop by Middlebrook's double injection at the break between the taps and the feedback gates.
 
     A 0 V source joins each tap to its gate, so the operating point is the closed loop's. The first
     run drives the sources differentially (T_v), the second injects a differential current at the
-    gates (T_i), and T = (T_v T_i - 1) / (T_v + T_i + 2).
+    gates (T_i), and T = (T_v T_i - 1) / (T_v + T_i + 2). With table set, T is also written to
+    bode.txt as magnitude and phase.
     """
     lines = [header(kit, corner), f".include {netlist}", fixture(),
              ".param vz = 0.5 iz = 0",
@@ -189,7 +193,10 @@ def middlebrook_deck(kit, corner, netlist):
              "let loop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)",
              "let mag = db(loop)", "let phase = 180 / pi * cph(loop)",
              "meas ac unity when mag=0", "meas ac phase_unity find phase at=unity",
-             "let pm = 180 + phase_unity", 'echo "pm_deg = $&pm"', ".endc", ".end"]
+             "let pm = 180 + phase_unity", 'echo "pm_deg = $&pm"']
+    if table:
+        lines += ["set wr_singlescale", "wrdata bode.txt mag phase"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -230,16 +237,10 @@ def gain_check(corner_name):
 
 
 def loop_bode(corner_name, out):
-    """Draw the loop gain T = vf / (vs - vf) of the loop bench with sel3 high."""
+    """Draw the loop gain by Middlebrook's double injection with sel3 high."""
     corner = corners(LIMITS)[corner_name]
     tag = f"vga_bode_{corner_name}"
-    lines = [header(kit_path(), corner), f".include {write_netlist()}", fixture(ac=True),
-             ".control", "set num_threads=1", "set wr_singlescale"]
-    lines += select(3) + ["reset", "ac dec 20 100 1g",
-                          "let vs = v(xdut.xp) - v(xdut.xn)", "let vf = v(xdut.fbp) - v(xdut.fbn)",
-                          "let loop = vf / (vs - vf)", "let mag = db(loop)", "let phase = 180 / pi * cph(loop)",
-                          "wrdata bode.txt mag phase", ".endc", ".end"]
-    run("\n".join(lines) + "\n", tag)
+    run(middlebrook_deck(kit_path(), corner, broken_netlist(), table=True), tag)
     rows = bode.parse_table((ota_point.RUN / tag / "bode.txt").read_text())
     frequency, margin = bode.unity(rows)
     title = f"gt_vga loop gain, schematic at {corner_name} ({corner['vdd']} V, {corner['temp']} C), sel3 high"
