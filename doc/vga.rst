@@ -1,0 +1,267 @@
+gt_vga, resistor-ladder VGA
+===========================
+
+``gt_vga`` is a fully differential variable-gain amplifier with four gains of 0, 6, 12 and
+18 dB, built only from the library's thick-oxide devices and ``res_high_po`` units. The
+differential input drives a ladder of 32 matched units between ``inp`` and ``inn``, tapped at
+0, -6, -12 and -18 dB. Two NMOS switches for each select pin connect one tap pair to the signal
+pair of a difference amplifier. The amplifier's feedback pair takes the outputs through a
+divider of 1/8, so the amplifier holds a gain of 8, and the VGA's gain is 18 dB less the tap's
+attenuation. The switches drive gates only and carry no DC current, so the 6 dB steps are set
+by the ladder's unit ratios alone, and the loop gain, the switches and the corner act on every
+setting alike.
+
+The circuit is written by ``garland/blocks/vga.py`` as thirteen subcircuits, one for each
+group that the layout will draw as a tile. The layout is not drawn yet, so every row of the
+specification is judged on the schematic, and each stays open in ``signoff/pending`` until it
+is met after extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Pin
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 3.3 V and ground
+   * - ``inp``, ``inn``
+     - input
+     - Differential input, common mode at ``vcm``
+   * - ``outp``, ``outn``
+     - output
+     - Differential output, 2 pF each
+   * - ``vcm``
+     - input
+     - Output common-mode reference
+   * - ``ibias``
+     - input
+     - 10 uA reference current into the pin
+   * - ``sel0`` to ``sel3``
+     - input
+     - One-hot gain select for 0, 6, 12 and 18 dB, 3.3 V logic
+
+Circuit
+-------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 34 44
+
+   * - Tile
+     - Devices
+     - Role
+   * - ``gt_vga_ladder``
+     - 32 units of 2.85 by 40 um (``res_high_po_2p85``), a dummy at each end
+     - Sections of 8, 4, 2 and 2 units from each end to the centre, so that the tap pairs span
+       32, 16, 8 and 4 units
+   * - ``gt_vga_switches``
+     - eight pairs of 3 by 0.5 um NMOS fingers
+     - ``sel0`` joins the -18 dB taps to ``xp`` and ``xn``, ``sel3`` joins ``inp`` and ``inn``
+   * - ``gt_vga_pairs``
+     - two pairs of four 10 by 1 um fingers a side, each on its own tail
+     - The signal pair's gates are ``xp`` and ``xn``. The feedback pair's ``fbp`` drain lands
+       on the folding node of the signal pair's ``xn`` side, and its ``fbn`` drain on that of
+       ``xp``, so the loop forces ``fbp - fbn`` to equal ``xp - xn``.
+   * - ``gt_vga_divider``
+     - two strings of eight 0.35 by 125 um units (``res_high_po_0p35``, 125.5 kOhm each)
+     - From each output to a common midpoint, tapped one unit above it (``fbp``, ``fbn``)
+   * - ``gt_vga_sources`` to ``gt_vga_nbias``
+     - the OTA's tiles at the VGA's sizes
+     - PMOS sources and cascodes, NMOS sinks and cascodes, the sink diode, the CMFB pairs and
+       their degeneration, and the PMOS and NMOS bias, with a second tail for the feedback
+       pair in its own row of ``gt_vga_nbias``
+
+The amplifier is the OTA's folded cascode, drawn by ``garland/blocks/ota.py`` with the sizes
+of ``AmpSizes``, which take one or two input pairs and a source current apart from the tail.
+Every current of the amplifier is a count of 5 uA fingers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Branch
+     - Current
+     - Fingers
+   * - Signal pair and feedback pair, each side
+     - 40 uA each
+     - tails of 16 fingers (``tail_ratio`` 8)
+   * - PMOS sources, each side
+     - 120 uA
+     - six fingers of 8 by 8 um a unit (``source_nf`` 6)
+   * - Cascodes and sinks, each side
+     - 40 uA
+     - what the pairs leave of the source current
+   * - CMFB, with the mirror into the sink diode
+     - 60 uA
+     - four 5 uA tails and a mirror of eight fingers
+   * - Bias network with the reference
+     - 25 uA
+     - the reference and three 5 uA feeds
+
+These currents add up to about 325 uA. The supply current is 327 to 328 uA at every corner in
+CI run 38, printed by the ``gain`` bench as ``idd_ua``. No row judges it.
+
+The pairs' gm is taken from current rather than width (fourth review, U3). Four fingers of
+10 by 1 um a side keep the gate capacitance on the divider's 109 kOhm tap small, and 40 uA a
+side gives the loop about 35 dB of gain at low frequency and a crossover of 3.7 to 5.9 MHz
+over the corners in CI run 38.
+The sources carry both pairs' share and the cascode branch, so ``AmpSizes`` takes them apart
+from the tail (fourth review, U2).
+
+Three sizes differ from the OTA's because of the common-mode loop. The pairs take two thirds
+of the source current, so a small error in the tails' or the sources' current is a large
+share of the sinks' current, and the common-mode loop must move the output to correct it. In
+an operating point of the first sizing at ss_hot the tails carried 1.2 % under their nominal
+current, because their drains sit far lower than their reference diode's. In sizing runs on the schematic (``signoff sim`` of the ``loop``,
+``cmloop`` and ``startup`` benches at every corner, design runs that are not kept), the OTA's
+sinks of 20 uA left the output common mode 50.8 mV over ``vcm`` at ss_hot, past the 50 mV
+limit. Sinks of 40 uA at the OTA's 6 um length cut that to 30 mV, but put a pole at the sinks'
+gates that left 35 degrees of common-mode phase margin at ff_cold. Sinks of 0.8 um move that
+pole up, and a CMFB degeneration of 2 um rather than 3.5 um raises the common-mode loop gain,
+which gives 19.6 mV and 55.4 degrees at the worst corners.
+
+Results on the schematic
+------------------------
+
+The figures come from CI run 38: ``taskset -c 0,1 .ci/run`` on a clean clone of commit
+``f81039a``, with an empty ``HOME``, on 2026-12-25. In it ``signoff run signoff/vga.toml`` judged
+every row on the schematic, since the layout is not drawn. Each row is the worst over the
+seven corners, and the step rows with Monte Carlo are the 3-sigma value of 30 samples at tt,
+ss_hot and ff_cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 30 20 24
+
+   * - Row
+     - Schematic, worst (corner)
+     - Limit
+     - Design target
+   * - ``step_0_6``
+     - 0.0225 dB, 3 sigma (ff_cold)
+     - within 0.1 dB
+     - 0.06 dB
+   * - ``step_6_12``
+     - 0.0138 dB, 3 sigma (ff_cold)
+     - within 0.1 dB
+     - 0.06 dB
+   * - ``step_12_18``
+     - 0.0102 dB, 3 sigma (ff_cold)
+     - within 0.1 dB
+     - 0.06 dB
+   * - ``step_0_6_corners``
+     - 7.1e-7 dB (ff_hot)
+     - within 0.1 dB
+     -
+   * - ``step_6_12_corners``
+     - 5.1e-6 dB (fs)
+     - within 0.1 dB
+     -
+   * - ``step_12_18_corners``
+     - 1.0e-5 dB (ff_cold)
+     - within 0.1 dB
+     -
+   * - ``gain_error``
+     - -0.176 dB (ss_hot)
+     - within 1 dB
+     - 0.25 dB
+   * - ``loop_phase_margin``
+     - 60.6 deg (ff_cold)
+     - at least 45 deg
+     - 55 deg
+   * - ``cm_phase_margin``
+     - 55.4 deg (ff_cold)
+     - at least 45 deg
+     - 55 deg
+   * - ``startup``
+     - 19.6 mV (ss_hot)
+     - within 50 mV
+     - 20 mV
+   * - ``gain_error_tight`` (stretch)
+     - -0.176 dB (ss_hot), met
+     - within 0.25 dB
+     -
+   * - ``bandwidth`` (stretch)
+     - 7.68 MHz (ss_hot), met
+     - at least 1 MHz
+     - 1 MHz
+   * - ``area`` (stretch)
+     - not measured, no layout
+     - at most 60,000 um2
+     -
+
+Every binding row is met on the schematic and every design target is reached. The gains are
+-0.146, 5.874, 11.895 and 17.915 dB at tt. Each lies about 0.15 dB under 20 log10 of 1, 2, 4
+and 8, the loss of a loop gain of about 36 dB, and the ideal 18.06 dB of a gain of 8 puts the
+largest error at the 0 dB setting. The fault ``missing_ladder_unit`` was caught in the same
+run: with one unit of the outermost section left out, ``step_12_18_corners`` read -0.2758 dB
+at every corner.
+
+Checks by a second means
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+* The step error against a hand figure. A step from a tap pair of n units to one of 2n is the
+  ratio of two unit sums, so its sigma is the unit's over the square root of 2n. With the
+  kit's coefficients the unit of 2.85 by 40 um has 0.209 % sigma, which gives 0.0192, 0.0136
+  and 0.0096 dB at 3 sigma for the steps of 4, 8 and 16 units
+  (``python -m garland.studies.vga_point steps``). VGA MC run 1, ``signoff sim
+  signoff/vga.toml gain --schematic --samples 300 --corner tt`` on commit ``f81039a``'s
+  circuit on 2026-12-25, a design estimate and not a sign-off, gave -0.0193 / +0.0190,
+  -0.0129 / +0.0135 and -0.0092 / +0.0097 dB.
+* Each gain against 8 times the tap's share of the ladder times T / (1 + T), with T from the
+  ``loop`` bench (``python -m garland.studies.vga_point gain --corner tt``, on commit
+  ``2da2555``). The four gains lie 0.014 dB over the hand figures. The loop bench kills the
+  loop by shorting the taps, which leaves seven of the divider's eight units on each output at
+  low frequency, so its loop gain of 34.6 dB reads about 1 dB low and the hand gains 0.014 dB
+  low. The check fails beyond 0.05 dB, which a halved or doubled loop gain passes (0.16 and
+  0.08 dB).
+* The loop's phase margin against Middlebrook's double injection at a break between the
+  divider's taps and the feedback pair's gates, on the schematic with that break
+  (``python -m garland.studies.vga_point loop --corner CORNER``, on commit ``2da2555``). The
+  two agree within 0.1 degrees at all seven corners, 60.61 against 60.61 degrees at ff_cold
+  and 61.14 against 61.11 degrees at tt. The check fails beyond 3 degrees.
+* The fault's step against 20 log10(31/32) = -0.2758 dB, which the fault run of CI run 38
+  gave to four digits.
+
+The Bode plot is the loop gain by Middlebrook's double injection at ff_cold, the corner of the
+smallest margin, drawn by ``python -m garland.studies.vga_point bode --corner ff_cold``:
+
+.. image:: vga_loop_bode.svg
+
+Headroom
+~~~~~~~~
+
+``python -m garland.studies.vga_point headroom --corner CORNER`` sets each select pin in turn,
+drives the input for about 1 V of differential output (0.94 to 0.97 V, with the gain error and
+the compression at full swing), and prints the least saturation margin of every device group
+and the gate overdrive of the selected switches. On commit ``2da2555``'s circuit every group
+stays in saturation at ss_cold, ff_hot and ss_hot (2.97 V). The least margins are 46 mV for
+the PMOS sources at ss_cold and 26 mV for the CMFB tail feeds at ss_hot. The selected switches
+keep 0.157 V of gate over threshold at ss_cold with the select pin at the supply, and 0.33 V at
+ss_hot. The output common mode rises with the swing, by up to 174 mV at ss_cold at full swing,
+where the CMFB's degenerated pairs leave their linear range.
+
+Using the block
+---------------
+
+Build the netlist with ``python -m garland.build build gt_vga``, which writes
+``build/netlist/gt_vga.spice``, and instantiate the subcircuit by its ports:
+
+.. code-block:: spice
+
+   .include build/netlist/gt_vga.spice
+   xvga vdd 0 inp inn outp outn vcm ibias sel0 sel1 sel2 sel3 gt_vga
+   iref vdd ibias 10u
+   vref vcm 0 {vdd / 2}
+
+Feed ``ibias`` from a 10 uA source, hold ``vcm`` at the wanted common mode, drive the inputs
+about ``vcm``, and set exactly one select pin at the supply with the others at ground. Load
+each output with about 2 pF. Another sizing is a ``VgaSizes`` passed to ``vga_circuit``, which
+refuses a size outside its range by name:
+
+.. code-block:: python
+
+   from garland.blocks.vga import VgaSizes, vga_circuit
+   circuit = vga_circuit("my_vga", VgaSizes(switch_nf=4))

@@ -9,14 +9,17 @@ resistor-ladder VGA.
 
 The tiles are the NMOS input pair `gt_pair`, the PMOS current mirror `gt_mirror` and the
 unit-resistor array `gt_resarray`. The first block is the folded-cascode OTA `gt_ota`, whose
-circuit and layout are built from the same tiles and which is signed off after extraction.
-Each of its groups is a drawn tile (`gt_ota_pair`, `gt_ota_sources`, `gt_ota_pcascodes`,
+circuit and layout are built from the same tiles and which is signed off after extraction. Each
+of its groups is a drawn tile (`gt_ota_pair`, `gt_ota_sources`, `gt_ota_pcascodes`,
 `gt_ota_sinks`, `gt_ota_ncascodes`, `gt_ota_sense`, `gt_ota_diode`, `gt_ota_degen`,
-`gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. Their datasheets are in `doc/tiles.rst`, which also gives
-the array patterns with their gradient study, the guard ring check, the unit sigma study of
-the resistor, the sizes that the array compiler accepts and the sweep cells that CI checks at
-each bound. The findings of the design review and how each is covered are in
-`doc/design_review.rst`.
+`gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. The second block is the
+resistor-ladder VGA `gt_vga`, whose circuit is built from the OTA's tiles with a second input
+pair, a ladder, switches and a feedback divider, and whose rows are met on the schematic; its
+layout is not drawn yet, and its datasheet is `doc/vga.rst`. The tiles' datasheets are in
+`doc/tiles.rst`, which also gives the array patterns with their gradient study, the dummy
+fingers, the guard ring check, the LEF views, the unit sigma study of the resistor, the sizes
+that the array compiler accepts and the sweep cells that CI checks at each bound. The findings
+of the design review and how each is covered are in `doc/design_review.rst`.
 
 ## Set-up
 
@@ -44,7 +47,9 @@ device of the OTA over a 1 V differential output, and `python -m garland.studies
 the OTA's Bode plot. `python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp
 inn` compares the routed lengths of the OTA's twin nets, and `python -m
 garland.studies.floorplan build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg` redraws its
-floorplan.
+floorplan. `python -m garland.studies.vga_point STUDY --corner CORNER` runs the VGA's headroom
+study (`headroom`), its checks by a second means (`gain`, `loop`, `steps`) and redraws its
+loop's Bode plot (`bode`).
 
 ## Tools
 
@@ -61,14 +66,15 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs `signoff
 run` whole on `signoff/tiles.toml` (with its two planted faults) and on `signoff/ota.toml`
-(with its two tail faults and its guard ring fault), prints the gradient study, compares the
-extracted OTA's GBW at tt with gm over 2 pi C (`make extracted`, within 15 %), fails when any
-of them fails, and prints `signoff/pending`. It must end within 60 minutes on two cores. The
-`spec` check grew from run 2 to run 3 because the larger `gt_pair` extracts with 39665 wiring
-resistors in CI run 3, against 22449 in CI run 1, and each of its 37 ngspice runs slows with
-them. It fell in CI run 36, when the matched tiles' rows came to end in dummy fingers without
-dummy rows: `gt_pair` extracts there with 4055 resistors, and the tiles' `spec` check took 79 s
-against 583 s in CI run 35.
+(with its two tail faults and its guard ring fault) and on `signoff/vga.toml` (on the
+schematic, with its ladder fault), prints the gradient study, compares the extracted OTA's GBW
+at tt with gm over 2 pi C (`make extracted`, within 15 %), fails when any of them fails, and
+prints `signoff/pending`. It must end within 60 minutes on two cores. The `spec` check grew
+from run 2 to run 3 because the larger `gt_pair` extracts with 39665 wiring resistors in CI run
+3, against 22449 in CI run 1, and each of its 37 ngspice runs slows with them. It fell in CI
+run 36, when the matched tiles' rows came to end in dummy fingers without dummy rows: `gt_pair`
+extracts there with 4055 resistors, and the tiles' `spec` check took 79 s against 583 s in CI
+run 35.
 
 | Run | Command | Time |
 |---|---|---|
@@ -86,6 +92,7 @@ against 583 s in CI run 35.
 | CI run 35: clean clone of commit `8e9e7f7`, empty `HOME`, 2026-12-25 | `taskset -c 2,3 .ci/run` | 16 min 15 s, of which 583 s in the tiles' `spec` check, 165 s in the OTA's `spec` check and 116 s in its three faults |
 | CI run 36: clean clone of commit `5ed37af`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 59 s, of which 79 s in the tiles' `spec` check, 105 s in the OTA's `spec` check and 69 s in its three faults; it failed, because the OTA's `missing_guard_ring` fault did not build |
 | CI run 37: clean clone of commit `ceac15b`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 31 s, of which 71 s in the tiles' `spec` check, 98 s in the OTA's `spec` check and 65 s in its three faults |
+| CI run 38: clean clone of commit `f81039a`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 8 min 9 s, of which 72 s in the tiles' `spec` check, 98 s in the OTA's `spec` check, 66 s in its three faults and 133 s in the VGA's `spec` check on its schematic |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
