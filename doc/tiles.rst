@@ -1213,11 +1213,11 @@ draws sizes over the whole envelope at once, with several large parameters toget
 The probe is a score, not a gate, and is not run in CI. Its last argument chooses the
 NMOS pair (``pair``, the default) or the PMOS mirror (``mirror``)::
 
-    python -m garland.probe build/probe 1 40 mirror
+    python -m garland.studies.probe build/probe 1 40 mirror
     signoff run build/probe/probe.toml --only drc,lvs -v
 
 Probe run 1 drew 40 sizes with seed 1, on 2026-12-25. Its cells are byte-identical to those
-that ``python -m garland.probe`` builds at commit ``4a7e121``, but for the first line of each
+that ``python -m garland.studies.probe`` builds at commit ``4a7e121``, but for the first line of each
 netlist, which named the module's earlier place. All 40 cells passed DRC (Magic and KLayout)
 and LVS. They ranged from 24 to 2304 fingers and from 532 to 244,840 um2, the largest with
 10.225 um fingers of 15.25 um length, 30 fingers a unit and 8 units a group. The run took
@@ -1232,7 +1232,7 @@ The probe also draws the dummy choices of each size, 0 to 4 dummy fingers at eac
 dummy rows on or off, from a stream of their own, so that a seed keeps the sizes it drew
 before. Probe runs 3 and 4 drew 16 sizes with seed 3, as NMOS pairs and as PMOS mirrors, on
 2026-12-25, with the generator of commit ``5eec1ab``, which the later commits of that day leave
-unchanged. All 32 cells passed DRC (Magic and KLayout) and LVS. They ranged from 8 to 1824
+unchanged but for the first line of each netlist, which names the probe's module. All 32 cells passed DRC (Magic and KLayout) and LVS. They ranged from 8 to 1824
 fingers, and from 454 to 131,110 um2 as pairs and from 468 to 132,050 um2 as mirrors. DRC took
 6 to 7 min and LVS 2 min on two cores for each run.
 
