@@ -1,5 +1,6 @@
 """Tiles of the VGA: the ladder, the switches and the feedback divider"""
 
+from garland.array import DUMMY_FINGERS, MosGroup, MosRow, stack_tile
 from garland.cells.ota_tiles import NFET
 from garland.devices import res_kind
 from garland.netlist import Circuit
@@ -38,14 +39,21 @@ def ladder_tile(name="gt_vga_ladder", w=2850, l=40000, sections=LADDER):
 def switches_tile(name="gt_vga_switches", w=3000, l=500, nf=2):
     """Two NMOS switches for each select pin, from its tap pair to the amplifier's inputs xp and xn.
 
-    The tile is not drawn yet, so its drawing is None.
+    The switches of sel0 and sel1 stand in the lower row of one ptap ring and those of sel2 and
+    sel3 in the upper row, each switch one unit of nf fingers, so that every row carries six
+    source and drain nets. xp and xn are joined across the rows.
     """
-    circuit = Circuit(name, SWITCH_PORTS)
-    for select, plus, minus in SETTINGS:
-        for tap, out in ((plus, "xp"), (minus, "xn")):
-            for _ in range(nf):
-                circuit.device(NFET, {"d": tap, "g": select, "s": out, "b": "vss"}, w=w, l=l)
-    return None, circuit
+    groups, rows = {}, []
+    letters = iter("abcdefgh")
+    for pair in (SETTINGS[:2], SETTINGS[2:]):
+        units = ""
+        for select, plus, minus in pair:
+            for tap, out in ((plus, "xp"), (minus, "xn")):
+                letter = next(letters)
+                groups[letter] = MosGroup(tap, select, out)
+                units += letter
+        rows.append(MosRow(w, l, nf, units))
+    return stack_tile(name, SWITCH_PORTS, NFET, rows, groups, "vss", min(DUMMY_FINGERS, nf))
 
 
 def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
@@ -62,3 +70,8 @@ def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
             circuit.device(kind, {"r0": node, "r1": after, "b": "vss"}, l=l)
             node = after
     return None, circuit
+
+
+def builders():
+    """The VGA's tiles that are drawn, at the VGA's sizes."""
+    return {"gt_vga_switches": switches_tile}
