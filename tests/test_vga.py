@@ -7,6 +7,7 @@ from pathlib import Path
 
 import pytest
 
+from garland.array import res_ladder_array
 from garland.blocks.ota import AmpSizes, OtaSizes, tile_views
 from garland.blocks.vga import AMPLIFIER, PORTS, RANGES, VgaSizes, vga_circuit
 from garland.build import build
@@ -103,8 +104,40 @@ def test_the_ladder_taps_span_32_16_8_and_4_units_about_its_centre():
     taps = {"0": ("inp", "inn"), "-6": ("p6", "n6"), "-12": ("p12", "n12"), "-18": ("p18", "n18")}
     assert spans_of(circuit, taps) == {"0": 32, "-6": 16, "-12": 8, "-18": 4}
     assert len(circuit.elements) == 34, "32 units and a dummy at each end"
-    assert circuit.elements[0][2] == circuit.elements[-1][2] == ["vss", "vss", "vss"]
+    assert [nets for _, _, nets, _ in circuit.elements].count(["vss", "vss", "vss"]) == 2
     assert {params["l"] for _, _, _, params in circuit.elements} == {40000}
+
+
+@pytest.mark.parametrize("sections, words", [
+    ([(2, "a"), (2, "b"), (2, "c")], "sections = 3: a ladder takes an even count"),
+    ([(2, "a"), (3, "b"), (3, "c"), (2, "d")], "section 2 holds 3 units, where each section needs an even count"),
+    ([(4, "a"), (2, "b"), (2, "c"), (2, "d")], "section 1 holds 4 units against 2 in section 4"),
+    ([(2, "a"), (2, "b"), (2, "c"), (4, "d")], "section 1 holds 2 units against 4 in section 4"),
+    ([(2, "a"), (2, None)], "the last section must end in the string's end port"),
+    ([(2, "a")] * 10, "sections sections = 10 is over the array's most of 8"),
+    ([(18, "a"), (16, "b"), (16, "c"), (18, "d")], "units in the string units = 68 is over the array's most of 64"),
+])
+def test_a_ladder_that_cannot_be_placed_symmetrically_is_refused_by_name(sections, words):
+    with pytest.raises(ValueError, match=words):
+        res_ladder_array(2850, 40000, sections, "inp", "vss")
+
+
+def test_the_ladders_bounds_are_drawn():
+    print("drawing the least ladder (two sections of two units) and the longest (64 units in 8 sections)")
+    _, units = res_ladder_array(350, 1000, [(2, "a"), (2, "b")], "s", "vss")
+    assert len(units) == 4 + 2
+    _, units = res_ladder_array(350, 1000, [(8, f"t{index}") for index in range(8)], "s", "vss")
+    assert len(units) == 64 + 2
+
+
+def test_every_tap_pair_of_the_drawn_ladder_lies_about_its_centre():
+    draw, circuit = ladder_tile()
+    print("finding the x of each tap pin of the drawn ladder")
+    pins = {text: x for layer, text, x, y in draw.labels if layer == "met2_label"}
+    width = draw.region("polyres").bbox()
+    centre = (width.left + width.right) / 2
+    for plus, minus in (("inp", "inn"), ("p6", "n6"), ("p12", "n12"), ("p18", "n18")):
+        assert (pins[plus] + pins[minus]) / 2 == pytest.approx(centre, abs=5), f"{plus} and {minus} are off the centre"
 
 
 def test_the_divider_taps_one_unit_above_the_midpoint():

@@ -11,7 +11,8 @@ from garland.array.plans import (
     UNIT_GAP, VIA1, VIA2, MosGroup, PairPlan, RowTracks, check_ends, check_envelope, end_group, row_slots, slots_width, snap,
 )
 from garland.array.res_plan import (
-    RES_ENVELOPE, RES_GAP, RES_TRACK_GAP, RES_TRACK_SPACE, RES_TRACKS, RES_WIRE, ResGroup, ResPlan,
+    LADDER_ENVELOPE, RES_ENVELOPE, RES_GAP, RES_TRACK_GAP, RES_TRACK_SPACE, RES_TRACKS, RES_WIRE, ResGroup, ResPlan,
+    check_ladder,
 )
 from garland.array.stack_plan import (
     PIN_LENGTH, STACK_COLUMN, STACK_COLUMN_SPACE, STACK_ENVELOPE, STACK_FIELD_GAP, STRIP_CLEAR, TRACK_PAST, MosRow,
@@ -21,8 +22,8 @@ from garland.array.taps import (
     draw_resistor_ring, draw_ring, draw_stack_ring, tie_dummies, tie_resistor_dummies, tie_row_dummies,
 )
 from garland.array.wiring import (
-    join_gates, join_rows, join_source_to_ring, join_stack_nets, join_stack_rail, riser, route_gates, route_row,
-    route_rows, route_strings, track_to_ring, via, via2_array,
+    join_gates, join_rows, join_source_to_ring, join_stack_nets, join_stack_rail, riser, route_gates, route_ladder,
+    route_row, route_rows, route_strings, track_to_ring, via, via2_array,
 )
 from garland.devices import res_kind, res_unit, mos_fingers
 from garland.geometry import Drawing
@@ -181,3 +182,32 @@ def res_array_tile(name, ports, w, l, groups, pattern, rail):
     for r0, r1, body in units:
         circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
     return draw, circuit
+
+
+def res_ladder_array(w, l, sections, start, rail):
+    """Place, tie and route one string of resistor units in sections, in string order, with a ptap ring.
+
+    sections is a list of (units, tap) from the string's start net; a tap of None is a node
+    without a pin. Symmetric sections put every tap pair about the row's centre, so a linear
+    gradient moves no ratio of their spans. Returns the drawing and (r0, r1, body) of every unit.
+    """
+    check_ladder(sections)
+    total = sum(units for units, _ in sections)
+    check_envelope(LADDER_ENVELOPE, l=l, units=total, sections=len(sections))
+    nets = [start]
+    for units, tap in sections:
+        nets += [None] * (units - 1) + [tap]
+    unit = res_unit(w, l)
+    plan = ResPlan(unit, DUMMY + "L" * total + DUMMY)
+
+    draw = Drawing()
+    place_resistors(draw, plan)
+    draw_resistor_ring(draw, plan, rail)
+    tie_resistor_dummies(draw, plan)
+    pads = route_ladder(draw, plan, nets)
+    for net, box in pads.items():
+        pin(draw, "met2", net, *box)
+    names = [net or f"r{index}" for index, net in enumerate(nets)]
+    units = [(rail, rail, rail), (rail, rail, rail)]
+    units += [(names[index], names[index + 1], rail) for index in range(total)]
+    return draw, units

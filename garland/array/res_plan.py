@@ -19,6 +19,35 @@ RES_ENVELOPE = {
     "units": ("units per group", 2, 16),
 }
 
+# A ladder: one string of units in sections, each section ending in a tap, placed in string order
+LADDER_ENVELOPE = {
+    "l": RES_ENVELOPE["l"],
+    "units": ("units in the string", 4, 64),
+    "sections": ("sections", 2, 8),
+}
+
+
+def check_ladder(sections):
+    """Refuse sections that the row cannot place symmetrically about its centre, with their taps below.
+
+    sections is a list of (units, tap) from the start of the string, the last tap being its end.
+    Each section must hold an even count, so that every tap lands on a link of the lower heads,
+    and the counts must read the same from both ends.
+    """
+    sizes = [units for units, _ in sections]
+    if len(sizes) % 2:
+        raise ValueError(f"sections = {len(sizes)}: a ladder takes an even count of sections, to have a centre")
+    for index, units in enumerate(sizes):
+        if units < 2 or units % 2:
+            raise ValueError(f"section {index + 1} holds {units} units, where each section needs an even count "
+                             f"of at least 2 for its tap to land on the lower heads")
+    for index, (units, mirror) in enumerate(zip(sizes, reversed(sizes))):
+        if units != mirror:
+            raise ValueError(f"section {index + 1} holds {units} units against {mirror} in section "
+                             f"{len(sizes) - index}, its mirror about the centre")
+    if sections[-1][1] is None:
+        raise ValueError("the last section must end in the string's end port")
+
 
 @dataclass
 class ResGroup:

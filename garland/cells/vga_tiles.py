@@ -1,6 +1,6 @@
 """Tiles of the VGA: the ladder, the switches and the feedback divider"""
 
-from garland.array import DUMMY_FINGERS, MosGroup, MosRow, stack_tile
+from garland.array import DUMMY_FINGERS, MosGroup, MosRow, res_ladder_array, stack_tile
 from garland.cells.ota_tiles import NFET
 from garland.devices import res_kind
 from garland.netlist import Circuit
@@ -20,20 +20,14 @@ DIVIDER_PORTS = ["outp", "outn", "fbp", "fbn", "vss"]
 def ladder_tile(name="gt_vga_ladder", w=2850, l=40000, sections=LADDER):
     """The attenuator: a string of matched units from inp to inn with its taps, a dummy at each end.
 
-    The tile is not drawn yet, so its drawing is None.
+    The units stand in one row in string order, so each tap pair lies symmetrically about the
+    row's centre with the inner sections in the middle.
     """
-    kind = res_kind(w)
+    draw, units = res_ladder_array(w, l, sections, "inp", "vss")
     circuit = Circuit(name, LADDER_PORTS)
-    circuit.device(kind, {"r0": "vss", "r1": "vss", "b": "vss"}, l=l)
-    node, index = "inp", 0
-    for units, tap in sections:
-        for unit in range(units):
-            index += 1
-            after = tap if unit == units - 1 and tap else f"r{index}"
-            circuit.device(kind, {"r0": node, "r1": after, "b": "vss"}, l=l)
-            node = after
-    circuit.device(kind, {"r0": "vss", "r1": "vss", "b": "vss"}, l=l)
-    return None, circuit
+    for r0, r1, body in units:
+        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
+    return draw, circuit
 
 
 def switches_tile(name="gt_vga_switches", w=3000, l=500, nf=2):
@@ -74,4 +68,4 @@ def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
 
 def builders():
     """The VGA's tiles that are drawn, at the VGA's sizes."""
-    return {"gt_vga_switches": switches_tile}
+    return {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile}
