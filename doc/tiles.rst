@@ -751,6 +751,64 @@ their extraction (``pex``) 218 s and 59 s, on two cores. The gradient study stil
 for every common-centroid tile (next section). The OTA laid out from these tiles shrank from
 45,409 um2 to 28,912 um2, and its datasheet gives its figures.
 
+VGA tiles
+---------
+
+The VGA's groups are drawn as tiles of their own, each from the same function that
+``gt_vga`` takes its circuit from. The ladder and the switches are drawn, and so are the
+OTA's tiles at the sizes of the VGA's amplifier. The two input pairs and the feedback
+divider are not drawn yet, so ``gt_vga`` has no layout.
+
+``gt_vga_ladder`` is the attenuator: 32 matched units of 2.85 by 40 um in one row, in string
+order from ``inp`` to ``inn``, with a dummy at each end and a ptap ring. Neighbouring units are
+joined head to head in met1, on the upper and the lower heads by turns, so every section
+boundary lies on the lower heads. Each tap (``p6``, ``p12``, ``p18`` and their ``n`` twins,
+with ``inp`` and ``inn``) rises in met1 to a met2 pin under the unit on its outer side. The
+sections hold 8, 4, 2 and 2 units from each end, so every tap pair lies symmetrically about
+the row's centre, and a linear gradient moves no ratio of the spans of two tap pairs.
+``garland.array.res_ladder_array`` draws such a ladder for any body length of the resistor
+array's envelope and any kit width. It refuses, by name, an odd count of sections, a section
+of an odd count (its tap would land on the upper heads), sections that do not mirror about the
+centre, a string whose last section has no end port, and a size past the envelope below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 12 12 46
+
+   * - Parameter
+     - Least
+     - Most
+     - What sets the bound
+   * - Body length ``l``
+     - 1 um
+     - 100 um
+     - The resistor array's
+   * - Units in the string
+     - 4
+     - 64
+     - The sweep's
+   * - Sections
+     - 2
+     - 8
+     - The sweep's
+
+The sweep cells ``gt_sweep_ladder_least`` (two sections of two 0.35 by 1 um units) and
+``gt_sweep_ladder_most`` (eight sections of eight 5.73 by 100 um units) draw both bounds.
+
+``gt_vga_switches`` holds the eight NMOS switches, each one unit of two 3 by 0.5 um fingers,
+in a stack of two rows in one ptap ring: the switches of ``sel0`` and ``sel1`` below and
+those of ``sel2`` and ``sel3`` above, so that each row carries six source and drain nets.
+``xp`` and ``xn`` are joined across the rows by met3 columns. Each row ends in two dummy
+fingers on ``vss``.
+
+The tiles ``gt_vga_sources``, ``gt_vga_pcascodes``, ``gt_vga_sinks``, ``gt_vga_ncascodes``,
+``gt_vga_sense``, ``gt_vga_diode``, ``gt_vga_degen``, ``gt_vga_pbias`` and ``gt_vga_nbias``
+are the OTA's tiles at the amplifier's sizes (see the VGA datasheet): six source fingers and
+two sink and cascode fingers a unit, 0.8 um sinks, a 2 um degeneration, and a second tail of
+16 fingers in a row of its own on top of ``gt_vga_nbias``.
+
+@VGATILESRUN@
+
 Array patterns and the gradient study
 -------------------------------------
 

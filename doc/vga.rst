@@ -12,7 +12,9 @@ by the ladder's unit ratios alone, and the loop gain, the switches and the corne
 setting alike.
 
 The circuit is written by ``garland/blocks/vga.py`` as thirteen subcircuits, one for each
-group that the layout will draw as a tile. The layout is not drawn yet, so every row of the
+group that the layout will draw as a tile. The ladder, the switches and the amplifier's tiles
+are drawn and signed off alone in ``signoff/tiles.toml`` (see the tile datasheets). The two
+input pairs and the divider are not drawn yet, so ``gt_vga`` has no layout, every row of the
 specification is judged on the schematic, and each stays open in ``signoff/pending`` until it
 is met after extraction.
 

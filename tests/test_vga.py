@@ -246,3 +246,16 @@ def test_margins_just_past_three_degrees_disagree(second):
 def test_a_margin_that_is_no_number_is_refused():
     with pytest.raises(ValueError, match="is not a number"):
         vga_point.compare_margins(60.0, float("nan"))
+
+
+def test_the_ladder_sweep_reaches_every_bound_of_its_envelope():
+    from garland.array import LADDER_ENVELOPE
+    from garland.cells import sweep
+    print("collecting the sizes of the ladder sweep")
+    found = {"l": set(), "units": set(), "sections": set()}
+    for w, l, sections in sweep.ladder_sizes().values():
+        found["l"].add(l)
+        found["units"].add(sum(units for units, _ in sections))
+        found["sections"].add(len(sections))
+    for key, (words, least, most) in LADDER_ENVELOPE.items():
+        assert {least, most} <= found[key], f"no sweep cell at a bound of the {words}"

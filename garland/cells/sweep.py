@@ -1,14 +1,15 @@
 """Size sweep of the two-row arrays and the stacks"""
 
 from garland.array import (
-    DUMMY_FINGERS, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks,
-    common_centroid, even_fractions, interdigitated, stack_tile,
+    DUMMY_FINGERS, LADDER_ENVELOPE, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks,
+    common_centroid, even_fractions, interdigitated, res_ladder_array, stack_tile,
 )
 from garland.cells.mirror import mirror_tile
 from garland.cells.ota_tiles import NFET, PFET, ota_tile
 from garland.cells.pair import pair_tile
 from garland.cells.resarray import resarray_tile
-from garland.devices import RES_WIDTHS
+from garland.devices import RES_WIDTHS, res_kind
+from garland.netlist import Circuit
 
 
 def bound(key, end):
@@ -75,7 +76,28 @@ def cells():
     found.update(stack_cells())
     for key, size in res_sizes().items():
         found[f"gt_sweep_res_{key}"] = (resarray_tile, size)
+    for key, size in ladder_sizes().items():
+        found[f"gt_sweep_ladder_{key}"] = (ladder_sweep_tile, size)
     return found
+
+
+def ladder_sizes():
+    """The ladder at its least (two sections of two short narrow units) and its most (64 long wide units in 8 sections)."""
+    l0, l1 = LADDER_ENVELOPE["l"][1:]
+    most = LADDER_ENVELOPE["units"][2] // LADDER_ENVELOPE["sections"][2]
+    return {
+        "least": (RES_WIDTHS[0], l0, [(2, "a"), (2, "b")]),
+        "most": (RES_WIDTHS[-1], l1, [(most, f"t{index}") for index in range(LADDER_ENVELOPE["sections"][2])]),
+    }
+
+
+def ladder_sweep_tile(name, w, l, sections):
+    ports = ["s"] + [tap for _, tap in sections if tap] + ["vss"]
+    draw, units = res_ladder_array(w, l, sections, "s", "vss")
+    circuit = Circuit(name, ports)
+    for r0, r1, body in units:
+        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
+    return draw, circuit
 
 
 def shared_and_split_cells():

@@ -1,5 +1,7 @@
 """Tiles of the VGA: the ladder, the switches and the feedback divider"""
 
+from functools import cache
+
 from garland.array import DUMMY_FINGERS, MosGroup, MosRow, res_ladder_array, stack_tile
 from garland.cells.ota_tiles import NFET
 from garland.devices import res_kind
@@ -67,5 +69,23 @@ def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
 
 
 def builders():
-    """The VGA's tiles that are drawn, at the VGA's sizes."""
-    return {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile}
+    """The VGA's tiles that are drawn, at the VGA's sizes: its ladder and switches, and the OTA's tiles
+    that its amplifier takes, under names of their own."""
+    found = {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile}
+    for key in AMPLIFIER_TILES:
+        found[f"gt_vga_{key}"] = lambda key=key: amplifier_views()[key]
+    return found
+
+
+# The OTA's tiles that the VGA's amplifier draws at its own sizes
+AMPLIFIER_TILES = ("sources", "pcascodes", "sinks", "ncascodes", "sense", "diode", "degen", "pbias", "nbias")
+
+
+@cache
+def amplifier_views():
+    """The drawing and circuit of each of the amplifier's tiles at the VGA's sizes, drawn once."""
+    # Import the block here, because the blocks import this module.
+    from garland.blocks.ota import tile_views
+    from garland.blocks.vga import AMPLIFIER, NAME
+
+    return tile_views(NAME, AMPLIFIER)
