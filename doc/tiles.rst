@@ -755,21 +755,22 @@ VGA tiles
 ---------
 
 The VGA's groups are drawn as tiles of their own, each from the same function that
-``gt_vga`` takes its circuit from. The ladder and the switches are drawn, and so are the
-OTA's tiles at the sizes of the VGA's amplifier. The two input pairs and the feedback
-divider are not drawn yet, so ``gt_vga`` has no layout.
+``gt_vga`` takes its circuit from. The ladder, the switches and the feedback divider are
+drawn, and so are the OTA's tiles at the sizes of the VGA's amplifier. The two input pairs are
+not drawn yet, so ``gt_vga`` has no layout.
 
 ``gt_vga_ladder`` is the attenuator: 32 matched units of 2.85 by 40 um in one row, in string
 order from ``inp`` to ``inn``, with a dummy at each end and a ptap ring. Neighbouring units are
 joined head to head in met1, on the upper and the lower heads by turns, so every section
-boundary lies on the lower heads. Each tap (``p6``, ``p12``, ``p18`` and their ``n`` twins,
-with ``inp`` and ``inn``) rises in met1 to a met2 pin under the unit on its outer side. The
+boundary of an even count lies on the lower heads. Each tap (``p6``, ``p12``, ``p18`` and their
+``n`` twins, with ``inp`` and ``inn``) runs in met1 to a met2 pin beyond the heads, on the unit
+on its outer side. The
 sections hold 8, 4, 2 and 2 units from each end, so every tap pair lies symmetrically about
 the row's centre, and a linear gradient moves no ratio of the spans of two tap pairs.
 ``garland.array.res_ladder_array`` draws such a ladder for any body length of the resistor
-array's envelope and any kit width. It refuses, by name, an odd count of sections, a section
-of an odd count (its tap would land on the upper heads), sections that do not mirror about the
-centre, a string whose last section has no end port, and a size past the envelope below.
+array's envelope and any kit width, with a tap after an odd count on the upper heads. It
+refuses, by name, an odd count of sections, an empty section, sections that do not mirror about
+the centre, a string whose last section has no end port, and a size past the envelope below.
 
 .. list-table::
    :header-rows: 1
@@ -781,8 +782,8 @@ centre, a string whose last section has no end port, and a size past the envelop
      - What sets the bound
    * - Body length ``l``
      - 1 um
-     - 100 um
-     - The resistor array's
+     - 130 um
+     - The sweep's, above the divider's 125 um
    * - Units in the string
      - 4
      - 64
@@ -793,7 +794,14 @@ centre, a string whose last section has no end port, and a size past the envelop
      - The sweep's
 
 The sweep cells ``gt_sweep_ladder_least`` (two sections of two 0.35 by 1 um units) and
-``gt_sweep_ladder_most`` (eight sections of eight 5.73 by 100 um units) draw both bounds.
+``gt_sweep_ladder_most`` (eight sections of eight 5.73 by 130 um units) draw both bounds.
+
+``gt_vga_divider`` is the feedback divider, drawn by the same generator: sixteen 0.35 by
+125 um units (125.5 kOhm each) in one row as one string from ``outp`` to ``outn``, with a
+dummy at each end. Its sections hold 7, 1, 1 and 7 units, so ``fbp`` and ``fbn`` lie one unit
+either side of the midpoint, and each output's string is the other's mirror about the row's
+centre. The plan placed the two strings interleaved; string order gives the same cancellation
+of a linear gradient and keeps the heads' links short.
 
 ``gt_vga_switches`` holds the eight NMOS switches, each one unit of two 3 by 0.5 um fingers,
 in a stack of two rows in one ptap ring: the switches of ``sel0`` and ``sel1`` below and

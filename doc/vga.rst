@@ -11,12 +11,12 @@ attenuation. The switches drive gates only and carry no DC current, so the 6 dB 
 by the ladder's unit ratios alone, and the loop gain, the switches and the corner act on every
 setting alike.
 
-The circuit is written by ``garland/blocks/vga.py`` as thirteen subcircuits, one for each
-group that the layout will draw as a tile. The ladder, the switches and the amplifier's tiles
-are drawn and signed off alone in ``signoff/tiles.toml`` (see the tile datasheets). The two
-input pairs and the divider are not drawn yet, so ``gt_vga`` has no layout, every row of the
-specification is judged on the schematic, and each stays open in ``signoff/pending`` until it
-is met after extraction.
+The circuit is written by ``garland/blocks/vga.py`` as thirteen subcircuits, one for each group
+that the layout will draw as a tile. The ladder, the switches, the divider and the amplifier's
+tiles are drawn and signed off alone in ``signoff/tiles.toml`` (see the tile datasheets). The
+two input pairs are not drawn yet, so ``gt_vga`` has no layout, every row of the specification
+is judged on the schematic, and each stays open in ``signoff/pending`` until it is met after
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,8 @@ Circuit
        on the folding node of the signal pair's ``xn`` side, and its ``fbn`` drain on that of
        ``xp``, so the loop forces ``fbp - fbn`` to equal ``xp - xn``.
    * - ``gt_vga_divider``
-     - two strings of eight 0.35 by 125 um units (``res_high_po_0p35``, 125.5 kOhm each)
+     - two strings of eight 0.35 by 125 um units (``res_high_po_0p35``, 125.5 kOhm each), a
+       dummy at each end
      - From each output to a common midpoint, tapped one unit above it (``fbp``, ``fbn``)
    * - ``gt_vga_sources`` to ``gt_vga_nbias``
      - the OTA's tiles at the VGA's sizes

@@ -110,7 +110,7 @@ def test_the_ladder_taps_span_32_16_8_and_4_units_about_its_centre():
 
 @pytest.mark.parametrize("sections, words", [
     ([(2, "a"), (2, "b"), (2, "c")], "sections = 3: a ladder takes an even count"),
-    ([(2, "a"), (3, "b"), (3, "c"), (2, "d")], "section 2 holds 3 units, where each section needs an even count"),
+    ([(2, "a"), (0, "b"), (0, "c"), (2, "d")], "section 2 holds 0 units, where each section needs at least one"),
     ([(4, "a"), (2, "b"), (2, "c"), (2, "d")], "section 1 holds 4 units against 2 in section 4"),
     ([(2, "a"), (2, "b"), (2, "c"), (4, "d")], "section 1 holds 2 units against 4 in section 4"),
     ([(2, "a"), (2, None)], "the last section must end in the string's end port"),
@@ -141,14 +141,19 @@ def test_every_tap_pair_of_the_drawn_ladder_lies_about_its_centre():
 
 
 def test_the_divider_taps_one_unit_above_the_midpoint():
-    _, circuit = divider_tile()
-    print("counting the divider's units from each output to its tap and to the midpoint")
-    for out, tap in (("outp", "fbp"), ("outn", "fbn")):
-        order = [out]
-        for _, _, (start, end, _), _ in circuit.elements:
-            if start == order[-1]:
-                order.append(end)
-        assert order.index(tap) == 7 and order[-1] == "mid" and len(order) == 9
+    draw, circuit = divider_tile()
+    print("walking the divider from outp to outn, and finding its pins")
+    order = ["outp"]
+    for _, _, (start, end, _), _ in circuit.elements:
+        if start == order[-1]:
+            order.append(end)
+    assert len(order) == 17 and order[-1] == "outn"
+    assert order.index("fbp") == 7 and order.index("fbn") == 9, "each tap one unit from the midpoint, node 8"
+    pins = {text: x for layer, text, x, y in draw.labels if layer == "met2_label"}
+    width = draw.region("polyres").bbox()
+    centre = (width.left + width.right) / 2
+    for plus, minus in (("outp", "outn"), ("fbp", "fbn")):
+        assert (pins[plus] + pins[minus]) / 2 == pytest.approx(centre, abs=5)
 
 
 def test_each_select_pin_joins_its_own_taps_to_the_amplifier():

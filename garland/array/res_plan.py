@@ -19,28 +19,27 @@ RES_ENVELOPE = {
     "units": ("units per group", 2, 16),
 }
 
-# A ladder: one string of units in sections, each section ending in a tap, placed in string order
+# A ladder: one string of units in sections, each section ending in a tap, placed in string order.
+# Its units may be longer than the array's, for the feedback divider's 125 kOhm units of 0.35 um.
 LADDER_ENVELOPE = {
-    "l": RES_ENVELOPE["l"],
+    "l": ("body length", 1000, 130000),
     "units": ("units in the string", 4, 64),
     "sections": ("sections", 2, 8),
 }
 
 
 def check_ladder(sections):
-    """Refuse sections that the row cannot place symmetrically about its centre, with their taps below.
+    """Refuse sections that the row cannot place symmetrically about its centre.
 
     sections is a list of (units, tap) from the start of the string, the last tap being its end.
-    Each section must hold an even count, so that every tap lands on a link of the lower heads,
-    and the counts must read the same from both ends.
+    The counts must read the same from both ends, so that every tap pair lies about the centre.
     """
     sizes = [units for units, _ in sections]
     if len(sizes) % 2:
         raise ValueError(f"sections = {len(sizes)}: a ladder takes an even count of sections, to have a centre")
     for index, units in enumerate(sizes):
-        if units < 2 or units % 2:
-            raise ValueError(f"section {index + 1} holds {units} units, where each section needs an even count "
-                             f"of at least 2 for its tap to land on the lower heads")
+        if units < 1:
+            raise ValueError(f"section {index + 1} holds {units} units, where each section needs at least one")
     for index, (units, mirror) in enumerate(zip(sizes, reversed(sizes))):
         if units != mirror:
             raise ValueError(f"section {index + 1} holds {units} units against {mirror} in section "

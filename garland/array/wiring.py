@@ -197,21 +197,23 @@ def route_ladder(draw, plan, nets):
 
     nets holds the string's nodes from its start, one more than its units; unit k (column k + 1,
     after the dummy) runs from node k to node k + 1. The start and every even node lie on the lower
-    heads, and each named one gets a riser to a met2 pad under the unit on its outer side, so
-    that the pads mirror about the row's centre. Returns the pads by net.
+    heads and every odd node on the upper heads. Each named node gets a riser to a met2 pad beyond
+    the heads, under or over the unit on its outer side, so that the pads mirror about the row's
+    centre. Returns the pads by net.
     """
     pad = plan.unit.pad_x()
     lower, upper = plan.unit.pads()
     pads = {}
     total = len(nets) - 1
     for index in range(len(nets)):
-        column = index + 1 if 2 * index < total else index
-        if 0 < index < len(nets) - 1:
-            y1, y2 = lower if index % 2 == 0 else upper
+        side = "lower" if index % 2 == 0 else "upper"
+        if 0 < index < total:
+            y1, y2 = lower if side == "lower" else upper
             draw.rect("met1", index * plan.pitch + pad[1], y1, (index + 1) * plan.pitch + pad[0], y2)
-        if index % 2 == 0 and nets[index]:
-            track = plan.track("lower", "near")
-            riser(draw, plan, column, track, "lower")
+        if nets[index]:
+            column = index + 1 if 2 * index < total else index
+            track = plan.track(side, "near")
+            riser(draw, plan, column, track, side)
             x1, x2 = plan.centre(column) - RES_WIRE // 2, plan.centre(column) + RES_WIRE // 2
             draw.rect("met2", x1, track[0], x2, track[1])
             pads[nets[index]] = (x1, track[0], x2, track[1])

@@ -55,23 +55,21 @@ def switches_tile(name="gt_vga_switches", w=3000, l=500, nf=2):
 def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
     """The feedback divider: a string of units from each output to a common midpoint, tapped one unit above it.
 
-    The tile is not drawn yet, so its drawing is None.
+    The two strings stand in one row as one string from outp to outn through the midpoint, so each
+    is the other's mirror about the row's centre.
     """
-    kind = res_kind(w)
+    sections = [(units - 1, "fbp"), (1, None), (1, "fbn"), (units - 1, "outn")]
+    draw, devices = res_ladder_array(w, l, sections, "outp", "vss")
     circuit = Circuit(name, DIVIDER_PORTS)
-    for out, tap in (("outp", "fbp"), ("outn", "fbn")):
-        node = out
-        for index in range(1, units + 1):
-            after = tap if index == units - 1 else ("mid" if index == units else f"{out}_{index}")
-            circuit.device(kind, {"r0": node, "r1": after, "b": "vss"}, l=l)
-            node = after
-    return None, circuit
+    for r0, r1, body in devices:
+        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
+    return draw, circuit
 
 
 def builders():
-    """The VGA's tiles that are drawn, at the VGA's sizes: its ladder and switches, and the OTA's tiles
-    that its amplifier takes, under names of their own."""
-    found = {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile}
+    """The VGA's tiles that are drawn, at the VGA's sizes: its ladder, switches and divider, and the
+    OTA's tiles that its amplifier takes, under names of their own."""
+    found = {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile, "gt_vga_divider": divider_tile}
     for key in AMPLIFIER_TILES:
         found[f"gt_vga_{key}"] = lambda key=key: amplifier_views()[key]
     return found
