@@ -815,7 +815,8 @@ are the OTA's tiles at the amplifier's sizes (see the VGA datasheet): six source
 two sink and cascode fingers a unit, 0.8 um sinks, a 2 um degeneration, and a second tail of
 16 fingers in a row of its own on top of ``gt_vga_nbias``.
 
-@VGATILESRUN@
+In CI run 41 every tile above and both ladder sweep cells passed DRC (Magic and KLayout), LVS,
+extraction and the lef check, the ladder, the divider and the amplifier's tiles with ``"rc"``.
 
 Array patterns and the gradient study
 -------------------------------------
