@@ -211,3 +211,12 @@ def res_ladder_array(w, l, sections, start, rail):
     units = [(rail, rail, rail), (rail, rail, rail)]
     units += [(names[index], names[index + 1], rail) for index in range(total)]
     return draw, units
+
+
+def res_ladder_tile(name, ports, w, l, sections, start, rail):
+    """Return the drawing of a ladder and its circuit, one kit resistor for every unit."""
+    draw, units = res_ladder_array(w, l, sections, start, rail)
+    circuit = Circuit(name, ports)
+    for r0, r1, body in units:
+        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
+    return draw, circuit

@@ -2,14 +2,13 @@
 
 from garland.array import (
     DUMMY_FINGERS, LADDER_ENVELOPE, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks,
-    common_centroid, even_fractions, interdigitated, res_ladder_array, stack_tile,
+    common_centroid, even_fractions, interdigitated, res_ladder_tile, stack_tile,
 )
 from garland.cells.mirror import mirror_tile
 from garland.cells.ota_tiles import NFET, PFET, ota_tile
 from garland.cells.pair import pair_tile
 from garland.cells.resarray import resarray_tile
-from garland.devices import RES_WIDTHS, res_kind
-from garland.netlist import Circuit
+from garland.devices import RES_WIDTHS
 
 
 def bound(key, end):
@@ -93,11 +92,7 @@ def ladder_sizes():
 
 def ladder_sweep_tile(name, w, l, sections):
     ports = ["s"] + [tap for _, tap in sections if tap] + ["vss"]
-    draw, units = res_ladder_array(w, l, sections, "s", "vss")
-    circuit = Circuit(name, ports)
-    for r0, r1, body in units:
-        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
-    return draw, circuit
+    return res_ladder_tile(name, ports, w, l, sections, "s", "vss")
 
 
 def shared_and_split_cells():

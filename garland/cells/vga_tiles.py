@@ -2,10 +2,8 @@
 
 from functools import cache
 
-from garland.array import DUMMY_FINGERS, MosGroup, MosRow, res_ladder_array, stack_tile
+from garland.array import DUMMY_FINGERS, MosGroup, MosRow, res_ladder_tile, stack_tile
 from garland.cells.ota_tiles import NFET
-from garland.devices import res_kind
-from garland.netlist import Circuit
 
 # Ladder from inp to inn: units of each section and the tap after it, so that the taps span
 # 32, 16, 8 and 4 units about the centre (0, -6, -12 and -18 dB)
@@ -25,11 +23,7 @@ def ladder_tile(name="gt_vga_ladder", w=2850, l=40000, sections=LADDER):
     The units stand in one row in string order, so each tap pair lies symmetrically about the
     row's centre with the inner sections in the middle.
     """
-    draw, units = res_ladder_array(w, l, sections, "inp", "vss")
-    circuit = Circuit(name, LADDER_PORTS)
-    for r0, r1, body in units:
-        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
-    return draw, circuit
+    return res_ladder_tile(name, LADDER_PORTS, w, l, sections, "inp", "vss")
 
 
 def switches_tile(name="gt_vga_switches", w=3000, l=500, nf=2):
@@ -59,11 +53,7 @@ def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
     is the other's mirror about the row's centre.
     """
     sections = [(units - 1, "fbp"), (1, None), (1, "fbn"), (units - 1, "outn")]
-    draw, devices = res_ladder_array(w, l, sections, "outp", "vss")
-    circuit = Circuit(name, DIVIDER_PORTS)
-    for r0, r1, body in devices:
-        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
-    return draw, circuit
+    return res_ladder_tile(name, DIVIDER_PORTS, w, l, sections, "outp", "vss")
 
 
 def builders():
