@@ -178,10 +178,15 @@ def res_pair_array(w, l, groups, pattern, rail):
 def res_array_tile(name, ports, w, l, groups, pattern, rail):
     """Return the drawing of a resistor array and its circuit, one kit resistor for every unit."""
     draw, units = res_pair_array(w, l, groups, pattern, rail)
+    return draw, resistor_circuit(name, ports, w, l, units)
+
+
+def resistor_circuit(name, ports, w, l, units):
+    """A circuit of one kit resistor of w by l for every (r0, r1, body) of units."""
     circuit = Circuit(name, ports)
     for r0, r1, body in units:
         circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
-    return draw, circuit
+    return circuit
 
 
 def res_ladder_array(w, l, sections, start, rail):
@@ -216,7 +221,4 @@ def res_ladder_array(w, l, sections, start, rail):
 def res_ladder_tile(name, ports, w, l, sections, start, rail):
     """Return the drawing of a ladder and its circuit, one kit resistor for every unit."""
     draw, units = res_ladder_array(w, l, sections, start, rail)
-    circuit = Circuit(name, ports)
-    for r0, r1, body in units:
-        circuit.device(res_kind(w), {"r0": r0, "r1": r1, "b": body}, l=l)
-    return draw, circuit
+    return draw, resistor_circuit(name, ports, w, l, units)
