@@ -647,8 +647,8 @@ A MOS row of the array compiler ends in a few dummy fingers rather than a whole 
 and a dummy row above and below the matched rows is drawn only where a tile asks for it
 (``dummies`` and ``dummy_rows``, see the section Array size envelope). The end fingers give
 the outermost matched gates the same poly and diffusion neighbours as the inner ones, and in
-the two-row common centroid each group holds two of the four row ends. The dummy units and
-rows that the tiles had before put most of each tile's area in dummies.
+the two-row common centroid each group holds two of the four row ends. With the dummy units
+and rows that the tiles had before, two of every three fingers of ``gt_pair`` were dummies.
 
 The table gives each two-row tile's matched gate area over its bounding-box area, before and
 after, with the resistor count of its ``"rc"`` extraction. The figures before come from CI
