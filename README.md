@@ -93,6 +93,10 @@ run 35.
 | CI run 36: clean clone of commit `5ed37af`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 59 s, of which 79 s in the tiles' `spec` check, 105 s in the OTA's `spec` check and 69 s in its three faults; it failed, because the OTA's `missing_guard_ring` fault did not build |
 | CI run 37: clean clone of commit `ceac15b`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 5 min 31 s, of which 71 s in the tiles' `spec` check, 98 s in the OTA's `spec` check and 65 s in its three faults |
 | CI run 38: clean clone of commit `f81039a`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 8 min 9 s, of which 72 s in the tiles' `spec` check, 98 s in the OTA's `spec` check, 66 s in its three faults and 133 s in the VGA's `spec` check on its schematic |
+| CI run 39: clean clone of commit `c8034e3`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 7 min 52 s, of which 72 s in the tiles' `spec` check, 97 s in the OTA's `spec` check, 65 s in its three faults and 128 s in the VGA's `spec` check |
+| CI run 41: clean clone of commit `5a08a7e`, empty `HOME`, 2026-12-25 | `taskset -c 2,3 .ci/run` | 9 min 2 s, with the VGA's drawn tiles among the 75 tiles, while another run shared the machine; 104 s in the tiles' `spec` check and 140 s in the VGA's |
+| CI run 42: clean clone of commit `5497871`, empty `HOME`, 2026-12-25 | `taskset -c 4,5 .ci/run` | failed after 1 min 36 s in `make test`: the ladder fault's patch no longer applied |
+| CI run 43: clean clone of commit `31e5679`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 9 min 0 s, of which 96 s in the tiles' `spec` check, 102 s in the OTA's `spec` check, 66 s in its three faults and 149 s in the VGA's `spec` check |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
