@@ -264,3 +264,11 @@ def test_the_ladder_sweep_reaches_every_bound_of_its_envelope():
         found["sections"].add(len(sections))
     for key, (words, least, most) in LADDER_ENVELOPE.items():
         assert {least, most} <= found[key], f"no sweep cell at a bound of the {words}"
+
+
+def test_the_headroom_study_finds_two_switches_of_each_setting_and_no_end_finger():
+    switches = vga_point.switch_vectors(vga_circuit())
+    print("listing the switch fingers that the headroom study probes")
+    assert sorted((setting, side) for setting, side, _ in switches) == [(s, x) for s in range(4) for x in ("xn", "xp")]
+    roles = [role for role, _ in vga_point.amplifier_roles(vga_circuit())]
+    assert roles and not any(role.startswith("switches:") for role in roles)

@@ -148,11 +148,15 @@ def finger_sizes(sizes):
 def tile_views(name, sizes):
     """The drawing and circuit of every tile at the OTA's sizes, by tile.
 
-    The input pair is the gt_pair tile generator at the OTA's sizes; the diode, degeneration and
-    bias devices are stacks.
+    The input pair is the gt_pair tile generator at the OTA's sizes, or two pairs on tails of their
+    own where the sizes ask for two; the diode, degeneration and bias devices are stacks.
     """
-    views = {"pair": ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
-                                               nf=sizes.pair_nf)}
+    pair_size = {"w": sizes.pair_w, "l": sizes.pair_l, "nf": sizes.pair_nf}
+    second = sizes.tail_fingers if getattr(sizes, "pairs", 1) == 2 else 0
+    if second:
+        views = {"pair": ota_tiles.two_pair_tile(f"{name}_pairs", sizes.pair_units, **pair_size)}
+    else:
+        views = {"pair": ota_tiles.input_pair_tile(f"{name}_pair", sizes.pair_units, **pair_size)}
     for key, (w, l, nf) in finger_sizes(sizes).items():
         views[key] = ota_tiles.ota_tile(key, f"{name}_{key}", TILE_UNITS, w=w, l=l, nf=nf)
     views["diode"] = ota_tiles.diode_tile(f"{name}_diode", sizes.sink_fingers, (sizes.sink_w, sizes.sink_l),
@@ -161,12 +165,8 @@ def tile_views(name, sizes):
     views["pbias"] = ota_tiles.pbias_tile(f"{name}_pbias", sizes.sink_fingers, (sizes.load_w, sizes.load_l),
                                           (sizes.source_w, sizes.source_l), (sizes.pcascode_w, sizes.pcascode_l),
                                           (sizes.pgen_w, sizes.pgen_l))
-    second = sizes.tail_fingers if getattr(sizes, "pairs", 1) == 2 else 0
     views["nbias"] = ota_tiles.nbias_tile(f"{name}_nbias", sizes.tail_fingers, (sizes.nbias_w, sizes.nbias_l),
                                           (sizes.ngen_w, sizes.ngen_l), second)
-    if second:
-        views["pair"] = ota_tiles.two_pair_tile(f"{name}_pairs", sizes.pair_units, w=sizes.pair_w, l=sizes.pair_l,
-                                                nf=sizes.pair_nf)
     return views
 
 

@@ -33,15 +33,13 @@ def write_netlist():
     return netlist.resolve()
 
 
-def fixture(ac=False):
-    """The cell with its supplies, the selects set by parameters and the input set by parameter vin,
-    with a differential AC test signal of 1 V at the input if asked."""
+def fixture():
+    """The cell with its supplies, the selects set by parameters and the input set by parameter vin."""
     lines = [".param vin = 0 s0 = 1 s1 = 0 s2 = 0 s3 = 0",
              "xdut vdd 0 inp inn outp outn vcm ibias sel0 sel1 sel2 sel3 gt_vga",
              "vsupply vdd 0 {vdd}", "vref vcm 0 {vdd / 2}", "iref vdd ibias 10u",
              "cloadp outp 0 2p", "cloadn outn 0 2p",
-             "vinp inp vcm dc {vin / 2}" + (" ac 0.5" if ac else ""),
-             "vinn inn vcm dc {-vin / 2}" + (" ac -0.5" if ac else "")]
+             "vinp inp vcm dc {vin / 2}", "vinn inn vcm dc {-vin / 2}"]
     lines += [f"vsel{index} sel{index} 0 {{vdd * s{index}}}" for index in SETTINGS]
     return "\n".join(lines) + "\n"
 
@@ -52,12 +50,13 @@ def select(setting):
 
 
 def amplifier_roles(circuit):
-    """The saturation roles of every tile but the switches, which work in triode by design, and the ladder's."""
+    """The saturation roles of every MOS tile but the switches, which work in triode by design."""
     return [(role, vector) for role, vector in roles(circuit) if not role.startswith("switches:")]
 
 
 def switch_vectors(circuit):
-    """One finger of each switch of every setting, as (setting, side, ngspice vector prefix)."""
+    """One finger of each switch of every setting, as (setting, side, ngspice vector prefix), the
+    rows' end fingers left out."""
     found = []
     for top_index, (_, tile, _, _) in enumerate(circuit.elements, 1):
         if not tile.name.endswith("_switches"):
@@ -65,7 +64,7 @@ def switch_vectors(circuit):
         seen = set()
         for index, (_, _, terminals, _) in enumerate(tile.elements, 1):
             drain, gate, source = terminals[:3]
-            if (gate, source) in seen:
+            if not gate.startswith("sel") or (gate, source) in seen:
                 continue
             seen.add((gate, source))
             found.append((int(gate.removeprefix("sel")), source, f"@m.xdut.x{top_index}.xm{index}.msky130_fd_pr__nfet_g5v0d10v5"))
