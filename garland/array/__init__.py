@@ -1,7 +1,8 @@
 """Array compiler"""
 
 from garland.array.patterns import (
-    DUMMY, Pattern, centroids, check_centroids, common_centroid, interdigitated, pair_counts, side_by_side, split_rows,
+    DUMMY, Pattern, centroids, check_centroids, common_centroid, interdigitated, pair_counts, quad_centroid, side_by_side,
+    split_rows,
 )
 from garland.array.pins import label_pins, label_stack_pins, label_string_pins, pin
 from garland.array.place import cover_rows, place_resistors, place_row, place_units
@@ -33,34 +34,39 @@ from garland.netlist import Circuit
 def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail, dummies=DUMMY_FINGERS, dummy_rows=False):
     """Place, tie and route a two-row matched MOS array with dummies and a tap ring.
 
-    groups maps the letters A and B to MosGroup nets, and pattern holds the two matched rows.
-    Each row ends in a group of dummies fingers at both sides, and a dummy row is drawn above
-    and below the matched rows where dummy_rows is set.
+    groups maps the letters A and B, or A to D, to MosGroup nets, and pattern holds the two
+    matched rows. Each row ends in a group of dummies fingers at both sides, and a dummy row is
+    drawn above and below the matched rows where dummy_rows is set.
     A gate net that is also a drain net (a mirror's diode side) is joined to that drain's
     column, two groups on one gate net get their gate tracks joined, and a source on the rail
     is joined to the ring. A group with a source of its own (a cascode) takes it from its side's
-    source column. Returns the drawing and a list of (drain, gate, source, body) for every finger.
+    source column. Four groups share two drain nets, those of A and B, and two source nets, each
+    on one side's columns. Returns the drawing and a list of (drain, gate, source, body) for every
+    finger.
     """
     rows = pattern.rows
-    if sorted(groups) != ["A", "B"] or len(rows) != 2:
-        raise ValueError("the pair array takes groups A and B in two rows")
+    letters = sorted(groups)
+    if letters not in (["A", "B"], ["A", "B", "C", "D"]) or len(rows) != 2:
+        raise ValueError("the pair array takes groups A and B, or A to D, in two rows")
     for row in rows:
-        if set(row) - {"A", "B"}:
-            raise ValueError(f"row {row} holds a group other than A and B")
+        if set(row) - set(letters):
+            raise ValueError(f"row {row} holds a group other than {', '.join(letters)}")
     if len(rows[0]) != len(rows[1]):
         raise ValueError(f"rows of a pattern must be of equal length, got {rows}")
-    for letter in ("A", "B"):
+    for letter in letters:
         if not any(letter in row for row in rows):
             raise ValueError(f"group {letter} has no unit in rows {rows}")
-    sources = {letter: groups[letter].source or source for letter in ("A", "B")}
+    sources = {letter: groups[letter].source or source for letter in letters}
     check_nets(groups, sources, rail)
     check_ends(dummies, dummy_rows)
     check_envelope(PAIR_ENVELOPE, w=w, l=l, nf=nf, units=len(rows[0]), dummies=dummies)
-    split = sources["A"] != sources["B"]
+    split = len(set(sources.values())) > 1
     tracks = RowTracks.for_width(w, split)
     unit = mos_fingers(kind, w, l, nf, tracks.reach)
     end = end_group(kind, w, l, dummies, tracks.reach)
-    plan = PairPlan(unit, end, tracks, rows, {"A": "s", "B": "t" if split else "s"}, dummy_rows)
+    source_roles = {letter: "s" if sources[letter] == sources["A"] else "t" for letter in letters}
+    drain_roles = {letter: "a" if groups[letter].drain == groups["A"].drain else "b" for letter in letters}
+    plan = PairPlan(unit, end, tracks, rows, source_roles, dummy_rows, drain_roles)
     if pattern.centred:
         check_centroids(rows, plan.pitch_x, plan.upper)
 
@@ -87,16 +93,25 @@ def mos_pair_array(kind, w, l, nf, groups, pattern, source, rail, dummies=DUMMY_
 
 
 def check_nets(groups, sources, rail):
-    """Refuse nets that the routing can't join: each drain on its own column, gates on a drain or their own track."""
+    """Refuse nets that the routing can't join: two drains on columns of their own, at most two
+    sources, and gates on a drain or on a track of their own."""
     drains = [groups[letter].drain for letter in ("A", "B")]
     if drains[0] == drains[1] or ({rail} | set(sources.values())) & set(drains):
         raise ValueError(f"drains {drains} must be two nets apart from the sources {sorted(set(sources.values()))} "
                          f"and the rail {rail!r}")
-    if sources["A"] != sources["B"] and rail in sources.values():
-        raise ValueError(f"sources {sources['A']!r} and {sources['B']!r} differ, so neither can be the rail {rail!r}")
-    for letter in ("A", "B"):
+    for letter in sorted(groups):
+        if groups[letter].drain not in drains:
+            raise ValueError(f"drain {groups[letter].drain!r} of group {letter} is neither that of A nor that of B")
+    if len(set(sources.values())) > 2:
+        raise ValueError(f"sources {sorted(set(sources.values()))} are more than the two that the columns hold")
+    if len(set(sources.values())) > 1 and rail in sources.values():
+        raise ValueError(f"sources {sorted(set(sources.values()))} differ, so neither can be the rail {rail!r}")
+    for letter in sorted(groups):
         if groups[letter].gate in set(sources.values()) | {rail}:
             raise ValueError(f"gate {groups[letter].gate!r} of group {letter} is on a source or the rail")
+    gates = [groups[letter].gate for letter in sorted(groups) if groups[letter].gate not in drains]
+    if len(groups) > 2 and len(set(gates)) < len(gates):
+        raise ValueError(f"gates {gates} of four groups must each be a net of its own or a drain")
 
 
 def array_tile(name, ports, kind, w, l, nf, groups, pattern, source, rail, dummies=DUMMY_FINGERS, dummy_rows=False):

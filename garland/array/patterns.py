@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from garland.tech import GRID
 
-DUMMY = "D"
+DUMMY = "-"
 
 
 @dataclass
@@ -39,6 +39,27 @@ def common_centroid(counts, rows=2):
     flip = second + first + first + second
     repeat = counts[first] // share
     return Pattern("common centroid", [quad * repeat, flip * repeat][:rows], True)
+
+
+def quad_centroid(counts):
+    """Two-row common centroid of four groups of equal unit count: ABCDDCBA over CDABBADC.
+
+    Each group holds two mirrored places in each row, so all four centroids meet at the array's
+    centre, and A and D, which lie at the upper row's ends, lie in the lower row's middle.
+    """
+    names = sorted(counts)
+    if len(names) != 4:
+        raise ValueError(f"a four-group common centroid takes four groups, got {names}")
+    for name in names:
+        if counts[name] < 1:
+            raise ValueError(f"group {name} has {counts[name]} units, at least one is needed")
+    if len(set(counts.values())) != 1 or counts[names[0]] % 4:
+        raise ValueError(f"a four-group common centroid needs equal counts divisible by 4, got {counts}")
+    first, second, third, fourth = names
+    upper = first + second + third + fourth + fourth + third + second + first
+    lower = third + fourth + first + second + second + first + fourth + third
+    repeat = counts[first] // 4
+    return Pattern("common centroid", [upper * repeat, lower * repeat], True)
 
 
 def split_rows(counts, rows):

@@ -7,12 +7,13 @@ from garland.array.res_plan import RES_WIRE
 
 def label_pins(draw, plan, groups, sources, columns):
     """Label the gates on their met2 tracks and the drains and sources on their met3 columns."""
-    for letter in ("A", "B"):
+    for letter in plan.letters:
         y1, y2 = plan.gate_track(letter)
         pin(draw, "met2", groups[letter].gate, 0, y1, 2000, y2)
     nets = [(groups["A"].drain, ("left", "d")), (groups["B"].drain, ("right", "d")), (sources["A"], ("left", "s"))]
-    if sources["B"] != sources["A"]:
-        nets.append((sources["B"], ("right", "s")))
+    others = [sources[letter] for letter in plan.letters if plan.source_roles[letter] == "t"]
+    if others:
+        nets.append((others[0], ("right", "s")))
     for net, key in nets:
         x1, x2 = columns[key]
         pin(draw, "met3", net, x1, plan.lower, x2, plan.lower + 2000)

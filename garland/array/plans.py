@@ -15,7 +15,7 @@ RING_MARGIN = 1000
 # Least clearance from a row's gate heads and bars to a tap, where the heads reach far out
 ROW_TAP_CLEAR = 200
 
-# Gate channel between the two matched rows: two met2 tracks clear of both rows' gate bars
+# Gate channel between the two matched rows: a met2 track a group, clear of both rows' gate bars
 GATE_TRACK = 500
 GATE_TRACK_GAP = 580
 GATE_TRACK_SPACE = 500
@@ -155,6 +155,16 @@ class PairPlan:
     rows: list
     source_roles: dict
     dummy_rows: bool = False
+    drain_roles: dict = None
+
+    def __post_init__(self):
+        if self.drain_roles is None:
+            self.drain_roles = {letter: letter.lower() for letter in self.source_roles}
+
+    @property
+    def letters(self):
+        """The matched groups in the order of their gate tracks, from the lower row up."""
+        return sorted(self.source_roles)
 
     @property
     def w(self):
@@ -184,10 +194,11 @@ class PairPlan:
 
     @property
     def gate_tracks(self):
-        """The A and B gate tracks, as y ranges above the lower row's diffusion."""
+        """Each group's gate track, as a y range above the lower row's diffusion."""
         first = self.unit.bar_reach + GATE_TRACK_GAP
-        second = first + GATE_TRACK + GATE_TRACK_SPACE
-        return {"A": (first, first + GATE_TRACK), "B": (second, second + GATE_TRACK)}
+        pitch = GATE_TRACK + GATE_TRACK_SPACE
+        return {letter: (first + index * pitch, first + index * pitch + GATE_TRACK)
+                for index, letter in enumerate(self.letters)}
 
     def gate_track(self, letter):
         """One group's gate track as a y range in the array."""
@@ -195,7 +206,8 @@ class PairPlan:
 
     @property
     def channel(self):
-        return 2 * self.unit.bar_reach + 2 * GATE_TRACK_GAP + 2 * GATE_TRACK + GATE_TRACK_SPACE
+        tracks = len(self.letters)
+        return 2 * self.unit.bar_reach + 2 * GATE_TRACK_GAP + tracks * GATE_TRACK + (tracks - 1) * GATE_TRACK_SPACE
 
     @property
     def lower(self):

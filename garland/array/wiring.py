@@ -34,7 +34,7 @@ def route_gates(draw, plan, placed):
                 draw.rect("met1", x + bar_left, upper_bar[0], x + stub_right, upper_bar[1])
             draw.rect("met1", stub_x, track[0], stub_x + STUB_WIDTH, upper_bar[1])
         via(draw, "via1", VIA1, stub_x + STUB_WIDTH // 2, sum(track) // 2)
-    for letter in ("A", "B"):
+    for letter in plan.letters:
         y1, y2 = plan.gate_track(letter)
         draw.rect("met2", -TRACK_END, y1, plan.width + TRACK_END, y2)
 
@@ -50,22 +50,25 @@ def route_rows(draw, plan, placed):
         if letter == DUMMY:
             continue
         for index in range(plan.unit.nf + 1):
-            role = plan.source_roles[letter] if plan.unit.strip_role(index) == "s" else letter.lower()
+            role = plan.source_roles[letter] if plan.unit.strip_role(index) == "s" else plan.drain_roles[letter]
             via(draw, "via1", VIA1, x + plan.unit.strip_x(index), y + plan.tracks.centre(role))
     return tracks
 
 
 def join_rows(draw, plan, tracks):
-    """Join the rows in met3 columns at the row ends: A drain and source left, B drain and source right."""
+    """Join the rows in met3 columns at the row ends: the a drain and s source left, the b drain and the
+    other source right."""
     low = min(plan.lower, plan.lower + plan.tracks.extent()[0] - rule("m3.4"))
     high = max(plan.upper + plan.w, plan.upper + plan.tracks.extent()[1] + rule("m3.4"))
     columns = {}
-    for side, letter in (("left", "A"), ("right", "B")):
+    split = "t" in plan.source_roles.values()
+    roles = {("left", "d"): "a", ("left", "s"): "s", ("right", "d"): "b", ("right", "s"): "t" if split else "s"}
+    for side in ("left", "right"):
         for role, inset in COLUMNS.items():
             x1 = inset if side == "left" else plan.width - inset - COLUMN_WIDTH
             x2 = x1 + COLUMN_WIDTH
             draw.rect("met3", x1, low, x2, high)
-            net_role = letter.lower() if role == "d" else plan.source_roles[letter]
+            net_role = roles[(side, role)]
             columns[(side, role)] = (x1, x2)
             for y in (plan.lower, plan.upper):
                 via2_array(draw, (x1, x2), tracks[(y, net_role)])
@@ -75,7 +78,7 @@ def join_rows(draw, plan, tracks):
 def join_gates(draw, plan, groups, columns):
     """Join each gate track to the drain column of the same net, or else to the other track of its net."""
     drains = {groups["A"].drain: ("left", "d"), groups["B"].drain: ("right", "d")}
-    for letter in ("A", "B"):
+    for letter in plan.letters:
         key = drains.get(groups[letter].gate)
         if key is None:
             continue

@@ -2,9 +2,8 @@
 
 from functools import partial
 
-from garland.array import DUMMY_FINGERS, MosGroup, MosRow, array_tile, common_centroid, stack_tile
+from garland.array import DUMMY_FINGERS, MosGroup, MosRow, array_tile, common_centroid, quad_centroid, stack_tile
 from garland.cells.pair import pair_tile
-from garland.netlist import Circuit
 
 NFET = "sky130_fd_pr__nfet_g5v0d10v5"
 PFET = "sky130_fd_pr__pfet_g5v0d10v5"
@@ -27,6 +26,7 @@ NGEN = (2000, 5000)
 
 PORTS = {
     "pair": ["ga", "gb", "da", "db", "s", "vss"],
+    "pairs": ["sp", "sn", "fp", "fn", "da", "db", "ts", "tf", "vss"],
     "sources": ["vbp", "fa", "fb", "vdd"],
     "pcascodes": ["vcp", "fa", "fb", "oa", "ob", "vdd"],
     "sinks": ["cmfb", "sa", "sb", "vss"],
@@ -157,19 +157,22 @@ def nbias_tile(name="gt_ota_nbias", tail=8, size=NBIAS, diode=NGEN, second=0):
     return stack_tile(name, ports, NFET, rows, groups, "vss", stack_ends(rows))
 
 
+# The signal pair on tail ts and the feedback pair on tail tf, drains crossed
+TWO_PAIRS = {"A": MosGroup("da", "sp", "ts"), "B": MosGroup("db", "sn", "ts"),
+             "C": MosGroup("db", "fp", "tf"), "D": MosGroup("da", "fn", "tf")}
+
+
 def two_pair_tile(name="gt_vga_pairs", units=UNITS, **size):
     """Two input pairs on tails of their own, their drains crossed onto one pair of folding nodes.
 
-    The signal pair (gates sp and sn) drives da and db. The feedback pair's gate fp lands on db
-    and fn on da, so the loop forces fp less fn to equal sp less sn. The tile is not drawn yet,
-    so its drawing is None.
+    The signal pair (gates sp and sn, tail ts) drives da and db. The feedback pair's gate fp
+    lands on db and fn on da (tail tf), so the loop forces fp less fn to equal sp less sn. The
+    four groups share one two-row common centroid, so a linear gradient moves neither pair's
+    offset nor their gm ratio.
     """
     w, l, nf = (size.get(key, PAIR[key]) for key in ("w", "l", "nf"))
-    circuit = Circuit(name, ["sp", "sn", "fp", "fn", "da", "db", "ts", "tf", "vss"])
-    for gate, drain, source in (("sp", "da", "ts"), ("sn", "db", "ts"), ("fp", "db", "tf"), ("fn", "da", "tf")):
-        for _ in range(units * nf):
-            circuit.device(NFET, {"d": drain, "g": gate, "s": source, "b": "vss"}, w=w, l=l)
-    return None, circuit
+    rows = quad_centroid({letter: units for letter in TWO_PAIRS})
+    return array_tile(name, PORTS["pairs"], NFET, w, l, nf, TWO_PAIRS, rows, None, "vss", end_fingers(nf))
 
 
 STACKS = {"gt_ota_diode": diode_tile, "gt_ota_degen": degen_tile, "gt_ota_pbias": pbias_tile, "gt_ota_nbias": nbias_tile}

@@ -2,10 +2,10 @@
 
 from garland.array import (
     DUMMY_FINGERS, LADDER_ENVELOPE, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks,
-    common_centroid, even_fractions, interdigitated, res_ladder_tile, stack_tile,
+    array_tile, common_centroid, even_fractions, interdigitated, quad_centroid, res_ladder_tile, stack_tile,
 )
 from garland.cells.mirror import mirror_tile
-from garland.cells.ota_tiles import NFET, PFET, ota_tile
+from garland.cells.ota_tiles import NFET, PFET, PORTS, TWO_PAIRS, ota_tile
 from garland.cells.pair import pair_tile
 from garland.cells.resarray import resarray_tile
 from garland.devices import RES_WIDTHS
@@ -77,7 +77,26 @@ def cells():
         found[f"gt_sweep_res_{key}"] = (resarray_tile, size)
     for key, size in ladder_sizes().items():
         found[f"gt_sweep_ladder_{key}"] = (ladder_sweep_tile, size)
+    for key, size in quad_sizes().items():
+        found[f"gt_sweep_quad_{key}"] = (quad_sweep_tile, size)
     return found
+
+
+def quad_sizes():
+    """The four-group array as (w, l, nf, units a group, dummies): narrow and short with no end
+    finger and with the default, and wide with the most units a row and the most end fingers."""
+    w0, w1 = bound("w", "least"), bound("w", "most")
+    l0 = bound("l", "least")
+    return {
+        "bare": (w0, l0, 1, 4, bound("dummies", "least")),
+        "narrow": (w0, l0, 2, 4, DUMMY_FINGERS),
+        "most": (w1, 1000, 1, bound("units", "most") // 2, bound("dummies", "most")),
+    }
+
+
+def quad_sweep_tile(name, w, l, nf, units, dummies):
+    pattern = quad_centroid({letter: units for letter in TWO_PAIRS})
+    return array_tile(name, PORTS["pairs"], NFET, w, l, nf, TWO_PAIRS, pattern, None, "vss", dummies)
 
 
 def ladder_sizes():

@@ -57,9 +57,10 @@ def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
 
 
 def builders():
-    """The VGA's tiles that are drawn, at the VGA's sizes: its ladder, switches and divider, and the
-    OTA's tiles that its amplifier takes, under names of their own."""
-    found = {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile, "gt_vga_divider": divider_tile}
+    """The VGA's tiles at the VGA's sizes: its ladder, switches, divider and pairs, and the OTA's
+    tiles that its amplifier takes, under names of their own."""
+    found = {"gt_vga_ladder": ladder_tile, "gt_vga_switches": switches_tile, "gt_vga_divider": divider_tile,
+             "gt_vga_pairs": lambda: amplifier_views()["pair"]}
     for key in AMPLIFIER_TILES:
         found[f"gt_vga_{key}"] = lambda key=key: amplifier_views()[key]
     return found
