@@ -529,7 +529,7 @@ feedthroughs across the middle band carry ``outn``, ``outp``, ``vdd``, ``vbp``, 
 through the lower channel and the ring of ``gt_ota_ncascodes``.
 
 The x of every drop, feedthrough and strap is chosen before routing
-(``DropPlanner`` in ``garland/blocks/ota_layout.py``). A drop onto a tile's met3 column lies on
+(``DropPlanner`` in ``garland/blocks/drops.py``). A drop onto a tile's met3 column lies on
 the column. A drop onto a met2 track, a ring pad, a feedthrough and a strap each take the free
 point nearest a preferred one, which keeps the met3 spacing from every tile's met3 and from
 every other net's wire, and the router's drop pitch from the other drops on its side of the

@@ -9,6 +9,8 @@ import klayout.db as db
 import pytest
 
 from garland.blocks import ota_layout
+from garland.blocks.bands import Placed
+from garland.blocks.drops import DropPlanner, column, track
 from garland.blocks.ota import OtaSizes, bounds, ota_views, tile_views
 from garland.build import build
 from garland.checks import twins
@@ -67,17 +69,17 @@ def test_a_pin_that_a_tile_does_not_have_is_refused():
     tiles = {key: drawing for key, (drawing, _) in tile_views("gt_ota", OtaSizes()).items()}
     placed, _ = ota_layout.floorplan(tiles, (20000, 20000))
     with pytest.raises(ValueError, match="has no met2 or met3 pin labelled 'vbp'"):
-        ota_layout.track(placed["degen"], "vbp", "below", "lower", 1000)
+        track(placed["degen"], "vbp", "below", "lower", 1000)
     with pytest.raises(ValueError, match="vdd is on met2, not on a met3 column"):
-        ota_layout.column(placed["degen"], "vdd", "below", "lower")
+        column(placed["degen"], "vdd", "below", "lower")
 
 
 def test_a_preferred_point_off_the_track_is_moved_onto_it():
     print("placing a drop whose preferred point lies past the end of its range")
     tiles = {key: drawing for key, (drawing, _) in tile_views("gt_ota", OtaSizes()).items()}
     placed, channels = ota_layout.floorplan(tiles, (20000, 20000))
-    planner = ota_layout.DropPlanner(placed, channels)
-    landing = ota_layout.track(placed["degen"], "vdd", "below", "lower", 1000)
+    planner = DropPlanner(placed, channels)
+    landing = track(placed["degen"], "vdd", "below", "lower", 1000)
     landing.prefer = landing.high + 50000
     assert landing.low <= planner.place(landing).x <= landing.high
 
@@ -170,5 +172,5 @@ def test_a_tile_without_its_ring_is_placed_at_its_own_box():
     bare = Drawing()
     bare.rect("hvi", -700, -700, 2700, 2700)
     shift = db.Trans(1000, 0)
-    assert ota_layout.Placed("ringed", ringed, shift).ring() == db.Box(500, -500, 3500, 2500)
-    assert ota_layout.Placed("bare", bare, shift).ring() == db.Box(300, -700, 3700, 2700)
+    assert Placed("ringed", ringed, shift).ring() == db.Box(500, -500, 3500, 2500)
+    assert Placed("bare", bare, shift).ring() == db.Box(300, -700, 3700, 2700)

@@ -1,24 +1,15 @@
 """Layout of the OTA"""
 
-from dataclasses import dataclass
-
 import klayout.db as db
 
-from garland.array import VIA1, VIA2, pin, snap, via
+from garland.array import VIA2, pin, via
+from garland.blocks.bands import ROW_GAP, TILE_GAP, centre_of, clear_of, columns_of, place_row
+from garland.blocks.drops import (COLUMN_LAND, PAD, RING_END, DropPlanner, column, drop, land, pad, renamed,
+                                  ring_side, track)
+from garland.blocks.rails import draw_rails
 from garland.geometry import Drawing
-from garland.ring import TAP_WIDTH
-from garland.route import DROP_PITCH, DROP_WIDTH, Pin, draw_channel, plan_channel
+from garland.route import DROP_WIDTH, Pin, draw_channel, plan_channel
 from garland.tech import rule
-
-# Spacing in nm: between tiles in a row, between the rows of a band, and around the rails
-TILE_GAP = 3000
-ROW_GAP = 3000
-RAIL_WIDTH = 3000
-RAIL_GAP = 2000
-
-# Drops land this far inside a met3 column, and a ring pad is a met2 square over one via1
-COLUMN_LAND = 300
-PAD = 500
 
 # Where drops land on the matched tiles' gate tracks, from the tile's left end
 SENSE_GATE_X = {"g": 7000, "ref": 11000}
@@ -29,6 +20,9 @@ FEEDTHROUGHS = {"outn": -30000, "outp": 30000, "vdd": -20000, "vbp": -10000, "vc
 # Straps from each ring next to a rail, near a block x or the ring's middle
 STRAPS = {"sources": 0, "pcascodes": 0, "pbias": 40000, "sinks": 0, "ncascodes": 0, "nbias": None,
           "diode": None, "degen": None}
+
+# Tiles strapped up to vdd, the others down to vss
+UPWARD = ("sources", "pcascodes", "pbias")
 
 # The sizes of OtaSizes that set each tile's columns
 TILE_SIZES = {
@@ -41,68 +35,9 @@ TILE_SIZES = {
     "diode": ("sink_w", "sink_l", "ncascode_w", "ncascode_l", "tail_ratio"), "degen": ("degen_w", "degen_l"),
 }
 
-# Drops keep this far from a ring's corners, and the planner tries points this far apart
-RING_END = 1000
-CANDIDATE_STEP = 100
-GRID_STEP = 500
-
 # Input stubs run from the pair's gate tracks to its edges: inp down from the lower track and inn
 # up from the upper one, which the pair's symmetry about its gate channel makes equally long
 INPUTS = {"inp": ("ga", -40000, "bottom"), "inn": ("gb", 40000, "top")}
-
-
-@dataclass
-class Placed:
-    """One tile instance: its drawing and where it sits in the block."""
-
-    name: str
-    drawing: Drawing
-    trans: db.Trans
-
-    def box(self):
-        return self.trans * self.drawing.bbox()
-
-    def pin(self, net):
-        """The metal of a net's first label, the box of the merged shape under it and the label's point,
-        in block coordinates. A gate pin's shape can be two tracks bridged at their ends, so a drop
-        lands at the label's height rather than in the middle of the box."""
-        for layer, text, x, y in sorted(self.drawing.labels):
-            metal = layer.removesuffix("_label")
-            if text == net and metal in ("met2", "met3"):
-                for polygon in self.drawing.region(metal).merged().each():
-                    if polygon.bbox().contains(db.Point(x, y)):
-                        return metal, self.trans * polygon.bbox(), self.trans * db.Point(x, y)
-        raise ValueError(f"tile {self.name} has no met2 or met3 pin labelled {net!r}")
-
-    def ring(self):
-        """The outer box of the tile's ring, in block coordinates.
-
-        A tile without any tap is taken at its own box, so that a tile that has lost its ring still
-        places and routes, and the guard ring check names it rather than the block failing to build.
-        """
-        taps = self.drawing.region("tap")
-        return self.trans * (self.drawing.bbox() if taps.is_empty() else taps.merged().bbox())
-
-    def local_x(self, x):
-        """A block x for an x measured along the tile from its left end, mirrored with the tile."""
-        return (self.trans * db.Point(x, 0)).x
-
-
-def centre_of(drawing):
-    """The middle of a tile's met2 tracks, which is its axis of symmetry."""
-    box = drawing.region("met2").bbox()
-    return (box.left + box.right) // 2
-
-
-def place_row(tiles, bottom=None, top=None):
-    """Place a row of (name, drawing, x, mirrored) with bottoms or tops aligned; x is the tile's origin."""
-    placed = []
-    for name, drawing, x, mirrored in tiles:
-        box = drawing.bbox()
-        y = bottom - box.bottom if bottom is not None else top - box.top
-        trans = db.Trans(db.Trans.M90, x, y) if mirrored else db.Trans(x, y)
-        placed.append(Placed(name, drawing, trans))
-    return placed
 
 
 def floorplan(tiles, channel_heights):
@@ -158,157 +93,10 @@ def floorplan(tiles, channel_heights):
     return placed, channels
 
 
-@dataclass
-class Landing:
-    """A drop still to be placed: its net, channel and side, the x range it may take and where it ends."""
-
-    net: str
-    channel: str
-    side: str
-    y: int
-    layer: str
-    low: int
-    high: int
-    prefer: int
-    target: object = None
-    owner: str = None
-
-
-def columns_of(drawing, x):
-    """The x ranges of a tile's met3 columns with the tile's origin at x."""
-    return [(box.left + x, box.right + x) for box in (polygon.bbox() for polygon in drawing.region("met3").merged().each())]
-
-
-def clear_of(drawing, x, blocked, direction):
-    """Move a tile's origin outwards from x until its met3 keeps a drop's room from every blocked x
-    range, through which drops from the row beyond pass."""
-    room = DROP_WIDTH + 2 * rule("m3.2")
-    while True:
-        clash = [(left, right) for left, right in columns_of(drawing, x)
-                 for low, high in blocked if left < high + room and low - room < right]
-        if not clash:
-            return x
-        x += direction * GRID_STEP
-
-
-def column(placed, net, side, channel):
-    """A drop onto a met3 column: near its lower end from below the tile, near its upper end from above."""
-    metal, box, _ = placed.pin(net)
-    if metal != "met3":
-        raise ValueError(f"{placed.name}: {net} is on {metal}, not on a met3 column")
-    x = snap((box.left + box.right) // 2)
-    y = box.top - COLUMN_LAND if side == "below" else box.bottom + COLUMN_LAND
-    return Landing(net, channel, side, y, "met3", x, x, x, box, placed.name)
-
-
-def track(placed, net, side, channel, x, name=None):
-    """A drop onto a met2 track, near a point along the tile or back from the track's right end where
-    x is negative."""
-    metal, box, label = placed.pin(net)
-    if metal != "met2":
-        raise ValueError(f"{placed.name}: {net} is on {metal}, not on a met2 track")
-    x = placed.local_x(x) if x >= 0 else box.right + x
-    return Landing(name or net, channel, side, label.y, "met2", box.left + DROP_WIDTH, box.right - DROP_WIDTH, snap(x))
-
-
-def land(placed, net, side, channel, x, name=None):
-    """A drop onto a net's met3 column, or onto its met2 track where the net has a single track."""
-    metal, _, _ = placed.pin(net)
-    if metal == "met3":
-        return renamed(column(placed, net, side, channel), name or net)
-    return track(placed, net, side, channel, x, name)
-
-
-def ring_side(placed, net, side, channel, x):
-    """A drop onto a pad on the ring's side that faces the channel, near a point along the tile."""
-    ring = placed.ring()
-    y = ring.top - TAP_WIDTH // 2 if side == "below" else ring.bottom + TAP_WIDTH // 2
-    return Landing(net, channel, side, y, "pad", ring.left + RING_END, ring.right - RING_END, snap(placed.local_x(x)))
-
-
-class DropPlanner:
-    """Choose the x of every met3 drop, feedthrough and strap so that none touches a tile's met3 or
-    another net's wire. Inside a channel two drops on one side keep the router's drop pitch, and a
-    drop keeps that pitch from the other side's drops too wherever it can, so that the router needs
-    few vertical constraints."""
-
-    def __init__(self, placed, channels):
-        self.channels = channels
-        self.obstacles = []
-        for item in placed.values():
-            for polygon in item.drawing.region("met3").merged().each():
-                self.obstacles.append((item.name, item.trans * polygon.bbox()))
-        self.wires = []
-        self.claims = []
-
-    def span(self, landing):
-        """The y range of a drop between its channel's edge and its landing."""
-        bottom, top = self.channels[landing.channel]
-        if landing.side == "above":
-            return top, landing.y + PAD // 2
-        return landing.y - PAD // 2, bottom
-
-    def blocking(self, x, span, target=None):
-        """The tiles whose met3, other than the target, a met3 wire at x over the span would come too near."""
-        room = wire(x, span).enlarged(rule("m3.2") - 1, 0)
-        return sorted({name for name, obstacle in self.obstacles
-                       if (target is None or obstacle != target) and room.overlaps(obstacle.enlarged(0, rule("m3.2") - 1))})
-
-    def free(self, net, x, span, target, claims, strict):
-        """Whether a met3 wire at x over the span keeps its spacing to everything placed so far, and
-        its channel pins keep the drop pitch."""
-        if self.blocking(x, span, target):
-            return False
-        room = wire(x, span).enlarged(rule("m3.2") - 1, 0)
-        for other_net, other in self.wires:
-            if other_net != net and room.overlaps(other.enlarged(0, rule("m3.2") - 1)):
-                return False
-        for channel, side in claims:
-            for other_net, other_channel, other_side, other_x in self.claims:
-                near = abs(other_x - x) < DROP_PITCH
-                if other_channel != channel or not near:
-                    continue
-                if other_net == net and other_x != x:
-                    return False
-                if other_side == side and other_net != net:
-                    return False
-                if strict and other_side != side and other_net != net:
-                    return False
-        return True
-
-    def choose(self, net, low, high, prefer, span, target=None, claims=()):
-        """The free x nearest the preferred one within the range; refuse where there is none."""
-        if low > high:
-            raise ValueError(f"{net}: no room for a drop between x = {low} and {high} nm")
-        prefer = snap(min(max(prefer, low), high))
-        steps = range(0, (high - low) // CANDIDATE_STEP + 2)
-        for strict in (True, False):
-            for step in steps:
-                for x in (prefer + step * CANDIDATE_STEP, prefer - step * CANDIDATE_STEP):
-                    if low <= x <= high and self.free(net, x, span, target, claims, strict):
-                        self.wires.append((net, wire(x, span)))
-                        self.claims += [(net, channel, side, x) for channel, side in claims]
-                        return x
-        raise ValueError(f"{net}: every drop between x = {low} and {high} nm would touch another net's metal")
-
-    def place(self, landing):
-        """Place one landing's drop and return its router pin."""
-        owner = landing.owner
-        if owner and landing.low == landing.high:
-            others = self.blocking(landing.low, self.span(landing), landing.target)
-            if others:
-                sizes = ", ".join(sorted({size for key in (owner, *others) for size in TILE_SIZES[key]}))
-                raise ValueError(f"the {landing.net} column of {owner} lies in line with met3 of {', '.join(others)}, "
-                                 f"so its drop can't reach the {landing.channel} channel; change the sizes {sizes}")
-        x = self.choose(landing.net, landing.low, landing.high, landing.prefer, self.span(landing),
-                        landing.target, [(landing.channel, landing.side)])
-        return Pin(landing.net, x, landing.side, landing.y, "met3" if landing.layer == "met3" else "met2")
-
-
 def channel_pins(draw, placed, channels):
     """Place every drop of the two channels and the feedthroughs between them; return the pins of each
     channel and the x of each feedthrough. Ring pads are drawn as they are placed."""
-    planner = DropPlanner(placed, channels)
+    planner = DropPlanner(placed, channels, TILE_SIZES)
     sources, pcascodes, pbias = placed["sources"], placed["pcascodes"], placed["pbias"]
     pair, sense_p, sense_n = placed["pair"], placed["sense_p"], placed["sense_n"]
     ncascodes, sinks, diode, nbias, degen = (placed[key] for key in ("ncascodes", "sinks", "diode", "nbias", "degen"))
@@ -395,22 +183,6 @@ def input_stub(pair, port):
     return label.y, (pair.box().bottom, label.y + PAD // 2)
 
 
-def wire(x, span):
-    """The box of a met3 drop at x over a y range."""
-    return db.Box(x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])
-
-
-def drop(draw, x, span):
-    """Draw a met3 drop at x over a y range."""
-    draw.rect("met3", x - DROP_WIDTH // 2, span[0], x + DROP_WIDTH // 2, span[1])
-
-
-def renamed(landing, net):
-    """A landing on a tile's port, carrying the block's net of that port."""
-    landing.net = net
-    return landing
-
-
 def pair_interior(pair):
     """The x range over the pair between its met3 columns, where a stub may cross it."""
     middle = pair.box().center().x
@@ -418,12 +190,6 @@ def pair_interior(pair):
     left = max(right for _, right in columns if right < middle)
     right = min(left for left, _ in columns if left > middle)
     return left + rule("m3.2") + DROP_WIDTH, right - rule("m3.2") - DROP_WIDTH
-
-
-def pad(draw, x, y):
-    """Drop a via1 and a met2 pad onto a ring's met1."""
-    via(draw, "via1", VIA1, x, y)
-    draw.rect("met2", x - PAD // 2, y - PAD // 2, x + PAD // 2, y + PAD // 2)
 
 
 def ota_layout(name, tiles):
@@ -442,36 +208,13 @@ def ota_layout(name, tiles):
         draw.place(tile_cell(name, item.name), item.drawing, item.trans)
     for key, plan in plans.items():
         draw_channel(draw, plan, channels[key][0])
-    draw_rails(draw, placed, planner)
+    draw_rails(draw, placed, planner, STRAPS, UPWARD)
     label_ports(draw, placed, channels, feeds, upper)
     return draw
 
 
 def tile_cell(name, key):
     return f"{name}_{key.removesuffix('_p').removesuffix('_n')}"
-
-
-def draw_rails(draw, placed, planner):
-    """Draw vdd over the top band and vss under the bottom one, and strap each ring to its rail."""
-    boxes = [item.box() for item in placed.values()]
-    left, right = min(box.left for box in boxes), max(box.right for box in boxes)
-    top, bottom = max(box.top for box in boxes) + RAIL_GAP, min(box.bottom for box in boxes) - RAIL_GAP
-    for net, y in (("vdd", top), ("vss", bottom - RAIL_WIDTH)):
-        draw.rect("met3", left, y, right, y + RAIL_WIDTH)
-        pin(draw, "met3", net, left, y, right, y + RAIL_WIDTH)
-
-    # straps: each from a pad on the ring's outer side to its rail
-    for key, prefer in STRAPS.items():
-        item = placed[key]
-        ring = item.ring()
-        upward = key in ("sources", "pcascodes", "pbias")
-        y = ring.top - TAP_WIDTH // 2 if upward else ring.bottom + TAP_WIDTH // 2
-        span = (y - PAD // 2, top + RAIL_WIDTH // 2) if upward else (bottom - RAIL_WIDTH // 2, y + PAD // 2)
-        x = planner.choose("vdd" if upward else "vss", ring.left + RING_END, ring.right - RING_END,
-                           prefer if prefer is not None else snap(ring.center().x), span)
-        pad(draw, x, y)
-        via(draw, "via2", VIA2, x, y)
-        drop(draw, x, span)
 
 
 def label_ports(draw, placed, channels, feeds, upper):
