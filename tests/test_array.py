@@ -73,7 +73,7 @@ def test_garbled_patterns_are_refused():
 
 def test_pair_array_refuses_a_third_group():
     groups = {"A": MosGroup("da", "ga"), "B": MosGroup("db", "gb")}
-    with pytest.raises(ValueError, match="group other than A and B"):
+    with pytest.raises(ValueError, match="group other than A, B"):
         mos_pair_array("sky130_fd_pr__nfet_g5v0d10v5", 10000, 1000, 10, groups, centred("ABCA", "BAAB"), "s", "vss")
 
 

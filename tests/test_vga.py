@@ -170,9 +170,10 @@ def test_each_select_pin_joins_its_own_taps_to_the_amplifier():
 def test_the_feedback_pair_crosses_onto_the_signal_pairs_nodes():
     _, circuit = tile_views("gt_vga", AMPLIFIER)["pair"]
     print("reading the drains of the two pairs")
-    drains = {gate: drain for _, _, (drain, gate, _, _), _ in circuit.elements}
+    matched = [nets for _, _, nets, _ in circuit.elements if nets[1] != "vss"]
+    drains = {gate: drain for drain, gate, _, _ in matched}
     assert drains == {"sp": "da", "sn": "db", "fp": "db", "fn": "da"}
-    sources = {gate: source for _, _, (_, gate, source, _), _ in circuit.elements}
+    sources = {gate: source for _, gate, source, _ in matched}
     assert sources == {"sp": "ts", "sn": "ts", "fp": "tf", "fn": "tf"}
 
 
