@@ -2,7 +2,4 @@
 
 from garland.blocks import ota, vga
 
-BLOCKS = {ota.NAME: ota.ota_views}
-
-# Blocks whose circuit is built but whose layout is not drawn yet
-SCHEMATICS = {vga.NAME: vga.vga_circuit}
+BLOCKS = {ota.NAME: ota.ota_views, vga.NAME: vga.vga_views}

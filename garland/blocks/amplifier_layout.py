@@ -11,6 +11,17 @@ SENSE_GATE_X = {"g": 7000, "ref": 11000}
 # Tiles strapped up to vdd
 UPWARD = ("sources", "pcascodes", "pbias")
 
+# The sizes of OtaSizes that set each tile's columns
+TILE_SIZES = {
+    "pair": ("pair_w", "pair_l", "pair_nf", "pair_units"), "sense_p": ("cmfb_w", "cmfb_l", "cmfb_nf"),
+    "sense_n": ("cmfb_w", "cmfb_l", "cmfb_nf"), "sources": ("source_w", "source_l", "tail_ratio"),
+    "pcascodes": ("pcascode_w", "pcascode_l", "tail_ratio"), "sinks": ("sink_w", "sink_l", "tail_ratio"),
+    "ncascodes": ("ncascode_w", "ncascode_l", "tail_ratio"),
+    "pbias": ("load_w", "load_l", "source_w", "source_l", "pcascode_w", "pcascode_l", "pgen_w", "pgen_l", "tail_ratio"),
+    "nbias": ("nbias_w", "nbias_l", "ngen_w", "ngen_l", "tail_ratio"),
+    "diode": ("sink_w", "sink_l", "ncascode_w", "ncascode_l", "tail_ratio"), "degen": ("degen_w", "degen_l"),
+}
+
 
 def middle_row(pair, sense):
     """The input pair on the axis and the CMFB pairs mirrored about it, as (name, drawing, x, mirrored)."""
@@ -83,9 +94,9 @@ def floorplan(tiles, channel_heights, middle, stacked=()):
     return placed, channels
 
 
-def fixed_landings(placed, tails):
+def fixed_landings(placed, tails, joined=()):
     """The drops onto the amplifier's met3 columns, which cannot move; tails lists (pin, net) of the
-    input pair's tail columns."""
+    input pair's tail columns, and the sinks' columns of the nets in joined are left to the block."""
     sources, pcascodes, pbias = placed["sources"], placed["pcascodes"], placed["pbias"]
     pair, sense_p, sense_n = placed["pair"], placed["sense_p"], placed["sense_n"]
     ncascodes, sinks, diode, nbias = (placed[key] for key in ("ncascodes", "sinks", "diode", "nbias"))
@@ -104,7 +115,8 @@ def fixed_landings(placed, tails):
     for sense, nets in ((sense_p, ("ta", "tb")), (sense_n, ("tc", "td"))):
         fixed += [renamed(column(sense, own, "above", "lower"), net) for own, net in zip(("sa", "sb"), nets)]
     for net in ("sa", "sb"):
-        fixed += [column(ncascodes, net, "below", "lower"), column(sinks, net, "below", "lower")]
+        if net not in joined:
+            fixed += [column(ncascodes, net, "below", "lower"), column(sinks, net, "below", "lower")]
     fixed += [column(nbias, "vcn", "below", "lower"), column(diode, "cmfb", "below", "lower")]
     return fixed
 

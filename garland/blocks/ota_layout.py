@@ -2,7 +2,7 @@
 
 from garland.array import VIA2, pin, via
 from garland.blocks import amplifier_layout
-from garland.blocks.amplifier_layout import UPWARD, fixed_landings, middle_row, movable_landings
+from garland.blocks.amplifier_layout import TILE_SIZES, UPWARD, fixed_landings, middle_row, movable_landings
 from garland.blocks.bands import columns_of
 from garland.blocks.drops import COLUMN_LAND, PAD, RING_END, DropPlanner, drop, pad
 from garland.blocks.rails import draw_rails
@@ -16,17 +16,6 @@ FEEDTHROUGHS = {"outn": -30000, "outp": 30000, "vdd": -20000, "vbp": -10000, "vc
 # Straps from each ring next to a rail, near a block x or the ring's middle
 STRAPS = {"sources": 0, "pcascodes": 0, "pbias": 40000, "sinks": 0, "ncascodes": 0, "nbias": None,
           "diode": None, "degen": None}
-
-# The sizes of OtaSizes that set each tile's columns
-TILE_SIZES = {
-    "pair": ("pair_w", "pair_l", "pair_nf", "pair_units"), "sense_p": ("cmfb_w", "cmfb_l", "cmfb_nf"),
-    "sense_n": ("cmfb_w", "cmfb_l", "cmfb_nf"), "sources": ("source_w", "source_l", "tail_ratio"),
-    "pcascodes": ("pcascode_w", "pcascode_l", "tail_ratio"), "sinks": ("sink_w", "sink_l", "tail_ratio"),
-    "ncascodes": ("ncascode_w", "ncascode_l", "tail_ratio"),
-    "pbias": ("load_w", "load_l", "source_w", "source_l", "pcascode_w", "pcascode_l", "pgen_w", "pgen_l", "tail_ratio"),
-    "nbias": ("nbias_w", "nbias_l", "ngen_w", "ngen_l", "tail_ratio"),
-    "diode": ("sink_w", "sink_l", "ncascode_w", "ncascode_l", "tail_ratio"), "degen": ("degen_w", "degen_l"),
-}
 
 # Input stubs run from the pair's gate tracks to its edges: inp down from the lower track and inn
 # up from the upper one, which the pair's symmetry about its gate channel makes equally long

@@ -9,14 +9,15 @@ RAIL_WIDTH = 3000
 RAIL_GAP = 2000
 
 
-def draw_rails(draw, placed, planner, straps, upward):
+def draw_rails(draw, placed, planner, straps, upward, span=None):
     """Draw vdd over the top band and vss under the bottom one, and strap each ring to its rail.
 
     The straps map a tile to the x its strap prefers, or to None for the middle of its ring. The
-    tiles in upward are strapped up to vdd and the others down to vss.
+    tiles in upward are strapped up to vdd and the others down to vss. The rails run over the x
+    range of span, or over the tiles where it is None.
     """
     boxes = [item.box() for item in placed.values()]
-    left, right = min(box.left for box in boxes), max(box.right for box in boxes)
+    left, right = span or (min(box.left for box in boxes), max(box.right for box in boxes))
     top, bottom = max(box.top for box in boxes) + RAIL_GAP, min(box.bottom for box in boxes) - RAIL_GAP
     for net, y in (("vdd", top), ("vss", bottom - RAIL_WIDTH)):
         draw.rect("met3", left, y, right, y + RAIL_WIDTH)

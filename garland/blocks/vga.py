@@ -55,21 +55,29 @@ class VgaSizes:
                 raise ValueError(f"{item.name} = {value} nm is off the 5 nm grid")
 
 
+def vga_views_by_tile(name=NAME, sizes=None):
+    """The drawing and circuit of every tile of the VGA at its sizes, by tile."""
+    sizes = sizes or VgaSizes()
+    views = tile_views(name, sizes.amplifier)
+    views["ladder"] = vga_tiles_module.ladder_tile(f"{name}_ladder", l=sizes.ladder_l)
+    views["switches"] = vga_tiles_module.switches_tile(f"{name}_switches", sizes.switch_w, sizes.switch_l,
+                                                       sizes.switch_nf)
+    views["divider"] = vga_tiles_module.divider_tile(f"{name}_divider", l=sizes.divider_l)
+    return views
+
+
 def vga_tiles(name=NAME, sizes=None):
     """The circuit of every tile of the VGA at its sizes, by tile."""
-    sizes = sizes or VgaSizes()
-    tiles = {key: circuit for key, (_, circuit) in tile_views(name, sizes.amplifier).items()}
-    tiles["ladder"] = vga_tiles_module.ladder_tile(f"{name}_ladder", l=sizes.ladder_l)[1]
-    tiles["switches"] = vga_tiles_module.switches_tile(f"{name}_switches", sizes.switch_w, sizes.switch_l,
-                                                       sizes.switch_nf)[1]
-    tiles["divider"] = vga_tiles_module.divider_tile(f"{name}_divider", l=sizes.divider_l)[1]
-    return tiles
-
+    return {key: circuit for key, (_, circuit) in vga_views_by_tile(name, sizes).items()}
 
 
 def vga_circuit(name=NAME, sizes=None):
     """Return the VGA's circuit, one subcircuit for each tile."""
-    tiles = vga_tiles(name, sizes)
+    return connect(name, vga_tiles(name, sizes))
+
+
+def connect(name, tiles):
+    """Join the tiles' circuits into the VGA."""
     circuit = Circuit(name, PORTS)
 
     # the ladder and the switches onto the signal pair's gates xp and xn
@@ -84,3 +92,12 @@ def vga_circuit(name=NAME, sizes=None):
     amplifier(circuit, tiles)
     circuit.instance(tiles["divider"], {"outp": "outp", "outn": "outn", "fbp": "fbp", "fbn": "fbn", "vss": "vss"})
     return circuit
+
+
+def vga_views(name=NAME, sizes=None):
+    """Return the VGA's layout and its circuit, drawn from the same tiles."""
+    from garland.blocks.vga_layout import vga_layout
+
+    views = vga_views_by_tile(name, sizes)
+    drawings = {key: drawing for key, (drawing, _) in views.items()}
+    return vga_layout(name, drawings), connect(name, {key: circuit for key, (_, circuit) in views.items()})
