@@ -246,6 +246,61 @@ keep 0.157 V of gate over threshold at ss_cold with the select pin at the supply
 ss_hot. The output common mode rises with the swing, by up to 174 mV at ss_cold at full swing,
 where the CMFB's degenerated pairs leave their linear range.
 
+Gradient study
+--------------
+
+The 6 dB steps are ratios of unit counts, so a linear gradient of sheet resistance across
+``gt_vga_ladder`` must leave every step at exactly 2. The ladder check reads each unit's body
+centre and end nets from the GDS alone, rebuilds the string between the pins, and prints each
+tap pair's span and each step's error under 1 %/mm, first along x and then along y::
+
+    python -m garland.checks.ladder_gradient build/gds/gt_vga_ladder.gds gt_vga_ladder
+
+A step's error is 20 log10 of the ratio of the outer span to the inner one, less 20 log10 of
+their unit count ratio. The gradient scales the body term of the kit's model for each unit
+(4591.18 of 4706.27 Ohm) and holds the heads' term, which the contacts set. The check fails
+when the cell holds no resistor, when the string branches, breaks, closes in a loop or ends
+off a pin, and when a tap has no pin at its mirror node.
+
+The check also takes the drawn unit positions in a side-by-side order, which is not drawn: the
+sections from the left are ``inp``-``p6``, ``n6``-``inn``, ``p6``-``p12``, ``n12``-``n6``,
+``p12``-``p18``, ``n18``-``n12`` and ``p18``-``n18``, so each section lies beside its twin.
+Its figures carry the prefix ``side.``. The table below is the output of ``make gradient``,
+which runs the check on the ladder and on ``gt_vga_divider``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Step
+     - Drawn, x and y
+     - Side by side, x
+     - Side by side, y
+   * - ``inp-inn/p6-n6`` (12 to 18 dB)
+     - 0 dB
+     - -0.002609 dB
+     - 0 dB
+   * - ``p6-n6/p12-n12`` (6 to 12 dB)
+     - 0 dB
+     - -0.001304 dB
+     - 0 dB
+   * - ``p12-n12/p18-n18`` (0 to 6 dB)
+     - 0 dB
+     - -0.000652 dB
+     - 0 dB
+   * - ``outp-outn/fbp-fbn`` (divider)
+     - 0 dB
+     - -0.000816 dB
+     - 0 dB
+
+The drawn spans read their nominal 150600.8, 75300.4, 37650.2 and 18825.1 Ohm under both
+gradients. In the side-by-side order the inner spans move right of the row's centre and read
+high along x, by 22.6, 17.0 and 9.9 Ohm, so every step reads under 2. All units stand in one
+row, so no order has an error along y. By hand, ``p6-n6`` of the side-by-side order holds the
+right half of the 32 units, 8 pitches of 3.85 um from the centre, so its bodies read
+30.8 um times 1e-5 per um high and the span 3.0047e-4 high, which gives 20 log10(1 / 1.00030047)
+= -0.0026094 dB.
+
 Using the block
 ---------------
 
