@@ -6,6 +6,7 @@ CONFIGS = signoff/tiles.toml signoff/ota.toml signoff/vga.toml
 STUDY = gt_pair gt_pair_inter gt_pair_side gt_mirror gt_mirror_inter gt_mirror_side \
 	gt_ota_pair gt_ota_sources gt_ota_pcascodes gt_ota_sinks gt_ota_ncascodes gt_ota_sense
 LADDERS = gt_vga_ladder gt_vga_divider
+PAIRS = gt_vga_pairs gt_vga_pairs_side
 
 .PHONY: all cells signoff gradient extracted test clean
 
@@ -26,10 +27,13 @@ signoff: cells
 		signoff run $$config || status=1; \
 	done; exit $$status
 
-# Print the gradient study of the matched tiles, their pattern variants and the VGA's ladders
+# Print the gradient study of the matched tiles, their pattern variants, and the VGA's ladders and pairs
 gradient: cells
 	@for cell in $(STUDY); do \
 		$(PYTHON) -m garland.checks.gradient build/gds/$$cell.gds $$cell || exit 1; \
+	done
+	@for cell in $(PAIRS); do \
+		$(PYTHON) -m garland.checks.gradient build/gds/$$cell.gds $$cell --tails ts tf || exit 1; \
 	done
 	@for cell in $(LADDERS); do \
 		$(PYTHON) -m garland.checks.ladder_gradient build/gds/$$cell.gds $$cell || exit 1; \

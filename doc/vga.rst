@@ -301,6 +301,43 @@ right half of the 32 units, 8 pitches of 3.85 um from the centre, so its bodies 
 30.8 um times 1e-5 per um high and the span 3.0047e-4 high, which gives 20 log10(1 / 1.00030047)
 = -0.0026094 dB.
 
+The loop holds the feedback pair's input at the signal pair's input times the ratio of their
+gm, so a gm ratio error moves all four gains alike. With ``--tails`` the gradient check takes
+the two pairs by their tail nets and prints the gm of the signal pair over that of the feedback
+pair, less 1, under a gradient of 1 %/mm in the transconductance parameter (KP)::
+
+    python -m garland.checks.gradient build/gds/gt_vga_pairs.gds gt_vga_pairs --tails ts tf
+
+At a fixed tail current a pair's gm goes with the square root of its mean KP, so the ratio error
+is about half the KP difference at the two pairs' centroids. ``gt_vga_pairs_side`` is a pattern
+variant for this study only, drawn by the same generator with the signal pair on the left half
+and the feedback pair on the right, each pair in its own common centroid. It is built and
+checked with the tiles. ``make gradient`` printed the figures below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 16 16 16
+
+   * - Cell
+     - Pattern
+     - Centroids apart in x
+     - gm ratio, x gradient
+     - gm ratio, y gradient
+   * - ``gt_vga_pairs``
+     - ABCDDCBA over CDABBADC
+     - 0 um
+     - 0 %
+     - 0 %
+   * - ``gt_vga_pairs_side``
+     - ABBACDDC over BAABDCCD
+     - 8.72 um
+     - -0.004360 %
+     - 0 %
+
+A and B are the signal pair's gates ``sp`` and ``sn``, C and D the feedback pair's ``fp`` and
+``fn``. By hand, the side-by-side pairs' centroids lie 4 unit pitches of 2.18 um apart, and
+8.72 um at 1 %/mm is a KP difference of 0.00872 %, half of which is the table's 0.00436 %.
+
 Using the block
 ---------------
 

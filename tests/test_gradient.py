@@ -1,5 +1,6 @@
 """Gradient offset check"""
 
+import math
 import subprocess
 import sys
 import time
@@ -177,3 +178,99 @@ def test_gt_pair_matches_its_netlist_and_has_no_gradient_offset(tmp_path):
     assert {name: group.count for name, group in groups.items()} == matched
     assert abs(pair.offset_x) < 0.01 and abs(pair.offset_y) < 0.01
     assert seconds < 5
+
+
+SIGNAL = [("sp", "ts", "da"), ("sn", "ts", "db")]
+FEEDBACK = [("fp", "tf", "db"), ("fn", "tf", "da")]
+
+
+def two_pairs(path, signal_x, feedback_x, feedback_y=0):
+    """Draw the signal pair's two gates at signal_x and the feedback pair's at feedback_x, feedback_y um."""
+    devices = [(signal_x, 0, SIGNAL[0]), (signal_x, 10, SIGNAL[1])]
+    devices += [(feedback_x, feedback_y, FEEDBACK[0]), (feedback_x, feedback_y + 10, FEEDBACK[1])]
+    return draw(path, devices)
+
+
+def test_pairs_100_um_apart_give_half_the_kp_difference_in_gm(tmp_path):
+    # KP reads 1 - 5e-4 at the signal pair and 1 + 5e-4 at the feedback pair, 50 um either
+    # side of their midpoint, so gm reads sqrt(0.9995 / 1.0005) - 1 = -0.0499875 % apart.
+    path = two_pairs(tmp_path / "pair.gds", 0, 100)
+    found = offsets(path, "--tails", "ts", "tf")
+    assert found["ts/tf.gm_ratio_x_pct"] == pytest.approx(-0.049988, abs=1e-6)
+    assert found["ts/tf.gm_ratio_y_pct"] == 0
+
+
+@pytest.mark.parametrize("tails, ratio", [(("ts", "tf"), -0.049988), (("tf", "ts"), 0.050013)])
+def test_swapping_the_tails_flips_the_gm_ratio(tmp_path, tails, ratio):
+    path = two_pairs(tmp_path / "pair.gds", 0, 100)
+    found = offsets(path, "--tails", *tails)
+    assert found[f"{tails[0]}/{tails[1]}.gm_ratio_x_pct"] == pytest.approx(ratio, abs=1e-6)
+
+
+def test_pairs_apart_in_y_and_a_steeper_kp_gradient(tmp_path):
+    path = two_pairs(tmp_path / "pair.gds", 0, 0, 200)
+    found = offsets(path, "--tails", "ts", "tf", "--kp-gradient", "2")
+    assert found["ts/tf.gm_ratio_x_pct"] == 0
+    assert found["ts/tf.gm_ratio_y_pct"] == pytest.approx(100 * (math.sqrt(0.998 / 1.002) - 1), abs=1e-6)
+
+
+@pytest.mark.parametrize("tails, words", [
+    (("ts", "ts"), "tails ts and ts must be two nets"),
+    (("ts", "xx"), "tail xx holds 0 matched groups (none), where a pair holds two"),
+    (("ts", "da"), "group da+ts lies on both tails ts and da"),
+], ids=["one tail twice", "no such tail", "shared group"])
+def test_tails_that_are_not_two_pairs_fail(tmp_path, tails, words):
+    result = run_check(two_pairs(tmp_path / "pair.gds", 0, 100), "pair", "--tails", *tails)
+    assert result.returncode != 0
+    assert result.stderr.strip().splitlines()[-1] == f"gradient check: {words}", result.stderr
+    assert "gm_ratio" not in result.stdout
+
+
+def test_a_tail_of_one_group_fails(tmp_path):
+    path = draw(tmp_path / "pair.gds", [(0, 0, SIGNAL[0]), (0, 10, SIGNAL[1]), (100, 0, FEEDBACK[0]),
+                                         (100, 10, ("fn", "tx", "da"))])
+    result = run_check(path, "pair", "--tails", "ts", "tf")
+    assert result.returncode != 0
+    assert "tail tf holds 1 matched group (db+tf), where a pair holds two" in result.stderr
+
+
+@pytest.fixture(scope="module")
+def vga_pairs(tmp_path_factory):
+    root = tmp_path_factory.mktemp("pairs")
+    build(root, ["gt_vga_pairs", "gt_vga_pairs_side"])
+    return root / "gds"
+
+
+def test_vga_pairs_have_no_gm_ratio_error(vga_pairs):
+    result = run_check(vga_pairs / "gt_vga_pairs.gds", "gt_vga_pairs", "--tails", "ts", "tf")
+    assert result.returncode == 0, result.stderr
+    assert "ts/tf.gm_ratio_x_pct = 0.000000" in result.stdout
+    assert "ts/tf.gm_ratio_y_pct = 0.000000" in result.stdout
+
+
+def test_vga_pairs_side_by_side_match_a_hand_figure(vga_pairs):
+    path = vga_pairs / "gt_vga_pairs_side.gds"
+    layout, cell = load(path, "gt_vga_pairs_side")
+    poly, diff = (db.Region(cell.shapes(layout.layer(*LAYERS[name]))) for name in ("poly", "diff"))
+    gates = poly & diff
+    centres = [polygon.bbox().center() for polygon in gates.each()]
+    top = max(point.y for point in centres)
+    row = sorted(point.x for point in centres if point.y == top)[1:-1]
+    steps = {b - a for a, b in zip(row, row[1:])}
+    assert len(row) == 8 and len(steps) == 1
+    pitch = steps.pop() / 1000
+
+    # Hand figure: the signal pair holds slots 0 to 3 of each row and the feedback pair slots 4
+    # to 7, so their centroids lie 4 pitches (8.72 um) apart, and KP reads 1 -+ 2 pitches
+    # * 1e-5 / um about their midpoint. The gm ratio is the square root of the KP ratio,
+    # sqrt((1 - 4.36e-5) / (1 + 4.36e-5)) - 1 = -4.3599e-5, which is -0.0043599 %.
+    assert pitch == pytest.approx(2.18)
+    half = 2 * pitch * 1e-5
+    hand = 100 * (math.sqrt((1 - half) / (1 + half)) - 1)
+    print(f"gm ratio of the side-by-side pairs along x by hand: {hand:.7f} %")
+    assert hand == pytest.approx(-0.0043599, abs=1e-8)
+
+    result = run_check(path, "gt_vga_pairs_side", "--tails", "ts", "tf")
+    assert result.returncode == 0, result.stderr
+    assert "ts/tf.gm_ratio_x_pct = -0.004360" in result.stdout
+    assert "ts/tf.gm_ratio_y_pct = 0.000000" in result.stdout

@@ -4,7 +4,7 @@ from collections import Counter
 
 import pytest
 
-from garland.array import MosGroup, check_centroids, mos_pair_array, quad_centroid
+from garland.array import MosGroup, centroids, check_centroids, mos_pair_array, pairs_side_by_side, quad_centroid
 from garland.cells.ota_tiles import TWO_PAIRS, two_pair_tile
 from garland.tech import rule
 
@@ -80,3 +80,22 @@ def test_the_pairs_are_drawn_the_same_twice():
     second, _ = two_pair_tile(w=10000, l=1000, nf=1)
     for layer in ("diff", "poly", "met1", "met2", "met3", "via1", "via2"):
         assert (first.region(layer) ^ second.region(layer)).is_empty(), layer
+
+
+def test_pairs_side_by_side_keep_each_pair_on_its_own_half():
+    pattern = pairs_side_by_side(COUNTS)
+    print(f"pattern {pattern.rows}")
+    assert pattern.rows == ["ABBACDDC", "BAABDCCD"]
+    assert not pattern.centred
+    found = centroids(pattern.rows, 1000, 20000)
+    assert found["A"] == found["B"] == (1500, -10000)
+    assert found["C"] == found["D"] == (5500, -10000)
+
+
+@pytest.mark.parametrize("counts, words", [
+    ({"A": 4, "B": 4, "C": 4}, "take four groups"),
+    ({"A": 4, "B": 4, "C": 4, "D": 6}, "equal counts divisible by 4"),
+])
+def test_pairs_side_by_side_refuse_what_a_pair_cannot_centre(counts, words):
+    with pytest.raises(ValueError, match=words):
+        pairs_side_by_side(counts)

@@ -1,8 +1,8 @@
 """Array compiler"""
 
 from garland.array.patterns import (
-    DUMMY, Pattern, centroids, check_centroids, common_centroid, interdigitated, pair_counts, quad_centroid, side_by_side,
-    split_rows,
+    DUMMY, Pattern, centroids, check_centroids, common_centroid, interdigitated, pair_counts, pairs_side_by_side,
+    quad_centroid, side_by_side, split_rows,
 )
 from garland.array.pins import label_pins, label_stack_pins, label_string_pins, pin
 from garland.array.place import cover_rows, place_resistors, place_row, place_units

@@ -62,6 +62,16 @@ def quad_centroid(counts):
     return Pattern("common centroid", [upper * repeat, lower * repeat], True)
 
 
+def pairs_side_by_side(counts):
+    """Two pairs in two rows: A and B in common centroid on the left half, C and D on the right."""
+    names = sorted(counts)
+    if len(names) != 4:
+        raise ValueError(f"two pairs side by side take four groups, got {names}")
+    left = common_centroid({name: counts[name] for name in names[:2]})
+    right = common_centroid({name: counts[name] for name in names[2:]})
+    return Pattern("pairs side by side", [first + second for first, second in zip(left.rows, right.rows)], False)
+
+
 def split_rows(counts, rows):
     """Each group's units in one row, refusing a count that the rows do not share evenly."""
     for name, count in counts.items():

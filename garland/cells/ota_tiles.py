@@ -162,16 +162,16 @@ TWO_PAIRS = {"A": MosGroup("da", "sp", "ts"), "B": MosGroup("db", "sn", "ts"),
              "C": MosGroup("db", "fp", "tf"), "D": MosGroup("da", "fn", "tf")}
 
 
-def two_pair_tile(name="gt_vga_pairs", units=UNITS, **size):
+def two_pair_tile(name="gt_vga_pairs", units=UNITS, pattern=quad_centroid, **size):
     """Two input pairs on tails of their own, their drains crossed onto one pair of folding nodes.
 
     The signal pair (gates sp and sn, tail ts) drives da and db. The feedback pair's gate fp
     lands on db and fn on da (tail tf), so the loop forces fp less fn to equal sp less sn. The
     four groups share one two-row common centroid, so a linear gradient moves neither pair's
-    offset nor their gm ratio.
+    offset nor their gm ratio. Another pattern of the four groups is for the gradient study.
     """
     w, l, nf = (size.get(key, PAIR[key]) for key in ("w", "l", "nf"))
-    rows = quad_centroid({letter: units for letter in TWO_PAIRS})
+    rows = pattern({letter: units for letter in TWO_PAIRS})
     return array_tile(name, PORTS["pairs"], NFET, w, l, nf, TWO_PAIRS, rows, None, "vss", end_fingers(nf))
 
 

@@ -1,7 +1,7 @@
 """Pattern variants of the matched tiles"""
 
-from garland.array import interdigitated, side_by_side
-from garland.cells import mirror, pair
+from garland.array import interdigitated, pairs_side_by_side, side_by_side
+from garland.cells import mirror, ota_tiles, pair
 
 # The units of each tile, placed side by side and interdigitated in the same two rows
 TILES = {
@@ -18,4 +18,14 @@ def builders():
             name = f"{tile}_{key}"
             rows = pattern({"A": units, "B": units}, rows=2)
             found[name] = lambda name=name, draw=draw, size=size, rows=rows: draw(name, *size, rows)
+    found["gt_vga_pairs_side"] = vga_pairs_side
     return found
+
+
+def vga_pairs_side(name="gt_vga_pairs_side"):
+    """The VGA's two pairs at its sizes, the signal pair on the left half and the feedback pair on the right."""
+    # Import the block here, because the blocks import the cells.
+    from garland.blocks.vga import AMPLIFIER
+
+    size = {"w": AMPLIFIER.pair_w, "l": AMPLIFIER.pair_l, "nf": AMPLIFIER.pair_nf}
+    return ota_tiles.two_pair_tile(name, AMPLIFIER.pair_units, pairs_side_by_side, **size)

@@ -2,6 +2,7 @@
 
 import argparse
 import itertools
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -169,6 +170,54 @@ def pair_offsets(groups, gradient):
     return pairs
 
 
+@dataclass
+class TailPair:
+    """The groups on one tail net, with their area-weighted centroid in um."""
+
+    tail: str
+    groups: list
+    x: float
+    y: float
+
+
+def tail_pairs(groups, tails):
+    """The groups whose source-drain nets hold each tail, refusing a tail of other than two groups."""
+    if len(set(tails)) < len(tails):
+        raise ValueError(f"tails {' and '.join(tails)} must be two nets")
+    pairs = []
+    for tail in tails:
+        members = [groups[name] for name in sorted(groups) if tail in groups[name].sd]
+        if len(members) != 2:
+            found = ", ".join(group.name for group in members) or "none"
+            plural = "" if len(members) == 1 else "s"
+            raise ValueError(f"tail {tail} holds {len(members)} matched group{plural} ({found}),"
+                             f" where a pair holds two")
+        area = sum(group.area for group in members)
+        x = sum(group.x * group.area for group in members) / area
+        y = sum(group.y * group.area for group in members) / area
+        pairs.append(TailPair(tail, members, x, y))
+    shared = {group.name for group in pairs[0].groups} & {group.name for group in pairs[1].groups}
+    if shared:
+        raise ValueError(f"group {sorted(shared)[0]} lies on both tails {' and '.join(tails)}")
+    return pairs
+
+
+def gm_ratio(first, second, kp_gradient):
+    """The gm of the first pair over the second's, less 1, in percent along x and along y.
+
+    KP is taken linear in position, kp_gradient %/mm about the midpoint of the two centroids. At a
+    fixed tail current a pair's gm goes with the square root of its mean KP, which is the KP at
+    its centroid.
+    """
+    slope = kp_gradient / 100 / 1000
+    errors = []
+    for a, b in ((first.x, second.x), (first.y, second.y)):
+        centre = (a + b) / 2
+        ratio = (1 + slope * (a - centre)) / (1 + slope * (b - centre))
+        errors.append(100 * (math.sqrt(ratio) - 1))
+    return errors
+
+
 def fixed(value, places):
     """Format a number without a negative zero."""
     return f"{round(value, places) + 0.0:.{places}f}"
@@ -189,7 +238,19 @@ def report(pairs, gradient):
         print(f"{pair.key}.offset_y_uv = {fixed(pair.offset_y, 6)}")
 
 
-def run(path, name, gradient):
+def report_tails(pairs, kp_gradient):
+    first, second = pairs
+    error_x, error_y = gm_ratio(first, second, kp_gradient)
+    key = f"{first.tail}/{second.tail}"
+    print(f"gm of the pair on {first.tail} over the pair on {second.tail}, less 1, under {kp_gradient:g} %/mm of KP")
+    for pair in pairs:
+        names = " ".join(group.name for group in pair.groups)
+        print(f"pair on {pair.tail}: groups {names}, centroid ({pair.x:.3f}, {pair.y:.3f}) um")
+    print(f"{key}.gm_ratio_x_pct = {fixed(error_x, 6)}")
+    print(f"{key}.gm_ratio_y_pct = {fixed(error_y, 6)}")
+
+
+def run(path, name, gradient, tails=None, kp_gradient=1.0):
     print(f"reading cell {name} of {path}")
     layout, cell = load(path, name)
     gates = find_gates(layout, cell)
@@ -201,6 +262,8 @@ def run(path, name, gradient):
         print(f"group {group.name}: gate {group.gate}, source-drain {' '.join(group.sd)}, {group.count} gates,"
               f" {group.area:g} um2, centroid ({group.x:.3f}, {group.y:.3f}) um")
     report(pair_offsets(groups, gradient), gradient)
+    if tails:
+        report_tails(tail_pairs(groups, tails), kp_gradient)
 
 
 def main(argv=None):
@@ -211,9 +274,12 @@ def main(argv=None):
     parser.add_argument("gds")
     parser.add_argument("cell")
     parser.add_argument("--gradient", type=float, default=1.0, metavar="MV_PER_MM")
+    parser.add_argument("--tails", nargs=2, metavar=("SIGNAL", "FEEDBACK"),
+                        help="also print the gm ratio of the pairs on these two tail nets")
+    parser.add_argument("--kp-gradient", type=float, default=1.0, metavar="PERCENT_PER_MM")
     args = parser.parse_args(argv)
     try:
-        run(args.gds, args.cell, args.gradient)
+        run(args.gds, args.cell, args.gradient, args.tails, args.kp_gradient)
     except ValueError as error:
         raise SystemExit(f"gradient check: {error}") from None
 

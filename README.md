@@ -41,8 +41,8 @@ OUT` writes one cell's view and refuses a layout whose pin shapes and labels do 
 `gt_ota` is written as a hierarchical GDS, one cell for each tile. `make test` also builds
 every tile and the OTA and runs the guard ring check (`python -m garland.checks.rings GDS
 CELL`) on them, and runs the OTA's operating point study, which needs ngspice and the kit under
-`PDK_ROOT`. `make gradient` prints the gradient study of the matched tiles and
-of the VGA's ladder and divider (`python -m garland.checks.ladder_gradient GDS CELL`). `python -m
+`PDK_ROOT`. `make gradient` prints the gradient study of the matched tiles, of
+the VGA's pairs and of its ladder and divider (`python -m garland.checks.ladder_gradient GDS CELL`). `python -m
 garland.studies.ota_point headroom --corner ss_cold` prints the saturation margin of every
 device of the OTA over a 1 V differential output, and `python -m garland.studies.bode` redraws
 the OTA's Bode plot. `python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp
