@@ -804,10 +804,17 @@ centre. The plan placed the two strings interleaved; string order gives the same
 of a linear gradient and keeps the heads' links short.
 
 ``gt_vga_switches`` holds the eight NMOS switches, each one unit of two 3 by 0.5 um fingers,
-in a stack of two rows in one ptap ring: the switches of ``sel0`` and ``sel1`` below and
-those of ``sel2`` and ``sel3`` above, so that each row carries six source and drain nets.
-``xp`` and ``xn`` are joined across the rows by met3 columns. Each row ends in two dummy
-fingers on ``vss``.
+in one segmented row (``garland.array.mos_segment_row``) inside a ptap ring, 27.29 by 10.69 um.
+The units stand in mirror order, ``inp p6 p12 p18`` and then ``n18 n12 n6 inn``, with their
+gates on ``sel3 sel2 sel1 sel0`` and then ``sel0 sel1 sel2 sel3``, and the row ends in two
+dummy fingers on ``vss`` at each side. ``xp`` runs over the left half and ``xn`` over the right
+half in the lower lane, and every tap runs over its own unit in the upper lane. Each source and
+drain port is a met2 pin over its whole segment, and each select pin a met2 pin over its whole
+gate track. The tile is its own mirror image about its centre in every drawn layer but the ring's
+``vss`` pin, so the block's router can reach each tap pair, and ``xp`` with ``xn``, by
+mirror-image drops of equal length (``tests/test_segments.py``). At an odd finger count
+(``switch_nf`` of the VGA's sizes) the pins still mirror, but each unit's drain strip lies at
+its right end on both sides of the centre.
 
 The tiles ``gt_vga_sources``, ``gt_vga_pcascodes``, ``gt_vga_sinks``, ``gt_vga_ncascodes``,
 ``gt_vga_sense``, ``gt_vga_diode``, ``gt_vga_degen``, ``gt_vga_pbias`` and ``gt_vga_nbias``
@@ -1362,6 +1369,70 @@ net but the ring's is joined by a column.
 In CI run 24 all four passed DRC (Magic and KLayout) and LVS. As in the two-row array, the
 sweep takes each bound with the other sizes small and does not draw the far corner of the
 envelope.
+
+Segmented row envelope
+~~~~~~~~~~~~~~~~~~~~~~
+
+``garland.array.mos_segment_row`` draws one row of units in a tap ring, with end dummy fingers
+as in a stack. Each source and drain net runs on a met2 segment from its first unit's left edge
+to its last unit's right edge, 0.1 um past both, and never over the rest of the row. The
+segments are packed into lanes over the row, taken from the left with the longer first where
+two start together, each into the lowest lane that it clears by met2 spacing, so the row has
+as many lanes as segments overlap at one unit. The lanes take the places of a stack row's
+tracks. A net on the ring's rail crosses the whole row in a lane of its own and is tied to
+both sides of the ring. Each gate net has a full-width met2 track above the row, as in a stack.
+Every net but the rail must be a port, and each is labelled over its whole segment or track.
+Units right of the row's centre take their gate stub at the right end of the gate bar, so a
+row in mirror order is drawn as its own mirror image. ``garland.array.segment_tile`` returns the
+drawing with its circuit.
+
+Each finger takes the sizes of the two-row array's envelope, and the row adds its own bounds:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15
+
+   * - Parameter
+     - Least
+     - Most
+   * - Units in the row (``units``)
+     - 2
+     - 16
+   * - Met2 lanes over the row (``lanes``)
+     - 2
+     - 6
+   * - Gate nets in the row (``gates``)
+     - 1
+     - 4
+   * - Dummy fingers at each row end (``dummies``)
+     - 0
+     - 4
+
+It refuses a size past a bound with an error that names the parameter and the bound, and a
+row whose segments need a seventh lane with an error that also names the net whose segment
+finds no lane. It also refuses a letter that names no group, a gate or drain on the rail, a
+drain on its own source, a gate net that is also a source or drain net (the row has no column
+to join them), a net that is no port and a port on no segment or gate track.
+
+Six sweep cells (``segment_cells`` in ``garland/cells/sweep.py``) hold every bound. Their
+groups are those of the stack sweep with three more, and two groups share a source in the
+least cells.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 66
+
+   * - Cell
+     - Row (``w``, ``l``, ``nf``, units, dummy fingers)
+   * - ``gt_sweep_segments_least``, ``gt_sweep_pmos_segments_least``
+     - 0.42 um, 0.5 um, 1, AB, none (two lanes, one gate net)
+   * - ``gt_sweep_segments_most``, ``gt_sweep_pmos_segments_most``
+     - 12 um, 0.5 um, 1, ABCABCDEDEFFFFFF, 4 (16 units, six lanes with the rail's, four gate
+       nets, and segments to the right that reuse the lanes)
+   * - ``gt_sweep_segments_long``
+     - 0.42 um, 20 um, 1, ABCABC, 2 (six packed lanes)
+   * - ``gt_sweep_segments_fingers``
+     - 0.42 um, 0.5 um, 32, ABC, 2
 
 Resistor array envelope
 ~~~~~~~~~~~~~~~~~~~~~~~

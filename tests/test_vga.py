@@ -158,13 +158,13 @@ def test_the_divider_taps_one_unit_above_the_midpoint():
 
 def test_each_select_pin_joins_its_own_taps_to_the_amplifier():
     _, circuit = switches_tile(nf=2)
-    print("listing the switches of every select pin, less the rows' end fingers")
+    print("listing the switches of every select pin, less the row's end fingers")
     found = Counter((gate, drain, source) for _, _, (drain, gate, source, _), _ in circuit.elements if gate != "vss")
     expected = {("sel0", "p18", "xp"), ("sel0", "n18", "xn"), ("sel1", "p12", "xp"), ("sel1", "n12", "xn"),
                 ("sel2", "p6", "xp"), ("sel2", "n6", "xn"), ("sel3", "inp", "xp"), ("sel3", "inn", "xn")}
     assert set(found) == expected and set(found.values()) == {2}
     dummies = [nets for _, _, nets, _ in circuit.elements if nets == ["vss"] * 4]
-    assert len(dummies) == 2 * 2 * 2, "two rows, two end fingers at each end"
+    assert len(dummies) == 2 * 2, "one row, two end fingers at each end"
 
 
 def test_the_feedback_pair_crosses_onto_the_signal_pairs_nodes():

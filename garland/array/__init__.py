@@ -4,8 +4,8 @@ from garland.array.patterns import (
     DUMMY, Pattern, centroids, check_centroids, common_centroid, interdigitated, pair_counts, quad_centroid, side_by_side,
     split_rows,
 )
-from garland.array.pins import label_pins, label_stack_pins, label_string_pins, pin
-from garland.array.place import cover_rows, place_resistors, place_row, place_units
+from garland.array.pins import label_pins, label_segment_pins, label_stack_pins, label_string_pins, pin
+from garland.array.place import cover_rows, finger_circuit, place_resistors, place_row, place_units
 from garland.array.plans import (
     COLUMN_WIDTH, COLUMNS, DUMMY_FINGERS, DUMMY_ROW_GAP, GATE_TRACK, GATE_TRACK_GAP, GATE_TRACK_SPACE, NARROW_TRACK,
     PAIR_ENVELOPE, RING_MARGIN, ROW_TAP_CLEAR, ROW_TRACKS, SPLIT_TRACKS, STRIP_OVERHANG, STUB_WIDTH, TRACK_WIDTH,
@@ -15,16 +15,19 @@ from garland.array.res_plan import (
     LADDER_ENVELOPE, RES_ENVELOPE, RES_GAP, RES_TRACK_GAP, RES_TRACK_SPACE, RES_TRACKS, RES_WIRE, ResGroup, ResPlan,
     check_ladder,
 )
+from garland.array.segment_plan import SEGMENT_ENVELOPE, SEGMENT_OVERHANG, pack_lanes, plan_segment_row, segment_spans
+from garland.array.segments import mos_segment_row, segment_tile
 from garland.array.stack_plan import (
     PIN_LENGTH, STACK_COLUMN, STACK_COLUMN_SPACE, STACK_ENVELOPE, STACK_FIELD_GAP, STRIP_CLEAR, TRACK_PAST, MosRow,
-    StackRow, even_fractions, ordered, plan_stack, stack_columns, stack_nets, stack_ring_box, stack_strips,
+    StackRow, check_row_groups, even_fractions, ordered, plan_stack, size_row, stack_columns, stack_nets, stack_ring_box,
+    stack_strips,
 )
 from garland.array.taps import (
     draw_resistor_ring, draw_ring, draw_stack_ring, tie_dummies, tie_resistor_dummies, tie_row_dummies,
 )
 from garland.array.wiring import (
     join_gates, join_rows, join_source_to_ring, join_stack_nets, join_stack_rail, riser, route_gates, route_ladder,
-    route_row, route_rows, route_strings, track_to_ring, via, via2_array,
+    route_row, route_rows, route_segments, route_strings, tie_units, track_to_ring, via, via2_array,
 )
 from garland.devices import res_kind, res_unit, mos_fingers
 from garland.geometry import Drawing
@@ -156,10 +159,7 @@ def mos_stack_array(kind, rows, groups, rail, ports, dummies=DUMMY_FINGERS):
 def stack_tile(name, ports, kind, rows, groups, rail, dummies=DUMMY_FINGERS):
     """Return the drawing of a stack and its circuit, one device for every finger."""
     draw, fingers = mos_stack_array(kind, rows, groups, rail, ports, dummies)
-    circuit = Circuit(name, ports)
-    for drain, gate, source, body, w, l in fingers:
-        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
-    return draw, circuit
+    return draw, finger_circuit(name, ports, kind, fingers)
 
 
 def res_pair_array(w, l, groups, pattern, rail):

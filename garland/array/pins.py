@@ -33,6 +33,20 @@ def label_stack_pins(draw, nets, columns, ports, rail):
             pin(draw, "met2", net, max(0, row.width - PIN_LENGTH), y1, row.width, y2)
 
 
+def label_segment_pins(draw, row, spans, ports, rail):
+    """Label each source and drain port over its segment and each gate port over its gate track."""
+    for net in ports:
+        if net == rail:
+            continue
+        if net in row.gates:
+            y1, y2 = row.gate_track(net)
+            pin(draw, "met2", net, 0, y1, row.width, y2)
+        else:
+            x1, x2 = spans[net]
+            y1, y2 = row.strip_track(net)
+            pin(draw, "met2", net, x1, y1, x2, y2)
+
+
 def label_string_pins(draw, plan, groups):
     """Label each string's start on the left edge and its end on the right edge, on met2."""
     for letter in ("A", "B"):

@@ -4,6 +4,7 @@ import klayout.db as db
 
 from garland.array.patterns import DUMMY
 from garland.devices import implants, res_implants
+from garland.netlist import Circuit
 
 
 def place_units(draw, plan):
@@ -39,6 +40,14 @@ def place_row(draw, row, groups, rail):
     for layer, enclosure in implants(row.unit.kind):
         draw.rect(layer, -enclosure, row.y - enclosure, row.width + enclosure, row.y + row.spec.w + enclosure)
     return fingers
+
+
+def finger_circuit(name, ports, kind, fingers):
+    """A circuit of one kit device for every (drain, gate, source, body, w, l) of fingers."""
+    circuit = Circuit(name, ports)
+    for drain, gate, source, body, w, l in fingers:
+        circuit.device(kind, {"d": drain, "g": gate, "s": source, "b": body}, w=w, l=l)
+    return circuit
 
 
 def place_resistors(draw, plan):

@@ -92,30 +92,40 @@ def plan_stack(kind, rows, groups, rail, dummies):
     placed = []
     for spec in rows:
         check_envelope(STACK_ENVELOPE, w=spec.w, l=spec.l, nf=spec.nf, units=len(spec.units))
-        letters = set(spec.units)
-        unknown = letters - set(groups)
-        if unknown:
-            raise ValueError(f"row {spec.units!r} holds letters {sorted(unknown)} that name no group")
+        check_row_groups(spec, groups, rail)
         strips = ordered(net for letter in spec.units for net in (groups[letter].source or rail, groups[letter].drain))
         gates = ordered(groups[letter].gate for letter in spec.units)
         check_envelope(STACK_ENVELOPE, nets=len(strips), gates=len(gates))
-        for letter in letters:
-            group = groups[letter]
-            if group.gate == rail or group.drain == rail:
-                raise ValueError(f"group {letter} has its gate or drain on the rail {rail!r}")
-            if group.drain == (group.source or rail):
-                raise ValueError(f"group {letter} has its drain and source on one net {group.drain!r}")
-        tracks = RowTracks.for_roles(spec.w, even_fractions(strips))
-        unit = mos_fingers(kind, spec.w, spec.l, spec.nf, tracks.reach)
-        end = end_group(kind, spec.w, spec.l, dummies, tracks.reach)
-        row = StackRow(spec, unit, end, tracks, gates, 0)
-        if spec.centred:
-            check_centroids([spec.units], row.pitch_x, 0)
+        row = size_row(kind, spec, RowTracks.for_roles(spec.w, even_fractions(strips)), gates, dummies)
         if placed:
             below = placed[-1]
             row.y = snap(below.top + STRIP_CLEAR + TAP_WIDTH + row.heads)
         placed.append(row)
     return placed
+
+
+def check_row_groups(spec, groups, rail):
+    """Refuse a letter that names no group, a gate or drain on the rail and a drain on its own source."""
+    letters = set(spec.units)
+    unknown = letters - set(groups)
+    if unknown:
+        raise ValueError(f"row {spec.units!r} holds letters {sorted(unknown)} that name no group")
+    for letter in sorted(letters):
+        group = groups[letter]
+        if group.gate == rail or group.drain == rail:
+            raise ValueError(f"group {letter} has its gate or drain on the rail {rail!r}")
+        if group.drain == (group.source or rail):
+            raise ValueError(f"group {letter} has its drain and source on one net {group.drain!r}")
+
+
+def size_row(kind, spec, tracks, gates, dummies):
+    """Draw the row's unit and end groups for its tracks; the row stands at y = 0 until it is stacked."""
+    unit = mos_fingers(kind, spec.w, spec.l, spec.nf, tracks.reach)
+    end = end_group(kind, spec.w, spec.l, dummies, tracks.reach)
+    row = StackRow(spec, unit, end, tracks, gates, 0)
+    if spec.centred:
+        check_centroids([spec.units], row.pitch_x, 0)
+    return row
 
 
 def even_fractions(roles):

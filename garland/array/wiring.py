@@ -108,10 +108,20 @@ def track_to_ring(draw, inner_left, inner_right, track):
 
 def route_row(draw, row, groups, rail):
     """Run the row's met2 tracks and drop a via on every strip and every gate stub of its net."""
-    unit = row.unit
     for y1, y2 in [row.strip_track(net) for net in row.tracks.spans] + [row.gate_track(net) for net in row.gates]:
         draw.rect("met2", -TRACK_END, y1, row.width + TRACK_END, y2)
-    bar_left = unit.bar_x[0]
+    tie_units(draw, row, groups, rail)
+
+
+def tie_units(draw, row, groups, rail, mirrored=False):
+    """Drop a via1 on every strip at its net's track and run each unit's gate stub up to its gate track.
+
+    A stub leaves the upper gate bar at its left end. Where mirrored is set, the units right of
+    the row's centre take it at the right end, so that a row in mirror order draws as its own
+    mirror image.
+    """
+    unit = row.unit
+    bar_left, bar_right = unit.bar_x
     upper_bar = unit.head_bars()[1]
     for letter, x, _ in row.slots():
         if letter == DUMMY:
@@ -122,8 +132,27 @@ def route_row(draw, row, groups, rail):
             via(draw, "via1", VIA1, x + unit.strip_x(index), row.y + row.tracks.centre(net))
         y1, y2 = row.gate_track(group.gate)
         stub_x = x + bar_left
+        if mirrored and 2 * x + unit.width > row.width:
+            stub_x = x + bar_right - STUB_WIDTH
         draw.rect("met1", stub_x, row.y + upper_bar[0], stub_x + STUB_WIDTH, y2)
         via(draw, "via1", VIA1, stub_x + STUB_WIDTH // 2, (y1 + y2) // 2)
+
+
+def route_segments(draw, row, spans, groups, rail, inner):
+    """Run each net's met2 segment over its own units and each gate track over the row, then tie the units to them.
+
+    The rail's segment runs out onto both sides of the ring, whose inner box is given.
+    """
+    for net, (x1, x2) in spans.items():
+        if net == rail:
+            track_to_ring(draw, inner[0], inner[2], row.strip_track(net))
+        else:
+            y1, y2 = row.strip_track(net)
+            draw.rect("met2", x1, y1, x2, y2)
+    for net in row.gates:
+        y1, y2 = row.gate_track(net)
+        draw.rect("met2", -TRACK_END, y1, row.width + TRACK_END, y2)
+    tie_units(draw, row, groups, rail, mirrored=True)
 
 
 def join_stack_nets(draw, nets, columns):

@@ -1,8 +1,9 @@
 """Size sweep of the two-row arrays and the stacks"""
 
 from garland.array import (
-    DUMMY_FINGERS, LADDER_ENVELOPE, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SPLIT_TRACKS, STACK_ENVELOPE, MosGroup, MosRow, RowTracks,
-    array_tile, common_centroid, even_fractions, interdigitated, quad_centroid, res_ladder_tile, stack_tile,
+    DUMMY_FINGERS, LADDER_ENVELOPE, PAIR_ENVELOPE, RES_ENVELOPE, ROW_TRACKS, SEGMENT_ENVELOPE, SPLIT_TRACKS, STACK_ENVELOPE,
+    MosGroup, MosRow, RowTracks, array_tile, common_centroid, even_fractions, interdigitated, quad_centroid,
+    res_ladder_tile, segment_tile, stack_tile,
 )
 from garland.cells.mirror import mirror_tile
 from garland.cells.ota_tiles import NFET, PFET, PORTS, TWO_PAIRS, ota_tile
@@ -73,6 +74,7 @@ def cells():
     found["gt_sweep_ratio"] = (mirror_tile, (bound("w", "least"), 1000, 2, interdigitated({"A": 2, "B": 8}, rows=2)))
     found.update(shared_and_split_cells())
     found.update(stack_cells())
+    found.update(segment_cells())
     for key, size in res_sizes().items():
         found[f"gt_sweep_res_{key}"] = (resarray_tile, size)
     for key, size in ladder_sizes().items():
@@ -163,6 +165,44 @@ def stack_cells():
 
 def stack_sweep_tile(name, kind, rows, rail, dummies):
     return stack_tile(name, STACK_PORTS + [rail], kind, rows, STACK_GROUPS, rail, dummies)
+
+
+# Segmented row sweep. Two groups share a source at the least sizes. At the most, three groups
+# overlap over six units in six lanes with the rail, and three more reuse those lanes to the right.
+LEAST_SEGMENT_GROUPS = {"A": MosGroup("da", "g", "s"), "B": MosGroup("db", "g", "s")}
+SEGMENT_GROUPS = {**STACK_GROUPS, "D": MosGroup("dd", "gd", "sd"), "E": MosGroup("de", "gd", "sd"), "F": MosGroup("df", "ga", "sa")}
+MOST_SEGMENTS = "ABCABCDEDEFFFFFF"
+
+
+def segment_cells():
+    """Segmented rows at the least sizes with two units and no dummy finger, at the most units,
+    gate nets and lanes with the widest finger and the most dummy fingers, and at the most
+    length and the most fingers with the least width."""
+    w0, w1 = bound("w", "least"), bound("w", "most")
+    l0, l1 = bound("l", "least"), bound("l", "most")
+    d0, d1 = SEGMENT_ENVELOPE["dummies"][1:]
+    sizes = {
+        "least": (MosRow(w0, l0, 1, "AB"), LEAST_SEGMENT_GROUPS, d0),
+        "most": (MosRow(w1, l0, 1, MOST_SEGMENTS), SEGMENT_GROUPS, d1),
+        "long": (MosRow(w0, l1, 1, "ABCABC"), SEGMENT_GROUPS, DUMMY_FINGERS),
+        "fingers": (MosRow(w0, l0, bound("nf", "most"), "ABC"), SEGMENT_GROUPS, DUMMY_FINGERS),
+    }
+    found = {}
+    for key, (row, groups, dummies) in sizes.items():
+        found[f"gt_sweep_segments_{key}"] = (segment_sweep_tile, (NFET, row, groups, "vss", dummies))
+        if key in ("least", "most"):
+            found[f"gt_sweep_pmos_segments_{key}"] = (segment_sweep_tile, (PFET, row, groups, "vdd", dummies))
+    return found
+
+
+def segment_ports(row, groups, rail):
+    """Every net of the row's groups, and the rail."""
+    nets = [net for letter in dict.fromkeys(row.units) for net in vars(groups[letter]).values() if net]
+    return list(dict.fromkeys(nets)) + [rail]
+
+
+def segment_sweep_tile(name, kind, row, groups, rail, dummies):
+    return segment_tile(name, segment_ports(row, groups, rail), kind, row, groups, rail, dummies)
 
 
 def builders():

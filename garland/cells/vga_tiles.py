@@ -2,7 +2,7 @@
 
 from functools import cache
 
-from garland.array import DUMMY_FINGERS, MosGroup, MosRow, res_ladder_tile, stack_tile
+from garland.array import DUMMY_FINGERS, MosGroup, MosRow, res_ladder_tile, segment_tile
 from garland.cells.ota_tiles import NFET
 
 # Ladder from inp to inn: units of each section and the tap after it, so that the taps span
@@ -29,21 +29,15 @@ def ladder_tile(name="gt_vga_ladder", w=2850, l=40000, sections=LADDER):
 def switches_tile(name="gt_vga_switches", w=3000, l=500, nf=2):
     """Two NMOS switches for each select pin, from its tap pair to the amplifier's inputs xp and xn.
 
-    The switches of sel0 and sel1 stand in the lower row of one ptap ring and those of sel2 and
-    sel3 in the upper row, each switch one unit of nf fingers, so that every row carries six
-    source and drain nets. xp and xn are joined across the rows.
+    The eight switches, each one unit of nf fingers, stand in one row of a ptap ring in mirror
+    order, inp p6 p12 p18 and then n18 n12 n6 inn. xp runs over the left half and xn over the
+    right half in one lane, and each tap's segment is the mirror image of its twin's.
     """
-    groups, rows = {}, []
-    letters = iter("abcdefgh")
-    for pair in (SETTINGS[:2], SETTINGS[2:]):
-        units = ""
-        for select, plus, minus in pair:
-            for tap, out in ((plus, "xp"), (minus, "xn")):
-                letter = next(letters)
-                groups[letter] = MosGroup(tap, select, out)
-                units += letter
-        rows.append(MosRow(w, l, nf, units))
-    return stack_tile(name, SWITCH_PORTS, NFET, rows, groups, "vss", min(DUMMY_FINGERS, nf))
+    left = [(select, plus, "xp") for select, plus, _ in reversed(SETTINGS)]
+    right = [(select, minus, "xn") for select, _, minus in SETTINGS]
+    groups = {letter: MosGroup(tap, select, out) for letter, (select, tap, out) in zip("abcdefgh", left + right)}
+    row = MosRow(w, l, nf, "abcdefgh")
+    return segment_tile(name, SWITCH_PORTS, NFET, row, groups, "vss", min(DUMMY_FINGERS, nf))
 
 
 def divider_tile(name="gt_vga_divider", w=350, l=125000, units=8):
