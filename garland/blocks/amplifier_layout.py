@@ -46,8 +46,8 @@ def floorplan(tiles, channel_heights, middle, stacked=()):
     """Place the three bands about the axis x = 0 and return the instances and the channels' y ranges.
 
     Top: the PMOS cascodes on the axis with the PMOS bias to their right, under the sources.
-    Middle: the row of (name, drawing, x, mirrored) given, with the stacked tiles (name, drawing,
-    x) flipped upside down on the axis above it. Bottom: the NMOS cascodes on the axis, the NMOS
+    Middle: the row of (name, drawing, x, mirrored) given, with the stacked tiles (name, drawing)
+    turned half round on the axis above it. Bottom: the NMOS cascodes on the axis, the NMOS
     bias to their left and the diode and degeneration to their right, over the sinks.
     """
     sources, pcascodes, pbias = (tiles[key] for key in ("sources", "pcascodes", "pbias"))
@@ -73,9 +73,9 @@ def floorplan(tiles, channel_heights, middle, stacked=()):
     middle_bottom = bottom_top + low
     row_m = place_row(middle, bottom=middle_bottom)
     roof = max(item.box().top for item in row_m)
-    for name, drawing, x in stacked:
+    for name, drawing in stacked:
         box = drawing.bbox()
-        row_m += [Placed(name, drawing, db.Trans(db.Trans.M0, x, roof + ROW_GAP + box.top))]
+        row_m += [Placed(name, drawing, db.Trans(db.Trans.R180, centre_of(drawing), roof + ROW_GAP + box.top))]
         roof = row_m[-1].box().top
     middle_top = max(item.box().top for item in row_m)
 

@@ -139,6 +139,40 @@ class DropPlanner:
                         return x
         raise ValueError(f"{net}: every drop between x = {low} and {high} nm would touch another net's metal")
 
+    def choose_twins(self, first, second, prefer):
+        """The free x nearest the preferred one for the first of two drops, whose mirror image about
+        x = 0 is free for the second; each drop is (net, low, high, span, target, claims). Return x."""
+        net, low, high, span, target, claims = first
+        other, other_low, other_high, other_span, other_target, other_claims = second
+        low, high = max(low, -other_high), min(high, -other_low)
+        if low > high:
+            raise ValueError(f"{net} and {other}: no room for mirrored drops between x = {low} and {high} nm")
+        prefer = snap(min(max(prefer, low), high))
+        steps = range(0, (high - low) // CANDIDATE_STEP + 2)
+        for strict in (True, False):
+            for step in steps:
+                for x in (prefer + step * CANDIDATE_STEP, prefer - step * CANDIDATE_STEP):
+                    if not (low <= x <= high and self.free(net, x, span, target, claims, strict)):
+                        continue
+                    mark = len(self.wires), len(self.claims)
+                    self.wires.append((net, wire(x, span)))
+                    self.claims += [(net, channel, side, x) for channel, side in claims]
+                    if self.free(other, -x, other_span, other_target, other_claims, strict):
+                        self.wires.append((other, wire(-x, other_span)))
+                        self.claims += [(other, channel, side, -x) for channel, side in other_claims]
+                        return x
+                    del self.wires[mark[0]:], self.claims[mark[1]:]
+        raise ValueError(f"{net} and {other}: every pair of mirrored drops between x = {low} and {high} nm would "
+                         f"touch another net's metal")
+
+    def place_twins(self, first, second):
+        """Place two landings' drops at mirror images about x = 0 and return their router pins."""
+        drops = [(landing.net, landing.low, landing.high, self.span(landing), landing.target,
+                  [(landing.channel, landing.side)]) for landing in (first, second)]
+        x = self.choose_twins(*drops, first.prefer)
+        return [Pin(landing.net, at, landing.side, landing.y, "met3" if landing.layer == "met3" else "met2")
+                for landing, at in ((first, x), (second, -x))]
+
     def place(self, landing):
         """Place one landing's drop and return its router pin."""
         owner = landing.owner

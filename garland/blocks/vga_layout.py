@@ -13,11 +13,12 @@ from garland.ring import TAP_WIDTH
 from garland.route import DROP_PITCH, DROP_WIDTH, Pin, draw_channel, plan_channel
 from garland.tech import rule
 
-# Feedthroughs over the two pairs and the divider, from the axis, as in the OTA
-FEEDTHROUGHS = {"outn": -30000, "outp": 30000, "vdd": -20000, "vbp": -10000, "vcn": 0, "vcp": 10000, "cmfb": 20000}
+# Feedthroughs over the two pairs and the divider, each net with its twin at the mirror image, from the axis
+FEEDTHROUGHS = {("outn", "outp"): -30000, ("vdd", None): -20000, ("vbp", None): -10000, ("vcn", None): 0,
+                ("vcp", None): 10000, ("cmfb", None): 20000}
 
 # Feedthroughs of the switches' outputs across the sink band, from the axis
-SINK_FEEDTHROUGHS = {"xp": -3000, "xn": 3000}
+SINK_FEEDTHROUGHS = {("xp", "xn"): -3000}
 
 # Straps from each ring next to a rail, near a block x or the ring's middle
 STRAPS = {"sources": 0, "pcascodes": 0, "pbias": 40000, "ladder": 0}
@@ -28,7 +29,8 @@ SINK_JOINS = ("sa", "sb")
 JOIN_OVERLAP = 300
 
 # The signal pair's gates take the switches' outputs, the feedback pair's the divider's taps
-SIGNAL_GATES = {"xp": ("sp", -4000), "xn": ("sn", 4000)}
+SIGNAL_GATES = {"xp": "sp", "xn": "sn"}
+SIGNAL_GATE_X = -4000
 FEEDBACK_GATES = {"fbp": "fp", "fbn": "fn"}
 
 # The vss strap from the divider's ring down to the pairs' ring, from the axis
@@ -52,11 +54,11 @@ CHANNELS = ("upper", "lower", "bottom", "taps")
 
 
 def floorplan(tiles, heights):
-    """Place the amplifier's three bands with the two pairs on the middle axis and the divider upside
-    down over them, then the switches and the ladder upside down in a fourth band under the sinks.
+    """Place the amplifier's three bands with the two pairs on the middle axis and the divider turned
+    half round over them, so that each output's string lies on its own side, then the switches and the ladder upside down in a fourth band under the sinks.
     Return the instances and the y range of each channel."""
     middle = middle_row(tiles["pair"], tiles["sense"])
-    stacked = [("divider", tiles["divider"], -centre_of(tiles["divider"]))]
+    stacked = [("divider", tiles["divider"])]
     placed, channels = amplifier_layout.floorplan(tiles, (heights["lower"], heights["upper"]), middle, stacked)
 
     # switches under the bottom channel, the ladder under the tap channel
@@ -140,10 +142,11 @@ def channel_pins(draw, placed, channels):
 
     # signal gates up from the lower channel over the pairs' inner rows
     inner = pair_interior(pair)
-    for net, (gate, prefer) in SIGNAL_GATES.items():
+    gates = []
+    for net, gate in SIGNAL_GATES.items():
         _, _, label = pair.pin(gate)
-        landing = Landing(net, "lower", "above", label.y, "met2", inner[0], inner[1], prefer)
-        pins["lower"].append(planner.place(landing))
+        gates.append(Landing(net, "lower", "above", label.y, "met2", inner[0], inner[1], SIGNAL_GATE_X))
+    pins["lower"] += planner.place_twins(*gates)
 
     # the sinks' joins to the cascodes
     for net, box in sink_joins(placed):
@@ -157,13 +160,22 @@ def channel_pins(draw, placed, channels):
     band = [placed[key].box() for key in ("sinks", "ncascodes")]
     feeds.update(feedthroughs(draw, planner, pins, channels, band, SINK_FEEDTHROUGHS, ("bottom", "lower")))
 
-    # tracks, segments and ring pads, each near its preferred point
+    # twin tracks and segments at mirror images, each pair near the left one's preferred point
     movable = movable_landings(placed, ["tail", "tail2"])
+    outputs = {landing.net: landing for landing in movable if landing.net in ("outn", "outp")}
+    movable = [landing for landing in movable if landing.net not in outputs]
+    twins = [(outputs["outn"], outputs["outp"]), (segment(switches, "xp", "below", "bottom"),
+                                                  segment(switches, "xn", "below", "bottom"))]
+    twins += [(segment(switches, net, "above", "taps"), segment(switches, twin, "above", "taps"))
+              for net, twin in zip(TAPS[::2], TAPS[1::2])]
+    for first, second in twins:
+        for landing, found in zip((first, second), planner.place_twins(first, second)):
+            pins[landing.channel].append(found)
+
+    # tracks, segments and ring pads, each near its preferred point
     movable.append(ring_side(placed["nbias"], "vss", "below", "lower", 2000))
     movable += [ring_side(placed[key], "vss", "above", "bottom", 2000) for key in ("sinks", "nbias", "diode", "degen")]
-    movable += [segment(switches, net, "below", "bottom") for net in ("xp", "xn")]
     movable += [segment(switches, f"sel{index}", "below", "bottom") for index in range(4)]
-    movable += [segment(switches, net, "above", "taps") for net in TAPS]
     movable += [ring_side(switches, "vss", "below", "bottom", 1000), ring_side(switches, "vss", "above", "taps", 1000),
                 ring_side(ladder, "vss", "below", "taps", 2000)]
     for landing in movable:
@@ -176,14 +188,19 @@ def channel_pins(draw, placed, channels):
 
 def feedthroughs(draw, planner, pins, channels, band, prefer, between):
     """Run a met3 feedthrough for each net across a band from the lower channel to the upper one of
-    between, near its preferred x; return the x of each."""
+    between, near its preferred x, and one for its twin at the mirror image; return the x of each."""
     below, above = between
     low, high = min(box.left for box in band) + RING_END, max(box.right for box in band) - RING_END
     span = (channels[below][1], channels[above][0])
+    claims = [(above, "below"), (below, "above")]
     found = {}
-    for net, x in prefer.items():
-        x = planner.choose(net, low, high, x, span, claims=[(above, "below"), (below, "above")])
-        found[net] = x
+    for (net, twin), x in prefer.items():
+        if twin:
+            x = planner.choose_twins((net, low, high, span, None, claims), (twin, low, high, span, None, claims), x)
+            found[net], found[twin] = x, -x
+        else:
+            found[net] = planner.choose(net, low, high, x, span, claims=claims)
+    for net, x in found.items():
         drop(draw, x, span)
         pins[above].append(Pin(net, x, "below", channels[above][0] - COLUMN_LAND, "met3"))
         pins[below].append(Pin(net, x, "above", channels[below][1] + COLUMN_LAND, "met3"))
