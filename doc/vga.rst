@@ -11,12 +11,10 @@ attenuation. The switches drive gates only and carry no DC current, so the 6 dB 
 by the ladder's unit ratios alone, and the loop gain, the switches and the corner act on every
 setting alike.
 
-The circuit is written by ``garland/blocks/vga.py`` as thirteen subcircuits, one for each group
-that the layout will draw as a tile. The ladder, the switches, the divider and the amplifier's
-tiles are drawn and signed off alone in ``signoff/tiles.toml`` (see the tile datasheets). The
-two input pairs are not drawn yet, so ``gt_vga`` has no layout, every row of the specification
-is judged on the schematic, and each stays open in ``signoff/pending`` until it is met after
-extraction.
+The circuit and the layout are written by ``garland/blocks/vga.py`` from the same thirteen
+tiles, one subcircuit and one GDS cell for each. Every tile is also signed off alone in
+``signoff/tiles.toml`` (see the tile datasheets). ``signoff/vga.toml`` judges the whole block
+after extraction, and every row of the specification is met there.
 
 .. list-table::
    :header-rows: 1
@@ -59,10 +57,11 @@ Circuit
      - Sections of 8, 4, 2 and 2 units from each end to the centre, so that the tap pairs span
        32, 16, 8 and 4 units
    * - ``gt_vga_switches``
-     - eight pairs of 3 by 0.5 um NMOS fingers
+     - eight switches of two 3 by 0.5 um NMOS fingers, in one row in mirror order
      - ``sel0`` joins the -18 dB taps to ``xp`` and ``xn``, ``sel3`` joins ``inp`` and ``inn``
    * - ``gt_vga_pairs``
-     - two pairs of four 10 by 1 um fingers a side, each on its own tail
+     - two pairs of four 10 by 1 um fingers a side, each on its own tail, in one two-row
+       common centroid (ABCDDCBA over CDABBADC)
      - The signal pair's gates are ``xp`` and ``xn``. The feedback pair's ``fbp`` drain lands
        on the folding node of the signal pair's ``xn`` side, and its ``fbn`` drain on that of
        ``xp``, so the loop forces ``fbp - fbn`` to equal ``xp - xn``.
@@ -125,82 +124,189 @@ gates that left 35 degrees of common-mode phase margin at ff_cold. Sinks of 0.8 
 pole up, and a CMFB degeneration of 2 um rather than 3.5 um raises the common-mode loop gain,
 which gives 19.6 mV and 55.4 degrees at the worst corners.
 
-Results on the schematic
-------------------------
+Layout
+------
 
-The figures come from CI run 38: ``taskset -c 0,1 .ci/run`` on a clean clone of commit
-``f81039a``, with an empty ``HOME``, on 2026-12-25. In it ``signoff run signoff/vga.toml`` judged
-every row on the schematic, since the layout is not drawn. Each row is the worst over the
-seven corners, and the step rows with Monte Carlo are the 3-sigma value of 30 samples at tt,
-ss_hot and ff_cold.
+``garland/blocks/vga_layout.py`` places the tiles in four bands mirrored about a vertical axis
+and routes four channels between them with the OTA's channel router, sharing the OTA's band
+placement and drop planning (``garland/blocks/amplifier_layout.py``, ``bands.py`` and
+``drops.py``). The GDS holds one cell for each tile, and the top cell holds only the routing,
+the rails and the pins.
 
 .. list-table::
    :header-rows: 1
-   :widths: 26 30 20 24
+   :widths: 22 78
+
+   * - Band
+     - Tiles
+   * - Top
+     - The PMOS sources over the PMOS cascodes, with the PMOS bias to their right
+   * - Middle
+     - ``gt_vga_pairs`` on the axis between the two CMFB pairs, and the divider turned half
+       round on the axis above them, so that each output reaches its own string and each
+       divider tap drops straight onto its feedback gate track
+   * - Bottom
+     - The NMOS cascodes on the axis, the NMOS bias to their left and the sink diode and the
+       degeneration to their right, over the sinks
+   * - Fourth
+     - The switches on the axis over the ladder, which is turned upside down so that its taps
+       face the switches
+
+The channels lie between the bands: the upper and lower ones as in the OTA, a bottom channel
+between the sinks and the switches, and a tap channel between the switches and the ladder. The
+switches' outputs ``xp`` and ``xn`` cross the sink band in two met3 feedthrough columns at
+mirror images and rise through the lower channel onto the signal pair's gate tracks (fourth
+review, U4). The sinks' drain columns lie under the cascodes' source columns, so each is joined
+to its cascode column by a straight met3 run rather than through a channel. The supplies run
+as met3 rails along the top and bottom edges. Every signal port is labelled on met3 at the left
+or the right edge, clear of the rails: ``inp``, ``outn``, ``ibias`` and ``sel0`` to ``sel3`` on
+the left, ``inn``, ``outp`` and ``vcm`` on the right. ``inp`` and ``inn`` are labelled at
+opposite edges, rather than both on the left, because their routes then mirror each other.
+
+.. image:: vga_floorplan.svg
+
+The picture is drawn by ``python -m garland.studies.floorplan build/gds/gt_vga.gds gt_vga
+doc/vga_floorplan.svg``. The block is 269.07 by 410.09 um, 110,342 um2, which misses the
+stretch row ``area`` of 60,000 um2. The sources' row of six 8 um fingers a unit sets the
+width, and the divider's 125 um units on the middle axis add about 140 um of height.
+
+Every twin net is routed over the same length, as printed by ``python -m garland.checks.twins
+build/gds/gt_vga.gds gt_vga outp outn inp inn p6 n6 p12 n12 p18 n18 xp xn``. A net without a
+label in the top cell is measured from its tiles' pins. ``xp`` and ``xn`` differ by 1 um, the
+pitch between the signal pair's two gate tracks, which the drops into the pair must reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Twins
+     - Routed length
+     - Difference
+   * - ``outp``, ``outn``
+     - 528.640 um each
+     - 0
+   * - ``inp``, ``inn``
+     - 141.280 um each
+     - 0
+   * - ``p6``, ``n6``
+     - 33.820 um each
+     - 0
+   * - ``p12``, ``n12``
+     - 21.190 um each
+     - 0
+   * - ``p18``, ``n18``
+     - 15.960 um each
+     - 0
+   * - ``xp``, ``xn``
+     - 115.510 and 116.510 um
+     - 1.000 um
+
+``python -m garland.checks.rings build/gds/gt_vga.gds gt_vga`` judges every placed tile and
+passes, and the fault ``missing_guard_ring`` of ``signoff/vga.toml`` shows that it fails once
+the array compiler draws no ring. The LEF abstract ``lef/gt_vga.lef`` is written with the
+tiles' views and compared with the built one by the tiles' ``[[rebuilt]]`` check.
+
+Results after extraction
+------------------------
+
+The figures come from CI run 46: ``taskset -c 0,1 .ci/run`` on a clean clone of the commit
+that adds this table, with an empty ``HOME``. In it ``signoff run signoff/vga.toml`` judged
+every row on the netlist that Magic extracted from the layout with the wiring capacitance
+(``"c"``). Each row is the worst over the seven corners, and the step rows with Monte Carlo are
+the 3-sigma value of 30 samples at tt, ss_hot and ff_cold. The schematic column is CI run 38,
+before the layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 22 14 16
 
    * - Row
+     - Extracted, worst (corner)
      - Schematic, worst (corner)
      - Limit
      - Design target
    * - ``step_0_6``
-     - 0.0225 dB, 3 sigma (ff_cold)
+     - 0.0238 dB, 3 sigma (ff_cold)
+     - 0.0225 dB (ff_cold)
      - within 0.1 dB
      - 0.06 dB
    * - ``step_6_12``
-     - 0.0138 dB, 3 sigma (ff_cold)
+     - 0.0121 dB, 3 sigma (ff_cold)
+     - 0.0138 dB (ff_cold)
      - within 0.1 dB
      - 0.06 dB
    * - ``step_12_18``
-     - 0.0102 dB, 3 sigma (ff_cold)
+     - 0.0112 dB, 3 sigma (ff_cold)
+     - 0.0102 dB (ff_cold)
      - within 0.1 dB
      - 0.06 dB
    * - ``step_0_6_corners``
+     - 6.9e-7 dB (ss_hot)
      - 7.1e-7 dB (ff_hot)
      - within 0.1 dB
      -
    * - ``step_6_12_corners``
+     - 4.1e-6 dB (sf)
      - 5.1e-6 dB (fs)
      - within 0.1 dB
      -
    * - ``step_12_18_corners``
+     - 1.0e-5 dB (ss_hot)
      - 1.0e-5 dB (ff_cold)
      - within 0.1 dB
      -
    * - ``gain_error``
      - -0.176 dB (ss_hot)
+     - -0.176 dB (ss_hot)
      - within 1 dB
      - 0.25 dB
    * - ``loop_phase_margin``
+     - 56.9 deg (ff_cold)
      - 60.6 deg (ff_cold)
      - at least 45 deg
      - 55 deg
    * - ``cm_phase_margin``
+     - 51.1 deg (ff_cold)
      - 55.4 deg (ff_cold)
      - at least 45 deg
      - 55 deg
    * - ``startup``
+     - 19.5 mV (ss_hot)
      - 19.6 mV (ss_hot)
      - within 50 mV
      - 20 mV
    * - ``gain_error_tight`` (stretch)
      - -0.176 dB (ss_hot), met
+     - -0.176 dB (ss_hot), met
      - within 0.25 dB
      -
    * - ``bandwidth`` (stretch)
+     - 7.34 MHz (ss_hot), met
      - 7.68 MHz (ss_hot), met
      - at least 1 MHz
      - 1 MHz
    * - ``area`` (stretch)
-     - not measured, no layout
+     - 110,342 um2, missed
+     - no layout
      - at most 60,000 um2
      -
 
-Every binding row is met on the schematic and every design target is reached. The gains are
--0.146, 5.874, 11.895 and 17.915 dB at tt. Each lies about 0.15 dB under 20 log10 of 1, 2, 4
-and 8, the loss of a loop gain of about 36 dB, and the ideal 18.06 dB of a gain of 8 puts the
-largest error at the 0 dB setting. The fault ``missing_ladder_unit`` was caught in the same
-run: with one unit of the outermost section left out, ``step_12_18_corners`` read -0.2758 dB
-at every corner.
+Every binding row is met after extraction. The extracted netlist holds 3.30 pF of wiring
+capacitance in all (``gt_vga.wiring_fF``), and against the schematic the loop's phase margin
+is 3.7 degrees lower and the common-mode loop's 4.3 degrees lower. The common-mode margin of
+51.1 degrees at ff_cold is under its design target of 55 degrees. The step rows with Monte
+Carlo drew new samples for the extracted netlist, and with 30 samples their 3-sigma figures
+scatter about the hand values below (0.0238 against 0.0192 dB for the step of 4 units). The fault ``missing_ladder_unit`` now draws the ladder one unit
+short as well as netlisting it so, and was caught in the same run: ``step_12_18_corners`` read
+-0.27576 dB at every corner.
+
+Results on the schematic
+------------------------
+
+On the schematic, in CI run 38 (commit ``f81039a``), the gains were -0.146, 5.874, 11.895 and
+17.915 dB at tt. Each lies about 0.15 dB under 20 log10 of 1, 2, 4 and 8, the loss of a loop
+gain of about 36 dB, and the ideal 18.06 dB of a gain of 8 puts the largest error at the 0 dB
+setting. The checks below were made on the schematic.
 
 Checks by a second means
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -341,8 +447,9 @@ A and B are the signal pair's gates ``sp`` and ``sn``, C and D the feedback pair
 Using the block
 ---------------
 
-Build the netlist with ``python -m garland.build build gt_vga``, which writes
-``build/netlist/gt_vga.spice``, and instantiate the subcircuit by its ports:
+Build the block with ``python -m garland.build build gt_vga``, which writes
+``build/gds/gt_vga.gds``, ``build/netlist/gt_vga.spice`` and ``build/lef/gt_vga.lef``, and
+instantiate the subcircuit by its ports:
 
 .. code-block:: spice
 
@@ -353,10 +460,15 @@ Build the netlist with ``python -m garland.build build gt_vga``, which writes
 
 Feed ``ibias`` from a 10 uA source, hold ``vcm`` at the wanted common mode, drive the inputs
 about ``vcm``, and set exactly one select pin at the supply with the others at ground. Load
-each output with about 2 pF. Another sizing is a ``VgaSizes`` passed to ``vga_circuit``, which
-refuses a size outside its range by name:
+each output with about 2 pF. Another sizing is a ``VgaSizes`` passed to ``vga_circuit`` for the
+circuit, or to ``vga_views`` for the layout and the circuit, which refuse a size outside its
+range by name:
 
 .. code-block:: python
 
-   from garland.blocks.vga import VgaSizes, vga_circuit
+   from garland.blocks.vga import VgaSizes, vga_circuit, vga_views
    circuit = vga_circuit("my_vga", VgaSizes(switch_nf=4))
+   layout, circuit = vga_views("my_vga", VgaSizes(switch_nf=4))
+
+Only the default sizes are laid out and signed off in CI. The layout of another sizing must
+pass DRC and LVS in its own configuration before use.
