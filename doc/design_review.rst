@@ -302,8 +302,8 @@ Findings of the fourth review
 -----------------------------
 
 These findings come from the section Fourth review of the Design review of the architecture.
-Those that concern the VGA's circuit are listed here with the runs that cover them. U1 and U5
-concern the behavioural view and U4 the VGA's layout, and come with those parts.
+Those that concern the VGA are listed here with the runs that cover them. U1 and U5 concern
+the behavioural view and come with it.
 
 .. list-table::
    :header-rows: 1
@@ -333,3 +333,14 @@ concern the behavioural view and U4 the VGA's layout, and come with those parts.
      - ``vga`` rows ``loop_phase_margin``, ``gain_error`` and the stretch row
        ``gain_error_tight``, met on the schematic in CI run 38, with the loop of about 35 dB
        named in the VGA datasheet.
+   * - U4
+     - The rails run on met3 along the top and bottom edges, so ports labelled on met3 there
+       touch a supply, and the switches' outputs must cross the sink band, which the router
+       does not reach.
+     - medium
+     - Every signal port of ``gt_vga`` is labelled on met3 at the left or the right edge, clear
+       of the rails. ``xp`` and ``xn`` cross the sink band in two met3 feedthrough columns at
+       mirror images, from a channel under the sinks to the lower channel.
+     - ``vga`` lvs (12 ports and 342 devices match) and the lef check of ``gt_vga``, in CI run
+       46. ``tests/test_vga_layout.py`` checks that every signal port lies within 4 um of a side
+       edge and at least 300 nm from both rails.

@@ -755,9 +755,8 @@ VGA tiles
 ---------
 
 The VGA's groups are drawn as tiles of their own, each from the same function that
-``gt_vga`` takes its circuit from. The ladder, the switches and the feedback divider are
-drawn, and so are the OTA's tiles at the sizes of the VGA's amplifier. The two input pairs are
-not drawn yet, so ``gt_vga`` has no layout.
+``gt_vga`` takes its circuit and its layout from: the ladder, the switches, the feedback
+divider, the two input pairs, and the OTA's tiles at the sizes of the VGA's amplifier.
 
 ``gt_vga_ladder`` is the attenuator: 32 matched units of 2.85 by 40 um in one row, in string
 order from ``inp`` to ``inn``, with a dummy at each end and a ptap ring. Neighbouring units are
@@ -816,14 +815,34 @@ mirror-image drops of equal length (``tests/test_segments.py``). At an odd finge
 (``switch_nf`` of the VGA's sizes) the pins still mirror, but each unit's drain strip lies at
 its right end on both sides of the centre.
 
+``gt_vga_pairs`` holds the signal pair and the feedback pair, each four units of one 10 by
+1 um finger a side on a tail of its own, in one two-row common centroid of four groups drawn
+by the pair array: ``ABCDDCBA`` over ``CDABBADC``, where A and B are the signal pair's ``sp``
+and ``sn`` on tail ``ts``, and C and D the feedback pair's ``fp`` and ``fn`` on tail ``tf``.
+Each group holds two mirrored places in each row, so all four centroids meet at the array's
+centre, and a linear gradient moves neither pair's offset nor their gm ratio (see the VGA
+datasheet). The drains cross: A and D drain into ``da``, B and C into ``db``. The gate channel
+carries a met2 track for each of the four gates, each row carries four tracks (``da``, ``db``,
+``ts`` and ``tf``), and the met3 columns join ``da`` and ``ts`` on the left and ``db`` and
+``tf`` on the right. The tile is 24.4 by 28.7 um with one dummy finger at each row end.
+``garland.array.quad_centroid`` refuses four groups of unequal counts or of counts that 4 does
+not divide, and the pair array refuses four groups whose drains are not A's and B's, more than
+two source nets, and two groups on one gate net that is not a drain, each by name. The sweep
+cells ``gt_sweep_quad_bare`` (0.42 by 0.5 um, one finger, no end finger),
+``gt_sweep_quad_narrow`` (0.42 by 0.5 um, two fingers, two end fingers) and
+``gt_sweep_quad_most`` (12 by 1 um, 16 units a row, four end fingers) draw the four-group
+array at the bounds of the pair array's envelope below.
+
 The tiles ``gt_vga_sources``, ``gt_vga_pcascodes``, ``gt_vga_sinks``, ``gt_vga_ncascodes``,
 ``gt_vga_sense``, ``gt_vga_diode``, ``gt_vga_degen``, ``gt_vga_pbias`` and ``gt_vga_nbias``
 are the OTA's tiles at the amplifier's sizes (see the VGA datasheet): six source fingers and
 two sink and cascode fingers a unit, 0.8 um sinks, a 2 um degeneration, and a second tail of
 16 fingers in a row of its own on top of ``gt_vga_nbias``.
 
-In CI run 41 every tile above and both ladder sweep cells passed DRC (Magic and KLayout), LVS,
-extraction and the lef check, the ladder, the divider and the amplifier's tiles with ``"rc"``.
+In CI run 41 the ladder, the divider, the two-row switches of that time and the amplifier's
+tiles, with both ladder sweep cells, passed DRC (Magic and KLayout), LVS, extraction and the
+lef check. In CI run 46 every tile above and the four-group and segmented sweep cells passed
+them too, the ladder, the divider, the pairs and the amplifier's tiles with ``"rc"``.
 
 Array patterns and the gradient study
 -------------------------------------

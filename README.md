@@ -13,9 +13,10 @@ circuit and layout are built from the same tiles and which is signed off after e
 of its groups is a drawn tile (`gt_ota_pair`, `gt_ota_sources`, `gt_ota_pcascodes`,
 `gt_ota_sinks`, `gt_ota_ncascodes`, `gt_ota_sense`, `gt_ota_diode`, `gt_ota_degen`,
 `gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. The second block is the
-resistor-ladder VGA `gt_vga`, whose circuit is built from the OTA's tiles with a second input
-pair, a ladder, switches and a feedback divider, and whose rows are met on the schematic; its
-layout is not drawn yet, and its datasheet is `doc/vga.rst`. The tiles' datasheets are in
+resistor-ladder VGA `gt_vga`, whose circuit and layout are built from the OTA's tiles with a
+second input pair, a ladder, switches and a feedback divider (`gt_vga_pairs`,
+`gt_vga_ladder`, `gt_vga_switches` and `gt_vga_divider`), and which is signed off after
+extraction; its datasheet is `doc/vga.rst`. The tiles' datasheets are in
 `doc/tiles.rst`, which also gives the array patterns with their gradient study, the dummy
 fingers, the guard ring check, the LEF views, the unit sigma study of the resistor, the sizes
 that the array compiler accepts and the sweep cells that CI checks at each bound. The findings
@@ -38,17 +39,17 @@ then runs `signoff run` on every configuration in `signoff/`. The LEF views are 
 under `lef/`, and signoff fails when a committed view differs from the built one, so copy
 `build/lef/*.lef` to `lef/` after a change to a layout. `python -m garland.lef GDS CELL NETLIST
 OUT` writes one cell's view and refuses a layout whose pin shapes and labels do not agree.
-`gt_ota` is written as a hierarchical GDS, one cell for each tile. `make test` also builds
-every tile and the OTA and runs the guard ring check (`python -m garland.checks.rings GDS
+`gt_ota` and `gt_vga` are written as hierarchical GDS, one cell for each tile. `make test`
+also builds every tile and both blocks and runs the guard ring check (`python -m garland.checks.rings GDS
 CELL`) on them, and runs the OTA's operating point study, which needs ngspice and the kit under
 `PDK_ROOT`. `make gradient` prints the gradient study of the matched tiles, of
 the VGA's pairs and of its ladder and divider (`python -m garland.checks.ladder_gradient GDS CELL`). `python -m
 garland.studies.ota_point headroom --corner ss_cold` prints the saturation margin of every
 device of the OTA over a 1 V differential output, and `python -m garland.studies.bode` redraws
 the OTA's Bode plot. `python -m garland.checks.twins build/gds/gt_ota.gds gt_ota outp outn inp
-inn` compares the routed lengths of the OTA's twin nets, and `python -m
-garland.studies.floorplan build/gds/gt_ota.gds gt_ota doc/ota_floorplan.svg` redraws its
-floorplan. `python -m garland.studies.vga_point STUDY --corner CORNER` runs the VGA's headroom
+inn` compares the routed lengths of the OTA's twin nets (and of the VGA's, with its cell and
+nets), and `python -m garland.studies.floorplan build/gds/gt_ota.gds gt_ota
+doc/ota_floorplan.svg` redraws its floorplan (and the VGA's, as `doc/vga_floorplan.svg`). `python -m garland.studies.vga_point STUDY --corner CORNER` runs the VGA's headroom
 study (`headroom`), its checks by a second means (`gain`, `loop`, `steps`) and redraws its
 loop's Bode plot (`bode`).
 
