@@ -300,6 +300,186 @@ scatter about the hand values below (0.0238 against 0.0192 dB for the step of 4 
 short as well as netlisting it so, and was caught in the same run: ``step_12_18_corners`` read
 -0.27576 dB at every corner.
 
+Crossings
+~~~~~~~~~
+
+The specification's ranges allow 16 crossings of process (ss, ff), supply (2.97 V, 3.63 V),
+temperature (-40 C, 125 C) and passives (res and cap, both low or both high). Four of them are
+already corners: ``ss_cold``, ``ss_hot``, ``ff_cold`` and ``ff_hot``. The last of these is ff
+at 125 C and 2.97 V with the passives high, against the transistors. The other twelve are
+corners of ``signoff/vga_crossings.toml``, which includes ``signoff/vga.toml`` and is not run
+in CI. Every crossing could be expressed, because a project configuration may add a
+``[[corner]]`` with ``res`` and ``cap`` beside the included limits. The process stays at ss and
+ff here, and tt, sf and fs keep their 3.3 V and 27 C corners.
+
+The four benches were run once outside CI at all 16 crossings, on the extracted layout of
+commit ``daf7bca``, and the crossings study took the worst value of each binding row from the
+value table that the run left::
+
+    corners=ss_cold,ss_cold_3v63_low,ss_cold_2v97_high,ss_cold_3v63_high,ss_hot_2v97_low
+    corners=$corners,ss_hot_3v63_low,ss_hot,ss_hot_3v63_high,ff_cold_2v97_low,ff_cold
+    corners=$corners,ff_cold_2v97_high,ff_cold_3v63_high,ff_hot_2v97_low,ff_hot_3v63_low
+    corners=$corners,ff_hot,ff_hot_3v63_high
+    signoff sim signoff/vga_crossings.toml gain loop cmloop startup --corner $corners \
+        --samples 0 -j 2 --out build/crossings
+    python -m garland.studies.crossings signoff/vga.limits.toml build/crossings/spec/values.csv \
+        --corners $(echo $corners | tr , ' ')
+
+The Monte Carlo rows ``step_0_6``, ``step_6_12`` and ``step_12_18`` are left out by
+``--samples 0``, and their rows without mismatch stand in for them. A second run gave the same
+value table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 23 11 11 11 11 11 11 11
+
+   * - Crossing (process, temperature, supply, passives)
+     - ``step_0_6_corners`` (dB)
+     - ``step_6_12_corners`` (dB)
+     - ``step_12_18_corners`` (dB)
+     - ``gain_error`` (dB)
+     - ``loop_phase_margin`` (deg)
+     - ``cm_phase_margin`` (deg)
+     - ``startup`` (mV)
+   * - ss, -40 C, 2.97 V, low (``ss_cold``)
+     - -4.133e-07
+     - 3.087e-06
+     - 8.672e-08
+     - -0.1604
+     - 59.53
+     - 58.55
+     - 14.97
+   * - ss, -40 C, 3.63 V, low
+     - -6.133e-07
+     - 8.672e-08
+     - 8.672e-08
+     - -0.1428
+     - 58.82
+     - 53.49
+     - 6.033
+   * - ss, -40 C, 2.97 V, high
+     - -7.133e-07
+     - 8.672e-08
+     - 8.672e-08
+     - -0.1275
+     - 48.57
+     - 57.91
+     - 14.97
+   * - ss, -40 C, 3.63 V, high
+     - -6.133e-07
+     - 3.087e-06
+     - 8.672e-08
+     - -0.1108
+     - 47.73
+     - 53.13
+     - 6.033
+   * - ss, 125 C, 2.97 V, low
+     - 1.867e-07
+     - -1.913e-06
+     - 1.009e-05
+     - -0.223
+     - 68.67
+     - 66.58
+     - 19.54
+   * - ss, 125 C, 3.63 V, low
+     - 8.672e-08
+     - -1.913e-06
+     - 1.009e-05
+     - -0.2034
+     - 68.17
+     - 61.81
+     - 7.048
+   * - ss, 125 C, 2.97 V, high (``ss_hot``)
+     - 6.867e-07
+     - -1.913e-06
+     - 1.009e-05
+     - -0.1756
+     - 59.54
+     - 65.39
+     - 19.54
+   * - ss, 125 C, 3.63 V, high
+     - 1.867e-07
+     - 5.087e-06
+     - 8.672e-08
+     - -0.157
+     - 58.91
+     - 61.08
+     - 7.048
+   * - ff, -40 C, 2.97 V, low
+     - 2.867e-07
+     - 3.087e-06
+     - 8.672e-08
+     - -0.145
+     - 57.57
+     - 55.16
+     - 10.56
+   * - ff, -40 C, 3.63 V, low (``ff_cold``)
+     - -5.133e-07
+     - -3.913e-06
+     - 1.009e-05
+     - -0.1325
+     - 56.9
+     - 51.1
+     - 4.482
+   * - ff, -40 C, 2.97 V, high
+     - -5.133e-07
+     - 4.087e-06
+     - 8.672e-08
+     - -0.1148
+     - 46.55
+     - 54.8
+     - 10.56
+   * - ff, -40 C, 3.63 V, high
+     - -6.133e-07
+     - 5.087e-06
+     - 8.672e-08
+     - -0.1031
+     - 45.77
+     - 50.86
+     - 4.482
+   * - ff, 125 C, 2.97 V, low
+     - 8.867e-07
+     - 4.087e-06
+     - 8.672e-08
+     - -0.2036
+     - 66.97
+     - 62.52
+     - 13.08
+   * - ff, 125 C, 3.63 V, low
+     - 2.867e-07
+     - -3.913e-06
+     - 1.009e-05
+     - -0.1885
+     - 66.48
+     - 58.67
+     - 4.415
+   * - ff, 125 C, 2.97 V, high (``ff_hot``)
+     - 6.867e-07
+     - -9.133e-07
+     - 1.009e-05
+     - -0.1601
+     - 57.64
+     - 61.77
+     - 13.08
+   * - ff, 125 C, 3.63 V, high
+     - -1.133e-07
+     - -1.913e-06
+     - 1.009e-05
+     - -0.1458
+     - 57.03
+     - 58.14
+     - 4.415
+
+Every binding row holds at every crossing, so no corner was added and no row was listed in
+``signoff/pending``. The smallest margin is the loop's phase margin of 45.77 degrees at ff,
+-40 C and 3.63 V with the passives high, 0.77 degrees over its limit and well under its design
+target of 55 degrees. The high passives cost the loop about 11 degrees at -40 C and about
+9 degrees at 125 C, at either process and supply. Against ``ff_cold`` the loop gain at low
+frequency rises from 35.3 to 37.6 dB and the phase at crossover falls from -123.1 to
+-134.2 degrees. The largest gain error is
+-0.223 dB at ss, 125 C and 2.97 V with the passives low, which also meets the stretch row
+``gain_error_tight`` (0.25 dB). The bandwidth is 6.73 MHz there, the least of the run.
+
 Results on the schematic
 ------------------------
 
