@@ -69,7 +69,7 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 `.ci/run` installs what it uses, runs `make test`, builds every cell from source, runs `signoff
 run` whole on `signoff/tiles.toml` (with its two planted faults) and on `signoff/ota.toml`
 (with its two tail faults and its guard ring fault) and on `signoff/vga.toml` (on the
-schematic, with its ladder fault), prints the gradient study, compares the extracted OTA's GBW
+extracted layout, with its ladder fault and its guard ring fault), prints the gradient study, compares the extracted OTA's GBW
 at tt with gm over 2 pi C (`make extracted`, within 15 %), fails when any of them fails, and
 prints `signoff/pending`. It must end within 60 minutes on two cores. The `spec` check grew
 from run 2 to run 3 because the larger `gt_pair` extracts with 39665 wiring resistors in CI run
@@ -99,6 +99,8 @@ run 35.
 | CI run 41: clean clone of commit `5a08a7e`, empty `HOME`, 2026-12-25 | `taskset -c 2,3 .ci/run` | 9 min 2 s, with the VGA's drawn tiles among the 75 tiles, while another run shared the machine; 104 s in the tiles' `spec` check and 140 s in the VGA's |
 | CI run 42: clean clone of commit `5497871`, empty `HOME`, 2026-12-25 | `taskset -c 4,5 .ci/run` | failed after 1 min 36 s in `make test`: the ladder fault's patch no longer applied |
 | CI run 43: clean clone of commit `31e5679`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 9 min 0 s, of which 96 s in the tiles' `spec` check, 102 s in the OTA's `spec` check, 66 s in its three faults and 149 s in the VGA's `spec` check |
+| CI run 45: clean clone of commit `424f3cb`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 8 min 45 s |
+| CI run 46: clean clone of commit `7de6030`, empty `HOME`, 2026-12-26 | `taskset -c 2,3 .ci/run` | 10 min 44 s, while other runs shared the machine; 120 s in the tiles' `spec` check, 108 s in the OTA's `spec` check, 68 s in its three faults, 164 s in the VGA's `spec` check on its extracted layout and 24 s in its two faults |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
