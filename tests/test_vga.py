@@ -254,6 +254,44 @@ def test_a_margin_that_is_no_number_is_refused():
         vga_point.compare_margins(60.0, float("nan"))
 
 
+EXTRACTED = """* extracted
+.subckt gt_vga vdd vss inp inn outp outn vcm ibias sel0 sel1 sel2 sel3
+X1 net1 fbn vss sky130_fd_pr__res_high_po_0p35 l=125
+X2 fa fbn tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+X3 fb fbp tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+X4 net2 fbp vss sky130_fd_pr__res_high_po_0p35 l=125
+X5 fb fbp tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+X6 fa fbn tail2 vss sky130_fd_pr__nfet_g5v0d10v5 w=10 l=1
+Cw1 fbn fbp 3.8e-15
+.ends gt_vga
+"""
+
+
+def test_the_extracted_loop_is_broken_at_every_feedback_gate_and_nowhere_else():
+    print("breaking a small extracted netlist at its feedback gates")
+    lines = vga_point.break_extracted(EXTRACTED).splitlines()
+    assert [line.split()[2] for line in lines if "nfet" in line] == ["gn", "gp", "gp", "gn"]
+    assert "X1 net1 fbn vss sky130_fd_pr__res_high_po_0p35 l=125" in lines
+    assert "Cw1 fbn fbp 3.8e-15" in lines
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda text: text.replace("X6 fa fbn", "X6 fa vss"), "2 gates on fbp and 1 on fbn"),
+    (lambda text: text.replace(" fbp tail2", " vss tail2").replace(" fbn tail2", " vss tail2"), "0 gates on fbp"),
+    (lambda text: text.replace("X5 fb fbp tail2", "X5 fbp fbp tail2"), "X5 has a channel or body on a divider tap"),
+])
+def test_an_extracted_netlist_without_a_clean_feedback_pair_is_refused(change, words):
+    print(f"breaking an extracted netlist that should be refused ({words})")
+    with pytest.raises(ValueError, match=words):
+        vga_point.break_extracted(change(EXTRACTED))
+
+
+def test_a_missing_extracted_netlist_is_refused(tmp_path):
+    print("breaking an extracted netlist that is not there")
+    with pytest.raises(SystemExit, match="no netlist at"):
+        vga_point.broken_extracted(tmp_path / "absent.spice")
+
+
 def test_the_ladder_sweep_reaches_every_bound_of_its_envelope():
     from garland.array import LADDER_ENVELOPE
     from garland.cells import sweep

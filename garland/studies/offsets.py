@@ -7,7 +7,7 @@ import statistics
 import sys
 from pathlib import Path
 
-FIGURE = re.compile(r"^offset_mv = (\S+)$")
+OFFSET = "offset_mv"
 FOLDER = re.compile(r"^(?P<corner>[a-z_]+?)(?:_sample_(?P<sample>\d+))?$")
 
 WIDTH, HEIGHT, MARGIN = 640, 360, 50
@@ -18,41 +18,58 @@ class StudyError(Exception):
     """A reason that the study could not be made."""
 
 
-def read_offset(log):
-    """The offset that one run of the dc bench printed, in mV."""
+def read_figures(log, names):
+    """Each named figure that one run printed, once each."""
     if not log.is_file():
         raise StudyError(f"no run log at {log}")
-    found = [FIGURE.match(line.strip()) for line in log.read_text().splitlines()]
-    found = [match.group(1) for match in found if match]
-    if len(found) != 1:
-        raise StudyError(f"{log} prints offset_mv {len(found)} times, not once")
-    try:
-        value = float(found[0])
-    except ValueError:
-        raise StudyError(f"{log} prints offset_mv = {found[0]!r}, which is not a number") from None
-    if not math.isfinite(value):
-        raise StudyError(f"{log} prints offset_mv = {found[0]}")
-    return value
+    lines = [line.strip() for line in log.read_text().splitlines()]
+    values = {}
+    for name in names:
+        pattern = re.compile(rf"^{re.escape(name)} = (\S+)$")
+        found = [match.group(1) for match in map(pattern.match, lines) if match]
+        if len(found) != 1:
+            raise StudyError(f"{log} prints {name} {len(found)} times, not once")
+        try:
+            value = float(found[0])
+        except ValueError:
+            raise StudyError(f"{log} prints {name} = {found[0]!r}, which is not a number") from None
+        if not math.isfinite(value):
+            raise StudyError(f"{log} prints {name} = {found[0]}")
+        values[name] = value
+    return values
 
 
-def read_runs(folder):
-    """The nominal offset of each corner and the Monte Carlo offsets of each corner that has samples."""
+def read_offset(log):
+    """The offset that one run of the dc bench printed, in mV."""
+    return read_figures(log, [OFFSET])[OFFSET]
+
+
+def read_folder(folder, names, bench="dc"):
+    """The named figures of each corner's run without mismatch, and of each Monte Carlo run by
+    corner and sample number."""
     folder = Path(folder)
     if not folder.is_dir():
-        raise StudyError(f"no dc bench folder at {folder}")
+        raise StudyError(f"no {bench} bench folder at {folder}")
     nominal, samples = {}, {}
     for run in sorted(folder.iterdir(), key=lambda path: path.name):
         match = FOLDER.match(run.name)
         if not run.is_dir() or not match:
             continue
-        value = read_offset(run / "run.log")
+        values = read_figures(run / "run.log", names)
         if match.group("sample"):
-            samples.setdefault(match.group("corner"), {})[int(match.group("sample"))] = value
+            samples.setdefault(match.group("corner"), {})[int(match.group("sample"))] = values
         else:
-            nominal[match.group("corner")] = value
+            nominal[match.group("corner")] = values
     if not nominal:
         raise StudyError(f"{folder} holds no run without mismatch")
-    return nominal, {corner: [values[key] for key in sorted(values)] for corner, values in samples.items()}
+    return nominal, samples
+
+
+def read_runs(folder, name=OFFSET, bench="dc"):
+    """The nominal figure of each corner and the Monte Carlo figures of each corner that has samples."""
+    nominal, samples = read_folder(folder, [name], bench)
+    return ({corner: values[name] for corner, values in nominal.items()},
+            {corner: [runs[key][name] for key in sorted(runs)] for corner, runs in samples.items()})
 
 
 def worst(values):
@@ -70,16 +87,35 @@ def spread(values):
     return mean, sigma, mean - 3 * sigma, mean + 3 * sigma
 
 
+def counts(values, width):
+    """Counts of the values by bin index, each bin centred on a whole multiple of the width."""
+    found = {}
+    for value in values:
+        index = math.floor(value / width + 0.5)
+        found[index] = found.get(index, 0) + 1
+    return found
+
+
 def histogram(values, width=BIN_MV):
     """Counts of the values in bins of the given width, centred on whole multiples of it."""
     if not values:
         raise StudyError("no sample to count")
-    counts = {}
-    for value in values:
-        index = math.floor(value / width + 0.5)
-        counts[index] = counts.get(index, 0) + 1
-    low, high = min(counts), max(counts)
-    return [(index * width, counts.get(index, 0)) for index in range(low, high + 1)]
+    found = counts(values, width)
+    low, high = min(found), max(found)
+    return [(index * width, found.get(index, 0)) for index in range(low, high + 1)]
+
+
+def bars(bins, bottom, tallest, most, digits=1):
+    """SVG bars of one histogram standing on the given baseline, every second bin labelled."""
+    step = (WIDTH - 2 * MARGIN) / len(bins)
+    lines = []
+    for index, (centre, count) in enumerate(bins):
+        tall = tallest * count / most
+        x = MARGIN + index * step
+        lines.append(f'<rect x="{x:.1f}" y="{bottom - tall:.1f}" width="{step - 1:.1f}" height="{tall:.1f}" fill="#5b7fb3"/>')
+        if index % 2 == 0:
+            lines.append(f'<text x="{x + step / 2:.1f}" y="{bottom + 14}" text-anchor="middle">{centre:.{digits}f}</text>')
+    return lines
 
 
 def svg(samples):
@@ -87,16 +123,10 @@ def svg(samples):
     values = [value for corner in sorted(samples) for value in samples[corner]]
     bins = histogram(values)
     most = max(count for _, count in bins)
-    step = (WIDTH - 2 * MARGIN) / len(bins)
     lines = ["<!-- generated by garland.studies.offsets from the dc bench runs of gt_ota; do not edit -->",
              f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{HEIGHT}" font-family="sans-serif" font-size="11">',
              f'<rect width="{WIDTH}" height="{HEIGHT}" fill="white"/>']
-    for index, (centre, count) in enumerate(bins):
-        tall = (HEIGHT - 2 * MARGIN) * count / most
-        x = MARGIN + index * step
-        lines.append(f'<rect x="{x:.1f}" y="{HEIGHT - MARGIN - tall:.1f}" width="{step - 1:.1f}" height="{tall:.1f}" fill="#5b7fb3"/>')
-        if index % 2 == 0:
-            lines.append(f'<text x="{x + step / 2:.1f}" y="{HEIGHT - MARGIN + 14}" text-anchor="middle">{centre:.1f}</text>')
+    lines += bars(bins, HEIGHT - MARGIN, HEIGHT - 2 * MARGIN, most)
     lines.append(f'<text x="{WIDTH / 2}" y="{HEIGHT - 10}" text-anchor="middle">input offset, mV ({len(values)} samples, '
                  f'{", ".join(sorted(samples))})</text>')
     lines.append(f'<text x="{MARGIN}" y="{MARGIN - 10}">most in a bin: {most}</text>')

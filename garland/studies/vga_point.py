@@ -172,6 +172,39 @@ def broken_netlist():
     return netlist.resolve()
 
 
+def break_extracted(text):
+    """An extracted gt_vga with every feedback gate moved from the divider's taps onto gp and gn."""
+    lines, moved = [], {"fbp": 0, "fbn": 0}
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "XxMm" and "fet" in words[5]:
+            drain, gate, source, bulk = words[1:5]
+            if {drain, source, bulk} & moved.keys():
+                raise ValueError(f"{words[0]} has a channel or body on a divider tap, so the taps do not feed gates alone")
+            if gate in moved:
+                moved[gate] += 1
+                words[2] = {"fbp": "gp", "fbn": "gn"}[gate]
+                line = " ".join(words)
+        lines.append(line)
+    if not moved["fbp"] or moved["fbp"] != moved["fbn"]:
+        raise ValueError(f"the netlist has {moved['fbp']} gates on fbp and {moved['fbn']} on fbn, not a feedback pair")
+    return "\n".join(lines) + "\n"
+
+
+def broken_extracted(netlist):
+    """The extracted netlist broken at the feedback gates, written beside the study's runs."""
+    source = Path(netlist)
+    if not source.is_file():
+        raise SystemExit(f"vga_point: no netlist at {source}")
+    broken = RUN / "gt_vga_extracted_broken.spice"
+    broken.parent.mkdir(parents=True, exist_ok=True)
+    try:
+        broken.write_text(break_extracted(source.read_text()))
+    except ValueError as error:
+        raise SystemExit(f"vga_point: {source}: {error}") from None
+    return broken.resolve()
+
+
 def middlebrook_deck(kit, corner, netlist, table=False):
     """The loop by Middlebrook's double injection at the break between the taps and the feedback gates.
 
@@ -199,12 +232,13 @@ def middlebrook_deck(kit, corner, netlist, table=False):
     return "\n".join(lines) + "\n"
 
 
-def loop_check(corner_name):
+def loop_check(corner_name, extracted=None):
     """The loop bench's phase margin against Middlebrook's double injection at the feedback gates."""
     corner = corners(LIMITS)[corner_name]
     kit = kit_path()
-    bench = parse(run(bench_deck(kit, corner, write_netlist(), LOOP_BENCH), f"vga_loop_{corner_name}"), ["pm_deg"])
-    second = parse(run(middlebrook_deck(kit, corner, broken_netlist()), f"vga_middlebrook_{corner_name}"), ["pm_deg"])
+    netlist, broken = (Path(extracted).resolve(), broken_extracted(extracted)) if extracted else (write_netlist(), broken_netlist())
+    bench = parse(run(bench_deck(kit, corner, netlist, LOOP_BENCH), f"vga_loop_{corner_name}"), ["pm_deg"])
+    second = parse(run(middlebrook_deck(kit, corner, broken), f"vga_middlebrook_{corner_name}"), ["pm_deg"])
     agrees, difference = compare_margins(bench["pm_deg"][0], second["pm_deg"][0])
     print(f"corner {corner_name}: loop bench {bench['pm_deg'][0]:.2f} deg, Middlebrook's double injection "
           f"{second['pm_deg'][0]:.2f} deg, difference {difference:+.2f} deg, "
@@ -235,15 +269,16 @@ def gain_check(corner_name):
     return rows, agrees
 
 
-def loop_bode(corner_name, out):
+def loop_bode(corner_name, out, extracted=None):
     """Draw the loop gain by Middlebrook's double injection with sel3 high."""
     corner = corners(LIMITS)[corner_name]
     tag = f"vga_bode_{corner_name}"
-    run(middlebrook_deck(kit_path(), corner, broken_netlist(), table=True), tag)
+    run(middlebrook_deck(kit_path(), corner, broken_extracted(extracted) if extracted else broken_netlist(), table=True), tag)
     rows = bode.parse_table((ota_point.RUN / tag / "bode.txt").read_text())
     frequency, margin = bode.unity(rows)
-    title = f"gt_vga loop gain, schematic at {corner_name} ({corner['vdd']} V, {corner['temp']} C), sel3 high"
-    command = f"python -m garland.studies.vga_point bode --corner {corner_name} on the schematic"
+    view = "extracted" if extracted else "schematic"
+    title = f"gt_vga loop gain, {view} at {corner_name} ({corner['vdd']} V, {corner['temp']} C), sel3 high"
+    command = f"python -m garland.studies.vga_point bode --corner {corner_name}" + (f" --extracted {extracted}" if extracted else " on the schematic")
     Path(out).write_text(bode.svg(rows, title, frequency, margin, command))
     print(f"{corner_name}: loop gain {rows[0][1]:.1f} dB at {rows[0][0]:g} Hz, unity at {frequency / 1e6:.2f} MHz, "
           f"phase margin {margin:.1f} deg; wrote {out}")
@@ -259,11 +294,14 @@ def steps():
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Operating point and second checks of gt_vga on the schematic.")
+    parser = argparse.ArgumentParser(description="Operating point and second checks of gt_vga.")
     parser.add_argument("study", choices=["headroom", "gain", "loop", "bode", "steps"])
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--out", default="doc/vga_loop_bode.svg")
+    parser.add_argument("--extracted", help="run the loop and bode studies on this extracted netlist of gt_vga")
     args = parser.parse_args()
+    if args.extracted and args.study not in ("loop", "bode"):
+        raise SystemExit(f"vga_point: the {args.study} study runs on the schematic alone")
     if args.study != "steps" and args.corner not in corners(LIMITS):
         raise SystemExit(f"vga_point: no corner {args.corner!r} in {LIMITS}")
     if args.study == "headroom":
@@ -272,10 +310,10 @@ def main():
         if not gain_check(args.corner)[1]:
             raise SystemExit(1)
     elif args.study == "loop":
-        if not loop_check(args.corner)[2]:
+        if not loop_check(args.corner, args.extracted)[2]:
             raise SystemExit(1)
     elif args.study == "bode":
-        loop_bode(args.corner, args.out)
+        loop_bode(args.corner, args.out, args.extracted)
     else:
         steps()
 

@@ -1,0 +1,164 @@
+"""Step errors of gt_vga over the Monte Carlo samples"""
+
+import argparse
+import json
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+from garland.studies.offsets import HEIGHT, MARGIN, WIDTH, StudyError, bars, counts, read_folder, spread
+
+LIMITS = Path("signoff/vga.limits.toml")
+BENCH = "gain"
+BIN_DB = 0.002
+TOLERANCE = 1e-6
+PANEL = 90
+
+
+def step_rows(path=LIMITS):
+    """The rows that judge a gain bench figure by its 3-sigma over Monte Carlo samples."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"no limits file at {path}")
+    try:
+        entries = tomllib.loads(path.read_text()).get("spec", [])
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"cannot read {path}: {error}") from None
+    rows = []
+    for entry in entries:
+        if entry.get("statistic") != "3sigma" or not str(entry.get("figure", "")).startswith(f"{BENCH}."):
+            continue
+        if not entry.get("corners") or int(entry.get("samples", 0)) < 2:
+            raise StudyError(f"row {entry.get('name')} of {path} names no corners or fewer than 2 samples")
+        rows.append({"name": entry["name"], "figure": entry["figure"].removeprefix(f"{BENCH}."),
+                     "corners": list(entry["corners"]), "samples": int(entry["samples"]),
+                     "min": entry.get("min"), "max": entry.get("max")})
+    if not rows:
+        raise StudyError(f"{path} holds no 3sigma row of the {BENCH} bench")
+    return rows
+
+
+def read_steps(folder, rows):
+    """Each row's figure at each of its corners, in sample order, refusing a missing or extra sample."""
+    _, samples = read_folder(folder, sorted({row["figure"] for row in rows}), BENCH)
+    found = {}
+    for row in rows:
+        for corner in row["corners"]:
+            runs = samples.get(corner, {})
+            numbers = sorted(runs)
+            if len(numbers) != row["samples"] or numbers[-1] - numbers[0] != len(numbers) - 1:
+                raise StudyError(f"{folder} holds samples {numbers} at {corner}, "
+                                 f"not {row['samples']} numbered in a row as {row['name']} asks")
+            found.setdefault(row["name"], {})[corner] = [runs[number][row["figure"]] for number in numbers]
+    return found
+
+
+def margin(value, low, high):
+    """How far the value lies inside the limits; negative outside."""
+    return min([value - bar for bar in [low] if bar is not None] + [bar - value for bar in [high] if bar is not None],
+               default=0.0)
+
+
+def tightest(bounds, low, high):
+    """The key whose value lies closest to the limits; the first such key on a tie."""
+    if not bounds:
+        raise StudyError("no value to take the worst of")
+    return min(bounds, key=lambda key: margin(bounds[key], low, high))
+
+
+def row_spread(row, values):
+    """Mean, sigma and 3-sigma bounds at each corner, and the bound closest to the row's limits."""
+    corners = {corner: spread(values[corner]) for corner in row["corners"]}
+    bounds = {}
+    for corner, (_, _, low, high) in corners.items():
+        bounds[(corner, "low")], bounds[(corner, "high")] = low, high
+    key = tightest(bounds, row["min"], row["max"])
+    return corners, key, bounds[key]
+
+
+def signoff_figures(report, names):
+    """The named spec figures of a signoff report."""
+    report = Path(report)
+    if not report.is_file():
+        raise StudyError(f"no signoff report at {report}")
+    try:
+        figures = json.loads(report.read_text())["figures"]
+    except (json.JSONDecodeError, KeyError, TypeError):
+        raise StudyError(f"{report} is not a signoff report with figures") from None
+    found = {}
+    for name in names:
+        value = figures.get(f"spec.{name}")
+        if not isinstance(value, (int, float)) or isinstance(value, bool) or not math.isfinite(value):
+            raise StudyError(f"{report} gives no number for spec.{name}")
+        found[name] = float(value)
+    return found
+
+
+def agree(ours, theirs, tolerance=TOLERANCE):
+    """Whether two figures agree to the relative tolerance, and their relative difference."""
+    scale = max(abs(ours), abs(theirs))
+    difference = abs(ours - theirs) / scale if scale else 0.0
+    return difference <= tolerance, difference
+
+
+def svg(rows, found):
+    """One histogram of each row's samples, every corner together, on a shared axis."""
+    pooled = {row["name"]: [value for corner in row["corners"] for value in found[row["name"]][corner]] for row in rows}
+    binned = {name: counts(values, BIN_DB) for name, values in pooled.items()}
+    if not any(binned.values()):
+        raise StudyError("no sample to count")
+    filled = [slots for slots in binned.values() if slots]
+    low, high = min(map(min, filled)), max(map(max, filled))
+    most = max(max(slots.values()) for slots in filled)
+    height = MARGIN + len(rows) * PANEL + MARGIN
+    lines = [f"<!-- generated by garland.studies.vga_steps from the {BENCH} bench runs of gt_vga; do not edit -->",
+             f'<svg xmlns="http://www.w3.org/2000/svg" width="{WIDTH}" height="{height}" font-family="sans-serif" font-size="11">',
+             f'<rect width="{WIDTH}" height="{height}" fill="white"/>']
+    for index, row in enumerate(rows):
+        bottom = MARGIN + (index + 1) * PANEL - 20
+        bins = [(slot * BIN_DB, binned[row["name"]].get(slot, 0)) for slot in range(low, high + 1)]
+        lines += bars(bins, bottom, PANEL - 35, most, digits=3)
+        lines.append(f'<text x="{MARGIN}" y="{bottom - PANEL + 30}">{row["name"]} ({row["figure"]}), '
+                     f'{len(pooled[row["name"]])} samples, {", ".join(row["corners"])}</text>')
+    lines.append(f'<text x="{WIDTH / 2}" y="{height - 10}" text-anchor="middle">step error, dB, bins of {BIN_DB:g} dB; '
+                 f"most in a bin: {most}</text>")
+    lines.append("</svg>")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Step errors of gt_vga from the runs of its gain bench")
+    parser.add_argument("folder", help="the gain bench's folder of a signoff run, build/signoff/vga/spec/gain")
+    parser.add_argument("--limits", default=str(LIMITS))
+    parser.add_argument("--report", help="compare the worst 3-sigma bound of each row with this signoff report.json")
+    parser.add_argument("--svg", help="write the histogram of the step errors here")
+    args = parser.parse_args(argv)
+    try:
+        rows = step_rows(args.limits)
+        found = read_steps(args.folder, rows)
+        theirs = signoff_figures(args.report, [row["name"] for row in rows]) if args.report else {}
+        failed = False
+        for row in rows:
+            corners, (corner, side), worst = row_spread(row, found[row["name"]])
+            print(f"{row['name']} ({row['figure']}):")
+            for name, (mean, sigma, low, high) in corners.items():
+                print(f"  {name:8s} {len(found[row['name']][name])} samples, mean {mean:+.5f} dB, sigma {sigma:.5f} dB, "
+                      f"3 sigma about the mean {low:+.5f} to {high:+.5f} dB")
+            print(f"  worst: {worst:+.8f} dB, the {side} bound at {corner}")
+            if row["name"] in theirs:
+                agrees, difference = agree(worst, theirs[row["name"]])
+                failed |= not agrees
+                print(f"  signoff: {theirs[row['name']]:+.8f} dB, relative difference {difference:.1e}, "
+                      f"{'within' if agrees else 'outside'} {TOLERANCE:g}")
+        if args.svg:
+            Path(args.svg).write_text(svg(rows, found))
+            print(f"wrote {args.svg}")
+    except StudyError as error:
+        print(f"step study: {error}", file=sys.stderr)
+        return 2
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
