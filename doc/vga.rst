@@ -300,6 +300,76 @@ scatter about the hand values below (0.0238 against 0.0192 dB for the step of 4 
 short as well as netlisting it so, and was caught in the same run: ``step_12_18_corners`` read
 -0.27576 dB at every corner.
 
+Checks after extraction
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The figures below come from ``signoff run signoff/vga.toml -j 2`` on commit ``7de6030``, run
+after ``python -m garland.build build gt_vga``. That run gave the step, loop and common-mode
+figures of CI run 46 in the table above. The studies were run on its folders with commit
+``6d0909d``.
+
+The step rows are recomputed from the run logs with::
+
+    python -m garland.studies.vga_steps build/signoff/vga/spec/gain --report build/signoff/vga/report.json --svg doc/vga_steps.svg
+
+The study reads ``step1_err_db``, ``step2_err_db`` and ``step3_err_db`` from the ``gain`` run
+of every sample at tt, ss_hot and ff_cold. As signoff does, it takes the mean and the sample
+sigma (with n - 1) of each corner's 30 values, and reports the 3-sigma bound about the mean
+that lies nearest a limit. It fails when a run log, a figure or a sample folder is missing or
+garbled, and when its worst bound differs from the figure in ``report.json`` by more than
+1e-6 relative. All three rows agreed with signoff's figures exactly, with a relative
+difference of 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 22 24 20 18
+
+   * - Row
+     - Mean at the three corners
+     - Sigma at tt, ss_hot, ff_cold
+     - Worst 3-sigma bound
+     - Signoff's figure
+   * - ``step_0_6``
+     - -0.00078 to -0.00081 dB
+     - 0.00759, 0.00751, 0.00766 dB
+     - -0.02377983 dB (ff_cold)
+     - -0.02377983 dB
+   * - ``step_6_12``
+     - -0.00027 dB
+     - 0.00392, 0.00389, 0.00396 dB
+     - -0.01213107 dB (ff_cold)
+     - -0.01213107 dB
+   * - ``step_12_18``
+     - +0.00016 dB
+     - 0.00366, 0.00362, 0.00369 dB
+     - +0.01124397 dB (ff_cold)
+     - +0.01124397 dB
+
+The histogram holds the 90 samples of each step, the three corners together, in bins of
+0.002 dB. Note that signoff draws the same 30 seeds at every corner, and a sample's step
+error moves by at most 0.0006 dB from tt to ss_hot or ff_cold, under a third of a bin, so the
+histogram is close to three copies of 30 draws.
+
+.. image:: vga_steps.svg
+
+The loop's phase margin on the extracted netlist is checked by Middlebrook's double injection,
+as on the schematic::
+
+    python -m garland.studies.vga_point bode --corner ff_cold --extracted build/signoff/vga/netlists/gt_vga.spice --out doc/vga_loop_bode_extracted.svg
+
+With ``--extracted`` the study moves the gates of the feedback pair's eight fingers in the
+extracted netlist from ``fbp`` and ``fbn`` onto nets of their own, and injects at that break
+with ``sel3`` high. It refuses a netlist whose taps do not feed gates alone, or that has no
+gate or unequal counts of gates on the two taps. The plot reads a phase margin of 57.3 degrees
+at 5.49 MHz, against 60.6 degrees at 5.9 MHz on the schematic. The ``loop`` bench of the same
+signoff run gave 57.05 degrees with ``sel3`` high at ff_cold, and 56.90 degrees with ``sel0``
+high, the row's figure. The two methods agree within 0.4 degrees, well inside the 3 degrees
+of the study's check. ``python -m garland.studies.vga_point loop --corner ff_cold --extracted
+build/signoff/vga/netlists/gt_vga.spice`` makes that check and gave 56.90 against 57.27
+degrees.
+
+.. image:: vga_loop_bode_extracted.svg
+
 Results on the schematic
 ------------------------
 

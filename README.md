@@ -51,7 +51,9 @@ inn` compares the routed lengths of the OTA's twin nets (and of the VGA's, with 
 nets), and `python -m garland.studies.floorplan build/gds/gt_ota.gds gt_ota
 doc/ota_floorplan.svg` redraws its floorplan (and the VGA's, as `doc/vga_floorplan.svg`). `python -m garland.studies.vga_point STUDY --corner CORNER` runs the VGA's headroom
 study (`headroom`), its checks by a second means (`gain`, `loop`, `steps`) and redraws its
-loop's Bode plot (`bode`).
+loop's Bode plot (`bode`), and `loop` and `bode` take `--extracted NETLIST`. `python -m
+garland.studies.vga_steps build/signoff/vga/spec/gain --report build/signoff/vga/report.json`
+recomputes the VGA's 3-sigma step errors from a signoff run and compares them with its report.
 
 ## Tools
 
