@@ -722,3 +722,26 @@ range by name:
 
 Only the default sizes are laid out and signed off in CI. The layout of another sizing must
 pass DRC and LVS in its own configuration before use.
+
+Using the block with gt_ota
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The VGA's outputs can drive ``gt_ota``'s inputs directly, for example ahead of a filter built
+around the OTA. The VGA holds its outputs at ``vcm``, within the input common modes of 1.2 to
+2.0 V at which the OTA is signed off, and the OTA's input pair loads them with gates alone. Give
+each block its own 10 uA reference and let both share ``vcm``:
+
+.. code-block:: spice
+
+   .include build/netlist/gt_vga.spice
+   .include build/netlist/gt_ota.spice
+   xvga vdd 0 inp inn vp vn vcm ibias_vga sel0 sel1 sel2 sel3 gt_vga
+   xota vdd 0 vp vn outp outn vcm ibias_ota gt_ota
+   iref_vga vdd ibias_vga 10u
+   iref_ota vdd ibias_ota 10u
+
+``python -m garland.studies.vga_chain --corner CORNER`` runs the VGA on its schematic with 2 pF
+on each output, alone and with the OTA's schematic on its outputs, and compares the gains at
+1 kHz. It fails when the OTA moves a gain by more than 0.01 dB. On the commit that adds it, at
+tt, ss_hot, ss_cold and ff_cold, the OTA moved every gain by 0.3 to 0.9 mdB, and the VGA's output
+common mode was 1.659, 1.505, 1.500 and 1.820 V.
