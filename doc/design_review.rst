@@ -26,17 +26,18 @@ Findings of the first review
      - Two small identical input pairs and a divider of narrow units, for about 31 dB of
        loop gain. The divider was first planned at 2.4 MOhm a side; cases S2 and F4 bring it
        to about 1 MOhm a side.
-     - ``vga`` rows ``gain_error`` and ``loop_phase_margin`` at every corner, met on the
-       schematic in CI run 38 (-0.176 dB and 60.6 degrees at worst, the 18 dB setting at
-       17.89 to 17.93 dB). Open after extraction as ``vga:spec:gain_error`` and
-       ``vga:spec:loop_phase_margin``.
+     - ``vga`` rows ``gain_error`` and ``loop_phase_margin`` at every corner, met after
+       extraction in CI run 46 (-0.176 dB and 56.9 degrees at worst), as on the schematic in CI
+       run 38 (-0.176 dB and 60.6 degrees, the 18 dB setting at 17.89 to 17.93 dB). At the
+       crossings of the VGA datasheet the loop keeps 45.8 degrees at worst (ff, -40 C, 3.63 V,
+       passives high).
    * - R2
      - In the VGA's amplifier the second pair takes all of each fold node's current, so the
        cascode branch starves.
      - medium
      - The VGA amplifier has its own current budget. The plan first gave sources of about
        60 uA; the circuit has 120 uA a side, of which the two pairs take 80 uA.
-     - The row ``gain_error``, met on the schematic in CI run 38, and the headroom print of
+     - The row ``gain_error``, met after extraction in CI run 46, and the headroom print of
        ``python -m garland.studies.vga_point headroom``, which keeps every group in saturation
        at ss_cold, ff_hot and ss_hot with about 1 V of differential output. The cascode branch
        carries 40 uA a side (see U2).
@@ -108,9 +109,8 @@ Cases of the second review
 --------------------------
 
 These cases and the kit-model run of case S2 are those of the section Second review cases of
-the Design review of the architecture. The VGA's circuit and benches are built, and its rows
-are met on the schematic, but its layout is not drawn, so S1 and S2 stay open in
-``signoff/pending`` until their rows pass after extraction.
+the Design review of the architecture. The VGA is laid out, and its rows are met after
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -129,9 +129,9 @@ are met on the schematic, but its layout is not drawn, so S1 and S2 stay open in
      - The VGA has its own rows ``cm_phase_margin`` (45 degrees) and ``startup`` (50 mV) at
        every corner, judged by decks of its own (see F3).
      - ``vga`` rows ``cm_phase_margin`` and ``startup``, judged by ``benches/vga/cmloop.sp`` and
-       ``benches/vga/startup.sp``: met on the schematic in CI run 38 with 55.4 degrees
-       (ff_cold) and 19.6 mV (ss_hot) at worst. Open after extraction as
-       ``vga:spec:cm_phase_margin`` and ``vga:spec:startup``.
+       ``benches/vga/startup.sp``: met after extraction in CI run 46 with 51.1 degrees
+       (ff_cold) and 19.5 mV (ss_hot) at worst, against 55.4 degrees and 19.6 mV on the
+       schematic in CI run 38.
    * - S2
      - The feedback divider carries its own capacitance to substrate, which takes loop phase.
        Held only in part. The case estimated 85 degrees of lag at 2 MHz for 2.4 MOhm a side. A
@@ -140,10 +140,9 @@ are met on the schematic, but its layout is not drawn, so S1 and S2 stay open in
      - medium
      - The divider is about 1 MOhm a side, where it adds 4 to 8 degrees of lag at 2 MHz over
        the corners. The crossover follows from F4.
-     - ``vga`` row ``loop_phase_margin``, met on the schematic in CI run 38 with 60.6 degrees
-       (ff_cold) at worst, with the divider's 125.5 kOhm units. The divider's capacitance to
-       substrate counts only on the extracted netlist, so the row stays open as
-       ``vga:spec:loop_phase_margin`` until the layout is drawn.
+     - ``vga`` row ``loop_phase_margin``, met after extraction in CI run 46 with 56.9 degrees
+       (ff_cold) at worst, where the divider's capacitance to substrate counts, against 60.6
+       degrees on the schematic in CI run 38. The loop bench runs on the extracted netlist.
    * - S3
      - The OTA's port table allows 1.2 to 2.0 V of input common mode, but its benches set
        one common mode. At 1.2 V and ss, -40 C the tail may leave saturation unseen.
@@ -201,8 +200,8 @@ runs that cover them.
      - medium
      - The VGA has its own decks. They drive ``sel0`` or ``sel3`` high, feed the inputs at
        ``vcm`` through the ladder, measure from the ports and report the worst of the two.
-     - ``benches/vga/cmloop.sp`` and ``benches/vga/startup.sp``, run whole in CI run 38 on the
-       schematic (see S1).
+     - ``benches/vga/cmloop.sp`` and ``benches/vga/startup.sp``, run whole in CI run 46 on the
+       extracted layout (see S1).
    * - F4
      - A single-pole loop has T0 = 2 pi f_c R_L C_L, so a 2 MHz crossover with 1 MOhm and
        2 pF allows about 28 dB of loop gain, short of the 31 dB that the stretch row
@@ -211,11 +210,12 @@ runs that cover them.
      - The crossover is set by ``loop_phase_margin`` rather than a fixed frequency. The
        pairs' gm is doubled, which gives about 4 MHz at ff_cold (77 degrees) and about 31 dB
        at ss_hot.
-     - ``vga`` rows ``gain_error``, ``loop_phase_margin`` and ``gain_error_tight``, met on the
-       schematic in CI run 38: -0.176 dB (ss_hot), 60.6 degrees (ff_cold) with crossovers of
-       3.7 to 5.9 MHz, and the stretch row met. The loop's margin agrees with Middlebrook's
-       double injection within 0.1 degrees at every corner (``garland.studies.vga_point``).
-       Open after extraction as ``vga:spec:gain_error`` and ``vga:spec:loop_phase_margin``.
+     - ``vga`` rows ``gain_error``, ``loop_phase_margin`` and ``gain_error_tight``, met after
+       extraction in CI run 46: -0.176 dB (ss_hot), 56.9 degrees (ff_cold), and the stretch row
+       met. On the schematic in CI run 38 the crossovers were 3.7 to 5.9 MHz. The loop's margin
+       agrees with Middlebrook's double injection within 0.1 degrees at every corner on the
+       schematic, and within 0.4 degrees at ff_cold on the extracted netlist
+       (``garland.studies.vga_point``).
    * - F5
      - Left-edge assignment of a mirrored channel gives twin nets different tracks, so their
        lengths differ by a track pitch. It also ignores vertical constraints, so two met3
@@ -322,7 +322,8 @@ the behavioural view and come with it.
        unit, and sizes the sinks and cascodes for what the pairs leave: 40 uA a side of 120 uA.
        The sinks are 0.8 um long to keep the pole at their gates high.
      - ``vga`` rows ``cm_phase_margin`` and ``gain_error`` at every corner, met on the
-       schematic in CI run 38 (55.4 degrees, -0.176 dB). ``tests/test_vga.py`` refuses a source
+       schematic in CI run 38 (55.4 degrees, -0.176 dB) and after extraction in CI run 46
+       (51.1 degrees, -0.176 dB). ``tests/test_vga.py`` refuses a source
        current that leaves the sinks less than four fingers, and checks ``gt_ota`` and its
        tiles file by file against a recorded build.
    * - U3
@@ -331,7 +332,8 @@ the behavioural view and come with it.
      - medium
      - The gm comes from current: four 10 by 1 um fingers a side at 40 uA a side.
      - ``vga`` rows ``loop_phase_margin``, ``gain_error`` and the stretch row
-       ``gain_error_tight``, met on the schematic in CI run 38, with the loop of about 35 dB
+       ``gain_error_tight``, met on the schematic in CI run 38 and after extraction in CI run
+       46, with the loop of about 35 dB
        named in the VGA datasheet.
    * - U4
      - The rails run on met3 along the top and bottom edges, so ports labelled on met3 there
