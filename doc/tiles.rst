@@ -812,9 +812,9 @@ half in the lower lane, and every tap runs over its own unit in the upper lane. 
 drain port is a met2 pin over its whole segment, and each select pin a met2 pin over its whole
 gate track. The tile is its own mirror image about its centre in every drawn layer but the ring's
 ``vss`` pin, so the block's router can reach each tap pair, and ``xp`` with ``xn``, by
-mirror-image drops of equal length (``tests/test_segments.py``). At an odd finger count
-(``switch_nf`` of the VGA's sizes) the pins still mirror, but each unit's drain strip lies at
-its right end on both sides of the centre.
+mirror-image drops of equal length (``tests/test_segments.py``). At an odd finger count the
+pins still mirror, but each unit's drain strip lies at its right end on both sides of the
+centre, so the VGA refuses an odd ``switch_nf``.
 
 The tiles ``gt_vga_sources``, ``gt_vga_pcascodes``, ``gt_vga_sinks``, ``gt_vga_ncascodes``,
 ``gt_vga_sense``, ``gt_vga_diode``, ``gt_vga_degen``, ``gt_vga_pbias`` and ``gt_vga_nbias``

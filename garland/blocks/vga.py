@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field, fields
 
-from garland.array import PAIR_ENVELOPE, RES_ENVELOPE
+from garland.array import LADDER_ENVELOPE, PAIR_ENVELOPE, RES_ENVELOPE
 from garland.blocks.ota import AmpSizes, amplifier, tile_views
 from garland.cells import vga_tiles as vga_tiles_module
 from garland.netlist import Circuit
@@ -21,10 +21,12 @@ AMPLIFIER = AmpSizes(pairs=2, pair_w=10000, pair_l=1000, pair_nf=1, pair_units=4
 # Sizes of the VGA's own tiles in nm and counts, each with its least and most
 RANGES = {
     "ladder_l": RES_ENVELOPE["l"][1:],
-    "divider_l": (1000, 200000),
+    # the divider is drawn by the ladder generator, which stops at 130 um
+    "divider_l": LADDER_ENVELOPE["l"][1:],
     "switch_w": PAIR_ENVELOPE["w"][1:],
     "switch_l": PAIR_ENVELOPE["l"][1:],
-    "switch_nf": (1, 8),
+    # one finger leaves the p6 and n6 drops no room between the switches' other metals
+    "switch_nf": (2, 8),
 }
 
 
@@ -53,6 +55,12 @@ class VgaSizes:
                 raise ValueError(f"{item.name} = {value} is outside its range of {least} to {most}")
             if item.name[-2:] in ("_w", "_l") and value % 5:
                 raise ValueError(f"{item.name} = {value} nm is off the 5 nm grid")
+
+        # Refuse an odd count, because each switch then ends in its drain strip on its right on
+        # both sides of the centre, and the twin switches are no longer mirror images.
+        if self.switch_nf % 2:
+            raise ValueError(f"switch_nf = {self.switch_nf} must be even, so that each switch is the mirror image "
+                             f"of its twin")
 
 
 def vga_views_by_tile(name=NAME, sizes=None):
