@@ -444,6 +444,49 @@ A and B are the signal pair's gates ``sp`` and ``sn``, C and D the feedback pair
 ``fn``. By hand, the side-by-side pairs' centroids lie 4 unit pitches of 2.18 um apart, and
 8.72 um at 1 %/mm is a KP difference of 0.00872 %, half of which is the table's 0.00436 %.
 
+Sizes
+-----
+
+The VGA's own sizes are the fields of ``VgaSizes`` other than ``amplifier``, which takes the
+OTA's sizes (see the OTA's datasheet). ``VgaSizes`` refuses a size outside its range, a length
+off the 5 nm grid and an odd ``switch_nf``, each by name.
+
+``python -m garland.studies.vga_envelope --points N --out FOLDER`` lays the block out with each
+of its own sizes at N points of its range, both bounds included, and at every even count of
+``switch_nf``, with the other sizes at the design's values. It writes each layout and netlist
+under the folder with a configuration for their DRC and LVS. The table comes from
+``python -m garland.studies.vga_envelope --points 5 --out build/vga_envelope`` and
+``signoff run build/vga_envelope/vga_envelope.toml -j 2 --only drc,lvs`` on commit
+``fdb0db5``, outside CI. All 24 layouts passed DRC and LVS.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 20 64
+
+   * - Size
+     - Range
+     - At the bounds
+   * - ``ladder_l``
+     - 1 to 100 um
+     - Clean at both
+   * - ``divider_l``
+     - 1 to 130 um
+     - Clean at both. The ladder generator, which draws the divider, refuses units over 130 um.
+   * - ``switch_w``
+     - 0.42 to 12 um
+     - Clean at both
+   * - ``switch_l``
+     - 0.5 to 20 um
+     - Clean at both. At 20 um the block grows to 172,676 um2.
+   * - ``switch_nf``
+     - 2 to 8, even
+     - Clean at 2, 4, 6 and 8. One finger cannot be routed, because the ``p6`` and ``n6``
+       drops find no room between the switches' other metals.
+
+Odd finger counts are refused although 3, 5 and 7 fingers passed DRC and LVS in a run of the
+same scan before the range was narrowed. At an odd count each switch's drain strip lies at its
+right end on both sides of the centre, so the twin switches are not mirror images.
+
 Using the block
 ---------------
 
