@@ -811,9 +811,9 @@ half in the lower lane, and every tap runs over its own unit in the upper lane. 
 drain port is a met2 pin over its whole segment, and each select pin a met2 pin over its whole
 gate track. The tile is its own mirror image about its centre in every drawn layer but the ring's
 ``vss`` pin, so the block's router can reach each tap pair, and ``xp`` with ``xn``, by
-mirror-image drops of equal length (``tests/test_segments.py``). At an odd finger count
-(``switch_nf`` of the VGA's sizes) the pins still mirror, but each unit's drain strip lies at
-its right end on both sides of the centre.
+mirror-image drops of equal length (``tests/test_segments.py``). At an odd finger count the
+pins still mirror, but each unit's drain strip lies at its right end on both sides of the
+centre, so the VGA refuses an odd ``switch_nf``.
 
 ``gt_vga_pairs`` holds the signal pair and the feedback pair, each four units of one 10 by
 1 um finger a side on a tail of its own, in one two-row common centroid of four groups drawn
