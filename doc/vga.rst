@@ -550,6 +550,128 @@ degrees.
 
 .. image:: vga_loop_bode_extracted.svg
 
+The ladder's wiring resistance was checked on two netlists of commit ``55c66a3`` that
+``signoff sim CONFIG gain --corner tt --samples 0`` wrote for the ``gain`` bench. One has the
+wiring capacitance alone, as ``signoff/vga.toml`` extracts it, with ``--out build/vga_c_sim``.
+The other has the wiring resistance too, from ``build/vga_rc.toml``, a copy of
+``signoff/vga.toml`` with ``parasitics = "rc"``, with ``--out build/vga_rc_sim``. The resistance
+moves the step errors from under 1.1e-6 dB to -0.00106, +0.00115 and +0.00068 dB.
+
+By hand, the wiring outside the kit's model of a unit is counted from the drawn ladder with the
+values of the kit's ``libs.tech/combined/rescap/res_typical__cap_typical.spice``. The poly
+contacts are left out, because the model's head term holds them. Each link between two heads
+holds 0.772 Ohm, and each tap's riser lands on the head of the inner unit, so one mcon array of
+each tap lies inside its span. The ``sel3`` switches take ``inp`` and ``inn`` from the tap
+channel, from which the ladder's current runs down to the end unit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 44 26
+
+   * - Piece
+     - As drawn, at the kit's values
+     - Resistance
+   * - met1 link between two heads
+     - 3.85 um from head centre to head centre, 2 um wide, 0.125 Ohm a square
+     - 0.241 Ohm
+   * - mcon array of one head
+     - 35 cuts of 9.3 Ohm
+     - 0.266 Ohm
+   * - Tap channel to an end unit
+     - two via2 cuts of 3.41 Ohm, 5.98 um of 0.4 um met3 at 0.047 Ohm a square, nine via1 cuts
+       of 4.5 Ohm, the met1 riser and the mcon array
+     - 8.51 Ohm
+
+The span of n units then holds n - 1 links and an mcon array at each end, and the top span
+holds 31 links and the route to each end unit. At each lower step the outer span holds twice
+the inner span's wiring and one met1 link more, so by hand the lower steps are +5.55e-5 and
++2.78e-5 dB, and the route sets the top step at +9.65e-4 dB.
+
+The second figure is a DC solve of the ladder alone in the extracted netlist::
+
+    python -m garland.studies.ladder_wiring build/vga_rc_sim/netlists/gt_vga.spice --bench build/vga_rc_sim/spec/gain/tt/run.log --baseline build/vga_c_sim/spec/gain/tt/run.log
+
+The study takes the units and the wiring resistors on their nets, drives 1 A from ``inp`` to
+``inn`` with every switch open, and reads each tap at its switches' terminals. It fails when the
+netlist is missing or garbled, when a wiring resistor leaves the ladder's nets, and when a node
+has no path to ``inn``. The figures below were printed on commit ``40fe4be``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 16 28 28
+
+   * - Tap pair
+     - Units
+     - Wiring by hand
+     - Wiring, extracted
+   * - ``p18``, ``n18``
+     - 4
+     - 2.85 Ohm
+     - 24.33 Ohm
+   * - ``p12``, ``n12``
+     - 8
+     - 5.94 Ohm
+     - 44.06 Ohm
+   * - ``p6``, ``n6``
+     - 16
+     - 12.11 Ohm
+     - 98.06 Ohm
+   * - ``inp``, ``inn``
+     - 32
+     - 40.96 Ohm
+     - 208.00 Ohm
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Step
+     - By hand
+     - DC solve of the extracted ladder
+     - Bench, rc less c
+   * - ``step1_err_db`` (0 to 6 dB)
+     - +0.0000555 dB
+     - -0.00106208 dB
+     - -0.00106320 dB
+   * - ``step2_err_db`` (6 to 12 dB)
+     - +0.0000278 dB
+     - +0.00114530 dB
+     - +0.00115000 dB
+   * - ``step3_err_db`` (12 to 18 dB)
+     - +0.000965 dB
+     - +0.00068418 dB
+     - +0.00068000 dB
+
+The DC solve agrees with the bench within 0.6 %, so the whole shift comes from the ladder's
+extracted wiring. The switches, the gate routes, the bias (the supply current fell from 327.5 to
+321.4 uA) and the loop add at most 5e-6 dB to any step. The hand count misses the factor of 2 at
+the two lower steps. It gives the wrong sign for ``step1_err_db`` and a 41st of the bench's
+shift for ``step2_err_db``. Only ``step3_err_db``, which the route to the end units sets,
+agrees, at 1.42 times the bench's shift.
+
+The miss lies in the extracted link, which holds 6.144 Ohm against 0.772 Ohm by hand. Its met1
+part is the same 0.241 Ohm. On each tap net Magic splits the rest between the two heads, 5.38
+and 0.53 Ohm. At ``p18`` and ``p6`` the 5.38 Ohm part lies between the tap and the inner unit,
+inside the span, and at the other four taps it lies beyond the tap. The span of 4 units then
+holds 24.33 Ohm of wiring, 2.30 Ohm more than half the 44.06 Ohm of the span of 8, which gives
+the negative ``step1_err_db``. With ``--extract`` the study runs Magic on a layout with
+signoff's commands, and ``--li-sheet`` sets the li sheet resistance of Magic's tech file,
+12.8 Ohm a square as shipped::
+
+    python -m garland.studies.ladder_wiring --extract build/gds/gt_vga_ladder.gds --cell gt_vga_ladder
+    python -m garland.studies.ladder_wiring --extract build/gds/gt_vga_ladder.gds --cell gt_vga_ladder --li-sheet 0.001
+
+On ``gt_vga_ladder`` alone the untapped links are again 6.144 Ohm, but each tapped link holds
+5.4 Ohm on both sides of its tap, 11.0 Ohm in all, and the steps read +0.00117, -0.00053 and
+-0.00073 dB, of other signs than in the block. With li at 0.001 Ohm a square a link falls to
+1.293 Ohm, and the lower steps read +5.57e-5 and +2.76e-5 dB, within 0.5 % of the hand count.
+Magic therefore lumps about 4.85 Ohm of li resistance into each link, and where it puts the
+lump beside a tap differs between the block and the tile alone. On the drawn heads the li
+carries the current less than 0.3 um sideways, from each contact slot to the mcon cuts over and
+beside it, which adds well under an Ohm. The hand count is taken as the layout's figure, and the
+extracted shifts, at most 1.2 % of the step rows' 0.1 dB limit, as an artefact of the
+extraction.
+
 Results on the schematic
 ------------------------
 
