@@ -550,11 +550,12 @@ degrees.
 
 .. image:: vga_loop_bode_extracted.svg
 
-The ladder's wiring resistance was checked on two netlists of commit ``55c66a3`` that
-``signoff sim CONFIG gain --corner tt --samples 0`` wrote for the ``gain`` bench. One has the
-wiring capacitance alone, as ``signoff/vga.toml`` extracts it, with ``--out build/vga_c_sim``.
-The other has the wiring resistance too, from ``build/vga_rc.toml``, a copy of
-``signoff/vga.toml`` with ``parasitics = "rc"``, with ``--out build/vga_rc_sim``. The resistance
+The ladder's wiring resistance was checked on two netlists of the layout of commit
+``7de6030`` that ``signoff sim CONFIG gain loop cmloop startup --corner tt --samples 0 -j 2``
+wrote, the trial that chose the extraction (see ``signoff/vga.toml``). One has the wiring
+capacitance alone, as ``signoff/vga.toml`` extracts it, with ``--out build/vga_c_sim``. The
+other has the wiring resistance too, from ``build/vga_rc.toml``, a copy of ``signoff/vga.toml``
+with ``parasitics = "rc"`` and no faults, with ``--out build/vga_rc_sim``. The resistance
 moves the step errors from under 1.1e-6 dB to -0.00106, +0.00115 and +0.00068 dB.
 
 By hand, the wiring outside the kit's model of a unit is counted from the drawn ladder with the
