@@ -291,6 +291,11 @@ before the layout.
      - at most 60,000 um2
      -
 
+The block is extracted with the wiring capacitance alone. A trial of both extractions at tt
+chose it: the netlist with the wiring resistance holds 51473 resistors and ran some hundred
+times slower, and its figures differed by at most 0.9 degrees of margin and 0.0012 dB of step
+(``signoff/vga.toml`` gives both sets).
+
 Every binding row is met after extraction. The extracted netlist holds 3.30 pF of wiring
 capacitance in all (``gt_vga.wiring_fF``), and against the schematic the loop's phase margin
 is 3.7 degrees lower and the common-mode loop's 4.3 degrees lower. The common-mode margin of
