@@ -292,7 +292,7 @@ before the layout.
      -
 
 The block is extracted with the wiring capacitance alone. A trial of both extractions at tt
-chose it: the netlist with the wiring resistance holds 51473 resistors and ran some hundred
+chose it: the netlist with the wiring resistance holds 51473 resistors and ran over a hundred
 times slower, and its figures differed by at most 0.9 degrees of margin and 0.0012 dB of step
 (``signoff/vga.toml`` gives both sets).
 
