@@ -1,0 +1,1 @@
+"""Behavioural view of gt_ota"""
