@@ -85,3 +85,12 @@ def clear_of(drawing, x, blocked, direction):
         if not clash:
             return x
         x += direction * GRID_STEP
+
+
+def pair_interior(pair):
+    """The x range over a placed pair between its met3 columns, where a drop may cross it."""
+    middle = pair.box().center().x
+    columns = columns_of(pair.drawing, pair.trans.disp.x)
+    left = max(right for _, right in columns if right < middle)
+    right = min(left for left, _ in columns if left > middle)
+    return left + rule("m3.2") + DROP_WIDTH, right - rule("m3.2") - DROP_WIDTH

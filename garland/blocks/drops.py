@@ -128,15 +128,11 @@ class DropPlanner:
         """The free x nearest the preferred one within the range; refuse where there is none."""
         if low > high:
             raise ValueError(f"{net}: no room for a drop between x = {low} and {high} nm")
-        prefer = snap(min(max(prefer, low), high))
-        steps = range(0, (high - low) // CANDIDATE_STEP + 2)
-        for strict in (True, False):
-            for step in steps:
-                for x in (prefer + step * CANDIDATE_STEP, prefer - step * CANDIDATE_STEP):
-                    if low <= x <= high and self.free(net, x, span, target, claims, strict):
-                        self.wires.append((net, wire(x, span)))
-                        self.claims += [(net, channel, side, x) for channel, side in claims]
-                        return x
+        for strict, x in candidates(low, high, prefer):
+            if self.free(net, x, span, target, claims, strict):
+                self.wires.append((net, wire(x, span)))
+                self.claims += [(net, channel, side, x) for channel, side in claims]
+                return x
         raise ValueError(f"{net}: every drop between x = {low} and {high} nm would touch another net's metal")
 
     def choose_twins(self, first, second, prefer):
@@ -147,21 +143,17 @@ class DropPlanner:
         low, high = max(low, -other_high), min(high, -other_low)
         if low > high:
             raise ValueError(f"{net} and {other}: no room for mirrored drops between x = {low} and {high} nm")
-        prefer = snap(min(max(prefer, low), high))
-        steps = range(0, (high - low) // CANDIDATE_STEP + 2)
-        for strict in (True, False):
-            for step in steps:
-                for x in (prefer + step * CANDIDATE_STEP, prefer - step * CANDIDATE_STEP):
-                    if not (low <= x <= high and self.free(net, x, span, target, claims, strict)):
-                        continue
-                    mark = len(self.wires), len(self.claims)
-                    self.wires.append((net, wire(x, span)))
-                    self.claims += [(net, channel, side, x) for channel, side in claims]
-                    if self.free(other, -x, other_span, other_target, other_claims, strict):
-                        self.wires.append((other, wire(-x, other_span)))
-                        self.claims += [(other, channel, side, -x) for channel, side in other_claims]
-                        return x
-                    del self.wires[mark[0]:], self.claims[mark[1]:]
+        for strict, x in candidates(low, high, prefer):
+            if not self.free(net, x, span, target, claims, strict):
+                continue
+            mark = len(self.wires), len(self.claims)
+            self.wires.append((net, wire(x, span)))
+            self.claims += [(net, channel, side, x) for channel, side in claims]
+            if self.free(other, -x, other_span, other_target, other_claims, strict):
+                self.wires.append((other, wire(-x, other_span)))
+                self.claims += [(other, channel, side, -x) for channel, side in other_claims]
+                return x
+            del self.wires[mark[0]:], self.claims[mark[1]:]
         raise ValueError(f"{net} and {other}: every pair of mirrored drops between x = {low} and {high} nm would "
                          f"touch another net's metal")
 
@@ -186,6 +178,18 @@ class DropPlanner:
         x = self.choose(landing.net, landing.low, landing.high, landing.prefer, self.span(landing),
                         landing.target, [(landing.channel, landing.side)])
         return Pin(landing.net, x, landing.side, landing.y, "met3" if landing.layer == "met3" else "met2")
+
+
+def candidates(low, high, prefer):
+    """Each x to try within the range, nearest the preferred one first, as (strict, x): first keeping
+    the drop pitch from the other side's drops, then not."""
+    prefer = snap(min(max(prefer, low), high))
+    steps = range(0, (high - low) // CANDIDATE_STEP + 2)
+    for strict in (True, False):
+        for step in steps:
+            for x in (prefer + step * CANDIDATE_STEP, prefer - step * CANDIDATE_STEP):
+                if low <= x <= high:
+                    yield strict, x
 
 
 def wire(x, span):

@@ -3,12 +3,11 @@
 from garland.array import VIA2, pin, via
 from garland.blocks import amplifier_layout
 from garland.blocks.amplifier_layout import TILE_SIZES, UPWARD, fixed_landings, middle_row, movable_landings
-from garland.blocks.bands import columns_of
+from garland.blocks.bands import pair_interior
 from garland.blocks.drops import COLUMN_LAND, PAD, RING_END, DropPlanner, drop, pad
 from garland.blocks.rails import draw_rails
 from garland.geometry import Drawing
 from garland.route import DROP_WIDTH, Pin, draw_channel, plan_channel
-from garland.tech import rule
 
 # Feedthroughs over the input pair, from the axis; each carries a net from one channel to the other
 FEEDTHROUGHS = {"outn": -30000, "outp": 30000, "vdd": -20000, "vbp": -10000, "vcn": 0, "vcp": 10000, "cmfb": 20000}
@@ -74,15 +73,6 @@ def input_stub(pair, port):
     if edge == "top":
         return label.y, (label.y - PAD // 2, pair.box().top)
     return label.y, (pair.box().bottom, label.y + PAD // 2)
-
-
-def pair_interior(pair):
-    """The x range over the pair between its met3 columns, where a stub may cross it."""
-    middle = pair.box().center().x
-    columns = columns_of(pair.drawing, pair.trans.disp.x)
-    left = max(right for _, right in columns if right < middle)
-    right = min(left for left, _ in columns if left > middle)
-    return left + rule("m3.2") + DROP_WIDTH, right - rule("m3.2") - DROP_WIDTH
 
 
 def ota_layout(name, tiles):

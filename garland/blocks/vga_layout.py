@@ -5,13 +5,12 @@ import klayout.db as db
 from garland.array import VIA2, pin, snap, via
 from garland.blocks import amplifier_layout
 from garland.blocks.amplifier_layout import TILE_SIZES, UPWARD, fixed_landings, middle_row, movable_landings
-from garland.blocks.bands import Placed, centre_of, columns_of
+from garland.blocks.bands import Placed, centre_of, pair_interior
 from garland.blocks.drops import COLUMN_LAND, PAD, RING_END, DropPlanner, Landing, column, drop, pad, ring_side
 from garland.blocks.rails import draw_rails
 from garland.geometry import Drawing
 from garland.ring import TAP_WIDTH
 from garland.route import DROP_PITCH, DROP_WIDTH, Pin, draw_channel, plan_channel
-from garland.tech import rule
 
 # Feedthroughs over the two pairs and the divider, each net with its twin at the mirror image, from the axis
 FEEDTHROUGHS = {("outn", "outp"): -30000, ("vdd", None): -20000, ("vbp", None): -10000, ("vcn", None): 0,
@@ -205,15 +204,6 @@ def feedthroughs(draw, planner, pins, channels, band, prefer, between):
         pins[above].append(Pin(net, x, "below", channels[above][0] - COLUMN_LAND, "met3"))
         pins[below].append(Pin(net, x, "above", channels[below][1] + COLUMN_LAND, "met3"))
     return found
-
-
-def pair_interior(pair):
-    """The x range over the pairs between their met3 columns, where a drop may cross them."""
-    middle = pair.box().center().x
-    columns = columns_of(pair.drawing, pair.trans.disp.x)
-    left = max(right for _, right in columns if right < middle)
-    right = min(left for left, _ in columns if left > middle)
-    return left + rule("m3.2") + DROP_WIDTH, right - rule("m3.2") - DROP_WIDTH
 
 
 def vga_layout(name, tiles):

@@ -91,25 +91,31 @@ def find_gates(layout, cell):
     # devices, then the conductor stack and its labels
     extractor = db.DeviceExtractorMOS3Transistor("MOS")
     l2n.extract_devices(extractor, {"SD": layers["sd"], "G": gates, "P": layers["poly"]})
-    for name in sorted({name for pair in STACK for name in pair}):
-        l2n.connect(layers[name])
-    for lower, upper in STACK:
-        l2n.connect(layers[lower], layers[upper])
-    for metal, text in texts.items():
-        l2n.connect(layers[metal], text)
-    l2n.extract_netlist()
-
-    # Refuse every warning, because the extractor drops a gate it cannot read with a warning only.
-    for entry in l2n.each_log_entry():
-        if entry.severity in (db.LogEntryData.Warning, db.LogEntryData.Error):
-            where = f" at {entry.geometry.bbox().center()} um" if entry.geometry else ""
-            raise ValueError(f"cell {cell.name}{where}: {entry.message}")
+    extract_nets(l2n, cell, layers, texts, STACK)
 
     circuit = l2n.netlist().circuit_by_name(cell.name)
     found = [read_gate(device) for device in circuit.each_device()] if circuit else []
     if not found:
         raise ValueError(f"cell {cell.name} has no MOS gate (poly over diffusion)")
     return found
+
+
+def extract_nets(l2n, cell, layers, texts, stack):
+    """Connect the conductor stack and its labels, extract the netlist and refuse every warning.
+
+    The extractor drops a device it cannot read with a warning only, so a warning fails the cell.
+    """
+    for name in sorted({name for pair in stack for name in pair}):
+        l2n.connect(layers[name])
+    for lower, upper in stack:
+        l2n.connect(layers[lower], layers[upper])
+    for metal, text in texts.items():
+        l2n.connect(layers[metal], text)
+    l2n.extract_netlist()
+    for entry in l2n.each_log_entry():
+        if entry.severity in (db.LogEntryData.Warning, db.LogEntryData.Error):
+            where = f" at {entry.geometry.bbox().center()} um" if entry.geometry else ""
+            raise ValueError(f"cell {cell.name}{where}: {entry.message}")
 
 
 def read_gate(device):

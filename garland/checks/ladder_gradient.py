@@ -7,7 +7,7 @@ from dataclasses import dataclass
 
 import klayout.db as db
 
-from garland.checks.gradient import fixed, load
+from garland.checks.gradient import extract_nets, fixed, load
 from garland.devices import res_figures
 from garland.tech import LAYERS
 
@@ -138,18 +138,7 @@ def find_units(layout, cell):
     # devices, then the conductor stack and its labels
     extractor = db.DeviceExtractorResistor("RES", 1.0)
     l2n.extract_devices(extractor, {"R": body, "C": layers["head"]})
-    for name in sorted({name for pair in STACK for name in pair}):
-        l2n.connect(layers[name])
-    for lower, upper in STACK:
-        l2n.connect(layers[lower], layers[upper])
-    for metal, text in texts.items():
-        l2n.connect(layers[metal], text)
-    l2n.extract_netlist()
-
-    for entry in l2n.each_log_entry():
-        if entry.severity in (db.LogEntryData.Warning, db.LogEntryData.Error):
-            where = f" at {entry.geometry.bbox().center()} um" if entry.geometry else ""
-            raise ValueError(f"cell {cell.name}{where}: {entry.message}")
+    extract_nets(l2n, cell, layers, texts, STACK)
 
     circuit = l2n.netlist().circuit_by_name(cell.name)
     units = [read_unit(device) for device in circuit.each_device()] if circuit else []
