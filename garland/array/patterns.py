@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from garland.tech import GRID
 
 DUMMY = "-"
+NUMBERS = {2: "two", 4: "four"}
 
 
 @dataclass
@@ -17,9 +18,14 @@ class Pattern:
 
 
 def pair_counts(counts):
+    return group_counts(counts, 2, "a matched pattern")
+
+
+def group_counts(counts, number, words):
+    """The group names in order, refusing another number of groups or a group without a unit."""
     names = sorted(counts)
-    if len(names) != 2:
-        raise ValueError(f"a matched pattern takes two groups, got {names}")
+    if len(names) != number:
+        raise ValueError(f"{words} takes {NUMBERS[number]} groups, got {names}")
     for name in names:
         if counts[name] < 1:
             raise ValueError(f"group {name} has {counts[name]} units, at least one is needed")
@@ -47,12 +53,7 @@ def quad_centroid(counts):
     Each group holds two mirrored places in each row, so all four centroids meet at the array's
     centre, and A and D, which lie at the upper row's ends, lie in the lower row's middle.
     """
-    names = sorted(counts)
-    if len(names) != 4:
-        raise ValueError(f"a four-group common centroid takes four groups, got {names}")
-    for name in names:
-        if counts[name] < 1:
-            raise ValueError(f"group {name} has {counts[name]} units, at least one is needed")
+    names = group_counts(counts, 4, "a four-group common centroid")
     if len(set(counts.values())) != 1 or counts[names[0]] % 4:
         raise ValueError(f"a four-group common centroid needs equal counts divisible by 4, got {counts}")
     first, second, third, fourth = names
