@@ -8,7 +8,11 @@ STUDY = gt_pair gt_pair_inter gt_pair_side gt_mirror gt_mirror_inter gt_mirror_s
 LADDERS = gt_vga_ladder gt_vga_divider
 PAIRS = gt_vga_pairs gt_vga_pairs_side
 
-.PHONY: all cells signoff gradient extracted test clean
+MODEL = build/models/gt_ota_behavioural.osdi
+VIEW = models/gt_ota_behavioural.va
+SAMPLES = models/ota_samples.csv
+
+.PHONY: all cells model signoff gradient extracted test clean
 
 all: signoff
 
@@ -21,8 +25,16 @@ $(VENV)/installed: pyproject.toml
 cells: $(VENV)/installed
 	$(PYTHON) -m garland.build build
 
+# Refit the OTA's behavioural view from the committed samples, refuse a committed view that differs, then compile it
+model: $(MODEL)
+
+$(MODEL): $(VIEW) $(SAMPLES) $(wildcard garland/metamodel/*.py) $(VENV)/installed
+	$(PYTHON) -m garland.metamodel.verilog --table $(SAMPLES) --check $(VIEW)
+	@mkdir -p $(@D)
+	openvaf --target_cpu generic $(VIEW) -o $@
+
 # Run every configuration whole, and fail when any of them fails
-signoff: cells
+signoff: cells $(MODEL)
 	@status=0; for config in $(CONFIGS); do \
 		signoff run $$config || status=1; \
 	done; exit $$status

@@ -593,3 +593,139 @@ the layout and the circuit:
    from garland.blocks.ota import OtaSizes, ota_views
    drawing, circuit = ota_views("my_ota", OtaSizes(tail_ratio=8))
    drawing.write("my_ota", "my_ota.gds")
+
+Behavioural model
+-----------------
+
+``gt_ota_behavioural`` is a Verilog-A view of the OTA for fast system simulation at tt. It has
+the OTA's pins in the same order, takes four sizes as instance parameters and reads the
+reference current at ``ibias``. Each of four figures (DC gain in dB, GBW, phase margin and
+supply current) is a network of four tanh neurons of the five inputs, in the form
+y = b2 + sum_j w2_j tanh(b1_j + sum_i w1_ij x_i) of the iVAMS poster (section
+Meta-Macromodel Construction). Each input is scaled onto -1 to 1 by its range, and each figure
+is restored from the training set's mean and standard deviation. The module then places two
+poles so that, with ``cload`` on each output, the differential response has the predicted
+DC gain, unity-gain frequency and phase margin. An output common-mode servo holds the outputs
+at ``vcm``, and the supply draws the predicted current less what flows in at ``ibias``, so
+the source feeding the reference from ``vdd`` completes the supply current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 12 22 48
+
+   * - Parameter
+     - Default
+     - Range
+     - Meaning
+   * - ``pair_w``
+     - 10000
+     - 6000 to 12000 nm
+     - Input pair finger width
+   * - ``pair_l``
+     - 4000
+     - 2000 to 6000 nm
+     - Input pair length
+   * - ``source_l``
+     - 8000
+     - 4000 to 12000 nm
+     - PMOS source length
+   * - ``ncascode_l``
+     - 1000
+     - 500 to 2000 nm
+     - NMOS cascode length
+   * - ``cload``
+     - 2 pF
+     - above 0
+     - Load on each output, for which the poles are placed
+   * - ``r_bias``
+     - 100 kOhm
+     - above 0
+     - Resistance of ``ibias`` to ``vss``, through which the reference current is read
+   * - ``g_cm``
+     - 10 mS
+     - above 0
+     - Conductance of the output common-mode servo
+
+The reference current is read as V(ibias, vss) / ``r_bias``, so the pin sits at 1 V at 10 uA,
+and the networks hold it inside the fitted range of 6 to 14 uA. Outside that range the
+figures stay at those of the nearest bound while the supply current still follows the pin.
+
+The view is made in four steps:
+
+#. ``python -m garland.metamodel.sample`` simulates the OTA's ``ac`` and ``dc`` benches at tt
+   on 200 training and 100 held-out Latin-hypercube points and writes
+   ``models/ota_samples.csv``.
+#. ``python -m garland.metamodel.fit`` fits one scikit-learn ``MLPRegressor`` for each figure
+   (four tanh neurons, lbfgs, a fixed seed and iteration count) on the training rows whose
+   status is ok, and prints the R-squared on both sets.
+#. ``python -m garland.metamodel.verilog`` writes the weights into
+   ``models/gt_ota_behavioural.va``.
+#. ``make`` refits from the committed table, fails when the committed view differs from the
+   refit by more than 1e-6 relative in any number, and compiles the view with OpenVAF into
+   ``build/models/gt_ota_behavioural.osdi`` before any ``signoff run``.
+
+After a change to the table or the fit, run step 3 and commit the view with the table.
+
+Results
+~~~~~~~
+
+The ``metamodel`` bench simulates the compiled view in the ``ac`` bench's fixture at each of
+the 100 held-out points and takes the gain at 10 Hz, the unity-gain frequency, the phase
+margin there and the supply current from that response, not from the weights. Beside each
+R-squared it prints that of a straight line in ``ibias_ua`` alone, fitted on the training rows,
+and it fails unless the view beats that line for GBW. The ``behaviour`` bench places the view
+and the extracted ``gt_ota`` in the same fixture at the signed-off sizes. The figures below are
+from ``signoff sim signoff/ota.toml metamodel behaviour --corner tt`` on the committed table
+and view.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 20 30
+
+   * - Figure
+     - View
+     - Line in ``ibias_ua``
+     - Row and limit
+   * - R-squared of DC gain, held out
+     - 0.9954
+     - 0.0082
+     - ``model_r2_gain``, at least 0.9
+   * - R-squared of GBW, held out
+     - 0.9996
+     - 0.7197
+     - ``model_r2_gbw``, at least 0.9
+   * - R-squared of phase margin, held out
+     - 0.9997
+     - -0.0002
+     - ``model_r2_pm``, at least 0.9
+   * - R-squared of supply current, held out
+     - 1.0000
+     - 1.0000
+     - ``model_r2_idd``, at least 0.9
+   * - DC gain against extracted
+     - 78.73 dB against 79.01 dB (-0.28 dB)
+     -
+     - ``model_gain_match``, within 1 dB
+   * - GBW against extracted
+     - 24.73 MHz against 23.39 MHz (+5.7 %)
+     -
+     - ``model_gbw_match``, within 10 %
+
+No size input moves the supply current. Every current of the OTA is a mirror of the
+reference, so over the 300 samples the supply current lies between 14.54 and 14.61 times the
+reference whatever the sizes, and the straight line scores as well as the network on it. The
+GBW also follows the reference, but the input pair's width and length move it enough that the
+line reaches only 0.72. The samples were simulated on the schematic, so the view leaves out
+the wiring capacitance of the layout (80.9 fF on each output). For that reason its GBW is above
+the extracted one, and its phase margin is 71.8 degrees against the extracted 68.0 degrees.
+
+The view has no corner, temperature or supply input, so its rows are judged at tt only. It
+does not model the input common mode, offset, noise, slew or the common-mode loop's own
+dynamics. Load it in ngspice with ``osdi build/models/gt_ota_behavioural.osdi`` in
+``.spiceinit`` (or ``pre_osdi`` in the deck), and instantiate it with an ``N`` line:
+
+.. code-block:: spice
+
+   .model gt_ota_model gt_ota_behavioural
+   nota vdd 0 inp inn outp outn vcm ibias gt_ota_model pair_l=3000 cload=2p
+   iref vdd ibias 10u

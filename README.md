@@ -35,8 +35,11 @@ and the tests with
 
 Both make a Python environment in `build/venv` first. `make` builds every cell into
 `build/gds/CELL.gds`, `build/netlist/CELL.spice` and its LEF abstract `build/lef/CELL.lef`,
-then runs `signoff run` on every configuration in `signoff/`. The LEF views are also committed
-under `lef/`, and signoff fails when a committed view differs from the built one, so copy
+then runs `signoff run` on every configuration in `signoff/`. Before that it refits the OTA's
+behavioural view from `models/ota_samples.csv`, fails when the committed
+`models/gt_ota_behavioural.va` differs from the refit, and compiles the view with OpenVAF
+(`make model` does this step alone). The LEF views are also committed under `lef/`, and
+signoff fails when a committed view differs from the built one, so copy
 `build/lef/*.lef` to `lef/` after a change to a layout. `python -m garland.lef GDS CELL NETLIST
 OUT` writes one cell's view and refuses a layout whose pin shapes and labels do not agree.
 `gt_ota` and `gt_vga` are written as hierarchical GDS, one cell for each tile. `make test`
@@ -61,7 +64,8 @@ recomputes the VGA's 3-sigma step errors from a signoff run and compares them wi
 |---|---|
 | `signoff` | The project's sign-off: DRC, LVS, extraction and the specification's rows over corners and Monte Carlo |
 | Magic, Netgen, KLayout, ngspice | Run by `signoff` |
-| Python 3 with klayout | The library; pytest for the tests |
+| OpenVAF | Compiles the OTA's behavioural view for ngspice |
+| Python 3 with klayout | The library; scikit-learn for the OTA's metamodel; pytest for the tests |
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every
 check that failed is listed in `signoff/pending`, the one list of unmet rows, which CI prints.
