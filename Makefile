@@ -12,7 +12,7 @@ MODEL = build/models/gt_ota_behavioural.osdi
 VIEW = models/gt_ota_behavioural.va
 SAMPLES = models/ota_samples.csv
 
-.PHONY: all cells model signoff gradient extracted test clean
+.PHONY: all cells model samples signoff gradient extracted test clean
 
 all: signoff
 
@@ -32,6 +32,10 @@ $(MODEL): $(VIEW) $(SAMPLES) $(wildcard garland/metamodel/*.py) $(VENV)/installe
 	$(PYTHON) -m garland.metamodel.verilog --table $(SAMPLES) --check $(VIEW)
 	@mkdir -p $(@D)
 	openvaf --target_cpu generic $(VIEW) -o $@
+
+# Simulate three fixed rows of the committed samples again, and fail when the generator has drifted from them
+samples: $(VENV)/installed
+	$(PYTHON) -m garland.metamodel.sample --check 3
 
 # Run every configuration whole, and fail when any of them fails
 signoff: cells $(MODEL)
