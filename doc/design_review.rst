@@ -46,8 +46,8 @@ Findings of the first review
        gain and GBW over the extreme corners.
      - high
      - The six ``model_*`` rows are judged at tt only, with the reason written in each row.
-     - ``ota`` rows ``model_*`` at tt. Comes with the behavioural view; open as
-       ``ota:spec:model_*``.
+     - ``ota`` rows ``model_*`` at tt, met in CI run 48 (see U1 and U5), each with the reason
+       that the model takes no corner.
    * - R4
      - A short resistor unit (2.85 by 10 um) has 0.49 % sigma because of its heads, so two
        8-unit groups miss the 0.6 % ratio row.
@@ -191,8 +191,10 @@ runs that cover them.
      - medium
      - The default ``make`` target fits from the committed table, writes the Verilog-A and
        compiles it before any ``signoff run``.
-     - ``.ci/run`` on a clean clone with the ``behaviour`` bench. Comes with the behavioural
-       view; open as ``ota:spec:model_*``.
+     - ``.ci/run`` on a clean clone with an empty ``HOME``, CI run 48: ``make`` refits the
+       view from ``models/ota_samples.csv``, refuses a committed view that differs, compiles it
+       with OpenVAF into ``build/models/`` before any ``signoff run``, and the ``behaviour``
+       bench loads it (``model_gain_match`` -0.28 dB, ``model_gbw_match`` +5.7 %).
    * - F3
      - The OTA's ``cmloop`` and ``startup`` decks cannot run on ``gt_vga``, which has ``sel``
        pins and no amplifier inputs as ports. The select gates would float and turn every
@@ -302,8 +304,7 @@ Findings of the fourth review
 -----------------------------
 
 These findings come from the section Fourth review of the Design review of the architecture.
-Those that concern the VGA are listed here with the runs that cover them. U1 and U5 concern
-the behavioural view and come with it.
+They are listed here with the runs and tests that cover them.
 
 .. list-table::
    :header-rows: 1
@@ -314,6 +315,17 @@ the behavioural view and come with it.
      - Severity
      - Fix
      - Test or run
+   * - U1
+     - The tail is no continuous input of the generator: each side of the source, sink and
+       cascode tiles is four units of equal fingers, so the tail is 4 or 8 times the
+       reference, and a Latin-hypercube input with two values fits nothing.
+     - medium
+     - The fifth input of the metamodel is the reference current into ``ibias``, 6 to 14 uA,
+       which scales every current of the OTA.
+     - ``tests/test_metamodel_sample.py`` (bounds held, fixed seeds, a point just past each
+       bound refused by name) and the ``ota`` rows ``model_r2_*``, met in CI run 48 with
+       held-out R-squared of 0.995 (gain), 0.9996 (GBW), 0.9997 (phase margin) and 1.0000
+       (supply current).
    * - U2
      - With the source current tied to the tail, the VGA's sources leave the cascode branch no
        current at rest, or, widened, drop the common-mode phase margin to about 23 degrees.
@@ -346,3 +358,14 @@ the behavioural view and come with it.
      - ``vga`` lvs (12 ports and 342 devices match) and the lef check of ``gt_vga``, in CI run
        46. ``tests/test_vga_layout.py`` checks that every signal port lies within 4 um of a side
        edge and at least 300 nm from both rails.
+   * - U5
+     - Two R-squared rows test only the reference current: the supply current is about 14.7
+       times the reference whatever the sizes, and GBW follows the reference, so a network
+       that ignored the sizes would meet ``model_r2_idd`` and nearly ``model_r2_gbw``.
+     - medium
+     - The ``metamodel`` bench also prints the held-out R-squared of a straight line in the
+       reference alone, and its script fails unless the network beats that line for GBW. The
+       OTA datasheet says that no size input moves the supply current.
+     - The ``metamodel`` bench in CI run 48: 0.9996 against 0.72 for GBW, 1.0000 against
+       1.0000 for the supply current. ``tests/test_metamodel_fit.py`` fits a table whose
+       output follows the reference alone and finds the baseline equal to the network.

@@ -719,6 +719,15 @@ line reaches only 0.72. The samples were simulated on the schematic, so the view
 the wiring capacitance of the layout (80.9 fF on each output). For that reason its GBW is above
 the extracted one, and its phase margin is 71.8 degrees against the extracted 68.0 degrees.
 
+The view runs the OTA's ``ac`` deck about six times faster than the extracted OTA. Speed
+benchmark 1 timed the whole ngspice process on one core, ten runs each after a warm-up, in
+turn: the ``ac`` deck of CI run 47 at tt on the extracted netlist, and the same deck with the
+view in place of ``gt_ota``, with the view's OSDI file loaded by both. The median wall times
+were 1.031 s and 0.172 s, a ratio of 0.167, and most of the view's time goes to reading the
+kit's model files that the deck includes. Without those includes the view's deck took 0.012 s,
+a ratio of 0.012 against 0.978 s for the extracted OTA in the same pairing. This is a benchmark
+on a shared machine, not a timed test.
+
 The view has no corner, temperature or supply input, so its rows are judged at tt only. It
 does not model the input common mode, offset, noise, slew or the common-mode loop's own
 dynamics. Load it in ngspice with ``osdi build/models/gt_ota_behavioural.osdi`` in
