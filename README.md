@@ -12,7 +12,10 @@ unit-resistor array `gt_resarray`. The first block is the folded-cascode OTA `gt
 circuit and layout are built from the same tiles and which is signed off after extraction. Each
 of its groups is a drawn tile (`gt_ota_pair`, `gt_ota_sources`, `gt_ota_pcascodes`,
 `gt_ota_sinks`, `gt_ota_ncascodes`, `gt_ota_sense`, `gt_ota_diode`, `gt_ota_degen`,
-`gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. The second block is the
+`gt_ota_pbias` and `gt_ota_nbias`), and its datasheet is `doc/ota.rst`. The OTA also has a
+Verilog-A behavioural view, `models/gt_ota_behavioural.va`, whose four-neuron tanh networks
+are fitted to 300 simulated samples of the generator and which is judged against the extracted
+OTA. The second block is the
 resistor-ladder VGA `gt_vga`, whose circuit and layout are built from the OTA's tiles with a
 second input pair, a ladder, switches and a feedback divider (`gt_vga_pairs`,
 `gt_vga_ladder`, `gt_vga_switches` and `gt_vga_divider`), and which is signed off after
@@ -76,8 +79,9 @@ check that failed is listed in `signoff/pending`, the one list of unmet rows, wh
 run` whole on `signoff/tiles.toml` (with its two planted faults) and on `signoff/ota.toml`
 (with its two tail faults and its guard ring fault) and on `signoff/vga.toml` (on the
 extracted layout, with its ladder fault and its guard ring fault), prints the gradient study, compares the extracted OTA's GBW
-at tt with gm over 2 pi C (`make extracted`, within 15 %), fails when any of them fails, and
-prints `signoff/pending`. It must end within 60 minutes on two cores. The `spec` check grew
+at tt with gm over 2 pi C (`make extracted`, within 15 %), simulates three fixed rows of the
+OTA's metamodel samples again (`make samples`, within 0.5 dB, 2 % and 1 degree), fails when any
+of them fails, and prints `signoff/pending`. It must end within 60 minutes on two cores. The `spec` check grew
 from run 2 to run 3 because the larger `gt_pair` extracts with 39665 wiring resistors in CI run
 3, against 22449 in CI run 1, and each of its 37 ngspice runs slows with them. It fell in CI
 run 36, when the matched tiles' rows came to end in dummy fingers without dummy rows: `gt_pair`
