@@ -729,3 +729,68 @@ dynamics. Load it in ngspice with ``osdi build/models/gt_ota_behavioural.osdi`` 
    .model gt_ota_model gt_ota_behavioural
    nota vdd 0 inp inn outp outn vcm ibias gt_ota_model pair_l=3000 cload=2p
    iref vdd ibias 10u
+
+Held-out plot
+~~~~~~~~~~~~~
+
+Each panel places the view's figure at a held-out point, as the ``metamodel`` bench printed
+it, against the figure simulated on the schematic at the same point in
+``models/ota_samples.csv``. The dashed line is the diagonal, and the R-squared in each title
+is the one that the bench printed. The plot was drawn from the run of
+``signoff run signoff/ota.toml -j 2`` on commit ``813ce77`` with:
+
+.. code-block:: shell
+
+   python -m garland.metamodel.plot build/signoff/ota/spec/metamodel/tt \
+       --table models/ota_samples.csv --svg doc/ota_metamodel.svg
+
+.. image:: ota_metamodel.svg
+
+The study reads two files of the run folder, the bench's own output (``command.log``) and the
+ngspice log of the held-out deck (``heldout.log``), in which point n is the n-th ok held-out
+row of the table. It exits with an error when either file is missing or garbled, when a figure
+of any point is missing, or when the bench names a different number of held-out points than
+the table holds.
+
+Checks by a second means
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The plot study also recomputes every held-out R-squared with numpy from the table and the
+figures of ``heldout.log``, and fails unless each is within 1e-6 of the figure that the bench
+printed. The bench prints six significant digits, so a difference of up to 5e-7 is expected.
+On the run above it gave:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - numpy
+     - Bench
+     - Difference
+   * - DC gain
+     - 0.995427301
+     - 0.995427
+     - +3.0e-7
+   * - GBW
+     - 0.999551454
+     - 0.999551
+     - +4.5e-7
+   * - Phase margin
+     - 0.999740795
+     - 0.999741
+     - -2.1e-7
+   * - Supply current
+     - 0.999965805
+     - 0.999966
+     - -2.0e-7
+
+The view's GBW at the signed-off sizes was also compared with gm over 2 pi C of the OTA at
+tt. On commit ``813ce77``, ``python -m garland.studies.ota_point gbw --corner tt`` read a gm
+of 312.9 uS for one side of the input pair at the schematic's operating point, which gives
+24.90 MHz with the 2 pF load. The ``behaviour`` bench of the run above printed 24.731 MHz for
+the view (``model_gbw_mhz``), which is 0.993 times the hand figure. In the same study the
+schematic's ``ac`` bench gave 24.70 MHz, 0.992 times the hand figure. The view is compared with
+the schematic because it was fitted on schematic samples. With the extracted netlist
+(``make extracted``) the hand figure counts 80.9 fF of wiring on each output and falls to
+23.93 MHz, which the view exceeds by a factor of 1.033.
