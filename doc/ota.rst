@@ -669,6 +669,38 @@ After a change to the table or the fit, run step 3 and commit the view with the 
 Results
 ~~~~~~~
 
+``python -m garland.metamodel.fit`` prints the R-squared of each network on both sets, from
+its weights. The poster's networks of four neurons, fitted on 500 samples of 16 design
+variables, reached 0.901 (phase margin) to 0.996 (power) on their verification set.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Training (200)
+     - Held out (100)
+     - Poster, held out
+   * - DC gain
+     - 0.9983
+     - 0.9954
+     - 0.959
+   * - GBW
+     - 0.9999
+     - 0.9996
+     - 0.987 (bandwidth)
+   * - Phase margin
+     - 0.9998
+     - 0.9998
+     - 0.901
+   * - Supply current
+     - 1.0000
+     - 1.0000
+     - 0.996 (power)
+
+The networks fit better than the poster's because they take five inputs over moderate ranges
+of one topology, against the poster's sixteen.
+
 The ``metamodel`` bench simulates the compiled view in the ``ac`` bench's fixture at each of
 the 100 held-out points and takes the gain at 10 Hz, the unity-gain frequency, the phase
 margin there and the supply current from that response, not from the weights. Beside each
