@@ -698,8 +698,8 @@ variables, reached 0.901 (phase margin) to 0.996 (power) on their verification s
      - 1.0000
      - 0.996 (power)
 
-The networks fit better than the poster's because they take five inputs over moderate ranges
-of one topology, against the poster's sixteen.
+These networks take five inputs over moderate ranges, against the poster's sixteen design
+variables, which is a likely reason for their closer fit; no run here tests that reason.
 
 The ``metamodel`` bench simulates the compiled view in the ``ac`` bench's fixture at each of
 the 100 held-out points and takes the gain at 10 Hz, the unity-gain frequency, the phase
