@@ -708,7 +708,7 @@ R-squared it prints that of a straight line in ``ibias_ua`` alone, fitted on the
 and it fails unless the view beats that line for GBW. The ``behaviour`` bench places the view
 and the extracted ``gt_ota`` in the same fixture at the signed-off sizes. The figures below are
 from ``signoff sim signoff/ota.toml metamodel behaviour --corner tt`` on the committed table
-and view.
+and view, and CI run 48 (commit ``b6e1ed0``) printed the same.
 
 .. list-table::
    :header-rows: 1

@@ -112,6 +112,7 @@ run 35.
 | CI run 45: clean clone of commit `424f3cb`, empty `HOME`, 2026-12-25 | `taskset -c 0,1 .ci/run` | 8 min 45 s |
 | CI run 46: clean clone of commit `7de6030`, empty `HOME`, 2026-12-26 | `taskset -c 2,3 .ci/run` | 10 min 44 s, while other runs shared the machine; 120 s in the tiles' `spec` check, 108 s in the OTA's `spec` check, 68 s in its three faults, 164 s in the VGA's `spec` check on its extracted layout and 24 s in its two faults |
 | CI run 47: clean clone of commit `7b980be`, empty `HOME`, 2026-12-26 | `taskset -c 0,1 .ci/run` | 9 min 59 s, of which 103 s in the tiles' `spec` check, 102 s in the OTA's `spec` check, 69 s in its three faults, 153 s in the VGA's `spec` check on its extracted layout and 20 s in its two faults |
+| CI run 48: clean clone of commit `b6e1ed0`, empty `HOME`, 2026-12-26 | `taskset -c 0,1 .ci/run` | 10 min 57 s, with the OTA's behavioural view: 104 s in the tiles' `spec` check, 107 s in the OTA's `spec` check with its `metamodel` and `behaviour` benches, 69 s in its three faults, 155 s in the VGA's `spec` check and 22 s in its two faults; all three configurations end in `SIGNOFF PASS` |
 
 The files under `signoff/` named `*.limits.toml` are copies of the locked specification; keep
 them equal to the lock with `rsync -rl --exclude pending ../shared/lock/ .`.
