@@ -69,7 +69,7 @@ Findings of the first review
        ``mirror_mismatch``, met for ``gt_mirror`` with a margin of 58 % in CI and 59 % in a
        300-sample schematic run, both named in its datasheet. The ``ota`` row ``offset`` is
        met on the schematic at 2.36 mV (a margin of 41 %) in schematic run 3, named in the
-       OTA datasheet, and stays open as ``ota:spec:offset`` until the layout is extracted.
+       OTA datasheet, and after extraction at 1.47 mV (a margin of 63 %) in CI run 48.
    * - R6
      - A tail cut to half its width still slews at about 10 V/us, so the undersized-tail fault
        is caught only by a few percent.
@@ -102,8 +102,8 @@ Findings of the first review
      - low
      - The table counts the sources only (about 130 uA against the 250 uA limit).
      - ``ota`` row ``supply_current``, met on the schematic at 147 uA at most (ff_cold) in
-       schematic run 3, named in the OTA datasheet; open as ``ota:spec:supply_current`` until the
-       layout is extracted.
+       schematic run 3, named in the OTA datasheet, and after extraction at 147.0 uA (ff_cold)
+       in CI run 48.
 
 Cases of the second review
 --------------------------
