@@ -1,6 +1,5 @@
 """OTA metamodel: held-out bench"""
 
-import os
 import shutil
 import subprocess
 
@@ -15,8 +14,6 @@ from garland.metamodel.score import split, straight_line
 from garland.metamodel.verilog import write
 from garland.studies.kit import kit_path
 
-needs_tools = pytest.mark.skipif(not (shutil.which("openvaf") and shutil.which("ngspice")) and not os.environ.get("CI"),
-                                 reason="openvaf or ngspice is not on PATH")
 
 
 def output(count, skip=None):
@@ -102,10 +99,10 @@ def test_the_judge_prints_every_figure():
                                  "baseline_r2_pm", "baseline_r2_idd", "gbw_beats_baseline"]
 
 
-@needs_tools
 def test_the_compiled_view_scores_as_the_network(tmp_path, capsys, monkeypatch):
-    if not (kit_path() / "libs.tech/ngspice/spinit").exists():
-        pytest.skip("no SKY130 kit under PDK_ROOT")
+    for tool in ("openvaf", "ngspice"):
+        assert shutil.which(tool), f"{tool} is not on PATH, and this test needs it"
+    assert (kit_path() / "libs.tech/ngspice/spinit").exists(), f"no SKY130 kit under {kit_path()}"
     print("simulating a view of a made-up table at its 40 held-out points")
     table = sample_tables.table(tmp_path / "samples.csv")
     network = fit(sample_tables.rows(), lambda line: None)

@@ -2,7 +2,6 @@
 
 import cmath
 import math
-import os
 import shutil
 import subprocess
 from pathlib import Path
@@ -15,9 +14,6 @@ from garland.metamodel.inputs import DESIGN, FIGURES
 from garland.metamodel.verilog import MODULE, TOLERANCE, VIEW, differences, evaluate, main, write
 
 ROOT = Path(__file__).resolve().parents[1]
-
-# A missing openvaf skips these tests on a desk, and fails them in CI
-needs_openvaf = pytest.mark.skipif(not shutil.which("openvaf") and not os.environ.get("CI"), reason="openvaf is not on PATH")
 
 POINTS = (DESIGN, {"pair_w": 6500, "pair_l": 5500, "source_l": 4500, "ncascode_l": 1800, "ibias_ua": 6.5},
           {"pair_w": 11800, "pair_l": 2100, "source_l": 11500, "ncascode_l": 600, "ibias_ua": 13.2})
@@ -109,10 +105,10 @@ def test_a_view_with_other_text_or_lines_is_refused(view):
     assert differences(view, view + "// one more\n")[-1].startswith("the committed view has")
 
 
-@needs_openvaf
 @pytest.mark.parametrize("source", ["written", "committed"])
 def test_the_view_compiles_with_openvaf(view, tmp_path, source):
     print(f"compiling the {source} view with openvaf")
+    assert shutil.which("openvaf"), "openvaf is not on PATH, and this test needs it"
     path = tmp_path / "gt_ota_behavioural.va"
     path.write_text(view if source == "written" else (ROOT / VIEW).read_text())
     done = subprocess.run(["openvaf", "--target_cpu", "generic", str(path), "-o", str(tmp_path / "view.osdi")],
