@@ -763,8 +763,7 @@ order from ``inp`` to ``inn``, with a dummy at each end and a ptap ring. Neighbo
 joined head to head in met1, on the upper and the lower heads by turns, so every section
 boundary of an even count lies on the lower heads. Each tap (``p6``, ``p12``, ``p18`` and their
 ``n`` twins, with ``inp`` and ``inn``) runs in met1 to a met2 pin beyond the heads, on the unit
-on its outer side. The
-sections hold 8, 4, 2 and 2 units from each end, so every tap pair lies symmetrically about
+on its inner side, toward the row's centre. The sections hold 8, 4, 2 and 2 units from each end, so every tap pair lies symmetrically about
 the row's centre, and a linear gradient moves no ratio of the spans of two tap pairs.
 ``garland.array.res_ladder_array`` draws such a ladder for any body length of the resistor
 array's envelope and any kit width, with a tap after an odd count on the upper heads. It

@@ -230,8 +230,8 @@ def route_ladder(draw, plan, nets):
     nets holds the string's nodes from its start, one more than its units; unit k (column k + 1,
     after the dummy) runs from node k to node k + 1. The start and every even node lie on the lower
     heads and every odd node on the upper heads. Each named node gets a riser to a met2 pad beyond
-    the heads, under or over the unit on its outer side, so that the pads mirror about the row's
-    centre. Returns the pads by net.
+    the heads, under or over the unit on its inner side, toward the row's centre, so that the pads
+    mirror about the row's centre. Returns the pads by net.
     """
     pad = plan.unit.pad_x()
     lower, upper = plan.unit.pads()

@@ -54,8 +54,9 @@ CHANNELS = ("upper", "lower", "bottom", "taps")
 
 def floorplan(tiles, heights):
     """Place the amplifier's three bands with the two pairs on the middle axis and the divider turned
-    half round over them, so that each output's string lies on its own side, then the switches and the ladder upside down in a fourth band under the sinks.
-    Return the instances and the y range of each channel."""
+    half round over them, so that each output's string lies on its own side, then the switches and
+    the ladder upside down in a fourth band under the sinks. Return the instances and the y range
+    of each channel."""
     middle = middle_row(tiles["pair"], tiles["sense"])
     stacked = [("divider", tiles["divider"])]
     placed, channels = amplifier_layout.floorplan(tiles, (heights["lower"], heights["upper"]), middle, stacked)
@@ -74,20 +75,20 @@ def floorplan(tiles, heights):
     return placed, channels
 
 
-def spot(placed, net, side, channel, name=None):
+def spot(placed, net, side, channel):
     """A drop onto the middle of a small met2 pad."""
     metal, box, label = placed.pin(net)
     if metal != "met2":
         raise ValueError(f"{placed.name}: {net} is on {metal}, not on a met2 pad")
     x = snap(box.center().x)
-    return Landing(name or net, channel, side, label.y, "met2", x, x, x)
+    return Landing(net, channel, side, label.y, "met2", x, x, x)
 
 
 def segment(placed, net, side, channel):
-    """A drop onto a met2 segment near its label, or onto the net's met3 column."""
+    """A drop onto a met2 segment, near its label."""
     metal, box, label = placed.pin(net)
-    if metal == "met3":
-        return column(placed, net, side, channel)
+    if metal != "met2":
+        raise ValueError(f"{placed.name}: {net} is on {metal}, not on a met2 segment")
     return Landing(net, channel, side, label.y, "met2", box.left + DROP_WIDTH, box.right - DROP_WIDTH, snap(label.x))
 
 
