@@ -28,23 +28,23 @@ def test_the_scan_takes_every_own_size_at_both_bounds():
     assert list(vga_envelope.SCAN.names) == names
     for name in names:
         least, most = RANGES[name]
-        found = vga_envelope.values(name, 2)
+        found = vga_envelope.SCAN.values(name, 2)
         print(f"{name}: {found}")
         assert found[0] == least and found[-1] == most
-    assert vga_envelope.values("divider_l", 2) == [1000, 130000]
-    assert vga_envelope.values("divider_l", 3) == [1000, 65500, 130000]
-    assert vga_envelope.values("switch_nf", 2) == [2, 4, 6, 8]
+    assert vga_envelope.SCAN.values("divider_l", 2) == [1000, 130000]
+    assert vga_envelope.SCAN.values("divider_l", 3) == [1000, 65500, 130000]
+    assert vga_envelope.SCAN.values("switch_nf", 2) == [2, 4, 6, 8]
 
 
 def test_the_scan_refuses_a_single_point():
     print("running the scan with --points 1")
-    assert vga_envelope.main(["--points", "1"]) == 2
+    assert vga_envelope.SCAN.main(["--points", "1"]) == 2
 
 
 def test_the_scan_writes_a_configuration_for_each_layout(tmp_path, monkeypatch):
     print("scanning switch_nf alone into a folder")
     monkeypatch.setattr(vga_envelope, "SCAN", replace(vga_envelope.SCAN, names=("switch_nf",)))
-    laid, refused = vga_envelope.scan(2, tmp_path)
+    laid, refused = vga_envelope.SCAN.scan(2, tmp_path)
     assert laid == [f"gt_vga_scan_switch_nf_{count}" for count in (2, 4, 6, 8)] and refused == []
     text = (tmp_path / "vga_envelope.toml").read_text()
     assert text.startswith('include = "signoff/tiles.limits.toml"\nname = "vga_envelope"\n')

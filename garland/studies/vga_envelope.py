@@ -12,17 +12,5 @@ SCAN = Scan("vga_envelope", "gt_vga", "gt_vga_scan", VgaSizes, tuple(RANGES), RA
             {"switch_nf": 2})
 
 
-def values(name, points):
-    return SCAN.values(name, points)
-
-
-def scan(points, root=None):
-    return SCAN.scan(points, root)
-
-
-def main(argv=None):
-    return SCAN.main(argv)
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(SCAN.main())
