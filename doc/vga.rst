@@ -166,14 +166,16 @@ opposite edges, rather than both on the left, because their routes then mirror e
 .. image:: vga_floorplan.svg
 
 The picture is drawn by ``python -m garland.studies.floorplan build/gds/gt_vga.gds gt_vga
-doc/vga_floorplan.svg``. The block is 269.07 by 410.09 um, 110,342 um2, which misses the
+doc/vga_floorplan.svg``, run on the GDS that CI run 49 built from commit ``00fe072`` (the same
+file as in CI runs 46 to 48). The block is 269.07 by 410.09 um, 110,342 um2, which misses the
 stretch row ``area`` of 60,000 um2. The sources' row of six 8 um fingers a unit sets the
 width, and the divider's 125 um units on the middle axis add about 140 um of height.
 
-Every twin net is routed over the same length, as printed by ``python -m garland.checks.twins
-build/gds/gt_vga.gds gt_vga outp outn inp inn p6 n6 p12 n12 p18 n18 xp xn``. A net without a
-label in the top cell is measured from its tiles' pins. ``xp`` and ``xn`` differ by 1 um, the
-pitch between the signal pair's two gate tracks, which the drops into the pair must reach.
+The outputs, the inputs and every tap pair are routed over equal lengths, as printed by
+``python -m garland.checks.twins build/gds/gt_vga.gds gt_vga outp outn inp inn p6 n6 p12 n12
+p18 n18 xp xn`` on the same GDS. A net without a label in the top cell is measured from its
+tiles' pins. ``xp`` and ``xn`` differ by 1 um, the pitch between the signal pair's two gate
+tracks, which the drops into the pair must reach.
 
 .. list-table::
    :header-rows: 1
@@ -913,6 +915,6 @@ each block its own 10 uA reference and let both share ``vcm``:
 
 ``python -m garland.studies.vga_chain --corner CORNER`` runs the VGA on its schematic with 2 pF
 on each output, alone and with the OTA's schematic on its outputs, and compares the gains at
-1 kHz. It fails when the OTA moves a gain by more than 0.01 dB. On the commit that adds it, at
+1 kHz. It fails when the OTA moves a gain by more than 0.01 dB. On commit ``c3817c4``, at
 tt, ss_hot, ss_cold and ff_cold, the OTA moved every gain by 0.3 to 0.9 mdB, and the VGA's output
 common mode was 1.659, 1.505, 1.500 and 1.820 V.
