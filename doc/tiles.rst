@@ -823,7 +823,8 @@ centre, and a linear gradient moves neither pair's offset nor their gm ratio (se
 datasheet). The drains cross: A and D drain into ``da``, B and C into ``db``. The gate channel
 carries a met2 track for each of the four gates, each row carries four tracks (``da``, ``db``,
 ``ts`` and ``tf``), and the met3 columns join ``da`` and ``ts`` on the left and ``db`` and
-``tf`` on the right. The tile is 24.4 by 28.7 um with one dummy finger at each row end.
+``tf`` on the right. The tile is 24.39 by 28.69 um (its LEF view) with one dummy finger at each
+row end.
 ``garland.array.quad_centroid`` refuses four groups of unequal counts or of counts that 4 does
 not divide, and the pair array refuses four groups whose drains are not A's and B's, more than
 two source nets, and two groups on one gate net that is not a drain, each by name. The sweep

@@ -751,7 +751,7 @@ off a pin, and when a tap has no pin at its mirror node.
 The check also takes the drawn unit positions in a side-by-side order, which is not drawn: the
 sections from the left are ``inp``-``p6``, ``n6``-``inn``, ``p6``-``p12``, ``n12``-``n6``,
 ``p12``-``p18``, ``n18``-``n12`` and ``p18``-``n18``, so each section lies beside its twin.
-Its figures carry the prefix ``side.``. The table below is the output of ``make gradient``,
+Its figures carry the prefix ``side.``. The table below is the output of ``make gradient`` in CI run 49,
 which runs the check on the ladder and on ``gt_vga_divider``.
 
 .. list-table::
@@ -798,7 +798,7 @@ At a fixed tail current a pair's gm goes with the square root of its mean KP, so
 is about half the KP difference at the two pairs' centroids. ``gt_vga_pairs_side`` is a pattern
 variant for this study only, drawn by the same generator with the signal pair on the left half
 and the feedback pair on the right, each pair in its own common centroid. It is built and
-checked with the tiles. ``make gradient`` printed the figures below.
+checked with the tiles. ``make gradient`` printed the figures below in CI run 49.
 
 .. list-table::
    :header-rows: 1
