@@ -24,7 +24,8 @@ SEGMENT_ENVELOPE = {
 # A segment passes its outer units' edges as a full track passes the row's ends. Segments of one
 # lane therefore end in different unit gaps and stay UNIT_GAP less two overhangs apart.
 SEGMENT_OVERHANG = TRACK_END
-assert UNIT_GAP - 2 * SEGMENT_OVERHANG >= rule("m2.2")
+if UNIT_GAP - 2 * SEGMENT_OVERHANG < rule("m2.2"):
+    raise ValueError(f"segments {UNIT_GAP - 2 * SEGMENT_OVERHANG} nm apart break the met2 spacing of {rule('m2.2')} nm")
 
 
 def plan_segment_row(kind, spec, groups, rail, ports, dummies):
