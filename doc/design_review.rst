@@ -369,3 +369,22 @@ They are listed here with the runs and tests that cover them.
      - The ``metamodel`` bench in CI run 48: 0.9996 against 0.72 for GBW, 1.0000 against
        1.0000 for the supply current. ``tests/test_metamodel_fit.py`` fits a table whose
        output follows the reference alone and finds the baseline equal to the network.
+
+Findings after sign-off
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - Every figure holds with ``vcm`` at vdd/2, the VGA's with 2 pF on each output, and
+       neither datasheet said so.
+     - medium
+     - Both datasheets give the conditions and the rows that fail without them.
+     - Vcm runs 1 and 2 of the datasheets.

@@ -39,7 +39,8 @@ that Magic extracts from that layout.
      - Differential output for 2 pF on each side, common mode at ``vcm``
    * - ``vcm``
      - input
-     - Output common-mode reference, a gate only
+     - Output common-mode reference, a gate only. Every figure here is taken with ``vcm`` at
+       vdd/2.
    * - ``ibias``
      - input
      - 10 uA reference current into the pin, which sits at one NMOS diode above ``vss``
@@ -151,9 +152,17 @@ dummy fingers and have no dummy rows. In it ``signoff run signoff/ota.toml`` jud
 on the netlist that Magic extracts from the layout with its wiring capacitance
 (``parasitics = "c"``). Each row is the worst over the seven corners of the specification, and
 the ``ac``, ``dc`` and ``tran`` rows are the worst over input common modes of 1.2, 1.6 and
-2.0 V. The offset is the 3-sigma value of 30 Monte Carlo samples at tt, ss_hot and ff_cold,
-with the worst of the three common modes taken in each sample. The schematic column is
-schematic run 3, named in the next section.
+2.0 V, all with ``vcm``, and so the output common mode, at vdd/2. The offset is the 3-sigma
+value of 30 Monte Carlo samples at tt, ss_hot and ff_cold, with the worst of the three common
+modes taken in each sample. The schematic column is schematic run 3, named in the next section.
+
+Away from vdd/2 two figures worsen. Vcm run 1 ran copies of the ``startup`` and ``ac`` benches
+with ``vcm`` as a parameter through ``signoff sim``, on the extracted layout of commit
+``27a3586`` on 2026-12-26, and the copies give this table's figures at vdd/2. With ``vcm`` at
+1.2 V the ``startup`` row fails, at 72.2 mV (fs), because the CMFB tails lose headroom. With
+``vcm`` at 2.0 V and a 2.97 V supply the DC gain is 66.0 dB (ss_hot), well below the table's
+worst though above its limit, because the PMOS sources and cascodes share the 0.97 V left above
+the outputs.
 
 .. list-table::
    :header-rows: 1
@@ -581,12 +590,13 @@ subcircuit by its ports:
    iref vdd ibias 10u
    vref vcm 0 {vdd / 2}
 
-Feed ``ibias`` from a 10 uA source, hold ``vcm`` at the wanted output common mode, and load
-each output with about 2 pF, which sets both the GBW and the phase margin. The benches in
-``benches/ota/`` show the feedback used to measure each figure. Reach the ports from above
-the top cell: ``vdd`` and ``vss`` on the met3 rails, and the other ports on the met3 shapes that
-carry their labels. To size another OTA, pass an ``OtaSizes`` to ``ota_views``, which returns
-the layout and the circuit:
+Feed ``ibias`` from a 10 uA source, hold ``vcm`` at vdd/2, where the figures of this datasheet
+hold (Results after extraction gives what fails away from it), and load each output with about
+2 pF, which sets both the GBW and the phase margin. The benches in ``benches/ota/`` show the
+feedback used to measure each figure. Reach the ports from above the top cell: ``vdd`` and
+``vss`` on the met3 rails, and the other ports on the met3 shapes that carry their labels. To
+size another OTA, pass an ``OtaSizes`` to ``ota_views``, which returns the layout and the
+circuit:
 
 .. code-block:: python
 

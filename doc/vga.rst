@@ -31,10 +31,10 @@ after extraction, and every row of the specification is met there.
      - Differential input, common mode at ``vcm``
    * - ``outp``, ``outn``
      - output
-     - Differential output, 2 pF each
+     - Differential output. Every figure here is taken with 2 pF on each output.
    * - ``vcm``
      - input
-     - Output common-mode reference
+     - Output common-mode reference. Every figure here is taken with ``vcm`` at vdd/2.
    * - ``ibias``
      - input
      - 10 uA reference current into the pin
@@ -214,9 +214,10 @@ Results after extraction
 The figures come from CI run 46: ``taskset -c 0,1 .ci/run`` on a clean clone of the commit
 that adds this table, with an empty ``HOME``. In it ``signoff run signoff/vga.toml`` judged
 every row on the netlist that Magic extracted from the layout with the wiring capacitance
-(``"c"``). Each row is the worst over the seven corners, and the step rows with Monte Carlo are
-the 3-sigma value of 30 samples at tt, ss_hot and ff_cold. The schematic column is CI run 38,
-before the layout.
+(``"c"``). Each row is the worst over the seven corners, with ``vcm`` at vdd/2 and 2 pF on each
+output, and the step rows with Monte Carlo are the 3-sigma value of 30 samples at tt, ss_hot
+and ff_cold. The schematic column is CI run 38, before the layout. Using the block with gt_ota
+gives the rows that fail at other values of ``vcm`` and without the 2 pF.
 
 .. list-table::
    :header-rows: 1
@@ -881,11 +882,11 @@ instantiate the subcircuit by its ports:
    iref vdd ibias 10u
    vref vcm 0 {vdd / 2}
 
-Feed ``ibias`` from a 10 uA source, hold ``vcm`` at the wanted common mode, drive the inputs
-about ``vcm``, and set exactly one select pin at the supply with the others at ground. Load
-each output with about 2 pF. Another sizing is a ``VgaSizes`` passed to ``vga_circuit`` for the
-circuit, or to ``vga_views`` for the layout and the circuit, which refuse a size outside its
-range by name:
+Feed ``ibias`` from a 10 uA source, hold ``vcm`` at vdd/2, drive the inputs about ``vcm``, and
+set exactly one select pin at the supply with the others at ground. Load each output with
+2 pF, which compensates the amplifier. Another sizing is a ``VgaSizes`` passed to
+``vga_circuit`` for the circuit, or to ``vga_views`` for the layout and the circuit, which
+refuse a size outside its range by name:
 
 .. code-block:: python
 
@@ -899,10 +900,9 @@ pass DRC and LVS in its own configuration before use.
 Using the block with gt_ota
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The VGA's outputs can drive ``gt_ota``'s inputs directly, for example ahead of a filter built
-around the OTA. The VGA holds its outputs at ``vcm``, within the input common modes of 1.2 to
-2.0 V at which the OTA is signed off, and the OTA's input pair loads them with gates alone. Give
-each block its own 10 uA reference and let both share ``vcm``:
+The VGA's outputs can drive ``gt_ota``'s inputs, for example ahead of a filter built around
+the OTA, with 2 pF still on each VGA output and with both blocks sharing ``vcm`` at vdd/2, the
+conditions of both datasheets. Give each block its own 10 uA reference:
 
 .. code-block:: spice
 
@@ -910,8 +910,45 @@ each block its own 10 uA reference and let both share ``vcm``:
    .include build/netlist/gt_ota.spice
    xvga vdd 0 inp inn vp vn vcm ibias_vga sel0 sel1 sel2 sel3 gt_vga
    xota vdd 0 vp vn outp outn vcm ibias_ota gt_ota
+   cvp vp 0 2p
+   cvn vn 0 2p
    iref_vga vdd ibias_vga 10u
    iref_ota vdd ibias_ota 10u
+   vref vcm 0 {vdd / 2}
+
+Each condition is needed, and the table gives the row that fails without it. The figures come
+from vcm run 2, copies of the ``startup``, ``gain`` and ``cmloop`` benches with ``vcm`` as a
+parameter and, in the ``cmloop`` copy, ``gt_ota`` on the VGA's outputs, run by ``signoff sim``
+on the extracted layouts of commit ``27a3586`` on 2026-12-26. At vdd/2 the copies give this
+datasheet's figures. The OTA's figure is from vcm run 1 of its datasheet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 20 30 24
+
+   * - Case
+     - Row that fails
+     - Worst (corner)
+     - Limit
+   * - ``vcm`` at 2.0 V
+     - ``gain_error``
+     - -1.03 dB (ss_cold)
+     - within 1 dB
+   * - ``vcm`` at 1.2 V
+     - ``startup`` of both blocks
+     - VGA 88.5 mV, OTA 72.2 mV (fs)
+     - within 50 mV
+   * - ``gt_ota``'s inputs without the 2 pF
+     - ``cm_phase_margin``
+     - 28.4 deg (ff_cold)
+     - at least 45 deg
+
+At 2.0 V the NMOS select switches have their gates at 2.97 V and their channels at 2.0 V, so
+at ss_cold they barely conduct. The gains at 1 kHz are -1.03, 4.99, 11.01 and 17.01 dB and the
+-3 dB bandwidth at 18 dB falls to 6.4 kHz, though the steps still hold. At 1.2 V the CMFB tails
+of both blocks lose headroom. Without the capacitors the common-mode margin is under 45 degrees
+at every corner, because the VGA's loops rely on their load for compensation. With the
+capacitors and the OTA it is 56.5 degrees at worst (ff_cold).
 
 ``python -m garland.studies.vga_chain --corner CORNER`` runs the VGA on its schematic with 2 pF
 on each output, alone and with the OTA's schematic on its outputs, and compares the gains at
