@@ -217,7 +217,7 @@ every row on the netlist that Magic extracted from the layout with the wiring ca
 (``"c"``). Each row is the worst over the seven corners, with ``vcm`` at vdd/2 and 2 pF on each
 output, and the step rows with Monte Carlo are the 3-sigma value of 30 samples at tt, ss_hot
 and ff_cold. The schematic column is CI run 38, before the layout. Using the block with gt_ota
-gives the rows that fail at other values of ``vcm`` and without the 2 pF.
+gives the rows that fail with ``vcm`` at 1.2 or 2.0 V and without the 2 pF.
 
 .. list-table::
    :header-rows: 1
@@ -945,10 +945,10 @@ datasheet's figures. The OTA's figure is from vcm run 1 of its datasheet.
 
 At 2.0 V the NMOS select switches have their gates at 2.97 V and their channels at 2.0 V, so
 at ss_cold they barely conduct. The gains at 1 kHz are -1.03, 4.99, 11.01 and 17.01 dB and the
--3 dB bandwidth at 18 dB falls to 6.4 kHz, though the steps still hold. At 1.2 V the CMFB tails
-of both blocks lose headroom. Without the capacitors the common-mode margin is under 45 degrees
-at every corner, because the VGA's loops rely on their load for compensation. With the
-capacitors and the OTA it is 56.5 degrees at worst (ff_cold).
+-3 dB bandwidth at 18 dB falls to 6.4 kHz, though the steps still hold. At 1.2 V the VGA's CMFB
+tails lose headroom, as the OTA's do. Without the capacitors the common-mode margin is under
+45 degrees at every corner, because the VGA's loops rely on their load for compensation. With
+the capacitors and the OTA it is 56.5 degrees at worst (ff_cold).
 
 ``python -m garland.studies.vga_chain --corner CORNER`` runs the VGA on its schematic with 2 pF
 on each output, alone and with the OTA's schematic on its outputs, and compares the gains at
